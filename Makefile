@@ -1,0 +1,41 @@
+# habgmc: make targets. The sign-off itself is the installed `signoff` command.
+#   make datasheet CODE=8   the filter's response and figures at that trim code, typical corner
+#   make test               the project's tests and the whole sign-off run
+#   make sim BENCH=ac CORNER=tt   one bench at one corner while designing
+
+CODE ?= 8
+BENCH ?= ac
+CORNER ?= tt
+PYTHON ?= python3
+CONFIG := signoff/habgmc.toml
+SIM := build/signoff/habgmc.sim
+
+.PHONY: datasheet test pytest signoff sim lock clean
+
+datasheet:
+	signoff sim $(CONFIG) ac --corner tt --at code=$(CODE)
+	cp -r $(SIM).ac/spec build/datasheet-ac
+	signoff sim $(CONFIG) power --corner tt --at code=$(CODE)
+	cp -r $(SIM).power/spec build/datasheet-power
+	signoff sim $(CONFIG) noise --corner tt --at code=$(CODE)
+	cp -r $(SIM).noise/spec build/datasheet-noise
+	$(PYTHON) tools/datasheet.py --code $(CODE) --ac build/datasheet-ac --power build/datasheet-power --noise build/datasheet-noise --out docs
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "== open items (signoff/pending) =="
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

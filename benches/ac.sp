@@ -1,0 +1,29 @@
+* ac: small-signal response of the whole habgmc filter at the trim code (default 8), the ADC's
+* sampling capacitors in track. Figures (post: benches/post/ac.py, from ac.raw):
+*   gain_db (10 Hz), atten_db (2.5 kHz below the 10 Hz gain), peak_db (above the 10 Hz gain),
+*   f3db_hz.
+.include netlist/habgmc.sp
+.include benches/inc/pins.sp
+.include benches/inc/ref.sp
+.include benches/inc/source.sp
+.include benches/inc/adc.sp
+.param code=8
+Vdd vdd 0 {vdd}
+Virefen irefen 0 1
+Vfset fsetd 0 0
+Rfset fsetd fset 1k
+Vdiff pdiff 0 dc 0 ac 1
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+* ADC in track: sampling switches closed, reset open
+Vclk clk 0 {vdd}
+Vclkb clkb 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+Vref vref 0 0.75
+XADCP vdd outp sp clk clkb rst rstb vref adc_side
+XADCN vdd outn sn clk clkb rst rstb vref adc_side
+.control
+ac dec 50 1 10k
+write ac.raw v(outp) v(outn) v(psp) v(psn)
+.endc
+.end

@@ -1,0 +1,49 @@
+* func: the main function from power-up. The whole habgmc filter, every block as transistors,
+* driving the SAR ADC's sampled 2 pF load per side; gain_db from the held samples.
+*   0 to 1 ms    VDD ramps from 0 to its corner value (1 Ohm source)
+*   5 ms         IREF (2 nA PTAT) arrives, 10 us edge
+*   6 to 20 ms   FSET high (fast settle: pseudo-resistors and gate switches conduct); it falls
+*                at a crest of the 50 Hz tone, the worst instant for a frozen offset
+*   from 0       100 mVpp differential at 50 Hz (cosine) plus a 100 mVpp 2.5 kHz interferer from
+*                the preamplifier's 1 MOhm per side, centred on the filter's VCM
+*   ADC          1 kS/s: track for 0.5 ms (switch closed), the sampling edge at k ms + 0.5 ms
+*                (10 ns edges), hold, and reset to VREF = 0.75 V from k + 0.9 to k + 0.99 ms
+*   40 to 80 ms  the measuring window: two whole periods of 50 Hz, 40 held samples
+* Figures (post: benches/post/func.py, from func.raw): gain_db (held samples over the source at
+* the same instants, correlated at 50 Hz), reject_db (2.5 kHz at the pins, below its input),
+* t_settle_ms (every gate and well of the five OTAs within 5 mV of its final mean, means over one
+* 50 Hz period), settle_err_pct (rms residual of the held samples against the 50 Hz fit, over its
+* amplitude: an upper bound on the track-phase settling error), offset_mv (mean of the held
+* differential samples), out_cm_v (mean common mode at the output pins).
+.include netlist/habgmc.sp
+.include benches/inc/pins.sp
+.include benches/inc/ref.sp
+.include benches/inc/source.sp
+.include benches/inc/adc.sp
+.param code=8
+Vdds vdds 0 PWL(0 0 1m {vdd})
+Rdd vdds vdd 1
+Virefen irefen 0 PWL(0 0 5m 0 5.01m 1)
+Vfset fsetd 0 PWL(0 0 6m 0 6.00001m {vdd} 20m {vdd} 20.00001m 0)
+Rfset fsetd fset 1k
+Vtone pdiff pint SIN(0 0.05 50 0 0 90)
+Vint pint 0 SIN(0 0.05 2500)
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+Vclk clk 0 PULSE(0 {vdd} 0 10n 10n 0.49999m 1m)
+Vclkb clkb 0 PULSE({vdd} 0 0 10n 10n 0.49999m 1m)
+Vrst rst 0 PULSE(0 {vdd} 0.9m 10n 10n 0.08999m 1m)
+Vrstb rstb 0 PULSE({vdd} 0 0.9m 10n 10n 0.08999m 1m)
+Vref vref 0 0.75
+XADCP vdd outp sp clk clkb rst rstb vref adc_side
+XADCN vdd outn sn clk clkb rst rstb vref adc_side
+.save v(outp) v(outn) v(sp) v(sn) v(pdiff) v(vcm) v(fset)
++ v(x1.xcore.xota1.gp) v(x1.xcore.xota1.gn) v(x1.xcore.xota1.wp) v(x1.xcore.xota1.wn)
++ v(x1.xcore.xota2.gp) v(x1.xcore.xota2.gn) v(x1.xcore.xota2.wp) v(x1.xcore.xota2.wn)
++ v(x1.xcore.xota3.gp) v(x1.xcore.xota3.gn) v(x1.xcore.xota3.wp) v(x1.xcore.xota3.wn)
++ v(x1.xcore.xota4.gp) v(x1.xcore.xota4.gn) v(x1.xcore.xota4.wp) v(x1.xcore.xota4.wn)
++ v(x1.xcore.xota5.gp) v(x1.xcore.xota5.gn) v(x1.xcore.xota5.wp) v(x1.xcore.xota5.wn)
+.control
+tran 5u 82m 0 5u
+write func.raw
+.endc
+.end

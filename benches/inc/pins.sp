@@ -1,0 +1,10 @@
+* Trim pins of habgmc from the code: static CMOS levels from the SoC, each through 1 kOhm.
+* CODE = 8 T3 + 4 T2 + 2 T1 + T0; `.param code` is set by the bench (and by --at code=N).
+Vt0 t0d 0 {vdd*(code - 2*floor(code/2))}
+Vt1 t1d 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vt2 t2d 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+Vt3 t3d 0 {vdd*floor(code/8)}
+Rt0 t0d t0 1k
+Rt1 t1d t1 1k
+Rt2 t2d t2 1k
+Rt3 t3d t3 1k

@@ -1,0 +1,22 @@
+"""ac bench: gain at 10 Hz, attenuation at 2.5 kHz, peaking and f-3dB of the whole filter.
+
+H(f) = (v(outp) - v(outn)) / (v(psp) - v(psn)): differential output at the pins (ADC in track)
+over the preamplifier's differential source voltage.
+"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from habgmc import measure as m  # noqa: E402
+from habgmc.bench import emit, main, plots  # noqa: E402
+
+
+def run():
+    p = plots("ac.raw")[0]
+    f = p.vec("frequency").real
+    h = (p.vec("v(outp)") - p.vec("v(outn)")) / (p.vec("v(psp)") - p.vec("v(psn)"))
+    emit(gain_db=m.gain_db_at(f, h, 10.0), atten_db=m.atten_db(f, h, 2500.0, 10.0),
+         peak_db=m.peak_db(f, h, 10.0), f3db_hz=m.f3db(f, h, 10.0))
+
+
+main(run)

@@ -1,0 +1,38 @@
+* power: supply current and power of the whole habgmc filter at the trim code, from a transient
+* (never from .op): 20 ms from the operating point, the mean over 10 to 20 ms of the current from
+* VDD. The deck instantiates habgmc_core with its three supply ports on three sources at the same
+* voltage (bias, buffer, and the rest: five OTAs with their cmfbs and the input switches), and
+* joins each cmfb output to its OTA, as habgmc does. The ADC's switches are static (track) and
+* draw from their own source. Figures (post: benches/post/power.py): supply_na, power_nw (the
+* three together), bias_na, buffer_na, ota_cmfb_na (all five), ota_cmfb_each_na.
+.include netlist/habgmc.sp
+.include benches/inc/pins.sp
+.include benches/inc/source.sp
+.include benches/inc/adc.sp
+.param code=8
+Vdd vdd 0 {vdd}
+Vddb vddb 0 {vdd}
+Vddf vddf 0 {vdd}
+Vdda vdda 0 {vdd}
+* IREF as in benches/inc/ref.sp, drawn here from the bias line's source: the 2 nA belong to the
+* bias budget (8 nA with IREF)
+Biref vddb iref I = 2n*(temper + 273.15)/300.15
+Riref vddb iref 1T
+Vfset fsetd 0 0
+Rfset fsetd fset 1k
+Vdiff pdiff 0 0
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset cm1 cm2 cm3 cm4 cm5 cm1 cm2 cm3 cm4 cm5
++ vddb vddf habgmc_core
+Vclk clk 0 {vdd}
+Vclkb clkb 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+Vref vref 0 0.75
+XADCP vdda outp sp clk clkb rst rstb vref adc_side
+XADCN vdda outn sn clk clkb rst rstb vref adc_side
+.save i(vdd) i(vddb) i(vddf) v(vdd)
+.control
+tran 10u 20m 0 100u
+write power.raw
+.endc
+.end

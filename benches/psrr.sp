@@ -1,0 +1,34 @@
+* psrr: differential PSRR at 100 Hz of the whole habgmc filter, ADC in track; one mismatch
+* sample per run (signoff runs 20 fixed seeds at each corner).
+* Two AC runs at 100 Hz in one session: the differential gain (1 V on the source, none on VDD) and
+* the supply gain (1 V on VDD, none on the source); psrr_db = 20 log10(A_dm / A_dd), both taken as
+* differential output at the pins (post: benches/post/psrr.py, from psrr.raw; also adm_db, add_db).
+.include netlist/habgmc.sp
+.include benches/inc/pins.sp
+.include benches/inc/ref.sp
+.include benches/inc/source.sp
+.include benches/inc/adc.sp
+.param code=8
+Vdd vdd 0 dc {vdd} ac 0
+Virefen irefen 0 1
+Vfset fsetd 0 0
+Rfset fsetd fset 1k
+Vdiff pdiff 0 dc 0 ac 1
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+Vclk clk 0 {vdd}
+Vclkb clkb 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+Vref vref 0 0.75
+XADCP vdd outp sp clk clkb rst rstb vref adc_side
+XADCN vdd outn sn clk clkb rst rstb vref adc_side
+.control
+set appendwrite
+ac lin 1 100 100
+write psrr.raw v(outp) v(outn)
+alter vdiff ac = 0
+alter vdd ac = 1
+ac lin 1 100 100
+write psrr.raw v(outp) v(outn)
+.endc
+.end

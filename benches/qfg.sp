@@ -1,0 +1,74 @@
+* qfg: the quasi-floating nodes of the five OTAs in place (design review R5, R6).
+* Operating point: for each well, its margin over the pair's common source (V_well - V_S, must stay
+* >= 0.1 V: vws_min_mv, the least of ten), and the conductance of its four bulk pseudo-resistors
+* (sum of their junction gbd: op probes of the schematic's XRB devices).
+* AC, 0.1 mHz to 100 Hz: a 1 A AC current injected at each well and each summing gate (a bench
+* source on the inner net, one at a time) gives the node's impedance Z(f) in place. Its corner
+* (phase of Z at -45 deg: G = wC) is the network's high-pass corner; f_bulk_hz and f_gate_hz are
+* the highest of the ten wells and of the ten gates, f_low_hz the higher of the two (R6: gate
+* <= 0.1 Hz, bulk <= 0.4 Hz at 70 C). eta, the DC input weight of a well: the share of the well's
+* DC conductance that leads to its inputs, G_pr Re(Z(0.1 mHz)) (R5: ~1 when the pseudo-resistors
+* hold the well, -> 0 when leakage does); the least of ten. Post: benches/post/qfg.py.
+.include netlist/habgmc.sp
+.include benches/inc/pins.sp
+.include benches/inc/ref.sp
+.include benches/inc/source.sp
+.include benches/inc/adc.sp
+.param code=8
+Vdd vdd 0 {vdd}
+Virefen irefen 0 1
+Vfset fsetd 0 0
+Rfset fsetd fset 1k
+Vdiff pdiff 0 dc 0 ac 0
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+Vclk clk 0 {vdd}
+Vclkb clkb 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+Vref vref 0 0.75
+XADCP vdd outp sp clk clkb rst rstb vref adc_side
+XADCN vdd outn sn clk clkb rst rstb vref adc_side
+Iwp1 0 x1.xcore.xota1.wp dc 0 ac 0
+Iwn1 0 x1.xcore.xota1.wn dc 0 ac 0
+Igp1 0 x1.xcore.xota1.gp dc 0 ac 0
+Ign1 0 x1.xcore.xota1.gn dc 0 ac 0
+Iwp2 0 x1.xcore.xota2.wp dc 0 ac 0
+Iwn2 0 x1.xcore.xota2.wn dc 0 ac 0
+Igp2 0 x1.xcore.xota2.gp dc 0 ac 0
+Ign2 0 x1.xcore.xota2.gn dc 0 ac 0
+Iwp3 0 x1.xcore.xota3.wp dc 0 ac 0
+Iwn3 0 x1.xcore.xota3.wn dc 0 ac 0
+Igp3 0 x1.xcore.xota3.gp dc 0 ac 0
+Ign3 0 x1.xcore.xota3.gn dc 0 ac 0
+Iwp4 0 x1.xcore.xota4.wp dc 0 ac 0
+Iwn4 0 x1.xcore.xota4.wn dc 0 ac 0
+Igp4 0 x1.xcore.xota4.gp dc 0 ac 0
+Ign4 0 x1.xcore.xota4.gn dc 0 ac 0
+Iwp5 0 x1.xcore.xota5.wp dc 0 ac 0
+Iwn5 0 x1.xcore.xota5.wn dc 0 ac 0
+Igp5 0 x1.xcore.xota5.gp dc 0 ac 0
+Ign5 0 x1.xcore.xota5.gn dc 0 ac 0
+.control
+op
+foreach k 1 2 3 4 5
+  foreach s p n
+    let vws{$s}{$k} = v(x1.xcore.xota{$k}.w{$s}) - v(x1.xcore.xota{$k}.s)
+    let gpr{$s}{$k} = 0
+    foreach i 1 2 3 4
+      let gpr{$s}{$k} = gpr{$s}{$k} + @m.x1.xcore.xota{$k}.xrb{$i}{$s}.msky130_fd_pr__pfet_01v8[gbd]
+    end
+  end
+end
+write qfg_op.raw vwsp1 vwsn1 vwsp2 vwsn2 vwsp3 vwsn3 vwsp4 vwsn4 vwsp5 vwsn5 gprp1 gprn1 gprp2 gprn2 gprp3 gprn3 gprp4 gprn4 gprp5 gprn5
+set appendwrite
+foreach k 1 2 3 4 5
+  foreach n wp wn gp gn
+    alter i{$n}{$k} ac = 1
+    ac dec 10 0.1m 100
+    let z = v(x1.xcore.xota{$k}.{$n})
+    write qfg_z.raw z
+    alter i{$n}{$k} ac = 0
+  end
+end
+.endc
+.end

@@ -1,0 +1,34 @@
+* ripple: in-band output shift under supply ripple. VDD carries a 20 mV peak-to-peak, 32 kHz
+* square (5 ns edges) around its corner value, as the radio and the MCU leave it. Two transients
+* from the operating point, 20 ms each, with and without the ripple, no input signal, ADC in track;
+* shift_uv is the mean difference of the differential output at the pins over 15 to 20 ms (160
+* whole ripple periods), and inband_uv its rms below 250 Hz (post: benches/post/ripple.py).
+.include netlist/habgmc.sp
+.include benches/inc/pins.sp
+.include benches/inc/ref.sp
+.include benches/inc/source.sp
+.include benches/inc/adc.sp
+.param code=8
+Vdd0 vdd0 0 {vdd}
+Vrip vdd vdd0 PULSE(-0.01 0.01 0 5n 5n 15.62u 31.25u)
+Virefen irefen 0 1
+Vfset fsetd 0 0
+Rfset fsetd fset 1k
+Vdiff pdiff 0 0
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+Vclk clk 0 {vdd}
+Vclkb clkb 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+Vref vref 0 0.75
+XADCP vdd outp sp clk clkb rst rstb vref adc_side
+XADCN vdd outn sn clk clkb rst rstb vref adc_side
+.save v(outp) v(outn) v(vdd)
+.control
+tran 1u 20m 0 1u
+write ripple_with.raw
+alter @vrip[pulse] = [ 0 0 0 5n 5n 15.62u 31.25u ]
+tran 1u 20m 0 1u
+write ripple_without.raw
+.endc
+.end

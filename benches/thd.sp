@@ -1,0 +1,28 @@
+* thd: distortion of the whole habgmc filter at 100 mVpp differential, 10 Hz, ADC in track.
+* Transient from the operating point (FSET low), 0.3 s; THD over the last two whole periods
+* (0.1 to 0.3 s), harmonics 2 to 9, at the output pins (post: benches/post/thd.py, from thd.raw).
+.include netlist/habgmc.sp
+.include benches/inc/pins.sp
+.include benches/inc/ref.sp
+.include benches/inc/source.sp
+.include benches/inc/adc.sp
+.param code=8
+Vdd vdd 0 {vdd}
+Virefen irefen 0 1
+Vfset fsetd 0 0
+Rfset fsetd fset 1k
+Vdiff pdiff 0 SIN(0 0.05 10)
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+Vclk clk 0 {vdd}
+Vclkb clkb 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+Vref vref 0 0.75
+XADCP vdd outp sp clk clkb rst rstb vref adc_side
+XADCN vdd outn sn clk clkb rst rstb vref adc_side
+.save v(outp) v(outn) v(pdiff)
+.control
+tran 20u 0.3 0 20u
+write thd.raw
+.endc
+.end

@@ -1,0 +1,89 @@
+"""trim: the trim search of habgmc, as a command bench.
+
+At the corner's process, 27 C and 1.8 V, all 16 codes in one ngspice session (alterparam code,
+reset: the mismatch sample stays); the code whose f-3dB lies nearest 250 Hz is chosen, as the
+SoC would at test. Then the chosen code at the row's temperature and supply (the header's, from
+signoff). The deck is benches/ac.sp's circuit (its analysis replaced), with every .include made
+absolute, the cells from $SIGNOFF_NETLIST and the models from $SIGNOFF_HEADER.
+Prints: code, f3db_27_hz (at 27 C, 1.8 V), f3db_hz (at the row's temp and vdd).
+Exits non-zero when a simulation or a measure fails.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from habgmc import measure as m  # noqa: E402
+from habgmc.rawfile import read_raw  # noqa: E402
+
+TARGET_HZ = 250.0
+CODES = range(16)
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise SystemExit(f"trim: {name} is not set: run this through signoff (command = ...)")
+    return v
+
+
+def circuit():
+    """benches/ac.sp without its title, .control block and .end, includes made absolute."""
+    text = (ROOT / "benches" / "ac.sp").read_text()
+    body = text.split("\n", 1)[1]
+    body = re.sub(r"(?ms)^\.control.*?^\.endc\s*$", "", body)
+    body = re.sub(r"(?m)^\.end\s*$", "", body)
+    return re.sub(r"(?mi)^\.include\s+(\S+)", lambda mt: f".include {ROOT / mt.group(1)}", body)
+
+
+def simulate(name, control, overrides=""):
+    run = Path(env("SIGNOFF_DIR"))
+    deck = run / f"{name}.sp"
+    deck.write_text(
+        f"* trim: {name}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+        f"{circuit()}\n{overrides}.control\n{control}\n.endc\n.end\n")
+    log = run / f"{name}.log"
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=fh, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    # a failed operating point turns silently into a transient one: that is a failure here too
+    if r.returncode != 0 or re.search(r"(?mi)^\s*error|transient op", text):
+        raise SystemExit(f"trim: ngspice failed on {deck} (exit {r.returncode}); see {log}")
+    return read_raw(run / f"{name}.raw")
+
+
+def f3db_of(plot):
+    f = plot.vec("frequency").real
+    h = (plot.vec("v(outp)") - plot.vec("v(outn)")) / (plot.vec("v(psp)") - plot.vec("v(psn)"))
+    return m.f3db(f, h, 10.0)
+
+
+def main():
+    sweep = "set appendwrite\n" + "".join(
+        f"alterparam code={c}\nreset\nac dec 50 10 2k\nwrite search.raw v(outp) v(outn) v(psp) v(psn)\n"
+        for c in CODES)
+    plots = simulate("search", sweep, ".temp 27\n.param vdd=1.8\n")
+    if len(plots) != len(CODES):
+        raise SystemExit(f"trim: search.raw holds {len(plots)} plots, expected {len(CODES)}")
+    f27 = [f3db_of(p) for p in plots]
+    code = min(CODES, key=lambda c: abs(f27[c] - TARGET_HZ))
+    if any(b <= a for a, b in zip(f27, f27[1:])):
+        print("trim: note: f-3dB is not monotonic in the code at 27 C: "
+              + " ".join(f"{x:.1f}" for x in f27), file=sys.stderr)
+    row = simulate("row", "ac dec 50 10 2k\nwrite row.raw v(outp) v(outn) v(psp) v(psn)",
+                   f".param code={code}\n")
+    f_row = f3db_of(row[0])
+    # every figure is computed before any is printed: a failure prints none
+    print(f"code = {code}")
+    print(f"f3db_27_hz = {f27[code]:.6g}")
+    print(f"f3db_hz = {f_row:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (m.MeasureError, OSError) as e:
+        raise SystemExit(f"trim: {type(e).__name__}: {e}")

@@ -1,0 +1,143 @@
+* bias_trim: bias lines of habgmc from the external 2 nA PTAT reference.
+*
+* IREF  sinks the reference through a self-cascode nfet diode of 20 unit devices
+*       (unit: W=1 L=20 lower, 100 pA each); its gate line is VBN. Nothing is
+*       self-biased: with IREF absent every line idles and no start-up is needed.
+* VBP   gate line of the PU unit (pfet W=0.5 L=16 under W=2 L=4). A 5-PU diode takes
+*       the trim DAC's current (17 + CODE) x 100 pA, so one PU carries
+*       0.5 nA x K, K = 0.68 + 0.04 CODE, CODE = 8 T3 + 4 T2 + 2 T1 + T0.
+*       The DAC is binary: 1, 2, 4, 8 unit devices, each group switched at its
+*       sources, so every weight is an exact count of identical units (monotonic).
+* VQ    PTAT level: VQ = VGS(Na, dense diode) - VGS(Nb, sparse follower), ~0.15 V.
+* VCM   VCM = Z + VSG(P1), Z = VGS(Na) - VGS(Nc) (Nc sparsest).
+*       A replica of the OTA pair device (pfet W=10 L=2, well at VCM, 1 nA x K)
+*       follows VQ, so its source (srep, where the OTA pair's sources sit) lands
+*       m = (Z - VQ)/n + UT ln(d_P1/d_rep) below VCM, P1 running at ~24x the
+*       replica's current density. Ratios only: m tracks process and is PTAT,
+*       0.14 V at 0 C, 0.16 V at 27 C, 0.19 V at 70 C with a W/L 2/10 replica; the pair is
+*       W/L 10/2 (25x the W/L, so UT ln 25 ~ 80 mV more margin): the qfg bench
+*       measures the margin of every OTA in place (R5 asks at least 0.10 V).
+* VPR   CMOS inverter of FSET: FSET low -> VPR = VDD (pseudo-resistors off),
+*       FSET high -> VPR = VSS (they conduct). No static current.
+* Current at 1.8 V, 27 C, tt, CODE 8: IREF 2 + DAC 2.5 + VCM 1 + replica 1
+*       + Na 0.5 + VQ sink 0.5 + Z sink 0.07 = about 7.6 nA.
+*
+.subckt bias_trim VDD VSS IREF T0 T1 T2 T3 FSET VBP VQ VCM VBN VPR
+
+* --- reference diode: 20 units (100 pA each at 2 nA), self-cascode upper W=20 L=2
+XMR1 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit: 20 um2, deep subthreshold
+XMR2 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR4 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR5 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR6 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR7 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR8 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR9 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR10 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR11 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR12 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR13 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR14 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR15 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR16 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR17 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR18 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR19 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR20 nr IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC IREF IREF nr VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ upper: W/L 10x the lower's -> lower VDS ~ UT ln 11, high ro
+XMVBN VBN VDD IREF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ always-on pass device: VBN gate line to the buffer, no DC current
+
+* --- trim DAC into the VBP diode: base 17 units always on
+XMB1 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ K = 0.68 at CODE 0: 17 units
+XMB2 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB3 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB4 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB5 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB6 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB7 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB8 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB9 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB10 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB11 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB12 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB13 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB14 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB15 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB16 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB17 nb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBC VBP IREF nb VSS sky130_fd_pr__nfet_01v8 w=17 l=2 ad=4.93 as=4.93 pd=34.58 ps=34.58  $ upper of the base group, same W/L ratio as the reference's
+* bit 0: 1 unit (+4 % of K)
+XMT0_1 nt0 IREF st0 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT0C VBP IREF nt0 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ upper of the group
+XMS0 st0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ source switch: Ron x I ~ uV on, < 1 pA off at 70 C (L=2)
+* bit 1: 2 units (+8 % of K)
+XMT1_1 nt1 IREF st1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1_2 nt1 IREF st1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1C VBP IREF nt1 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ upper of the group
+XMS1 st1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ source switch: Ron x I ~ uV on, < 1 pA off at 70 C (L=2)
+* bit 2: 4 units (+16 % of K)
+XMT2_1 nt2 IREF st2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2_2 nt2 IREF st2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2_3 nt2 IREF st2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2_4 nt2 IREF st2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2C VBP IREF nt2 VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ upper of the group
+XMS2 st2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ source switch: Ron x I ~ uV on, < 1 pA off at 70 C (L=2)
+* bit 3: 8 units (+32 % of K)
+XMT3_1 nt3 IREF st3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_2 nt3 IREF st3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_3 nt3 IREF st3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_4 nt3 IREF st3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_5 nt3 IREF st3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_6 nt3 IREF st3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_7 nt3 IREF st3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_8 nt3 IREF st3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3C VBP IREF nt3 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ upper of the group
+XMS3 st3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ source switch: Ron x I ~ uV on, < 1 pA off at 70 C (L=2)
+
+* --- VBP diode: 5 PU units (2.5 nA x K), separate instances matched to the OTAs' PU
+XMPD1L pd1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ PU lower: long, sets the current
+XMPD1U VBP VBP pd1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PU upper: cascode of the composite
+XMPD2L pd2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD2U VBP VBP pd2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD3L pd3 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD3U VBP VBP pd3 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD4L pd4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD4U VBP VBP pd4 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD5L pd5 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD5U VBP VBP pd5 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --- PU sources of the level generators
+XMPA1L pa1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1 PU: 0.5 nA x K into Na
+XMPA1U x VBP pa1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPC1L pc1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 PU: 1 nA x K into VCM (P1)
+XMPC1U VCM VBP pc1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPC2L pc2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPC2U VCM VBP pc2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR1L pr1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 PU: 1 nA x K into the replica, as one pair device
+XMPR1U srep VBP pr1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR2L pr2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPR2U srep VBP pr2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* --- PTAT levels VQ and Z from one dense diode
+XMNA x x VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ dense diode (W/L 0.025): VGS ~0.43 V, small tempco
+XMNB VDD x VQ VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ sparse follower (W/L 5): VQ = VGS(Na) - VGS(Nb) ~0.15 V PTAT
+XMQL nq IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VQ sink ~0.5 nA; only its log enters VQ
+XMQC VQ IREF nq VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ upper: sink saturates from ~0.1 V, so VQ >= 0.12 V
+XMNC VDD x z VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ sparsest follower (W/L 80, ~70 pA): Z = VGS(Na) - VGS(Nc) ~0.26 V
+XMZL nz IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Z sink ~70 pA: low current keeps Nc sparse
+XMZC z IREF nz VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* --- VCM follower and pair replica (each pfet in its own n-well at VCM)
+XMP1A p1a z VCM VCM sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ P1 = three in series (L=60 in all), 24x the replica's density: VCM = Z + VSG ~1.15 to 1.2 V
+XMP1B p1b z p1a VCM sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP1C VSS z p1b VCM sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDW1 VSS VCM sky130_fd_pr__model__parasitic__diode_ps2nw area=62 perim=36  $ P1 n-well (2.5 x 25 um)
+XMREP VSS VQ srep VCM sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=0.58 ps=11.16  $ replica of the pair device (W/L 10/2, two fingers): gate VQ, 1 nA x K, well VCM
+XDW2 VSS VCM sky130_fd_pr__model__parasitic__diode_ps2nw area=48 perim=28  $ replica n-well (4 x 12 um)
+
+* --- VPR: inverter of FSET
+XMIP VPR FSET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ L=20: weak on purpose, VPR moves in ~1 us, not ns (docs/notes.md); drives gate load only
+XMIN VPR FSET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ L=20, as above
+
+.ends bias_trim

@@ -1,0 +1,90 @@
+* habgmc: fifth-order Butterworth low-pass (250 Hz), fully differential, top level.
+* Not a listed cell: the benches include this file; its leaf cells (mibd_ota, cmfb, bias_trim,
+* sf_buffer) come from signoff.
+*
+* Leapfrog simulation of the doubly terminated ladder Rs C1 L2 C3 L4 C5 RL (g = 0.618, 1.618, 2,
+* 1.618, 0.618): one mibd_ota per ladder node, each integrating on its own floating capacitor.
+*   OTA1: Vin, Vin, -V1, -V2 -> C1 s V1 = G (2 Vin - V1 - V2)   (two Vin units: 0 dB passband)
+*   OTA2: V1, V1, -V3, -V3   -> C2 s V2 = 2G (V1 - V3)
+*   OTA3: V2, V2, -V4, -V4   -> C3 s V3 = 2G (V2 - V4)
+*   OTA4: V3, V3, -V5, -V5   -> C4 s V4 = 2G (V3 - V5)
+*   OTA5: V4, V4, -V5, -V5   -> C5 s V5 = 2G (V4 - V5)
+* A negative unit swaps P and N at the OTA's input. G = 3.86 nS (tt, CODE 8: OTA bench at the
+* typical corner), so C_k = g_k G/wc for node 1 and 2 g_k G/wc for nodes 2-5, wc = 2 pi 250 Hz
+* (design review R1): 1.52, 7.95, 9.83, 7.95, 3.04 pF of whole node capacitance.
+* Each floating cap_mim_m3_1 is C_k less what the node already carries (R2): about 0.19 pF of
+* differential load per unit input (C_G and C_B against summing nodes that move by ~0.24 of the
+* input), 3 units on nodes 1-2 and 4 on nodes 3-5, 0.01 pF of cmfb wells and wire, 0.02 pF of
+* buffer on node 5. Each is split in two anti-parallel halves (top plate on P, then on N) so both
+* sides carry the same parasitics; C = 2.0 fF/um2 (w + 0.15)(l + 0.15).
+* First cut: with these loads the whole filter gave f-3dB = 284 Hz at CODE 8 (ac at tt), i.e. the
+* effective G/C was 13.5 % high; every node capacitance was scaled up by 1.135 (docs/notes.md).
+*
+* habgmc_core has the cmfb outputs (CMO1-5) and the OTAs' CMC inputs (CMI1-5) as separate ports, so
+* that the stability bench can break each common-mode loop in place, and the supplies of the bias
+* (VDDB) and of the buffer (VDDF) apart from the rest (VDD: OTAs, cmfbs, input switches), so that
+* the power bench can read each block's current; habgmc joins them.
+
+.subckt habgmc VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET
+XCORE VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET CM1 CM2 CM3 CM4 CM5 CM1 CM2 CM3 CM4 CM5
++ VDD VDD habgmc_core
+.ends habgmc
+
+.subckt habgmc_core VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET
++ CMO1 CMO2 CMO3 CMO4 CMO5 CMI1 CMI2 CMI3 CMI4 CMI5 VDDB VDDF
+
+* ---- bias ----
+XBIAS VDDB VSS IREF T0 T1 T2 T3 FSET VBP VQ VCM VBN VPR bias_trim
+
+* ---- input switches: OTA1's signal inputs SP, SN follow the pins, or VCM while FSET is high ----
+XSW VDD VSS INP INN SP SN VCM FSET VPR in_switch
+
+* ---- the five integrators: OTA (unit inputs 1..4 as P N pairs), its cmfb ----
+*     VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS
+XOTA1 VDD VSS SP SN SP SN V1N V1P V2N V2P V1P V1N VBP VQ VPR CMI1 FSET mibd_ota
+XOTA2 VDD VSS V1P V1N V1P V1N V3N V3P V3N V3P V2P V2N VBP VQ VPR CMI2 FSET mibd_ota
+XOTA3 VDD VSS V2P V2N V2P V2N V4N V4P V4N V4P V3P V3N VBP VQ VPR CMI3 FSET mibd_ota
+XOTA4 VDD VSS V3P V3N V3P V3N V5N V5P V5N V5P V4P V4N VBP VQ VPR CMI4 FSET mibd_ota
+XOTA5 VDD VSS V4P V4N V4P V4N V5N V5P V5N V5P V5P V5N VBP VQ VPR CMI5 FSET mibd_ota
+XCM1 VDD VSS V1P V1N VCM VBP CMO1 cmfb
+XCM2 VDD VSS V2P V2N VCM VBP CMO2 cmfb
+XCM3 VDD VSS V3P V3N VCM VBP CMO3 cmfb
+XCM4 VDD VSS V4P V4N VCM VBP CMO4 cmfb
+XCM5 VDD VSS V5P V5N VCM VBP CMO5 cmfb
+
+* ---- floating integrating capacitors, two anti-parallel halves each ----
+* C1: 1.73 pF node, 0.59 pF of loads -> 1.135 pF: 2 x 0.5675 pF, 16.70 um square
+XC1A V1P V1N sky130_fd_pr__cap_mim_m3_1 w=16.70 l=16.70
+XC1B V1N V1P sky130_fd_pr__cap_mim_m3_1 w=16.70 l=16.70
+* C2: 9.02 pF node, 0.59 pF of loads -> 8.43 pF: 2 x 4.215 pF, 45.76 um square
+XC2A V2P V2N sky130_fd_pr__cap_mim_m3_1 w=45.76 l=45.76
+XC2B V2N V2P sky130_fd_pr__cap_mim_m3_1 w=45.76 l=45.76
+* C3: 11.16 pF node, 0.78 pF of loads -> 10.38 pF: 2 x 5.19 pF, 50.79 um square
+XC3A V3P V3N sky130_fd_pr__cap_mim_m3_1 w=50.79 l=50.79
+XC3B V3N V3P sky130_fd_pr__cap_mim_m3_1 w=50.79 l=50.79
+* C4: 9.02 pF node, 0.78 pF of loads -> 8.24 pF: 2 x 4.12 pF, 45.24 um square
+XC4A V4P V4N sky130_fd_pr__cap_mim_m3_1 w=45.24 l=45.24
+XC4B V4N V4P sky130_fd_pr__cap_mim_m3_1 w=45.24 l=45.24
+* C5: 3.45 pF node, 0.80 pF of loads -> 2.65 pF: 2 x 1.325 pF, 25.59 um square
+XC5A V5P V5N sky130_fd_pr__cap_mim_m3_1 w=25.59 l=25.59
+XC5B V5N V5P sky130_fd_pr__cap_mim_m3_1 w=25.59 l=25.59
+
+* ---- output buffer to the ADC ----
+XBUF VDDF VSS V5P V5N OUTP OUTN VBN sf_buffer
+
+* ---- estimated wire loads between blocks: 10 fF per ladder node side, 20 fF per pin net ----
+CWV1P V1P VSS 10f
+CWV1N V1N VSS 10f
+CWV2P V2P VSS 10f
+CWV2N V2N VSS 10f
+CWV3P V3P VSS 10f
+CWV3N V3N VSS 10f
+CWV4P V4P VSS 10f
+CWV4N V4N VSS 10f
+CWV5P V5P VSS 10f
+CWV5N V5N VSS 10f
+CWINP INP VSS 20f
+CWINN INN VSS 20f
+CWOUTP OUTP VSS 20f
+CWOUTN OUTN VSS 20f
+.ends habgmc_core

@@ -1,0 +1,128 @@
+* mibd_ota: multiple-input bulk-driven quasi-floating-gate OTA, the drawn core of habgmc.
+*
+* Four unit inputs per side (k = 1..4) are summed by capacitive division onto one pfet_01v8 pair:
+*   gate  GP = sum(C_G v_kP)/C_SigmaG,  well WP = sum(C_B v_kP)/C_SigmaB  (and likewise GN, WN).
+* g_m,unit = (C_G/C_SigmaG) gm + (C_B/C_SigmaB) gmb; G (current out of OUTP per volt of differential
+* input on one unit) = g_m,unit / 2 with the 1:1 mirrors (design review R1).
+* Units 1-4 are drawn identically, so the feedback-to-forward weight ratio rho is 1 (R4).
+* DC: each gate is held at VQ by two pfet pseudo-resistors in series (each in its own floating well
+* tied to its gate-side terminal), each well at the mean of its four inputs by one pfet
+* pseudo-resistor per input (body on the well). All pseudo-resistor gates are on VPR: VDD (cut
+* off) in operation, VSS while FSET is high. The pfet gate network cannot conduct from a gate near
+* VQ (its VSG would be about VQ, some 0.2 V), so FS (FSET) also closes one long nfet switch from
+* each gate to VQ (second review of the plan, case 2).
+* Operating point (tt, CODE 8): 1 nA per pair device, tail 2 nA, outputs sourced 1 nA each by the
+* CMC-driven pfets, wells at VCM ~1.2 V, pair source ~0.15 V below the wells (R5), gates at VQ.
+* Every floating n-well carries the kit's n-well-to-substrate diode (ps2nw) with its drawn area and
+* perimeter (second review, case 1). Junction areas: W x 0.29 um per contacted diffusion.
+* Wire loads: estimated for the drawn core, 2 fF on each summing gate and well, 5 fF on each output.
+*
+* Ports: supplies, four differential unit inputs, differential output, the bias lines VBP (tail
+* unit gate), VQ (gate bias), VPR (pseudo-resistor gates), CMC (output sources, from the cmfb) and
+* FS (FSET, fast settle).
+
+.subckt mibd_ota VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS
+
+* ---- input capacitors, cap_mim_m3_1, top plate on the summing node ----
+* C_G 12 x 12 um ~0.30 pF: four units keep C_G/C_SigmaG near 0.22 and node 1's load under half of
+* C1 (R2); C_B 8.5 x 8.5 um ~0.15 pF, half of C_G, keeps the bridge feedthrough near 63 dB (R3).
+XCG1P GP I1P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCG2P GP I2P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCG3P GP I3P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCG4P GP I4P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCG1N GN I1N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCG2N GN I2N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCG3N GN I3N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCG4N GN I4N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCB1P WP I1P sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCB2P WP I2P sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCB3P WP I3P sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCB4P WP I4P sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCB1N WN I1N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCB2N WN I2N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCB3N WN I3N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCB4N WN I4N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* ---- input pair: pfet_01v8, each device alone in its n-well (WP, WN) ----
+* W/L 10/2 (two 5 um fingers, shared drain): 20 um2 for flicker (noise budget); the kit gives
+* gm/Id = 25.6 /V here against 17.7 /V at W/L 2/10 (same area), so G is 45 % higher per nA.
+* The shared drain (1.45 um2) halves the drain-to-well leakage that sags the well at 70 C (R5).
+XM1 D1 GP S WP sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XM2 D2 GN S WN sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+
+* ---- bulk pseudo-resistors: input to well, body on the well, gate on VPR ----
+* Minimum W 0.42, L 1: off (VSG = -0.6 V), they conduct through the input diffusion's junction to
+* the well, ~50 TOhm at 27 C and ~0.5 TOhm at 70 C ff each; on (VPR low) they join input and well.
+XRB1P I1P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2P I2P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3P I3P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4P I4P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1N I1N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2N I2N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3N I3N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4N I4N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- gate pseudo-resistors: gate to VQ, two in series, each in its own well tied to its
+* gate-side terminal, so two junctions in series set the gate corner (R6: <= 0.1 Hz at 70 C) ----
+XRGAP GP VPR RGP GP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGBP RGP VPR VQ RGP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGAN GN VPR RGN GN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGBN RGN VPR VQ RGN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- fast-settle switches: gate to VQ while FS is high (case 2 of the second review) ----
+* L 4: off with VGS = -VQ, so its subthreshold leakage stays far below the pseudo-resistors'.
+XSGP GP FS VQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSGN GN FS VQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- floating n-wells to substrate (ps2nw, drawn area um2 and perimeter um) ----
+* Pair wells hold the pair (two fingers) and its four bulk pseudo-resistors: ~8 x 9 um.
+XDWP VSS WP sky130_fd_pr__model__parasitic__diode_ps2nw area=72 perim=36
+XDWN VSS WN sky130_fd_pr__model__parasitic__diode_ps2nw area=72 perim=36
+* Gate pseudo-resistor wells: ~2 x 2.5 um each.
+XDRGAP VSS GP sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRGBP VSS RGP sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRGAN VSS GN sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRGBN VSS RGN sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+
+* ---- tail: four PU units (self-cascode pfet, gate VBP), 0.5 nA x K each ----
+* Lower W/L 0.5/16 in triode under upper 2/4 (16x the W/L): output resistance for PSRR.
+XT1A VDD VBP T1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT1B T1 VBP S VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2A VDD VBP T2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT2B T2 VBP S VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3A VDD VBP T3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT3B T3 VBP S VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4A VDD VBP T4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT4B T4 VBP S VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- self-cascode nfet mirrors, 1:1, pair current to the outputs ----
+* Lower W/L 1/20 (20 um2 for flicker), upper 4/5 (16x): M1's current sinks from OUTP, M2's from OUTN.
+XNI1A NI1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI1B D1 D1 NI1 VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO1A NO1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO1B OUTP D1 NO1 VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNI2A NI2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI2B D2 D2 NI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNO2A NO2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO2B OUTN D2 NO2 VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- output sources: two CU units per output (self-cascode pfet, gate CMC), 0.5 nA each ----
+* CU: lower 0.5/20, upper 2/5, the same unit as the cmfb's CMC diode (1:2 mirror); 20 um2 per
+* output in the lower devices keeps their flicker within the budget.
+XP1AA VDD CMC P1A VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1AB P1A CMC OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1BA VDD CMC P1B VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1BB P1B CMC OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2AA VDD CMC P2A VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP2AB P2A CMC OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2BA VDD CMC P2B VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP2BB P2B CMC OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- estimated wire loads of the drawn core (removed once the layout is extracted) ----
+CWGP GP VSS 2f
+CWGN GN VSS 2f
+CWWP WP VSS 2f
+CWWN WN VSS 2f
+CWOP OUTP VSS 5f
+CWON OUTN VSS 5f
+.ends mibd_ota
