@@ -13,6 +13,7 @@ SIM := build/signoff/habgmc.sim
 .PHONY: datasheet test pytest signoff sim lock clean
 
 datasheet:
+	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise
 	signoff sim $(CONFIG) ac --corner tt --at code=$(CODE)
 	cp -r $(SIM).ac/spec build/datasheet-ac
 	signoff sim $(CONFIG) power --corner tt --at code=$(CODE)

@@ -9,6 +9,9 @@
 .include benches/inc/source.sp
 .include benches/inc/adc.sp
 .param code=8
+* KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
+* operating point at some corners and codes (docs/notes.md); .noise keeps the default solver.
+.options klu
 Vdd0 vdd0 0 {vdd}
 Vrip vdd vdd0 PULSE(-0.01 0.01 0 5n 5n 15.62u 31.25u)
 Virefen irefen 0 1

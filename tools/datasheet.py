@@ -1,0 +1,393 @@
+#!/usr/bin/env python3
+"""The datasheet of habgmc at one trim code, typical corner: docs/datasheet.md and its plots.
+
+Usage (what `make datasheet CODE=N` runs, after the ac, power and noise benches):
+
+    python3 tools/datasheet.py --code N --ac DIR --power DIR --noise DIR --out docs
+
+Each DIR is a copy of a `signoff sim ... --corner tt --at code=N` spec folder:
+
+    DIR/values.csv                 row, where, value, unit, netlist of the run's spec rows
+    DIR/<bench>/<run>/post.log     the post script's `name = value` lines
+    DIR/<bench>/<run>/run.sp       the deck as run; its title names corner, supply, temperature
+    DIR/ac/<run>/ac.raw            the ac bench's sweep (for the response plot)
+
+Every figure in the datasheet is read from these files. A missing folder, file, figure or
+vector, a line that is not `name = number`, a run at another code or corner: a message on
+stderr, exit status 1, and nothing is written.
+
+The noise bench writes only the integrated output noise (no spectrum), so there is no noise
+plot; adding one would need the deck to write its spectrum.
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from habgmc import measure as m  # noqa: E402
+from habgmc.rawfile import RawFileError, plot_named, read_raw  # noqa: E402
+
+CORNER = "tt"                    # the datasheet is the typical corner's
+CODE_MAX = 15                    # four trim pins t0..t3
+F_LO, F_HI = 1.0, 10e3           # plotted span of the response, Hz
+F_REF, F_EDGE, F_STOP = 10.0, 250.0, 2500.0   # gain reference, band edge, stop-band mark
+AGREE_REL = 1e-3                 # ac.raw against post.log: same run, same numbers
+
+# The figures each bench must print, in the datasheet's order: name, label, unit.
+FIGURES = {
+    "ac": [
+        ("gain_db", "Passband gain at 10 Hz", "dB"),
+        ("f3db_hz", "-3 dB frequency (3.01 dB below the 10 Hz gain)", "Hz"),
+        ("atten_db", "Attenuation at 2.5 kHz, relative to the 10 Hz gain", "dB"),
+        ("peak_db", "Peaking above the 10 Hz gain", "dB"),
+    ],
+    "power": [
+        ("supply_na", "Supply current (mean over 10-20 ms of a transient)", "nA"),
+        ("power_nw", "Power", "nW"),
+    ],
+    "noise": [
+        ("vn_uvrms", "Differential output noise, 1-250 Hz", "uVrms"),
+        ("vn_bsim_uvrms", "of which BSIM4 devices (.noise)", "uVrms"),
+        ("vn_pr_uvrms", "of which pseudo-resistor junctions", "uVrms"),
+    ],
+}
+GENERATED = ("docs/datasheet.md", "docs/response_code*.png", "docs/noise_code*.png")
+
+_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
+_TITLE = re.compile(r"^\*\s*run at (\S+), ([0-9.]+) V, (-?[0-9.]+) C\s*$", re.IGNORECASE)
+
+
+class DatasheetError(RuntimeError):
+    """An input of the datasheet is missing or cannot be read."""
+
+
+@dataclass
+class Run:
+    """One bench run: where it ran and what its post script printed."""
+
+    bench: str
+    folder: Path                 # DIR/<bench>/<run>
+    corner: str
+    code: float
+    netlist: str
+    vdd: float
+    temp: float
+    figures: dict[str, float] = field(default_factory=dict)
+
+
+# ---------------------------------------------------------------- reading
+
+def parse_post_log(path: Path, required: list[str]) -> dict[str, float]:
+    """The `name = value` lines of a post.log; every line must be one, every required name there."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no post.log (did the bench's post script run?)")
+    figures: dict[str, float] = {}
+    for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        text = line.strip()
+        if not text:
+            continue
+        hit = _LINE.match(text)
+        if hit is None:
+            raise DatasheetError(f"{path}:{n}: not a 'name = value' line: {text!r}")
+        name, tok = hit.groups()
+        try:
+            value = float(tok)
+        except ValueError:
+            raise DatasheetError(f"{path}:{n}: {name}: {tok!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{n}: {name} is not finite ({tok})")
+        if name in figures:
+            raise DatasheetError(f"{path}:{n}: {name} is printed twice")
+        figures[name] = value
+    missing = [k for k in required if k not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: missing figure(s) {', '.join(missing)}; it has: "
+                             + (", ".join(figures) or "none"))
+    return figures
+
+
+def parse_where(where: str, path: Path) -> tuple[str, dict[str, str]]:
+    """'tt code=8.0' -> ('tt', {'code': '8.0'})."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise DatasheetError(f"{path}: 'where' {where!r} does not start with a corner")
+    params = {}
+    for w in words[1:]:
+        key, eq, val = w.partition("=")
+        if not eq or not key or not val:
+            raise DatasheetError(f"{path}: 'where' {where!r}: {w!r} is not name=value")
+        params[key] = val
+    return words[0], params
+
+
+def read_values(path: Path) -> tuple[str, str]:
+    """The one 'where' and one netlist of a single run's values.csv."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no values.csv")
+    with path.open(newline="") as fh:
+        reader = csv.DictReader(fh)
+        cols = reader.fieldnames or []
+        for col in ("where", "netlist"):
+            if col not in cols:
+                raise DatasheetError(f"{path}: no '{col}' column (columns: {', '.join(cols)})")
+        rows = list(reader)
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    wheres = {(r["where"] or "").strip() for r in rows}
+    nets = {(r["netlist"] or "").strip() for r in rows}
+    if len(wheres) != 1:
+        raise DatasheetError(f"{path}: rows from several runs ({', '.join(sorted(wheres))}); "
+                             "the datasheet takes one run per bench")
+    if len(nets) != 1 or "" in nets:
+        raise DatasheetError(f"{path}: no single netlist ({', '.join(sorted(nets)) or 'empty'})")
+    return wheres.pop(), nets.pop()
+
+
+def read_title(path: Path) -> tuple[str, float, float]:
+    """Corner, supply and temperature from the title line of the deck as run."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no run.sp (the deck as run)")
+    with path.open(errors="replace") as fh:
+        first = fh.readline().strip()
+    hit = _TITLE.match(first)
+    if hit is None:
+        raise DatasheetError(f"{path}:1: title {first!r} is not '* run at CORNER, V V, T C'")
+    return hit.group(1), float(hit.group(2)), float(hit.group(3))
+
+
+def read_run(spec_dir: Path, bench: str, code: int) -> Run:
+    """The single run of `bench` in a copied spec folder, checked to be at CORNER and `code`."""
+    if not spec_dir.is_dir():
+        raise DatasheetError(f"{spec_dir}: no such folder (the {bench} bench's spec copy)")
+    if (spec_dir / "spec").is_dir():
+        raise DatasheetError(f"{spec_dir}: holds a nested 'spec' folder, a second copy over an "
+                             f"old one; remove {spec_dir} and run the {bench} bench again")
+    where, netlist = read_values(spec_dir / "values.csv")
+    corner, params = parse_where(where, spec_dir / "values.csv")
+    if corner != CORNER:
+        raise DatasheetError(f"{spec_dir}: run at corner {corner}, the datasheet is at {CORNER}")
+    if "code" not in params:
+        raise DatasheetError(f"{spec_dir}: run '{where}' names no code")
+    try:
+        run_code = float(params["code"])
+    except ValueError:
+        raise DatasheetError(f"{spec_dir}: code {params['code']!r} is not a number") from None
+    if run_code != code:
+        raise DatasheetError(f"{spec_dir}: run at code {params['code']}, asked for code {code}")
+    bench_dir = spec_dir / bench
+    if not bench_dir.is_dir():
+        raise DatasheetError(f"{bench_dir}: no such folder (not a spec folder of the {bench} bench)")
+    name = where.replace(" ", "_").replace("=", "_")
+    runs = sorted(p.name for p in bench_dir.iterdir() if p.is_dir())
+    if runs != [name]:
+        raise DatasheetError(f"{bench_dir}: expected the one run folder {name}, found: "
+                             + (", ".join(runs) or "none"))
+    folder = bench_dir / name
+    t_corner, vdd, temp = read_title(folder / "run.sp")
+    if t_corner != corner:
+        raise DatasheetError(f"{folder}/run.sp: ran at {t_corner}, values.csv says {corner}")
+    figures = parse_post_log(folder / "post.log", [k for k, _, _ in FIGURES[bench]])
+    return Run(bench, folder, corner, run_code, netlist, vdd, temp, figures)
+
+
+def read_response(ac: Run) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and |H| in dB from ac.raw, H = (v(outp)-v(outn))/(v(psp)-v(psn))."""
+    path = ac.folder / "ac.raw"
+    try:
+        p = plot_named(read_raw(path), "AC Analysis")
+        f = p.vec("frequency").real
+        den = p.vec("v(psp)") - p.vec("v(psn)")
+        num = p.vec("v(outp)") - p.vec("v(outn)")
+    except RawFileError as e:
+        raise DatasheetError(str(e)) from None
+    if np.any(den == 0):
+        raise DatasheetError(f"{path}: v(psp) - v(psn) is zero at some frequency")
+    h = num / den
+    if f[0] > F_LO * (1 + 1e-9) or f[-1] < F_HI * (1 - 1e-9):
+        raise DatasheetError(f"{path}: sweep {f[0]:.4g} to {f[-1]:.4g} Hz does not span "
+                             f"{F_LO:g} Hz to {F_HI:g} Hz")
+    db = 20 * np.log10(np.abs(h))
+    # The same run as post.log: its figures again from this file.
+    try:
+        again = {"gain_db": m.gain_db_at(f, h, F_REF), "f3db_hz": m.f3db(f, h, F_REF),
+                 "atten_db": m.atten_db(f, h, F_STOP, F_REF)}
+    except m.MeasureError as e:
+        raise DatasheetError(f"{path}: {e}") from None
+    for k, v in again.items():
+        printed = ac.figures[k]
+        if abs(v - printed) > AGREE_REL * max(abs(printed), 1e-3):
+            raise DatasheetError(f"{path}: {k} from ac.raw is {v:.6g}, post.log says "
+                                 f"{printed:.6g}: not the same run")
+    return f, db
+
+
+# ---------------------------------------------------------------- provenance
+
+def git_commit() -> str:
+    """Short commit of the sources, '+changes' if tracked files differ from it."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+
+    inside = git("rev-parse", "--is-inside-work-tree")
+    if inside.returncode != 0 or inside.stdout.strip() != "true":
+        raise DatasheetError(f"{ROOT}: not a git work tree: {inside.stderr.strip()}")
+    head = git("rev-parse", "--short", "--verify", "-q", "HEAD")
+    commit = head.stdout.strip() if head.returncode == 0 else "no commit yet"
+    # Tracked changes, leaving out this tool's own outputs.
+    status = git("status", "--porcelain", "--", ".", *[f":(exclude,glob){g}" for g in GENERATED])
+    if status.returncode != 0:
+        raise DatasheetError(f"git status failed: {status.stderr.strip()}")
+    changed = [ln for ln in status.stdout.splitlines() if ln and not ln.startswith("??")]
+    return commit + ("+changes" if changed else "")
+
+
+# ---------------------------------------------------------------- writing
+
+def plot_response(f, db, ac: Run, code: int, out: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    g = ac.figures["gain_db"]
+    f3 = ac.figures["f3db_hz"]
+    keep = (f >= F_LO * (1 - 1e-9)) & (f <= F_HI * (1 + 1e-9))
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    ax.semilogx(f[keep], db[keep], color="C0", lw=1.6, label="|H|")
+    try:
+        at_edge = m.gain_db_at(f, 10 ** (db / 20), F_EDGE)
+    except m.MeasureError as e:
+        raise DatasheetError(f"{ac.folder / 'ac.raw'}: {e}") from None
+    at_stop = g - ac.figures["atten_db"]
+    ax.axvline(F_EDGE, color="0.45", ls="--", lw=0.9)
+    ax.axvline(F_STOP, color="0.45", ls="--", lw=0.9)
+    ax.plot([f3], [g - m.HALF_POWER_DB], "D", mfc="none", mec="C1", mew=1.6, ms=9,
+            label=f"-3 dB: {f3:.1f} Hz")
+    ax.plot([F_EDGE], [at_edge], "o", color="C2", ms=4, zorder=5,
+            label=f"250 Hz: {at_edge:.2f} dB")
+    ax.plot([F_STOP], [at_stop], "s", color="C3", ms=5, zorder=5,
+            label=f"2.5 kHz: {at_stop:.1f} dB ({ac.figures['atten_db']:.1f} dB below 10 Hz)")
+    # Inset: the pass band to just past the edge, where peaking and the -3 dB point show.
+    band = (f >= F_REF * (1 - 1e-9)) & (f <= 2 * F_EDGE)
+    ins = ax.inset_axes([0.08, 0.38, 0.42, 0.4])
+    ins.semilogx(f[band], db[band], color="C0", lw=1.4)
+    ins.plot([f3], [g - m.HALF_POWER_DB], "D", mfc="none", mec="C1", mew=1.4, ms=7)
+    ins.plot([F_EDGE], [at_edge], "o", color="C2", ms=4, zorder=5)
+    ins.axhline(g - m.HALF_POWER_DB, color="C1", ls=":", lw=0.9)
+    ins.axvline(F_EDGE, color="0.45", ls="--", lw=0.9)
+    ins.set_xlim(F_REF, 2 * F_EDGE)
+    ins.set_ylim(g - 6.0, g + max(1.0, ac.figures["peak_db"] + 0.5))
+    ins.set_title(f"pass band (peaking {ac.figures['peak_db']:.2f} dB)", fontsize=8)
+    ins.tick_params(labelsize=7)
+    ins.grid(True, which="both", color="0.88", lw=0.5)
+    ax.set_xlim(F_LO, F_HI)
+    lo = max(float(np.min(db[keep])), g - 160.0)
+    ax.set_ylim(10 * math.floor((lo - 5) / 10), 10 * math.ceil((g + 5) / 10))
+    ax.set_xlabel("Frequency (Hz)")
+    ax.set_ylabel("|H| (dB)")
+    ax.set_title(f"habgmc response, code {code}, {ac.corner} {ac.vdd:g} V {ac.temp:g} C "
+                 f"({ac.netlist})")
+    ax.grid(True, which="major", color="0.8", lw=0.7)
+    ax.grid(True, which="minor", color="0.92", lw=0.5)
+    ax.legend(loc="lower left", fontsize=9)
+    fig.tight_layout()
+    tmp = out.with_name(out.name + ".tmp")
+    fig.savefig(tmp, format="png", dpi=100)
+    plt.close(fig)
+    os.replace(tmp, out)
+
+
+def fmt(v: float) -> str:
+    return f"{v:.4g}"
+
+
+def datasheet_md(code: int, runs: dict[str, Run], commit: str, plot_name: str) -> str:
+    ac = runs["ac"]
+    lines = [
+        f"Generated by tools/datasheet.py from `make datasheet CODE={code}`: do not edit by hand.",
+        "",
+        f"# habgmc datasheet: trim code {code}, typical corner",
+        "",
+        "Fully differential fifth-order Butterworth anti-alias low-pass filter, 250 Hz, on SKY130. "
+        f"Each figure is from its bench's run at trim code {code}, corner {ac.corner} "
+        f"({ac.vdd:g} V, {ac.temp:g} C), the ADC's sampling capacitors in track; "
+        "each row names the run.",
+        "",
+        "| Figure | Value | Unit | Bench | Corner | Netlist | Code | Commit |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for bench, rows in FIGURES.items():
+        r = runs[bench]
+        for key, label, unit in rows:
+            lines.append(f"| {label} | {fmt(r.figures[key])} | {unit} | {bench} | "
+                         f"{r.corner} ({r.vdd:g} V, {r.temp:g} C) | {r.netlist} | "
+                         f"{r.code:g} | {commit} |")
+    lines += [
+        "",
+        "The output noise is sqrt(BSIM4^2 + pseudo-resistor^2): .noise leaves out the junction "
+        "noise of the pseudo-resistors, which the noise bench adds (habgmc design review, R7).",
+        "",
+        "## Response",
+        "",
+        f"![Differential response at code {code}]({plot_name})",
+        "",
+        "`H = (v(outp) - v(outn)) / (v(psp) - v(psn))`, 1 Hz to 10 kHz: the 250 Hz band edge, "
+        "the 2.5 kHz attenuation mark and the -3 dB point; the inset is the pass band.",
+        "",
+        "## Noise spectrum",
+        "",
+        "Not plotted: the noise bench writes only the integrated output noise.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def build(code: int, dirs: dict[str, Path], out: Path) -> tuple[Path, Path]:
+    if not 0 <= code <= CODE_MAX:
+        raise DatasheetError(f"code {code} is outside 0..{CODE_MAX} (four trim pins)")
+    runs = {bench: read_run(dirs[bench], bench, code) for bench in FIGURES}
+    f, db = read_response(runs["ac"])
+    commit = git_commit()
+    if not out.is_dir():
+        raise DatasheetError(f"{out}: no such folder for the datasheet")
+    png = out / f"response_code{code}.png"
+    md = out / "datasheet.md"
+    plot_response(f, db, runs["ac"], code, png)
+    tmp = md.with_name(md.name + ".tmp")
+    tmp.write_text(datasheet_md(code, runs, commit, png.name))
+    os.replace(tmp, md)
+    return md, png
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--code", type=int, required=True, help="trim code of the runs")
+    ap.add_argument("--ac", type=Path, required=True, help="spec folder of the ac run")
+    ap.add_argument("--power", type=Path, required=True, help="spec folder of the power run")
+    ap.add_argument("--noise", type=Path, required=True, help="spec folder of the noise run")
+    ap.add_argument("--out", type=Path, required=True, help="folder for datasheet.md and plots")
+    a = ap.parse_args(argv)
+    try:
+        md, png = build(a.code, {"ac": a.ac, "power": a.power, "noise": a.noise}, a.out)
+    except DatasheetError as e:
+        print(f"datasheet: error: {e}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {md} and {png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
