@@ -1,14 +1,18 @@
 * qfg: the quasi-floating nodes of the five OTAs in place (design review R5, R6).
 * Operating point: for each well, its margin over the pair's common source (V_well - V_S, must stay
 * >= 0.1 V: vws_min_mv, the least of ten), and the conductance of its four bulk pseudo-resistors
-* (sum of their junction gbd: op probes of the schematic's XRB devices).
-* AC, 0.1 mHz to 100 Hz: a 1 A AC current injected at each well and each summing gate (a bench
-* source on the inner net, one at a time) gives the node's impedance Z(f) in place. Its corner
-* (phase of Z at -45 deg: G = wC) is the network's high-pass corner; f_bulk_hz and f_gate_hz are
-* the highest of the ten wells and of the ten gates, f_low_hz the higher of the two (R6: gate
-* <= 0.1 Hz, bulk <= 0.4 Hz at 70 C). eta, the DC input weight of a well: the share of the well's
-* DC conductance that leads to its inputs, G_pr Re(Z(0.1 mHz)) (R5: ~1 when the pseudo-resistors
-* hold the well, -> 0 when leakage does); the least of ten. Post: benches/post/qfg.py.
+* (junction gbd plus channel gds of each: op probes of the schematic's XRB devices; their source is
+* tied to their body, so gbs carries nothing).
+* AC, 0.1 mHz to 100 Hz: a 1 A AC current injected in common mode into both wells of one OTA, then
+* into both of its summing gates (bench sources on the inner nets, one OTA and one pair at a time),
+* gives each node's impedance Z(f) in place. Common mode, because a differential injection is
+* taken up by the ladder's own loop (the wells and gates are its summing points), which hides the
+* network; the common mode sees only the network, the output common mode being held by the cmfb.
+* Its corner (phase of Z at -45 deg: G = wC) is the network's high-pass corner; f_bulk_hz and
+* f_gate_hz are the highest of the ten wells and of the ten gates, f_low_hz the higher of the two
+* (R6: gate <= 0.1 Hz, bulk <= 0.4 Hz at 70 C). eta, the DC input weight of a well: the share of
+* the well's DC conductance that leads to its inputs, G_pr Re(Z(0.1 mHz)) (R5: ~1 when the
+* pseudo-resistors hold the well, -> 0 when leakage does); the least of ten. Post: benches/post/qfg.py.
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp
@@ -58,19 +62,22 @@ foreach k 1 2 3 4 5
     let vws{$s}{$k} = v(x1.xcore.xota{$k}.w{$s}) - v(x1.xcore.xota{$k}.s)
     let gpr{$s}{$k} = 0
     foreach i 1 2 3 4
-      let gpr{$s}{$k} = gpr{$s}{$k} + @m.x1.xcore.xota{$k}.xrb{$i}{$s}.msky130_fd_pr__pfet_01v8[gbd]
+      let gpr{$s}{$k} = gpr{$s}{$k} + @m.x1.xcore.xota{$k}.xrb{$i}{$s}.msky130_fd_pr__pfet_01v8[gbd] + @m.x1.xcore.xota{$k}.xrb{$i}{$s}.msky130_fd_pr__pfet_01v8[gds]
     end
   end
 end
 write qfg_op.raw vwsp1 vwsn1 vwsp2 vwsn2 vwsp3 vwsn3 vwsp4 vwsn4 vwsp5 vwsn5 gprp1 gprn1 gprp2 gprn2 gprp3 gprn3 gprp4 gprn4 gprp5 gprn5
 set appendwrite
 foreach k 1 2 3 4 5
-  foreach n wp wn gp gn
-    alter i{$n}{$k} ac = 1
+  foreach n w g
+    alter i{$n}p{$k} ac = 1
+    alter i{$n}n{$k} ac = 1
     ac dec 10 0.1m 100
-    let z = v(x1.xcore.xota{$k}.{$n})
-    write qfg_z.raw z
-    alter i{$n}{$k} ac = 0
+    let zp = v(x1.xcore.xota{$k}.{$n}p)
+    let zn = v(x1.xcore.xota{$k}.{$n}n)
+    write qfg_z.raw zp zn
+    alter i{$n}p{$k} ac = 0
+    alter i{$n}n{$k} ac = 0
   end
 end
 .endc

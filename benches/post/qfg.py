@@ -1,8 +1,8 @@
 """qfg bench: corners of the pseudo-resistor networks, well margins and DC input weights.
 
 qfg_op.raw: vws{s}{k} (V_well - V_S) and gpr{s}{k} (bulk pseudo-resistor conductance, S) for OTA
-k = 1-5, side s = p, n. qfg_z.raw: 20 AC plots of the node impedance z (V per A injected) at wp,
-wn, gp, gn of OTA 1, then OTA 2, ... (the deck's loop order).
+k = 1-5, side s = p, n. qfg_z.raw: 10 AC plots, zp and zn (V per A injected in common mode into both
+nodes) at the wells, then at the gates, of OTA 1, then OTA 2, ... (the deck's loop order).
 """
 import sys
 from pathlib import Path
@@ -30,24 +30,24 @@ def corner_hz(freq, z):
 def run():
     op = plots("qfg_op.raw")[0]
     zs = plots("qfg_z.raw")
-    if len(zs) != 20:
-        raise BenchError(f"qfg_z.raw holds {len(zs)} plots, the deck writes 20")
+    if len(zs) != 10:
+        raise BenchError(f"qfg_z.raw holds {len(zs)} plots, the deck writes 10")
     vws, eta, f_bulk, f_gate = [], [], [], []
     idx = 0
     for k in range(1, 6):
-        for node in ("wp", "wn", "gp", "gn"):
+        for net in ("w", "g"):
             p = zs[idx]
             idx += 1
             f = p.vec("frequency").real
-            z = p.vec("v(z)" if "v(z)" in p.vectors else "z")
-            fc = corner_hz(f, z)
-            if node[0] == "w":
-                s = node[1]
-                f_bulk.append(fc)
-                vws.append(float(op.vec(f"vws{s}{k}").real[0]))
-                eta.append(float(op.vec(f"gpr{s}{k}").real[0]) * float(z[0].real))
-            else:
-                f_gate.append(fc)
+            for s in ("p", "n"):
+                z = p.vec(f"v(z{s})" if f"v(z{s})" in p.vectors else f"z{s}")
+                fc = corner_hz(f, z)
+                if net == "w":
+                    f_bulk.append(fc)
+                    vws.append(float(op.vec(f"vws{s}{k}").real[0]))
+                    eta.append(float(op.vec(f"gpr{s}{k}").real[0]) * float(z[0].real))
+                else:
+                    f_gate.append(fc)
     emit(f_low_hz=max(max(f_bulk), max(f_gate)), f_gate_hz=max(f_gate), f_bulk_hz=max(f_bulk),
          vws_min_mv=1e3 * min(vws), eta=min(eta))
 
