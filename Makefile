@@ -2,6 +2,8 @@
 #   make datasheet CODE=8   the filter's response and figures at that trim code, typical corner
 #   make test               the project's tests and the whole sign-off run
 #   make sim BENCH=ac CORNER=tt   one bench at one corner while designing
+#   make results COMMIT=abc1234   README's table of results from the last whole sign-off run,
+#                                 made at that commit
 
 CODE ?= 8
 BENCH ?= ac
@@ -10,7 +12,7 @@ PYTHON ?= python3
 CONFIG := signoff/habgmc.toml
 SIM := build/signoff/habgmc.sim
 
-.PHONY: datasheet test pytest signoff sim lock clean
+.PHONY: datasheet test pytest signoff sim results clean
 
 datasheet:
 	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise
@@ -35,8 +37,9 @@ signoff:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
+results:
+	@test -n "$(COMMIT)" || { echo "make results: name the commit of the run, COMMIT=..." >&2; exit 1; }
+	$(PYTHON) tools/results.py --spec build/signoff/habgmc/spec --commit $(COMMIT)
 
 clean:
 	rm -rf build

@@ -1,4 +1,6 @@
-# Datasheet cases
+# Cases of the document generators (datasheet, results table)
+
+## Datasheet cases
 
 Inputs of `tools/datasheet.py` as signoff and the ac bench write them, for `test_datasheet.py`.
 The good ones are copied from a run of `signoff sim signoff/habgmc.toml ac --corner tt --at code=8`
@@ -11,3 +13,15 @@ The good ones are copied from a run of `signoff sim signoff/habgmc.toml ac --cor
 | datasheet_ac_run.sp | the title line of the deck as run | give tt, 1.8 V, 27 C |
 | datasheet_missing_figure_post.log | the good post.log without f3db_hz | fail: missing figure f3db_hz |
 | datasheet_garbled_post.log | `atten_db 62.3856` (no `=`) | fail: not a 'name = value' line, at line 2 |
+
+## Results-table cases
+
+Inputs of `tools/results.py`, for `test_results.py`. The good ones are the spec/values.csv and
+spec/table.md of a run of `signoff sim signoff/habgmc.toml qfg --corner tt --at temp=70`
+(schematic, commit ddf4477); the damaged one is the good table cut and edited by hand.
+
+| File | Content | Writer must |
+|---|---|---|
+| results_values.csv | seven figures of five qfg rows at tt, 70 C | give each row's tt cell, not run at the other corners |
+| results_table.md | the run's table of those rows | take limit and status from it |
+| results_garbled_table.md | the first row only, then a row with three cells of eight | fail: 3 cells, the header has 8 |
