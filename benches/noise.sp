@@ -9,10 +9,14 @@
 *    a 1 A AC current at the node (a bench source on the inner net) to get the transfer impedance
 *    H(f) to the differential output. The post script (benches/post/noise.py) adds
 *    S = 2 q |I| + 4 k T g per junction (exact for a junction at zero or reverse bias, an upper
-*    bound under forward bias), as the Norton sum at the node (series junctions of the gate chain
-*    combined as series conductances), times |H|^2, integrated over 1 to 250 Hz: vn_pr_uvrms.
-*    vn_uvrms = sqrt(vn_bsim^2 + vn_pr^2).
-* Probe names are the schematic's devices (XRB*, XRGA*, XRGB* in mibd_ota).
+*    bound under forward bias), as the Norton sum at the node (the junctions of each series chain
+*    combined as series conductances: S_j (G/g_j)^2, G the chain's), times |H|^2, integrated over
+*    1 to 250 Hz: vn_pr_uvrms. vn_uvrms = sqrt(vn_bsim^2 + vn_pr^2). The n-well diodes of the
+*    floating wells are kit diodes, whose shot noise .noise already counts in vn_bsim.
+* Probe names are the schematic's devices (mibd_ota): per input i and side s the bulk chain
+* XRB{i}{s}A (input side), XRB{i}{s}B (well side), each conducting through its drain junction;
+* per side the gate chain XRGA (gate side), XRGB, XRGC (VQ side), each through its source junction.
+* The op values are written per OTA, one plot each (noise_op.raw, 5 plots).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp
@@ -59,20 +63,22 @@ setplot noise2
 let vn_bsim = onoise_total
 write noise_bsim.raw vn_bsim
 op
+set appendwrite
 foreach k 1 2 3 4 5
   foreach s p n
     foreach i 1 2 3 4
-      let gb{$i}{$s}{$k} = @m.x1.xcore.xota{$k}.xrb{$i}{$s}.msky130_fd_pr__pfet_01v8[gbd]
-      let ib{$i}{$s}{$k} = @m.x1.xcore.xota{$k}.xrb{$i}{$s}.msky130_fd_pr__pfet_01v8[ibd]
+      let gba{$i}{$s} = @m.x1.xcore.xota{$k}.xrb{$i}{$s}a.msky130_fd_pr__pfet_01v8_lvt[gbd]
+      let iba{$i}{$s} = @m.x1.xcore.xota{$k}.xrb{$i}{$s}a.msky130_fd_pr__pfet_01v8_lvt[ibd]
+      let gbb{$i}{$s} = @m.x1.xcore.xota{$k}.xrb{$i}{$s}b.msky130_fd_pr__pfet_01v8_lvt[gbd]
+      let ibb{$i}{$s} = @m.x1.xcore.xota{$k}.xrb{$i}{$s}b.msky130_fd_pr__pfet_01v8_lvt[ibd]
     end
-    let ga{$s}{$k} = @m.x1.xcore.xota{$k}.xrga{$s}.msky130_fd_pr__pfet_01v8[gbs]
-    let ia{$s}{$k} = @m.x1.xcore.xota{$k}.xrga{$s}.msky130_fd_pr__pfet_01v8[ibs]
-    let gc{$s}{$k} = @m.x1.xcore.xota{$k}.xrgb{$s}.msky130_fd_pr__pfet_01v8[gbs]
-    let ic{$s}{$k} = @m.x1.xcore.xota{$k}.xrgb{$s}.msky130_fd_pr__pfet_01v8[ibs]
+    foreach d a b c
+      let gg{$d}{$s} = @m.x1.xcore.xota{$k}.xrg{$d}{$s}.msky130_fd_pr__pfet_01v8_lvt[gbs]
+      let ig{$d}{$s} = @m.x1.xcore.xota{$k}.xrg{$d}{$s}.msky130_fd_pr__pfet_01v8_lvt[ibs]
+    end
   end
+  write noise_op.raw gba1p iba1p gbb1p ibb1p gba2p iba2p gbb2p ibb2p gba3p iba3p gbb3p ibb3p gba4p iba4p gbb4p ibb4p ggap igap ggbp igbp ggcp igcp gba1n iba1n gbb1n ibb1n gba2n iba2n gbb2n ibb2n gba3n iba3n gbb3n ibb3n gba4n iba4n gbb4n ibb4n ggan igan ggbn igbn ggcn igcn
 end
-write noise_op.raw gb1p1 gb2p1 gb3p1 gb4p1 gb1n1 gb2n1 gb3n1 gb4n1 ib1p1 ib2p1 ib3p1 ib4p1 ib1n1 ib2n1 ib3n1 ib4n1 gap1 gan1 iap1 ian1 gcp1 gcn1 icp1 icn1 gb1p2 gb2p2 gb3p2 gb4p2 gb1n2 gb2n2 gb3n2 gb4n2 ib1p2 ib2p2 ib3p2 ib4p2 ib1n2 ib2n2 ib3n2 ib4n2 gap2 gan2 iap2 ian2 gcp2 gcn2 icp2 icn2 gb1p3 gb2p3 gb3p3 gb4p3 gb1n3 gb2n3 gb3n3 gb4n3 ib1p3 ib2p3 ib3p3 ib4p3 ib1n3 ib2n3 ib3n3 ib4n3 gap3 gan3 iap3 ian3 gcp3 gcn3 icp3 icn3 gb1p4 gb2p4 gb3p4 gb4p4 gb1n4 gb2n4 gb3n4 gb4n4 ib1p4 ib2p4 ib3p4 ib4p4 ib1n4 ib2n4 ib3n4 ib4n4 gap4 gan4 iap4 ian4 gcp4 gcn4 icp4 icn4 gb1p5 gb2p5 gb3p5 gb4p5 gb1n5 gb2n5 gb3n5 gb4n5 ib1p5 ib2p5 ib3p5 ib4p5 ib1n5 ib2n5 ib3n5 ib4n5 gap5 gan5 iap5 ian5 gcp5 gcn5 icp5 icn5
-set appendwrite
 foreach k 1 2 3 4 5
   foreach n wp wn gp gn
     alter i{$n}{$k} ac = 1

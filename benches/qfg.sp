@@ -1,8 +1,9 @@
 * qfg: the quasi-floating nodes of the five OTAs in place (design review R5, R6).
 * Operating point: for each well, its margin over the pair's common source (V_well - V_S, must stay
-* >= 0.1 V: vws_min_mv, the least of ten), and the conductance of its four bulk pseudo-resistors
-* (junction gbd plus channel gds of each: op probes of the schematic's XRB devices; their source is
-* tied to their body, so gbs carries nothing).
+* >= 0.1 V: vws_min_mv, the least of ten), and the conductance of its four bulk pseudo-resistor
+* chains (each chain two devices in series, XRB{i}{s}A and XRB{i}{s}B of the schematic; each
+* device's junction gbd plus channel gds, op probes; their source is tied to their body, so gbs
+* carries nothing; the two combined as series conductances).
 * AC, 0.1 mHz to 100 Hz: a 1 A AC current injected in common mode into both wells of one OTA, then
 * into both of its summing gates (bench sources on the inner nets, one OTA and one pair at a time),
 * gives each node's impedance Z(f) in place. Common mode, because a differential injection is
@@ -62,7 +63,9 @@ foreach k 1 2 3 4 5
     let vws{$s}{$k} = v(x1.xcore.xota{$k}.w{$s}) - v(x1.xcore.xota{$k}.s)
     let gpr{$s}{$k} = 0
     foreach i 1 2 3 4
-      let gpr{$s}{$k} = gpr{$s}{$k} + @m.x1.xcore.xota{$k}.xrb{$i}{$s}.msky130_fd_pr__pfet_01v8[gbd] + @m.x1.xcore.xota{$k}.xrb{$i}{$s}.msky130_fd_pr__pfet_01v8[gds]
+      let ga = @m.x1.xcore.xota{$k}.xrb{$i}{$s}a.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.x1.xcore.xota{$k}.xrb{$i}{$s}a.msky130_fd_pr__pfet_01v8_lvt[gds]
+      let gb = @m.x1.xcore.xota{$k}.xrb{$i}{$s}b.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.x1.xcore.xota{$k}.xrb{$i}{$s}b.msky130_fd_pr__pfet_01v8_lvt[gds]
+      let gpr{$s}{$k} = gpr{$s}{$k} + ga*gb/(ga+gb)
     end
   end
 end

@@ -1,8 +1,9 @@
 * ripple: in-band output shift under supply ripple. VDD carries a 20 mV peak-to-peak, 32 kHz
 * square (5 ns edges) around its corner value, as the radio and the MCU leave it. Two transients
-* from the operating point, 20 ms each, with and without the ripple, no input signal, ADC in track;
-* shift_uv is the mean difference of the differential output at the pins over 15 to 20 ms (160
-* whole ripple periods), and inband_uv its rms below 250 Hz (post: benches/post/ripple.py).
+* from the operating point, 12 ms each, with and without the ripple, no input signal, ADC in track;
+* shift_uv is the mean difference of the differential output at the pins over 7 to 12 ms (160
+* whole ripple periods, after the ladder and cmfb loops have settled), and inband_uv its rms
+* below 250 Hz (post: benches/post/ripple.py).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp
@@ -28,10 +29,10 @@ XADCP vdd outp sp clk clkb rst rstb vref adc_side
 XADCN vdd outn sn clk clkb rst rstb vref adc_side
 .save v(outp) v(outn) v(vdd)
 .control
-tran 1u 20m 0 1u
+tran 1u 12m 0 1u
 write ripple_with.raw
 alter @vrip[pulse] = [ 0 0 0 5n 5n 15.62u 31.25u ]
-tran 1u 20m 0 1u
+tran 1u 12m 0 1u
 write ripple_without.raw
 .endc
 .end

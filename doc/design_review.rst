@@ -32,10 +32,15 @@ pseudo-resistor between a gate and VQ, its own gate pulled to VSS by FSET, sees 
 about VQ, so it stays nearly off, and after a supply ramp the gates, lifted by their input
 capacitors, would drain to VQ in minutes.
 
-Now: each summing gate has an nfet_01v8 switch to VQ (W/L 0.42/4), driven from FSET through the
+Now: each summing gate has a thick-oxide nfet_g5v0d10v5 switch to VQ (W/L 0.42/4; its drain
+junction leaks less at 70 C than the thin-oxide device's), driven from FSET through the
 new mibd_ota port FS, beside the pfet pseudo-resistors; VPR still drives the bulk and gate
-pseudo-resistors. The func bench shows the gates and wells settled within 5 mV after FSET
-(t_settle_ms; project row fast_settle).
+pseudo-resistors. VQ itself, a follower with a 0.5 nA sink, could not take back the charge of ten
+lifted gates (some 12 pF) within FSET, so bias_trim adds a diode-connected nfet on VQ that FSET
+switches in and that draws nothing while FSET is low. The func bench prints when the gates and
+wells have come within 5 mV of their values at the end of the run (t_settle_ms; project row
+fast_settle); at 70 C they still drift afterwards toward their own DC levels, which leakage sets
+some tens of mV from the FSET targets (signoff/pending).
 
 Case 3: releasing FSET with a signal present stores an offset
 -------------------------------------------------------------
@@ -47,7 +52,10 @@ state, and it decays only through the pseudo-resistors in cutoff (seconds to min
 Shortest run: func at tt with FSET falling at the crest of the 50 Hz tone, before the fix:
 offset_mv = -42.3 (schematic, bias and buffer as stand-ins then).
 
-Now: the leaf cell ``in_switch`` parts OTA1's signal inputs from the pins and holds them at VCM
-while FSET is high (transmission gates of nfet_01v8 and pfet_01v8), and joins them again once VPR has turned the
-pseudo-resistors off. The func bench releases FSET at a crest of the tone and prints offset_mv;
-the project row offset holds it within +-5 mV.
+Now: the leaf cell ``in_switch`` parts OTA1's signal inputs from the pins while FSET is high and
+joins them to each other (transmission gates of nfet_01v8 and pfet_01v8), so the ladder settles
+onto a zero differential input; they rejoin the pins once VPR has turned the pseudo-resistors
+off. They are not held at VCM, as first built: through OTA1's conducting bulk pseudo-resistors
+that tied VCM to the ladder nodes whose common mode the cmfbs hold against it, and VCM sagged
+some 45 mV for the whole of FSET (docs/notes.md). The func bench releases FSET at a crest of the
+tone and prints offset_mv; the project row offset holds it within +-5 mV.

@@ -9,6 +9,15 @@
 *       The DAC is binary: 1, 2, 4, 8 unit devices, each group switched at its
 *       sources, so every weight is an exact count of identical units (monotonic).
 * VQ    PTAT level: VQ = VGS(Na, dense diode) - VGS(Nb, sparse follower), ~0.15 V.
+*       Nb sinks no more than its sink (~0.5 nA), and while FSET is high VQ holds the ten summing
+*       gates, ~12 pF with their C_G, that the ladder's common mode has lifted at power-up
+*       (~12 pC to take back). With the sink alone the gates were still 0.2 to 0.4 V above VQ
+*       when FSET fell (func bench, tt, ff_hot; docs/notes.md). So while FSET is high a
+*       diode-connected nfet on VQ takes the charge while VQ is far above its level (10 nA at
+*       0.4 V at 27 C, 2 nA at 0 C ss). At VQ it still draws 13 pA at 27 C and 0.3 nA at 70 C ff,
+*       where it puts VQ ~10 mV low while FSET is high; the gates keep that level when FSET
+*       falls (no step), a few mV nearer the level their own leakage takes them to. It draws
+*       nothing while FSET is low.
 * VCM   VCM = Z + VSG(P1), Z = VGS(Na) - VGS(Nc) (Nc sparsest).
 *       A replica of the OTA pair device (pfet W=10 L=2, well at VCM, 1 nA x K)
 *       follows VQ, so its source (srep, where the OTA pair's sources sit) lands
@@ -20,7 +29,7 @@
 * VPR   CMOS inverter of FSET: FSET low -> VPR = VDD (pseudo-resistors off),
 *       FSET high -> VPR = VSS (they conduct). No static current.
 * Current at 1.8 V, 27 C, tt, CODE 8: IREF 2 + DAC 2.5 + VCM 1 + replica 1
-*       + Na 0.5 + VQ sink 0.5 + Z sink 0.07 = about 7.6 nA.
+*       + Na 0.5 + VQ sink 0.5 + Z sink 0.07 = about 7.6 nA (FSET low).
 *
 .subckt bias_trim VDD VSS IREF T0 T1 T2 T3 FSET VBP VQ VCM VBN VPR
 
@@ -127,6 +136,11 @@ XMQC VQ IREF nq VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 XMNC VDD x z VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ sparsest follower (W/L 80, ~70 pA): Z = VGS(Na) - VGS(Nc) ~0.26 V
 XMZL nz IREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Z sink ~70 pA: low current keeps Nc sparse
 XMZC z IREF nz VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* --- VQ while FSET is high (fast settle): a switched clamp that sinks the gates' charge
+XMKS VQ FSET kq VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamp switch, on while FSET is high; L=2 for < 1 pA off at 70 C
+XMKD kq kq VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamp diode: W/L 2 gives ~1 uA at 0.6 V, 2 to 10 nA at 0.4 V, 13 pA (tt) to 0.3 nA (ff, 70 C) at VQ
+XMKG kq VPR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds kq at VSS while FSET is low: no node floats on pA (the 0 C operating point failed without it)
 
 * --- VCM follower and pair replica (each pfet in its own n-well at VCM)
 XMP1A p1a z VCM VCM sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ P1 = three in series (L=60 in all), 24x the replica's density: VCM = Z + VSG ~1.15 to 1.2 V

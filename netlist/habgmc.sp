@@ -36,8 +36,8 @@ XCORE VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET CM1 CM2 CM3 CM4 CM5 CM
 * ---- bias ----
 XBIAS VDDB VSS IREF T0 T1 T2 T3 FSET VBP VQ VCM VBN VPR bias_trim
 
-* ---- input switches: OTA1's signal inputs SP, SN follow the pins, or VCM while FSET is high ----
-XSW VDD VSS INP INN SP SN VCM FSET VPR in_switch
+* ---- input switches: OTA1's signal inputs SP, SN follow the pins, or are joined while FSET is high ----
+XSW VDD VSS INP INN SP SN FSET VPR in_switch
 
 * ---- the five integrators: OTA (unit inputs 1..4 as P N pairs), its cmfb ----
 *     VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS

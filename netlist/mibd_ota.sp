@@ -5,12 +5,16 @@
 * g_m,unit = (C_G/C_SigmaG) gm + (C_B/C_SigmaB) gmb; G (current out of OUTP per volt of differential
 * input on one unit) = g_m,unit / 2 with the 1:1 mirrors (design review R1).
 * Units 1-4 are drawn identically, so the feedback-to-forward weight ratio rho is 1 (R4).
-* DC: each gate is held at VQ by two pfet pseudo-resistors in series (each in its own floating well
-* tied to its gate-side terminal), each well at the mean of its four inputs by one pfet
-* pseudo-resistor per input (body on the well). All pseudo-resistor gates are on VPR: VDD (cut
-* off) in operation, VSS while FSET is high. The pfet gate network cannot conduct from a gate near
-* VQ (its VSG would be about VQ, some 0.2 V), so FS (FSET) also closes one long nfet switch from
-* each gate to VQ (second review of the plan, case 2).
+* DC: each gate is held at VQ by three pfet_01v8_lvt pseudo-resistors in series (each in its own
+* floating well tied to its gate-side terminal), each well at the mean of its four inputs by two
+* pfet_01v8_lvt pseudo-resistors in series per input. All pseudo-resistor gates are on VPR: VDD
+* (cut off) in operation, VSS while FSET is high. Cut off, they conduct through junctions, and at
+* 70 C each network also carries the leakage of its node (the pair well's diode and the pair's
+* source junction at the well; the switch drain and the gate well's diode at the gate), which
+* forward biases those junctions and sets a floor under their conductance of I/(n UT) (R6, R7).
+* The pfet gate network cannot conduct from a gate near VQ (its VSG would be about VQ, some
+* 0.2 V), so FS (FSET) also closes one long thick-oxide nfet switch from each gate to VQ (second
+* review of the plan, case 2).
 * Operating point (tt, CODE 8): 1 nA per pair device, tail 2 nA, outputs sourced 1 nA each by the
 * CMC-driven pfets, wells at VCM ~1.2 V, pair source ~0.15 V below the wells (R5), gates at VQ.
 * Every floating n-well carries the kit's n-well-to-substrate diode (ps2nw) with its drawn area and
@@ -50,39 +54,75 @@ XCB4N WN I4N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XM1 D1 GP S WP sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 XM2 D2 GN S WN sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 
-* ---- bulk pseudo-resistors: input to well, body on the well, gate on VPR ----
-* Minimum W 0.42, L 1: off (VSG = -0.6 V), they conduct through the input diffusion's junction to
-* the well, ~50 TOhm at 27 C and ~0.5 TOhm at 70 C ff each; on (VPR low) they join input and well.
-XRB1P I1P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB2P I2P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB3P I3P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB4P I4P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB1N I1N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB2N I2N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB3N I3N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB4N I4N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- bulk pseudo-resistors: input to well, two pfet_01v8_lvt in series per input ----
+* Off (VPR = VDD, VSG ~ -0.9 V) each device conducts only through its drain diffusion's junction
+* to its well: the input-side device (A) in its own well tied to the middle node RB, the well-side
+* device (B) in the pair well (body on WP). Both junctions are forward in the direction that feeds
+* the pair well's leakage, and two in series halve the chain's conductance and its noise (R6, R7).
+* lvt: its sidewall saturation current density is 5.6x lower than pfet_01v8's (jsws 1.45e-10
+* against 8.04e-10 A/m, area term the same), and the sidewall carries ~98 % of a minimum drain.
+* W 0.42 minimum, L 1 (the channel's off leakage far below the junction's); on (VPR low, VSG
+* ~ 1 V) they join input and well in microseconds.
+XRB1PA I1P VPR RB1P RB1P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1PB RB1P VPR WP WP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2PA I2P VPR RB2P RB2P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2PB RB2P VPR WP WP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3PA I3P VPR RB3P RB3P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3PB RB3P VPR WP WP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4PA I4P VPR RB4P RB4P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4PB RB4P VPR WP WP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1NA I1N VPR RB1N RB1N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1NB RB1N VPR WN WN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2NA I2N VPR RB2N RB2N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2NB RB2N VPR WN WN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3NA I3N VPR RB3N RB3N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3NB RB3N VPR WN WN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4NA I4N VPR RB4N RB4N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4NB RB4N VPR WN WN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- gate pseudo-resistors: gate to VQ, two in series, each in its own well tied to its
-* gate-side terminal, so two junctions in series set the gate corner (R6: <= 0.1 Hz at 70 C) ----
-XRGAP GP VPR RGP GP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRGBP RGP VPR VQ RGP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRGAN GN VPR RGN GN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRGBN RGN VPR VQ RGN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- gate pseudo-resistors: gate to VQ, three pfet_01v8_lvt in series ----
+* Each device sits in its own floating well tied to its gate-side terminal, so each conducts
+* through the junction of its VQ-side diffusion, forward in the direction that feeds the gate's
+* leakage (the fast-settle switch's drain and the gate well's diode; wells tied the other way
+* would let the chain feed the gate no more than one reverse saturation current). Three junctions
+* in series set the gate corner (R6: <= 0.1 Hz at 70 C); lvt for its lower sidewall current.
+XRGAP GP VPR RG1P GP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGBP RG1P VPR RG2P RG1P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGCP RG2P VPR VQ RG2P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGAN GN VPR RG1N GN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGBN RG1N VPR RG2N RG1N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGCN RG2N VPR VQ RG2N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- fast-settle switches: gate to VQ while FS is high (case 2 of the second review) ----
-* L 4: off with VGS = -VQ, so its subthreshold leakage stays far below the pseudo-resistors'.
-XSGP GP FS VQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSGN GN FS VQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* nfet_g5v0d10v5 (thick oxide): its drain junction at GP, reverse biased by V(GP), leaks out of the
+* gate; the thick-oxide device's junction (jss 3.75e-4 A/m2, jsws 5.84e-11 A/m) leaks ~6x less at
+* 70 C than nfet_01v8's (2.75e-3, 6.0e-10), and that leakage is what the gate chain must carry.
+* W 0.42, L 4: off, VGS is -VQ, and near 0 as the gate sags below VQ at 70 C (the gate then acts
+* as its source): its channel feeds part of the gate's leakage and counts in the gate corner; on,
+* VGS >= 1.45 V settles the ~1 pF gate in microseconds.
+XSGP GP FS VQ VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSGN GN FS VQ VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- floating n-wells to substrate (ps2nw, drawn area um2 and perimeter um) ----
-* Pair wells hold the pair (two fingers) and its four bulk pseudo-resistors: ~8 x 9 um.
+* Pair wells hold the pair (two fingers) and its four well-side bulk pseudo-resistors: ~8 x 9 um.
 XDWP VSS WP sky130_fd_pr__model__parasitic__diode_ps2nw area=72 perim=36
 XDWN VSS WN sky130_fd_pr__model__parasitic__diode_ps2nw area=72 perim=36
-* Gate pseudo-resistor wells: ~2 x 2.5 um each.
+* Wells of single pseudo-resistor devices (chain middles and the gate-side gate device), one
+* device each with its tap: ~2 x 2.5 um each.
+XDRB1P VSS RB1P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRB2P VSS RB2P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRB3P VSS RB3P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRB4P VSS RB4P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRB1N VSS RB1N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRB2N VSS RB2N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRB3N VSS RB3N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRB4N VSS RB4N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
 XDRGAP VSS GP sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRGBP VSS RGP sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRGBP VSS RG1P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRGCP VSS RG2P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
 XDRGAN VSS GN sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRGBN VSS RGN sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRGBN VSS RG1N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
+XDRGCN VSS RG2N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
 
 * ---- tail: four PU units (self-cascode pfet, gate VBP), 0.5 nA x K each ----
 * Lower W/L 0.5/16 in triode under upper 2/4 (16x the W/L): output resistance for PSRR.

@@ -1,8 +1,10 @@
 """noise bench: BSIM4's .noise plus the pseudo-resistor junction noise it leaves out (R7).
 
-noise_bsim.raw: vn_bsim (V rms, 1-250 Hz). noise_op.raw: per OTA k (1-5) and side s (p, n) the
-conductance g and current i of each junction: bulk pseudo-resistors gb{i}{s}{k}, ib{i}{s}{k}
-(i = 1-4, input to well), gate chain ga/ia (gate-side device), gc/ic (VQ-side device).
+noise_bsim.raw: vn_bsim (V rms, 1-250 Hz). noise_op.raw: 5 plots, one per OTA k (1-5), each with,
+per side s (p, n), the conductance g and current i of every junction that conducts between a
+summing node and its DC source: bulk pseudo-resistor chains gb{d}{i}{s}, ib{d}{i}{s} (input
+i = 1-4; d = a, the input-side device, b, the well-side device), gate chain gg{d}{s}, ig{d}{s}
+(d = a, the gate-side device, b, c, towards VQ).
 noise_h.raw: 20 AC plots, the transfer impedance h to the differential output of a current
 injected at wp, wn, gp, gn of OTA 1, then OTA 2, ... (the deck's loop order).
 """
@@ -24,17 +26,25 @@ def junction_psd(g, i, kt):
     return 2 * m.Q_E * abs(i) + 4 * kt * g
 
 
+def chain_psd(junctions, kt):
+    """Norton noise at the end of a series chain of junctions [(g, i), ...] (A^2/Hz).
+
+    Junction j's noise current, in parallel with its conductance g_j, reaches the node as
+    i_j G / g_j, with G the series conductance of the chain: S = sum S_j (G / g_j)^2.
+    """
+    g_chain = 1.0 / sum(1.0 / g for g, _ in junctions)
+    return sum(junction_psd(g, i, kt) * (g_chain / g) ** 2 for g, i in junctions)
+
+
 def run():
     temp = os.environ.get("SIGNOFF_TEMP")
     if temp is None:
         raise BenchError("SIGNOFF_TEMP is not set")
     kt = K_B * (float(temp) + 273.15)
     vn_bsim = float(plots("noise_bsim.raw")[0].vec("v(vn_bsim)").real[0])
-    op = plots("noise_op.raw")[0]
-
-    def v(name):
-        return float(op.vec(name).real[0])
-
+    ops = plots("noise_op.raw")
+    if len(ops) != 5:
+        raise BenchError(f"noise_op.raw holds {len(ops)} plots, the deck writes 5")
     hs = plots("noise_h.raw")
     if len(hs) != 20:
         raise BenchError(f"noise_h.raw holds {len(hs)} plots, the deck writes 20")
@@ -42,15 +52,15 @@ def run():
     currents, gains = [], []
     idx = 0
     for k in range(1, 6):
+        op = ops[k - 1]
+        v = {name: float(op.vec(name).real[0]) for name in op.vectors}
         for node in ("wp", "wn", "gp", "gn"):
             s = node[1]
             if node[0] == "w":
-                psd = sum(junction_psd(v(f"gb{i}{s}{k}"), v(f"ib{i}{s}{k}"), kt) for i in range(1, 5))
+                psd = sum(chain_psd([(v[f"gb{d}{i}{s}"], v[f"ib{d}{i}{s}"]) for d in "ab"], kt)
+                          for i in range(1, 5))
             else:
-                g1, g2 = v(f"ga{s}{k}"), v(f"gc{s}{k}")
-                s1 = junction_psd(g1, v(f"ia{s}{k}"), kt)
-                s2 = junction_psd(g2, v(f"ic{s}{k}"), kt)
-                psd = (s1 * g2 ** 2 + s2 * g1 ** 2) / (g1 + g2) ** 2
+                psd = chain_psd([(v[f"gg{d}{s}"], v[f"ig{d}{s}"]) for d in "abc"], kt)
             h = hs[idx].vec("h")
             idx += 1
             # shot_noise_vrms takes a current I with S = 2 q I; express psd as such a current

@@ -1,8 +1,9 @@
 """qfg bench: corners of the pseudo-resistor networks, well margins and DC input weights.
 
-qfg_op.raw: vws{s}{k} (V_well - V_S) and gpr{s}{k} (bulk pseudo-resistor conductance, S) for OTA
-k = 1-5, side s = p, n. qfg_z.raw: 10 AC plots, zp and zn (V per A injected in common mode into both
-nodes) at the wells, then at the gates, of OTA 1, then OTA 2, ... (the deck's loop order).
+qfg_op.raw: vws{s}{k} (V_well - V_S) and gpr{s}{k} (conductance of the four bulk pseudo-resistor
+chains, S) for OTA k = 1-5, side s = p, n. qfg_z.raw: 10 AC plots, zp and zn (V per A injected in
+common mode into both nodes) at the wells, then at the gates, of OTA 1, then OTA 2, ... (the deck's
+loop order).
 """
 import sys
 from pathlib import Path

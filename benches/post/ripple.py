@@ -15,7 +15,7 @@ def diff_out(name):
 def run():
     tw, yw = diff_out("ripple_with.raw")
     to, yo = diff_out("ripple_without.raw")
-    mean_uv, rms_uv = m.ripple_shift_uv((tw, to), yw, yo, 15e-3, 20e-3, 250.0, f_ripple=32e3)
+    mean_uv, rms_uv = m.ripple_shift_uv((tw, to), yw, yo, 7e-3, 12e-3, 250.0, f_ripple=32e3)
     emit(shift_uv=abs(mean_uv), inband_uv=rms_uv)
 
 

@@ -86,3 +86,77 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   tiny, junction-bounded middle node of every gate chain through the gate overlaps.
 - Fix (2): the VPR driver in bias_trim has L 20 um: VPR now moves in about a microsecond, which
   is still far inside the few ms of FSET; 0 to 8 ms then ran in 2155 time points.
+
+## ripple: the bench ran out of time at ss_cold
+- Failed: ripple at ss_cold (schematic) had not finished after its 20 minutes.
+- Cause: every 5 ns edge of the 32 kHz square on VDD is a breakpoint that ngspice walks in small
+  steps: 1 ms of the whole filter took 28 s at ss_cold (one core), so the two 20 ms transients
+  needed some 20 minutes before any other load.
+- Fix: both transients are 12 ms and the shift is averaged over 7 to 12 ms (160 ripple periods),
+  well after the ladder's and the cmfbs' settling (ms); the bench may take 40 minutes.
+
+## mibd_ota: pseudo-resistor corners at 70 C far above the plan, noise over its limit at ff_hot
+- Failed: qfg at 70 C (schematic): bulk network corner 2.86 Hz (tt) and 3.2 Hz (ff_hot), gate
+  network 0.31 Hz, against the plan's 0.4 Hz and 0.1 Hz; noise at ff_hot 170.5 uVrms (limit 150),
+  of which the pseudo-resistors' junctions 132.1.
+- Cause: off, a pseudo-resistor conducts through its diffusion's junction, Is/UT, ~98 % of it the
+  sidewall at minimum W; Is grows some 50-100x from 27 to 70 C. At 70 C the node's leakage also
+  forward-biases the junctions that carry it, and a junction carrying I conducts at least I/(n UT).
+- Fix: two pfet_01v8_lvt in series per bulk input (the middle one in its own well) and three in
+  series per gate; the kit's lvt pfet has a 5.6x lower sidewall saturation current. The FSET
+  switches are thick-oxide nfet_g5v0d10v5, whose drain junction leaks less at the gate. noise at
+  ff_hot 138.5 uVrms (pseudo-resistors 83.0); bulk corner ~1.0 Hz, gate 0.19 Hz at ff_hot 70 C:
+  still above the plan's corners (signoff/pending).
+- Tried and dropped: gate chain wells on the VQ side (the junctions face the wrong way: the gate
+  sat at 0.03 V against VQ 0.175 V); two lvt gate devices with an L 20 switch (corner 0.123 Hz but
+  noise 147.8: the chain then carries more of the gate's leakage); lvt mixed with pfet_01v8 in the
+  gate chain (152.0 and 147.5 uVrms); three lvt per bulk input (137.7 uVrms for 16 more wells per
+  OTA: the new wells' own diode noise takes back the gain).
+
+## sf_buffer: the p-well-to-deep-n-well diode stops the operating point (cause found)
+- Cause: the combined library's pw2dn subcircuit scales its series resistance by area with a
+  factor of 900e-12, so at 77 um2 it is ~1e-11 Ohm, ~1e11 S on each output, which swamps the
+  follower's 0.17 uS and leaves the node undefined; the same model with its resistance set that
+  low fails the same way.
+- Fix: the kit's pw2dn model without series resistance (wrapped in netlist/parasitic_diodes.spice
+  under its kit name), for each p-well (7 x 11 um), and the combined ps2dn diode for each deep
+  n-well (tied to VDD, both ends supplies). ac at tt unchanged to 0.01 dB.
+
+## func: VCM sagged 45 mV for the whole of FSET
+- Failed: func at tt and ff_hot: VCM sat at 1.136 V (tt) and 1.087 V (ff_hot) while FSET was high,
+  against 1.1815 V and 1.1316 V after, and every well stepped 45 mV when FSET fell.
+- Cause: in_switch held OTA1's inputs at VCM; OTA1's conducting bulk pseudo-resistors then tied
+  VCM to V1 and V2, whose common mode the cmfbs set against VCM, and loaded the VCM follower,
+  which sources only ~1 nA.
+- Fix: while FSET is high in_switch joins SP to SN instead (zero differential input); the cell
+  lost its VCM port.
+
+## func: the summing gates were still 0.2 to 0.4 V above VQ when FSET fell
+- Failed: func at tt and ff_hot: at the end of FSET the gates were at 0.585 V and 0.405 V against
+  VQ 0.1525 and 0.175 V, and they stayed there.
+- Cause: VQ is a follower with a ~0.5 nA sink; the ten gates (~12 pF with their C_G) lifted at
+  power-up need ~25 ms at that current.
+- Fix: bias_trim switches a diode-connected nfet onto VQ while FSET is high (off and held at VSS
+  while FSET is low, no current): the gates reach VQ by 10-18 ms. t_settle_ms 34.2 (tt), 32.8
+  (ss_cold), 70.2 (ff_hot, still over the 50 ms row: the wells drift at 70 C toward DC levels set
+  by leakage, 25-65 mV from the FSET targets).
+- Tried and dropped: five FSET-switched copies of VQ's follower and sink: func at tt stalled at
+  the FSET edge (timestep too small at the middle node of OTA1's gate chain, bounded only by
+  junctions, which VPR's fall drives to about -0.3 V).
+
+## cmfb: the filter could stick with every ladder node near 20 mV
+- Failed: qfg at ss_cold, 70 C (schematic): the operating point had every ladder node at 0.208 V,
+  the wells of OTAs 2-5 72 mV below their sources (vws_min_mv -72). Scratch transients showed
+  that state unstable, but a second one with the ladder near 20 mV stable, and reached from a
+  1 ms forced dip of the ladder at tt, ss and ff, 27 and 70 C.
+- Cause: the cmfb sensed with bulk-driven pfets, wells on the outputs; below ~0.3 V their source
+  and drain junctions forward and carry the tail into the outputs instead of the channel into
+  NC, so the common-mode feedback changes sign.
+- Fix: gate-driven nfet sensing pairs (W/L 1/4, own self-cascode tails of 0.5 nA x K), same
+  1.5 nA; an output anywhere from VSS to VDD only drives a gate. The operating point now finds
+  the normal state from any start at every corner tried, and the forced dip recovers in ~0.5 ms.
+  The CM loop's phase margin fell from ~91 to 73-76 deg (gate drive has ~2.5x the gain).
+- Tried and dropped: sensing W/L 0.5/8 and 1/8 (more headroom): the noise bench's operating
+  point, found without KLU, failed at tt.
+- Open: after a full-rail common-mode event the gates of OTAs 3-5 follow their inputs by ~1 V;
+  6 ms of FSET clears it at ss, 70 C, but not at ss, 0 C (scratch).
