@@ -14,7 +14,10 @@
 * operating point at some corners and codes (docs/notes.md); .noise keeps the default solver.
 .options klu
 Vdd0 vdd0 0 {vdd}
-Vrip vdd vdd0 PULSE(-0.01 0.01 0 5n 5n 15.62u 31.25u)
+* The square starts in its upper half: at ss_cold the operating point with VDD 10 mV below the
+* corner's value failed every ngspice method (gmin, source stepping, transient op) in the
+* sign-off's compatibility mode, while 10 mV above converged (docs/notes.md).
+Vrip vdd vdd0 PULSE(0.01 -0.01 0 5n 5n 15.62u 31.25u)
 Virefen irefen 0 1
 Vfset fsetd 0 0
 Rfset fsetd fset 1k

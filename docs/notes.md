@@ -160,3 +160,15 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   point, found without KLU, failed at tt.
 - Open: after a full-rail common-mode event the gates of OTAs 3-5 follow their inputs by ~1 V;
   6 ms of FSET clears it at ss, 70 C, but not at ss, 0 C (scratch).
+
+## ripple: no operating point at ss_cold with VDD 10 mV low
+- Failed: ripple at ss_cold in the whole sign-off run: the operating point of the first
+  transient, at 1.61 V (the square's lower half at t = 0), failed dynamic and true gmin stepping
+  and source stepping; ngspice fell back on a transient operating point, which the post script
+  rejects. The same deck converged at 1.615, 1.62, 1.625 and 1.63 V, and at 1.61 V without the
+  sign-off's compatibility mode (set ngbehavior=hsa).
+- Cause: not found; the operating point of the whole filter is marginal at ss, 0 C, as the
+  noise bench without KLU also showed (cmfb note above).
+- Fix (for now): the square starts in its upper half (VDD 10 mV above the corner's value at
+  t = 0); the ripple itself is unchanged. Scratch decks must carry `set ngbehavior=hsa` in a
+  .spiceinit to see what the sign-off sees.
