@@ -12,9 +12,15 @@ PYTHON ?= python3
 CONFIG := signoff/habgmc.toml
 SIM := build/signoff/habgmc.sim
 
-.PHONY: datasheet test pytest signoff sim results clean
+.PHONY: deps datasheet test pytest signoff sim results clean
 
-datasheet:
+# the Python packages that the project imports (numpy, matplotlib) and its test runner, from PyPI
+# where missing
+deps:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+
+datasheet: deps
 	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise
 	signoff sim $(CONFIG) ac --corner tt --at code=$(CODE)
 	cp -r $(SIM).ac/spec build/datasheet-ac
@@ -26,7 +32,7 @@ datasheet:
 
 test: pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
