@@ -6,15 +6,15 @@ Fully differential fifth-order Butterworth anti-alias low-pass filter, 250 Hz, o
 
 | Figure | Value | Unit | Bench | Corner | Netlist | Code | Commit |
 |---|---|---|---|---|---|---|---|
-| Passband gain at 10 Hz | -0.06706 | dB | ac | tt (1.8 V, 27 C) | schematic | 8 | 8f20cbb |
-| -3 dB frequency (3.01 dB below the 10 Hz gain) | 246.9 | Hz | ac | tt (1.8 V, 27 C) | schematic | 8 | 8f20cbb |
-| Attenuation at 2.5 kHz, relative to the 10 Hz gain | 62.39 | dB | ac | tt (1.8 V, 27 C) | schematic | 8 | 8f20cbb |
-| Peaking above the 10 Hz gain | 0.1002 | dB | ac | tt (1.8 V, 27 C) | schematic | 8 | 8f20cbb |
-| Supply current (mean over 10-20 ms of a transient) | 47.42 | nA | power | tt (1.8 V, 27 C) | schematic | 8 | 8f20cbb |
-| Power | 85.36 | nW | power | tt (1.8 V, 27 C) | schematic | 8 | 8f20cbb |
-| Differential output noise, 1-250 Hz | 96.1 | uVrms | noise | tt (1.8 V, 27 C) | schematic | 8 | 8f20cbb |
-| of which BSIM4 devices (.noise) | 95.02 | uVrms | noise | tt (1.8 V, 27 C) | schematic | 8 | 8f20cbb |
-| of which pseudo-resistor junctions | 14.37 | uVrms | noise | tt (1.8 V, 27 C) | schematic | 8 | 8f20cbb |
+| Passband gain at 10 Hz | -0.06709 | dB | ac | tt (1.8 V, 27 C) | schematic | 8 | e0e332a |
+| -3 dB frequency (3.01 dB below the 10 Hz gain) | 248.5 | Hz | ac | tt (1.8 V, 27 C) | schematic | 8 | e0e332a |
+| Attenuation at 2.5 kHz, relative to the 10 Hz gain | 62.24 | dB | ac | tt (1.8 V, 27 C) | schematic | 8 | e0e332a |
+| Peaking above the 10 Hz gain | 0.1011 | dB | ac | tt (1.8 V, 27 C) | schematic | 8 | e0e332a |
+| Supply current (mean over 10-20 ms of a transient) | 47.43 | nA | power | tt (1.8 V, 27 C) | schematic | 8 | e0e332a |
+| Power | 85.38 | nW | power | tt (1.8 V, 27 C) | schematic | 8 | e0e332a |
+| Differential output noise, 1-250 Hz | 94.89 | uVrms | noise | tt (1.8 V, 27 C) | schematic | 8 | e0e332a |
+| of which BSIM4 devices (.noise) | 94.44 | uVrms | noise | tt (1.8 V, 27 C) | schematic | 8 | e0e332a |
+| of which pseudo-resistor junctions | 9.274 | uVrms | noise | tt (1.8 V, 27 C) | schematic | 8 | e0e332a |
 
 The output noise is sqrt(BSIM4^2 + pseudo-resistor^2): .noise leaves out the junction noise of the pseudo-resistors, which the noise bench adds (habgmc design review, R7).
 
