@@ -85,7 +85,8 @@ def table(spec: Path, config: Path, commit: str) -> str:
         f"Run: `signoff run signoff/habgmc.toml` at commit {commit}, every block as its schematic "
         "(netlists `netlist/*.sp`); each figure is its row's bench at the column's corner "
         "(tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ff_hot 1.98 V 70 C; a row's temp/vdd points "
-        "as the row states). Limit and status are the sign-off's own words.",
+        "as the row states; - where the row holds at other corners only). Limit and status are the "
+        "sign-off's own words.",
         "",
         "| Row | Bench figure | Limit | tt | ss_cold | ff_hot | Unit | Status |",
         "|---|---|---|---|---|---|---|---|",
@@ -97,7 +98,8 @@ def table(spec: Path, config: Path, commit: str) -> str:
             raise ResultsError(f"row {name}: not in {spec / 'table.md'}")
         limit, status = judged[about]
         recs = values.get(name, [])
-        cols = [cell(recs, c) for c in CORNERS] if recs else ["no figure"] * 3
+        cols = ["-" if c not in row.get("corners", CORNERS) else cell(recs, c) if recs else "no figure"
+                for c in CORNERS]
         lines.append(f"| {name} | {row['figure']} | {limit} | " + " | ".join(cols)
                      + f" | {row.get('unit', '')} | {status} |")
     return "\n".join(lines)
