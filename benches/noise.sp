@@ -8,11 +8,16 @@
 *    conducts between that node and its DC source (op probes of each pseudo-resistor), and injects
 *    a 1 A AC current at the node (a bench source on the inner net) to get the transfer impedance
 *    H(f) to the differential output. The post script (benches/post/noise.py) adds
-*    S = 2 q |I| + 4 k T g per junction (exact for a junction at zero or reverse bias, an upper
-*    bound under forward bias), as the Norton sum at the node (the junctions of each series chain
+*    S = 2 q |I| + 4 k T g per junction, as the Norton sum at the node (the junctions of each series chain
 *    combined as series conductances: S_j (G/g_j)^2, G the chain's), times |H|^2, integrated over
 *    1 to 250 Hz: vn_pr_uvrms. vn_uvrms = sqrt(vn_bsim^2 + vn_pr^2). The n-well diodes of the
 *    floating wells are kit diodes, whose shot noise .noise already counts in vn_bsim.
+*    The sum is an estimate, not the exact shot noise: for a junction with emission coefficient n
+*    (njs = 1.3632 in the kit's model of the lvt pfet) the exact form is 2 q (I + 2 Is), of which
+*    the sum gives 1/n at zero bias (the cooler corners) and up to 1 + 2/n times under forward bias
+*    (70 C, where the junctions carry the nodes' leakage). Not used because the probes give |I|
+*    and g, not the junction's direction of bias; a scratch evaluation of the exact form at ff_hot
+*    gave 61.5 uVrms against this sum's 83.0 (signoff/pending).
 * Probe names are the schematic's devices (mibd_ota): per input i and side s the bulk chain
 * XRB{i}{s}A (input side), XRB{i}{s}B (well side), each conducting through its drain junction;
 * per side the gate chain XRGA (gate side), XRGB, XRGC (VQ side), each through its source junction.

@@ -16,7 +16,8 @@
 * 0.2 V), so FS (FSET) also closes one long thick-oxide nfet switch from each gate to VQ (second
 * review of the plan, case 2).
 * Operating point (tt, CODE 8): 1 nA per pair device, tail 2 nA, outputs sourced 1 nA each by the
-* CMC-driven pfets, wells at VCM ~1.2 V, pair source ~0.15 V below the wells (R5), gates at VQ.
+* CMC-driven pfets, wells at VCM ~1.2 V, pair sources 0.2 to 0.3 V below the wells (R5; qfg bench,
+* vws_min_mv), gates at VQ at 27 C and up to ~0.14 V below it at 70 C, where leakage sets them.
 * Every floating n-well carries the kit's n-well-to-substrate diode (ps2nw) with its drawn area and
 * perimeter (second review, case 1). Junction areas: W x 0.29 um per contacted diffusion.
 * Wire loads: estimated for the drawn core, 2 fF on each summing gate and well, 5 fF on each output.

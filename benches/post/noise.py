@@ -22,7 +22,8 @@ K_B = 1.380649e-23
 
 
 def junction_psd(g, i, kt):
-    """S = 2 q |I| + 4 k T g (A^2/Hz) for one junction."""
+    """S = 2 q |I| + 4 k T g (A^2/Hz) for one junction: an estimate, 1/n of the exact
+    2 q (I + 2 Is) at zero bias and above it under forward bias (benches/noise.sp)."""
     return 2 * m.Q_E * abs(i) + 4 * kt * g
 
 

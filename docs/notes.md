@@ -172,3 +172,19 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix (for now): the square starts in its upper half (VDD 10 mV above the corner's value at
   t = 0); the ripple itself is unchanged. Scratch decks must carry `set ngbehavior=hsa` in a
   .spiceinit to see what the sign-off sees.
+
+## qfg: every well's DC input weight read 0.50
+- Failed: qfg at tt, 70 C (schematic): eta = 0.50 at every well, and the bulk corners read from a
+  current injected into one well at a time.
+- Cause: a well is a summing point of the ladder's own loop; a current into one well is met by
+  the loop (the ladder nodes move to hold the differential input near zero), so half of it
+  seemed to leak and the impedance was not the network's.
+- Fix: the bench injects in common mode, into both wells (or both gates) of one OTA at once,
+  which the cmfb holds and the ladder's loop does not see; eta then read 1.000 and the corners
+  those of the networks. eta counts each pseudo-resistor's channel conductance too.
+
+## make datasheet failed on a fresh machine
+- Failed: `make datasheet CODE=8` ran its three benches and stopped at the plot: no matplotlib.
+- Cause: only .ci/run installed the Python packages; the README's set-up command does not run it.
+- Fix: `make deps`, on which datasheet and pytest depend, installs numpy, matplotlib and pytest
+  where missing.
