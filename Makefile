@@ -28,7 +28,7 @@ datasheet: deps
 	cp -r $(SIM).power/spec build/datasheet-power
 	signoff sim $(CONFIG) noise --corner tt --at code=$(CODE)
 	cp -r $(SIM).noise/spec build/datasheet-noise
-	$(PYTHON) tools/datasheet.py --code $(CODE) --ac build/datasheet-ac --power build/datasheet-power --noise build/datasheet-noise --out docs
+	$(PYTHON) tools/datasheet.py --code $(CODE) --ac build/datasheet-ac --power build/datasheet-power --noise build/datasheet-noise --out doc
 
 test: pytest signoff
 

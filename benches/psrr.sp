@@ -10,7 +10,7 @@
 .include benches/inc/adc.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
-* operating point at some corners and codes (docs/notes.md); .noise keeps the default solver.
+* operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
 .options klu
 Vdd vdd 0 dc {vdd} ac 0
 Virefen irefen 0 1

@@ -11,12 +11,12 @@
 .include benches/inc/adc.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
-* operating point at some corners and codes (docs/notes.md); .noise keeps the default solver.
+* operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
 .options klu
 Vdd0 vdd0 0 {vdd}
 * The square starts in its upper half: at ss_cold the operating point with VDD 10 mV below the
 * corner's value failed every ngspice method (gmin, source stepping, transient op) in the
-* sign-off's compatibility mode, while 10 mV above converged (docs/notes.md).
+* sign-off's compatibility mode, while 10 mV above converged (doc/notes.md).
 Vrip vdd vdd0 PULSE(0.01 -0.01 0 5n 5n 15.62u 31.25u)
 Virefen irefen 0 1
 Vfset fsetd 0 0

@@ -57,5 +57,5 @@ joins them to each other (transmission gates of nfet_01v8 and pfet_01v8), so the
 onto a zero differential input; they rejoin the pins once VPR has turned the pseudo-resistors
 off. They are not held at VCM, as first built: through OTA1's conducting bulk pseudo-resistors
 that tied VCM to the ladder nodes whose common mode the cmfbs hold against it, and VCM sagged
-some 45 mV for the whole of FSET (docs/notes.md). The func bench releases FSET at a crest of the
+some 45 mV for the whole of FSET (doc/notes.md). The func bench releases FSET at a crest of the
 tone and prints offset_mv; the project row offset holds it within +-5 mV.

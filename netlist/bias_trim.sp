@@ -12,7 +12,7 @@
 *       Nb sinks no more than its sink (~0.5 nA), and while FSET is high VQ holds the ten summing
 *       gates, ~12 pF with their C_G, that the ladder's common mode has lifted at power-up
 *       (~12 pC to take back). With the sink alone the gates were still 0.2 to 0.4 V above VQ
-*       when FSET fell (func bench, tt, ff_hot; docs/notes.md). So while FSET is high a
+*       when FSET fell (func bench, tt, ff_hot; doc/notes.md). So while FSET is high a
 *       diode-connected nfet on VQ takes the charge while VQ is far above its level (10 nA at
 *       0.4 V at 27 C, 2 nA at 0 C ss). At VQ it still draws 13 pA at 27 C and 0.3 nA at 70 C ff,
 *       where it puts VQ ~10 mV low while FSET is high; the gates keep that level when FSET
@@ -151,7 +151,7 @@ XMREP VSS VQ srep VCM sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=0.58 ps
 XDW2 VSS VCM sky130_fd_pr__model__parasitic__diode_ps2nw area=48 perim=28  $ replica n-well (4 x 12 um)
 
 * --- VPR: inverter of FSET
-XMIP VPR FSET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ L=20: weak on purpose, VPR moves in ~1 us, not ns (docs/notes.md); drives gate load only
+XMIP VPR FSET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ L=20: weak on purpose, VPR moves in ~1 us, not ns (doc/notes.md); drives gate load only
 XMIN VPR FSET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ L=20, as above
 
 .ends bias_trim

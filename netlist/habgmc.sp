@@ -18,7 +18,7 @@
 * buffer on node 5. Each is split in two anti-parallel halves (top plate on P, then on N) so both
 * sides carry the same parasitics; C = 2.0 fF/um2 (w + 0.15)(l + 0.15).
 * First cut: with these loads the whole filter gave f-3dB = 284 Hz at CODE 8 (ac at tt), i.e. the
-* effective G/C was 13.5 % high; every node capacitance was scaled up by 1.135 (docs/notes.md).
+* effective G/C was 13.5 % high; every node capacitance was scaled up by 1.135 (doc/notes.md).
 *
 * habgmc_core has the cmfb outputs (CMO1-5) and the OTAs' CMC inputs (CMI1-5) as separate ports, so
 * that the stability bench can break each common-mode loop in place, and the supplies of the bias

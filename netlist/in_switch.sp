@@ -11,7 +11,7 @@
 * VCM to the ladder nodes V1 and V2, whose common mode the cmfbs set against VCM. The cmfb loops
 * would then have no reference, and the OTAs' common-mode current would load VCM (a follower with
 * a 1 nA pull-up): in the func bench VCM sat ~45 mV low for the whole of FSET and stepped back when
-* FSET fell, and every well followed it (docs/notes.md). Joined, SP and SN take the ladder's
+* FSET fell, and every well followed it (doc/notes.md). Joined, SP and SN take the ladder's
 * common mode (VCM, through the cmfbs), and VCM carries no current; the cell has no VCM port.
 *
 * Transmission gates of kit devices; L 0.5 um keeps the open switches' leakage near a pA, a few

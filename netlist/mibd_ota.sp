@@ -1,30 +1,9 @@
 * mibd_ota: multiple-input bulk-driven quasi-floating-gate OTA, the drawn core of habgmc.
-*
-* Four unit inputs per side (k = 1..4) are summed by capacitive division onto one pfet_01v8 pair:
-*   gate  GP = sum(C_G v_kP)/C_SigmaG,  well WP = sum(C_B v_kP)/C_SigmaB  (and likewise GN, WN).
-* g_m,unit = (C_G/C_SigmaG) gm + (C_B/C_SigmaB) gmb; G (current out of OUTP per volt of differential
-* input on one unit) = g_m,unit / 2 with the 1:1 mirrors (design review R1).
-* Units 1-4 are drawn identically, so the feedback-to-forward weight ratio rho is 1 (R4).
-* DC: each gate is held at VQ by three pfet_01v8_lvt pseudo-resistors in series (each in its own
-* floating well tied to its gate-side terminal), each well at the mean of its four inputs by two
-* pfet_01v8_lvt pseudo-resistors in series per input. All pseudo-resistor gates are on VPR: VDD
-* (cut off) in operation, VSS while FSET is high. Cut off, they conduct through junctions, and at
-* 70 C each network also carries the leakage of its node (the pair well's diode and the pair's
-* source junction at the well; the switch drain and the gate well's diode at the gate), which
-* forward biases those junctions and sets a floor under their conductance of I/(n UT) (R6, R7).
-* The pfet gate network cannot conduct from a gate near VQ (its VSG would be about VQ, some
-* 0.2 V), so FS (FSET) also closes one long thick-oxide nfet switch from each gate to VQ (second
-* review of the plan, case 2).
-* Operating point (tt, CODE 8): 1 nA per pair device, tail 2 nA, outputs sourced 1 nA each by the
-* CMC-driven pfets, wells at VCM ~1.2 V, pair sources 0.2 to 0.3 V below the wells (R5; qfg bench,
-* vws_min_mv), gates at VQ at 27 C and up to ~0.14 V below it at 70 C, where leakage sets them.
-* Every floating n-well carries the kit's n-well-to-substrate diode (ps2nw) with its drawn area and
-* perimeter (second review, case 1). Junction areas: W x 0.29 um per contacted diffusion.
-* Wire loads: estimated for the drawn core, 2 fF on each summing gate and well, 5 fF on each output.
-*
-* Ports: supplies, four differential unit inputs, differential output, the bias lines VBP (tail
-* unit gate), VQ (gate bias), VPR (pseudo-resistor gates), CMC (output sources, from the cmfb) and
-* FS (FSET, fast settle).
+* Holds only devices that are drawn (design review R13): the floating wells' diodes to the
+* substrate and the schematic's wire loads are placed by benches/inc/core_parasitics.sp on the
+* labelled nets. Design explanation: doc/mibd_ota.md. Labelled inner nets (the benches probe only
+* these): GP GN (summing gates), WP WN (pair wells), S (pair source), D1 D2 (pair drains), RB1P..RB4N
+* (bulk chain middles, each a floating well), RG1P RG2P RG1N RG2N (gate chain middles, wells).
 
 .subckt mibd_ota VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS
 
@@ -48,51 +27,54 @@ XCB2N WN I2N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCB3N WN I3N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XCB4N WN I4N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
-* ---- input pair: pfet_01v8, each device alone in its n-well (WP, WN) ----
-* W/L 10/2 (two 5 um fingers, shared drain): 20 um2 for flicker (noise budget); the kit gives
-* gm/Id = 25.6 /V here against 17.7 /V at W/L 2/10 (same area), so G is 45 % higher per nA.
-* The shared drain (1.45 um2) halves the drain-to-well leakage that sags the well at 70 C (R5).
-XM1 D1 GP S WP sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-XM2 D2 GN S WN sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+* ---- input pair: pfet_01v8, drawn ABBA (halves 1A 2A 2B 1B), each half alone in its n-well ----
+* Halves W/L 5/2 as four 1.25 um fingers (S D S D S): 20 um2 per device for flicker; finger width
+* inside the 1-3 um model bin (R19); four fingers put both drains inside (no far-edge sidewall), the
+* least p+ sidewall in a well for 5 um (R19: the wells' leakage is what the bulk chains carry).
+* Junctions: 0.29 um contacted diffusion, full perimeters (permod = 1): drains 2 x 1.25 x 0.29 um2,
+* 2 x 2 (1.25 + 0.29) um; sources 3 x 1.25 x 0.29 um2, 3 x 2 (1.25 + 0.29) um.
+XM1A D1 GP S WP sky130_fd_pr__pfet_01v8 w=5 l=2 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+XM2A D2 GN S WN sky130_fd_pr__pfet_01v8 w=5 l=2 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+XM2B D2 GN S WN sky130_fd_pr__pfet_01v8 w=5 l=2 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
+XM1B D1 GP S WP sky130_fd_pr__pfet_01v8 w=5 l=2 nf=4 ad=0.725 as=1.0875 pd=6.16 ps=9.24
 
-* ---- bulk pseudo-resistors: input to well, two pfet_01v8_lvt in series per input ----
+* ---- bulk pseudo-resistors: input to well, two pfet_01v8 in series per input ----
 * Off (VPR = VDD, VSG ~ -0.9 V) each device conducts only through its drain diffusion's junction
 * to its well: the input-side device (A) in its own well tied to the middle node RB, the well-side
 * device (B) in the pair well (body on WP). Both junctions are forward in the direction that feeds
 * the pair well's leakage, and two in series halve the chain's conductance and its noise (R6, R7).
-* lvt: its sidewall saturation current density is 5.6x lower than pfet_01v8's (jsws 1.45e-10
-* against 8.04e-10 A/m, area term the same), and the sidewall carries ~98 % of a minimum drain.
+* pfet_01v8 as the specification names it (R12).
 * W 0.42 minimum, L 1 (the channel's off leakage far below the junction's); on (VPR low, VSG
 * ~ 1 V) they join input and well in microseconds.
-XRB1PA I1P VPR RB1P RB1P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB1PB RB1P VPR WP WP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB2PA I2P VPR RB2P RB2P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB2PB RB2P VPR WP WP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB3PA I3P VPR RB3P RB3P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB3PB RB3P VPR WP WP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB4PA I4P VPR RB4P RB4P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB4PB RB4P VPR WP WP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB1NA I1N VPR RB1N RB1N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB1NB RB1N VPR WN WN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB2NA I2N VPR RB2N RB2N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB2NB RB2N VPR WN WN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB3NA I3N VPR RB3N RB3N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB3NB RB3N VPR WN WN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB4NA I4N VPR RB4N RB4N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRB4NB RB4N VPR WN WN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1PA I1P VPR RB1P RB1P sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1PB RB1P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2PA I2P VPR RB2P RB2P sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2PB RB2P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3PA I3P VPR RB3P RB3P sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3PB RB3P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4PA I4P VPR RB4P RB4P sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4PB RB4P VPR WP WP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1NA I1N VPR RB1N RB1N sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB1NB RB1N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2NA I2N VPR RB2N RB2N sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB2NB RB2N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3NA I3N VPR RB3N RB3N sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB3NB RB3N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4NA I4N VPR RB4N RB4N sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRB4NB RB4N VPR WN WN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- gate pseudo-resistors: gate to VQ, three pfet_01v8_lvt in series ----
+* ---- gate pseudo-resistors: gate to VQ, three pfet_01v8 in series ----
 * Each device sits in its own floating well tied to its gate-side terminal, so each conducts
 * through the junction of its VQ-side diffusion, forward in the direction that feeds the gate's
 * leakage (the fast-settle switch's drain and the gate well's diode; wells tied the other way
 * would let the chain feed the gate no more than one reverse saturation current). Three junctions
-* in series set the gate corner (R6: <= 0.1 Hz at 70 C); lvt for its lower sidewall current.
-XRGAP GP VPR RG1P GP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRGBP RG1P VPR RG2P RG1P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRGCP RG2P VPR VQ RG2P sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRGAN GN VPR RG1N GN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRGBN RG1N VPR RG2N RG1N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRGCN RG2N VPR VQ RG2N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* in series set the gate corner (R6: <= 0.1 Hz at 70 C).
+XRGAP GP VPR RG1P GP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGBP RG1P VPR RG2P RG1P sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGCP RG2P VPR VQ RG2P sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGAN GN VPR RG1N GN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGBN RG1N VPR RG2N RG1N sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRGCN RG2N VPR VQ RG2N sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- fast-settle switches: gate to VQ while FS is high (case 2 of the second review) ----
 * nfet_g5v0d10v5 (thick oxide): its drain junction at GP, reverse biased by V(GP), leaks out of the
@@ -103,27 +85,6 @@ XRGCN RG2N VPR VQ RG2N sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd
 * VGS >= 1.45 V settles the ~1 pF gate in microseconds.
 XSGP GP FS VQ VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSGN GN FS VQ VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ---- floating n-wells to substrate (ps2nw, drawn area um2 and perimeter um) ----
-* Pair wells hold the pair (two fingers) and its four well-side bulk pseudo-resistors: ~8 x 9 um.
-XDWP VSS WP sky130_fd_pr__model__parasitic__diode_ps2nw area=72 perim=36
-XDWN VSS WN sky130_fd_pr__model__parasitic__diode_ps2nw area=72 perim=36
-* Wells of single pseudo-resistor devices (chain middles and the gate-side gate device), one
-* device each with its tap: ~2 x 2.5 um each.
-XDRB1P VSS RB1P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRB2P VSS RB2P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRB3P VSS RB3P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRB4P VSS RB4P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRB1N VSS RB1N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRB2N VSS RB2N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRB3N VSS RB3N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRB4N VSS RB4N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRGAP VSS GP sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRGBP VSS RG1P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRGCP VSS RG2P sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRGAN VSS GN sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRGBN VSS RG1N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
-XDRGCN VSS RG2N sky130_fd_pr__model__parasitic__diode_ps2nw area=5 perim=9
 
 * ---- tail: four PU units (self-cascode pfet, gate VBP), 0.5 nA x K each ----
 * Lower W/L 0.5/16 in triode under upper 2/4 (16x the W/L): output resistance for PSRR.
@@ -159,11 +120,4 @@ XP2AB P2A CMC OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 p
 XP2BA VDD CMC P2B VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP2BB P2B CMC OUTN VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- estimated wire loads of the drawn core (removed once the layout is extracted) ----
-CWGP GP VSS 2f
-CWGN GN VSS 2f
-CWWP WP VSS 2f
-CWWN WN VSS 2f
-CWOP OUTP VSS 5f
-CWON OUTN VSS 5f
 .ends mibd_ota

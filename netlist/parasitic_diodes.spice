@@ -18,7 +18,7 @@ D1 a c sky130_fd_pr__model__parasitic__diode_ps2nw area={area} pj={perim}
 * review R11). The combined library's subcircuit sky130_fd_pr__model__parasitic__diode_pw2dn
 * scales its series resistance by 1e-12 (~1e-11 Ohm at 77 um2): ~1e11 S on the buffer's output,
 * where the follower's 0.17 uS is then below the last digit of the matrix row, and ngspice found
-* no operating point for the whole filter (docs/notes.md). The netlists call the kit's model of
+* no operating point for the whole filter (doc/notes.md). The netlists call the kit's model of
 * the same junction with no series resistance instead (its ~12 Ohm at 77 um2 is nothing beside
 * fA and 30 fF), given here as a subcircuit around the kit's .model, which is included beside
 * this file through [spice] include.

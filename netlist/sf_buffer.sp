@@ -14,7 +14,7 @@
 * Junctions: each p-well (7 x 11 um) to its deep n-well is the kit's p-well-to-
 * deep-n-well diode in its form with no series resistance (netlist/
 * parasitic_diodes.spice: the combined library's pw2dn subcircuit stops the
-* operating point, docs/notes.md); each deep n-well (12 x 16 um: the p-well and
+* operating point, doc/notes.md); each deep n-well (12 x 16 um: the p-well and
 * its n-well ring) to the substrate is the kit's ps2dn diode. The deep n-wells
 * sit at VDD.
 * Reverse biased by ~1 V, a p-well diode adds ~30 fF and ~2 fA at each output,

@@ -92,7 +92,7 @@ def test_nested_copy_fails(tmp_path):
 
 
 def test_main_fails_and_writes_nothing(tmp_path, capsys):
-    out = tmp_path / "docs"
+    out = tmp_path / "doc"
     out.mkdir()
     ac = spec_copy(tmp_path, "datasheet_missing_figure_post.log")
     rc = ds.main(["--code", "8", "--ac", str(ac), "--power", str(tmp_path / "p"),

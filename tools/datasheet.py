@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""The datasheet of habgmc at one trim code, typical corner: docs/datasheet.md and its plots.
+"""The datasheet of habgmc at one trim code, typical corner: doc/datasheet.md and its plots.
 
 Usage (what `make datasheet CODE=N` runs, after the ac, power and noise benches):
 
-    python3 tools/datasheet.py --code N --ac DIR --power DIR --noise DIR --out docs
+    python3 tools/datasheet.py --code N --ac DIR --power DIR --noise DIR --out doc
 
 Each DIR is a copy of a `signoff sim ... --corner tt --at code=N` spec folder:
 
@@ -65,7 +65,7 @@ FIGURES = {
         ("vn_pr_uvrms", "of which pseudo-resistor junctions", "uVrms"),
     ],
 }
-GENERATED = ("docs/datasheet.md", "docs/response_code*.png", "docs/noise_code*.png")
+GENERATED = ("doc/datasheet.md", "doc/response_code*.png", "doc/noise_code*.png")
 
 _LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 _TITLE = re.compile(r"^\*\s*run at (\S+), ([0-9.]+) V, (-?[0-9.]+) C\s*$", re.IGNORECASE)

@@ -3,7 +3,7 @@
 * side. The bench sets the differential voltage on node pdiff (V, differential, source-side).
 * Like any amplifier output, its common mode stays within its supplies (0 to VDD): at power-up,
 * before habgmc's bias is valid, VCM is undefined and an unclamped copy of it, fed back through
-* the input switches' channels, made VCM settle at -0.4 V (docs/notes.md).
+* the input switches' channels, made VCM settle at -0.4 V (doc/notes.md).
 Bcm pcm 0 V = max(0, min(v(vcm), v(vdd)))
 Esp psp pcm pdiff 0 0.5
 Esn psn pcm pdiff 0 -0.5

@@ -10,8 +10,8 @@ Figures: the whole `signoff run` at commit 5f1cf6e (.ci/run on a clean clone; sc
 
 | id | finding, in short | run that answers it | what it showed |
 |---|---|---|---|
-| R1 | capacitors sized on twice the G the OTA gives | ac.f3db_hz at code 8 (and G of one unit from a scratch OTA bench; the core bench g_ns waits for the drawn core) | f3db_hz at code 8: 248.5 Hz (tt), 206.8 (ss_cold), 303.4 (ff_hot), all within the trim: the codes chosen give 232 to 273 Hz over the twelve points; G = 3.86 nS per unit from the scratch OTA bench (docs/notes.md). Answered on the schematic; g_ns waits for the core bench |
-| R2 | unit inputs load the ladder nodes | ac.f3db_hz at code 8 near 250 Hz at tt; the netlist comments of habgmc.sp subtract the loads | 248.5 Hz at tt, code 8, with the node capacitances scaled once (docs/notes.md: the first sizing gave 284 Hz) |
+| R1 | capacitors sized on twice the G the OTA gives | ac.f3db_hz at code 8 (and G of one unit from a scratch OTA bench; the core bench g_ns waits for the drawn core) | f3db_hz at code 8: 248.5 Hz (tt), 206.8 (ss_cold), 303.4 (ff_hot), all within the trim: the codes chosen give 232 to 273 Hz over the twelve points; G = 3.86 nS per unit from the scratch OTA bench (doc/notes.md). Answered on the schematic; g_ns waits for the core bench |
+| R2 | unit inputs load the ladder nodes | ac.f3db_hz at code 8 near 250 Hz at tt; the netlist comments of habgmc.sp subtract the loads | 248.5 Hz at tt, code 8, with the node capacitances scaled once (doc/notes.md: the first sizing gave 284 Hz) |
 | R3 | summing-node feedthrough bridges L2 and L4 | ac.atten_db at every corner (schematic; extracted once drawn) | atten_db 62.2 (tt), 64.3 (ss_cold), 59.6 (ff_hot), limit 50; not yet on the extracted core |
 | R4 | passband gain is rho^-3 | ac.gain_db and func.gain_db at every corner; core.rho waits for the drawn core (pending) | ac.gain_db -0.067 (tt), -0.071 (ss_cold), -0.086 (ff_hot); func.gain_db -0.056, -0.058, -0.055; rho itself not measured yet (no drawn core) |
 | R5 | wells sag onto the source junction at 70 C | qfg.vws_min_mv and qfg.eta at 70 C, 1.62 V and 1.98 V, every process (rows well_margin_hot, well_weight_hot), with the n-well-to-substrate diodes in the decks | at 70 C: vws_min_mv 267 to 292 at every process and both supplies, eta 0.981 to 0.999 (met); at each corner's own temperature 202 (tt), 267 (ff_hot) but 58.9 mV at ss_cold, 0 C (row well_margin, pending: the gmin of 1e-15 S on every reverse junction carries ~100x the kit's leakage at 0 C). eta is a share of conductances and does not show how much of the leakage the pseudo-resistors carry |
