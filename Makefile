@@ -1,6 +1,7 @@
 # habgmc: make targets. The sign-off itself is the installed `signoff` command.
 #   make datasheet CODE=8   the filter's response and figures at that trim code, typical corner
-#   make test               the project's tests and the whole sign-off run
+#   make test               the project's tests, the drawn core and the whole sign-off runs
+#   make layout             the drawn core (build/layout/mibd_ota.gds)
 #   make sim BENCH=ac CORNER=tt   one bench at one corner while designing
 #   make results COMMIT=abc1234   README's table of results from the last whole sign-off run,
 #                                 made at that commit
@@ -12,7 +13,7 @@ PYTHON ?= python3
 CONFIG := signoff/habgmc.toml
 SIM := build/signoff/habgmc.sim
 
-.PHONY: deps datasheet test pytest signoff sim results clean
+.PHONY: deps datasheet test pytest signoff sim results clean layout
 
 # the Python packages that the project imports (numpy, matplotlib) and its test runner, from PyPI
 # where missing
@@ -20,7 +21,7 @@ deps:
 	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
 
-datasheet: deps
+datasheet: deps layout
 	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise
 	signoff sim $(CONFIG) ac --corner tt --at code=$(CODE)
 	cp -r $(SIM).ac/spec build/datasheet-ac
@@ -30,7 +31,7 @@ datasheet: deps
 	cp -r $(SIM).noise/spec build/datasheet-noise
 	$(PYTHON) tools/datasheet.py --code $(CODE) --ac build/datasheet-ac --power build/datasheet-power --noise build/datasheet-noise --out doc
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -38,14 +39,24 @@ pytest: deps
 signoff:
 	@echo "== open items (signoff/pending) =="
 	@cat signoff/pending
+	signoff run signoff/mibd_ota.toml
 	signoff run $(CONFIG)
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 results:
 	@test -n "$(COMMIT)" || { echo "make results: name the commit of the run, COMMIT=..." >&2; exit 1; }
 	$(PYTHON) tools/results.py --spec build/signoff/habgmc/spec --commit $(COMMIT)
+	$(PYTHON) tools/results.py --config signoff/mibd_ota.toml --spec build/signoff/mibd_ota/spec --commit $(COMMIT)
+
+# the drawn core: Magic runs layout/mibd_ota.tcl headless (the kit's device generators) and writes
+# build/layout/mibd_ota.gds, which signoff/mibd_ota.toml judges; a run that stops early leaves no GDS
+layout:
+	rm -f build/layout/mibd_ota.gds
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/mibd_ota.tcl </dev/null
+	test -s build/layout/mibd_ota.gds
 
 clean:
 	rm -rf build

@@ -20,6 +20,7 @@
 .include benches/inc/ref.sp
 .include benches/inc/source.sp
 .include benches/inc/adc.sp
+.include benches/inc/core_wells.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
@@ -46,7 +47,11 @@ XADCN vdd outn sn clk clkb rst rstb vref adc_side
 + v(x1.xcore.xota4.gp) v(x1.xcore.xota4.gn) v(x1.xcore.xota4.wp) v(x1.xcore.xota4.wn)
 + v(x1.xcore.xota5.gp) v(x1.xcore.xota5.gn) v(x1.xcore.xota5.wp) v(x1.xcore.xota5.wn)
 .control
+* the well check (benches/inc/core_wells.sp) at the end of the run: its operating point is
+* before the supply ramp, every node at 0 V
+save $wells
 tran 5u 82m 0 5u
 write func.raw
+write wells.raw $wells
 .endc
 .end

@@ -9,6 +9,7 @@
 .include benches/inc/pins.sp
 .include benches/inc/source.sp
 .include benches/inc/adc.sp
+.include benches/inc/core_wells_core.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
@@ -33,8 +34,14 @@ Vrstb rstb 0 {vdd}
 Vref vref 0 0.75
 XADCP vdda outp sp clk clkb rst rstb vref adc_side
 XADCN vdda outn sn clk clkb rst rstb vref adc_side
-.save i(vdd) i(vddb) i(vddf) v(vdd)
 .control
+* the well check (benches/inc/core_wells_core.sp) at the operating point, then the deck's own saves
+* v(vdd) first: ngspice writes a plot's first vector as its scale, which $wells must not repeat
+save v(vdd) $wells
+op
+write wells.raw $wells
+delete all
+save i(vdd) i(vddb) i(vddf) v(vdd)
 tran 10u 20m 0 100u
 write power.raw
 .endc

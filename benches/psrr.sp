@@ -8,6 +8,7 @@
 .include benches/inc/ref.sp
 .include benches/inc/source.sp
 .include benches/inc/adc.sp
+.include benches/inc/core_wells.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
@@ -26,6 +27,9 @@ Vref vref 0 0.75
 XADCP vdd outp sp clk clkb rst rstb vref adc_side
 XADCN vdd outn sn clk clkb rst rstb vref adc_side
 .control
+* the well check (benches/inc/core_wells.sp) at the operating point
+op
+write wells.raw $wells
 set appendwrite
 ac lin 1 100 100
 write psrr.raw v(outp) v(outn)

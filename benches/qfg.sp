@@ -1,24 +1,28 @@
-* qfg: the quasi-floating nodes of the five OTAs in place (design review R5, R6).
-* Operating point: for each well, its margin over the pair's common source (V_well - V_S, must stay
-* >= 0.1 V: vws_min_mv, the least of ten), and the conductance of its four bulk pseudo-resistor
-* chains (each chain two devices in series, XRB{i}{s}A and XRB{i}{s}B of the schematic; each
-* device's junction gbd plus channel gds, op probes; their source is tied to their body, so gbs
-* carries nothing; the two combined as series conductances).
+* qfg: the quasi-floating nodes of the five OTAs in place (design review R5, R6, R20).
+* Operating point, every node voltage (qfg_op.raw): for each well, its margin over the pair's
+* common source (V_well - V_S, labelled nets wp, wn, s; must stay >= 0.1 V: vws_min_mv, the least
+* of ten), and the DC conductance of its four bulk pseudo-resistor chains to the inputs: each
+* junction found by its nets in the cell's netlist that the run simulates, its current and
+* conductance from the kit's junction parameters at its bias, the links of a chain combined as
+* series conductances (habgmc/qfnodes.py). The channels of the cut-off pseudo-resistors are left
+* out: 5e-25 S against 1e-13 S of junction in an ngspice op at tt, 27 C.
 * AC, 0.1 mHz to 100 Hz: a 1 A AC current injected in common mode into both wells of one OTA, then
-* into both of its summing gates (bench sources on the inner nets, one OTA and one pair at a time),
-* gives each node's impedance Z(f) in place. Common mode, because a differential injection is
-* taken up by the ladder's own loop (the wells and gates are its summing points), which hides the
-* network; the common mode sees only the network, the output common mode being held by the cmfb.
-* Its corner (phase of Z at -45 deg: G = wC) is the network's high-pass corner; f_bulk_hz and
-* f_gate_hz are the highest of the ten wells and of the ten gates, f_low_hz the higher of the two
-* (R6: gate <= 0.1 Hz, bulk <= 0.4 Hz at 70 C). eta, the DC input weight of a well: the share of
-* the well's DC conductance that leads to its inputs, G_pr Re(Z(0.1 mHz)) (R5: ~1 when the
-* pseudo-resistors hold the well, -> 0 when leakage does); the least of ten. Post: benches/post/qfg.py.
+* into both of its summing gates (bench sources on the labelled nets, one OTA and one pair at a
+* time), gives each node's impedance Z(f) in place. Common mode, because a differential injection
+* is taken up by the ladder's own loop (the wells and gates are its summing points), which hides
+* the network; the common mode sees only the network, the output common mode being held by the
+* cmfb. Its corner (phase of Z at -45 deg: G = wC) is the network's high-pass corner; f_bulk_hz
+* and f_gate_hz are the highest of the ten wells and of the ten gates, f_low_hz the higher of the
+* two (R6: gate <= 0.1 Hz, bulk <= 0.4 Hz at 70 C). eta, the DC input weight of a well: the share
+* of the well's DC conductance that leads to its inputs, G_pr Re(Z(0.1 mHz)) (R5: ~1 when the
+* pseudo-resistors hold the well, -> 0 when leakage does); the least of ten.
+* Post: benches/post/qfg.py.
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp
 .include benches/inc/source.sp
 .include benches/inc/adc.sp
+.include benches/inc/core_wells.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
@@ -58,18 +62,8 @@ Igp5 0 x1.xcore.xota5.gp dc 0 ac 0
 Ign5 0 x1.xcore.xota5.gn dc 0 ac 0
 .control
 op
-foreach k 1 2 3 4 5
-  foreach s p n
-    let vws{$s}{$k} = v(x1.xcore.xota{$k}.w{$s}) - v(x1.xcore.xota{$k}.s)
-    let gpr{$s}{$k} = 0
-    foreach i 1 2 3 4
-      let ga = @m.x1.xcore.xota{$k}.xrb{$i}{$s}a.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.x1.xcore.xota{$k}.xrb{$i}{$s}a.msky130_fd_pr__pfet_01v8_lvt[gds]
-      let gb = @m.x1.xcore.xota{$k}.xrb{$i}{$s}b.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.x1.xcore.xota{$k}.xrb{$i}{$s}b.msky130_fd_pr__pfet_01v8_lvt[gds]
-      let gpr{$s}{$k} = gpr{$s}{$k} + ga*gb/(ga+gb)
-    end
-  end
-end
-write qfg_op.raw vwsp1 vwsn1 vwsp2 vwsn2 vwsp3 vwsn3 vwsp4 vwsn4 vwsp5 vwsn5 gprp1 gprn1 gprp2 gprn2 gprp3 gprn3 gprp4 gprn4 gprp5 gprn5
+write wells.raw $wells
+write qfg_op.raw
 set appendwrite
 foreach k 1 2 3 4 5
   foreach n w g

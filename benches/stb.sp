@@ -15,6 +15,7 @@
 .include benches/inc/ref.sp
 .include benches/inc/source.sp
 .include benches/inc/adc.sp
+.include benches/inc/core_wells_core.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
@@ -52,6 +53,9 @@ XADCP vdd outp sp clk clkb rst rstb vref adc_side
 XADCN vdd outn sn clk clkb rst rstb vref adc_side
 .control
 set num_threads=1
+* the well check (benches/inc/core_wells_core.sp) at the operating point
+op
+write wells.raw $wells
 * 1 V and 1 nA: the analysis is linear, only the ratios are used
 foreach k 1 2 3 4 5
   alter vinj$k acmag = 1

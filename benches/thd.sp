@@ -6,6 +6,7 @@
 .include benches/inc/ref.sp
 .include benches/inc/source.sp
 .include benches/inc/adc.sp
+.include benches/inc/core_wells.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
@@ -23,8 +24,14 @@ Vrstb rstb 0 {vdd}
 Vref vref 0 0.75
 XADCP vdd outp sp clk clkb rst rstb vref adc_side
 XADCN vdd outn sn clk clkb rst rstb vref adc_side
-.save v(outp) v(outn) v(pdiff)
 .control
+* the well check (benches/inc/core_wells.sp) at the operating point, then the deck's own saves
+* v(vdd) first: ngspice writes a plot's first vector as its scale, which $wells must not repeat
+save v(vdd) $wells
+op
+write wells.raw $wells
+delete all
+save v(outp) v(outn) v(pdiff)
 tran 20u 0.3 0 20u
 write thd.raw
 .endc

@@ -5,8 +5,11 @@ reset: the mismatch sample stays); the code whose f-3dB lies nearest 250 Hz is c
 SoC would at test. Then the chosen code at the row's temperature and supply (the header's, from
 signoff). The deck is benches/ac.sp's circuit (its analysis replaced), with every .include made
 absolute, the cells from $SIGNOFF_NETLIST and the models from $SIGNOFF_HEADER.
-Prints: code, f3db_27_hz (at 27 C, 1.8 V), f3db_hz (at the row's temp and vdd).
-Exits non-zero when a simulation or a measure fails.
+Each deck first writes its operating point's well-check vectors ($wells, benches/inc/core_wells.sp)
+and the run fails where a diode node of core_wells is not a real well (habgmc/wells.py).
+Prints: code, f3db_27_hz (at 27 C, 1.8 V), f3db_hz (at the row's temp and vdd), and the row
+deck's wells_min_v, wells_min_ratio.
+Exits non-zero when a simulation, a measure or the well check fails.
 """
 import os
 import re
@@ -17,7 +20,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from habgmc import measure as m  # noqa: E402
-from habgmc.rawfile import read_raw  # noqa: E402
+from habgmc.bench import BenchError  # noqa: E402
+from habgmc.rawfile import RawFileError, read_raw  # noqa: E402
+from habgmc.wells import check as check_wells  # noqa: E402
 
 TARGET_HZ = 250.0
 CODES = range(16)
@@ -44,7 +49,8 @@ def simulate(name, control, overrides=""):
     deck = run / f"{name}.sp"
     deck.write_text(
         f"* trim: {name}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
-        f"{circuit()}\n{overrides}.control\n{control}\n.endc\n.end\n")
+        f"{circuit()}\n{overrides}.control\nop\nwrite {name}_wells.raw $wells\n{control}\n"
+        ".endc\n.end\n")
     log = run / f"{name}.log"
     with open(log, "w") as fh:
         r = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=fh, stderr=subprocess.STDOUT)
@@ -52,7 +58,7 @@ def simulate(name, control, overrides=""):
     # a failed operating point turns silently into a transient one: that is a failure here too
     if r.returncode != 0 or re.search(r"(?mi)^\s*error|transient op", text):
         raise SystemExit(f"trim: ngspice failed on {deck} (exit {r.returncode}); see {log}")
-    return read_raw(run / f"{name}.raw")
+    return read_raw(run / f"{name}.raw"), check_wells(run / f"{name}_wells.raw")
 
 
 def f3db_of(plot):
@@ -65,7 +71,7 @@ def main():
     sweep = "set appendwrite\n" + "".join(
         f"alterparam code={c}\nreset\nac dec 50 10 2k\nwrite search.raw v(outp) v(outn) v(psp) v(psn)\n"
         for c in CODES)
-    plots = simulate("search", sweep, ".temp 27\n.param vdd=1.8\n")
+    plots, _ = simulate("search", sweep, ".temp 27\n.param vdd=1.8\n")
     if len(plots) != len(CODES):
         raise SystemExit(f"trim: search.raw holds {len(plots)} plots, expected {len(CODES)}")
     f27 = [f3db_of(p) for p in plots]
@@ -73,17 +79,19 @@ def main():
     if any(b <= a for a, b in zip(f27, f27[1:])):
         print("trim: note: f-3dB is not monotonic in the code at 27 C: "
               + " ".join(f"{x:.1f}" for x in f27), file=sys.stderr)
-    row = simulate("row", "ac dec 50 10 2k\nwrite row.raw v(outp) v(outn) v(psp) v(psn)",
-                   f".param code={code}\n")
+    row, wells = simulate("row", "ac dec 50 10 2k\nwrite row.raw v(outp) v(outn) v(psp) v(psn)",
+                          f".param code={code}\n")
     f_row = f3db_of(row[0])
     # every figure is computed before any is printed: a failure prints none
     print(f"code = {code}")
     print(f"f3db_27_hz = {f27[code]:.6g}")
     print(f"f3db_hz = {f_row:.6g}")
+    for k, v in wells.items():
+        print(f"{k} = {v:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (m.MeasureError, OSError) as e:
+    except (m.MeasureError, BenchError, RawFileError, OSError) as e:
         raise SystemExit(f"trim: {type(e).__name__}: {e}")

@@ -1,10 +1,175 @@
-habgmc: second review of the plan
-=================================
+habgmc: design review table
+===========================
 
-A second reading of the plan and the specification (no simulation at the time) raised three
-cases. Each held for the plan as written. Below, each is put briefly in the project's words, with
-the shortest run that showed it and what the circuit now does about it. Figures name their run:
-bench, corner, netlist; runs on the schematic.
+One table for every finding of the reviews of habgmc: the design review of the plan (R1 to R11),
+the second review of the plan (cases 1 to 3, written out below the table) and the review of the
+first circuit (R12 to R22). Each row gives the failing case, its severity (high: a binding row
+of the specification fails or a run is void; medium: a figure is wrong or a margin is gone; low:
+reading), the fix or the reason for none, and the run or test that covers it, with what it
+showed. Unless a row says otherwise, figures come from the whole ``signoff run`` named in the
+heading of README's table of results (.ci/run on a clean clone), where every bench of the whole
+filter runs the extracted core in all five OTAs and the other blocks as schematics; R14, R15 and
+R18 are answered in the issue on the model and the datasheet, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 38
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - run or test that covers it, and what it showed
+   * - R1
+     - capacitors sized on twice the G that the OTA gives: f-3dB at 120-150 Hz
+     - high
+     - G defined as the short-circuit current out of OUTP per unit volt; C_k = g_k G/wc (node 1),
+       2 g_k G/wc (nodes 2-5)
+     - core bench ``g_ns`` on the extracted core (signoff/mibd_ota.toml); ``ac.f3db_hz`` at code 8
+       and the trim search at every corner (rows f3db, f3db_untrimmed): see README
+   * - R2
+     - unit inputs load the ladder nodes; ignored, f-3dB moves to ~196 Hz
+     - high
+     - each floating MIM is the node capacitance less the unit, cmfb, buffer and wire loads
+       (netlist/habgmc.sp comments); scaled once on the extracted core (doc/notes.md)
+     - ``ac.f3db_hz`` at code 8, tt: 252.3 Hz with the first extracted core after the rescale
+       (ac, tt, extracted, scratch run); the final figure in README
+   * - R3
+     - the summing nodes bridge two ladder nodes round L2 and L4: ~52 dB at 2.5 kHz
+     - high
+     - unit sizes bounded; larger units for the noise repair (R21) were weighed against this row
+     - row atten at every corner on the extracted core (README); ``ac.alias_db`` (R16)
+   * - R4
+     - passband gain is rho^-3; the first plan's +-3 % allows +-0.8 dB
+     - high
+     - core row on rho at 10 Hz, 1 +- 0.005; units drawn alike in common-centroid arrays
+     - core bench ``rho`` (row core_rho, signoff/mibd_ota.toml, extracted core, every corner);
+       rows gain, func and gain_mismatch (20 samples a corner)
+   * - R5
+     - wells sag onto the source junction at 70 C
+     - high
+     - well at least 0.1 V above the source; VQ from a replica; bulk chains sized for the leakage
+     - ``qfg.vws_min_mv`` and ``qfg.eta`` at 70 C, both supplies (rows well_margin_hot,
+       well_weight_hot) and at each corner (row well_margin, pending at ss_cold: R15)
+   * - R6
+     - bulk network corner far above the gate's; noise at ff_hot
+     - high
+     - corners from the noise budget; qfg prints both
+     - ``qfg.f_gate_hz``, ``qfg.f_bulk_hz`` at 70 C (rows gate_corner_hot, bulk_corner_hot,
+       pending with their attempts); row noise
+   * - R7
+     - BSIM4 has no junction shot noise; the default gmin swamps the pA nodes
+     - high
+     - the noise bench adds the junctions' shot noise (exact form since R21); gmin=1e-15
+     - ``noise.vn_pr_uvrms`` (row pr_noise); tests/test_junction.py (junction currents and
+       conductances against ngspice's own op of single devices)
+   * - R8
+     - after a supply ramp the gates drain for minutes
+     - high
+     - FSET: every pseudo-resistor conducts, gate switches to VQ, VQ clamp
+     - ``func.t_settle_ms`` (row fast_settle, pending with its figure); rows func_typ, func
+   * - R9
+     - the func bench read the ADC's reset kick at the pins
+     - medium
+     - gain from the held samples; ADC reset to a fixed common mode
+     - ``func.gain_db``, ``func.settle_err_pct`` at every corner
+   * - R10
+     - the f-3dB allocation filled the window
+     - medium
+     - trim +-2.3 %, temperature +-7 %, supply +-4 %, mismatch +-6 %
+     - trim bench at the four temp/vdd points of each process (row f3db), codes chosen afresh on
+       the extracted core
+   * - R11
+     - a PMOS follower does not fit under 1.62 V; an NMOS one with grounded body moves the gain
+     - high
+     - NMOS followers in isolated p-wells, body to source
+     - row gain at every corner; ``func.out_cm_v``
+   * - case 1
+     - the floating n-wells leak to the substrate and no deck had that leak
+     - high
+     - the kit's ps2nw diode on every floating n-well; since R13 placed by the benches on the
+       labelled wells with the drawn areas
+     - rows well_margin_hot, well_weight_hot; every deck's well check (``wells_min_v``)
+   * - case 2
+     - with FSET high a pfet pseudo-resistor at VQ cannot conduct
+     - high
+     - thick-oxide nfet switch from each summing gate to VQ; VQ clamp in bias_trim
+     - ``func.t_settle_ms`` (row fast_settle)
+   * - case 3
+     - releasing FSET with a signal present stores an offset
+     - high
+     - in_switch parts OTA1's inputs from the pins and joins them while FSET is high
+     - row offset (func); rows offset_mismatch (offset bench, 20 samples a corner)
+   * - R12
+     - the pseudo-resistors were pfet_01v8_lvt; the specification names pfet_01v8
+     - high
+     - pfet_01v8 in every bulk and gate chain; the noise row held by larger input units
+       (three attempts in doc/notes.md)
+     - row noise at every corner; rows gate_corner_hot, bulk_corner_hot, pr_noise (pending)
+   * - R13
+     - wire loads and well diodes inside the drawn cell fail LVS; dropping the diodes drops the
+       leakage
+     - high
+     - the cell holds only drawn devices; ``core_wells`` (benches/inc/core_parasitics_*.sp) places
+       the diodes, and on schematic runs the wire loads, on the labelled nets
+     - LVS of mibd_ota (signoff/mibd_ota.toml); well_margin_hot on the schematic before and
+       after the move: doc/notes.md
+   * - R14
+     - ripple.shift_uv of 481 uV at ss_cold is not understood
+     - medium
+     - answered in the issue on the model and the datasheet
+     - open: signoff/pending, ripple_shift
+   * - R15
+     - well_margin at ss_cold put down to gmin without a run
+     - medium
+     - answered in the issue on the model and the datasheet
+     - open: signoff/pending, habgmc:spec:well_margin
+   * - R16
+     - the stopband follows the Butterworth only to about -25 dB; the alias band starts at 750 Hz
+     - medium
+     - ac prints ``alias_db`` (least attenuation from 750 Hz to 10 kHz); the bridge that sets
+       the floor named from a run with it broken (doc/notes.md)
+     - ``ac.alias_db`` at every corner (printed, no row)
+   * - R17
+     - two review tables and two documents folders
+     - low
+     - this one table; docs/ moved into doc/
+     - reading
+   * - R18
+     - netlists open with long essays
+     - low
+     - style pass in the issue on the model and the datasheet
+     - open
+   * - R19
+     - the pair in the schematic had no drain sidewall and sat on a bin edge
+     - high
+     - four half instances ABBA, four 1.25 um fingers each (inside the 1-3 um bin), drains inside,
+       full perimeters; drawn so (Magic reports the same junction values)
+     - LVS of mibd_ota; noise and qfg at ff_hot on the schematic, then extracted
+   * - R20
+     - noise and qfg read junctions through device paths, void on the extracted netlist
+     - high
+     - junctions found by their nets in the run's cell netlist, parameters from the kit's model
+       files, voltages of labelled nets (habgmc/junction.py, habgmc/qfnodes.py); S labelled
+     - noise and qfg on the extracted core at every corner; tests/test_junction.py
+   * - R21
+     - the added junction noise was 2q|I| + 4kTg and left out the pair's own junctions
+     - high
+     - exact 2q(I + 2Is) with the direction of bias from node voltages, and every reverse junction
+       on a well or gate (pair, FSET switch drains)
+     - row noise; ``noise.vn_pr_*`` shares; tests/test_junction.py
+   * - R22
+     - the diode include would count the wells' capacitance twice on extracted runs, and
+       misspelt hierarchical names float silently
+     - medium
+     - the extracted include zeroes the diodes' junction-capacitance multipliers; every deck
+       writes the diode nodes' voltages and its post script fails a node that is not a real well
+       (habgmc/wells.py)
+     - every bench of the whole filter prints ``wells_min_v`` and ``wells_min_ratio``;
+       tests/test_wells.py
+
+Second review of the plan: the three cases
+-------------------------------------------
 
 Case 1: the floating n-wells leak to the substrate, and no deck had that leak
 ----------------------------------------------------------------------------
@@ -18,11 +183,11 @@ Shortest run: the kit's diode ``sky130_fd_pr__model__parasitic__diode_ps2nw`` al
 36 um (one pair well), reverse biased by 1.1 V at 70 C: 0.13 pA.
 
 Now: every floating n-well carries that diode with its estimated drawn area and perimeter
-(``netlist/parasitic_diodes.spice`` wraps the kit's model; the netlists place it), so every bench
-includes the leak. The qfg bench prints each well's margin over its pair's source and its DC input
+(``netlist/parasitic_diodes.spice`` wraps the kit's model; since R13 the benches place it on the
+drawn core's labelled wells through ``core_wells``), so every bench includes the leak. The qfg bench prints each well's margin over its pair's source and its DC input
 weight (the share of its DC conductance that reaches its inputs); the project's rows
 well_margin_hot (at least 100 mV) and well_weight_hot (at least 0.9) hold them at 70 C and both
-supply ends. The extracted-core decks must carry the same diodes; the core is not drawn yet.
+supply ends. The extracted-core decks carry the same diodes, without their capacitance (R22).
 
 Case 2: with FSET high, a pfet pseudo-resistor at VQ cannot conduct
 -------------------------------------------------------------------

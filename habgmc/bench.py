@@ -15,6 +15,7 @@ from pathlib import Path
 
 from .measure import MeasureError
 from .rawfile import RawFileError, read_raw
+from .spice import SpiceError
 
 
 class BenchError(RuntimeError):
@@ -43,6 +44,15 @@ def check_log() -> None:
             raise BenchError(f"{log}: {line.strip()}")
 
 
+def check_wells() -> None:
+    """Every plain deck of the whole filter places core_wells: print the well check's figures,
+    or fail where a diode node is not a real well (habgmc/wells.py)."""
+    if not (run_dir() / "run.log").is_file():
+        return  # a command bench runs its own decks and checks them itself
+    from .wells import check  # wells imports this module
+    emit(**check(run_dir() / "wells.raw"))
+
+
 def plots(name: str):
     """The plots of raw file `name` in the run folder."""
     return read_raw(run_dir() / name)
@@ -60,7 +70,8 @@ def main(fn) -> None:
     """Run fn(); turn every known failure into a clear message and exit status 1."""
     try:
         check_log()
+        check_wells()
         fn()
-    except (BenchError, RawFileError, MeasureError, KeyError) as e:
+    except (BenchError, RawFileError, MeasureError, SpiceError, KeyError) as e:
         print(f"error: {type(e).__name__}: {e}", file=sys.stderr)
         sys.exit(1)

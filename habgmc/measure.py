@@ -14,7 +14,7 @@ from collections.abc import Mapping, Sequence
 import numpy as np
 
 __all__ = [
-    "MeasureError", "gain_db_at", "f3db", "peak_db", "atten_db",
+    "MeasureError", "gain_db_at", "f3db", "peak_db", "atten_db", "alias_db",
     "resample_uniform", "tone", "thd_pct", "held_samples",
     "correlation_gain_db", "ripple_shift_uv", "settle_time",
     "shot_noise_vrms", "integrate_noise_vrms",
@@ -178,6 +178,34 @@ def atten_db(freq, h, f: float = 2500.0, ref: float = 10.0) -> float:
     """Attenuation A = 20 log10(|H(ref)|/|H(f)|), both interpolated in log f."""
     lf, db = _mag_db(freq, h)
     return _db_at(lf, db, ref, "atten_db ref") - _db_at(lf, db, f, "atten_db")
+
+
+def alias_db(freq, h, f_lo: float = 750.0, f_hi: float = 10e3, ref: float = 10.0,
+             min_per_decade: float = 10.0) -> float:
+    """Least attenuation in a band: A = min over f_lo <= f <= f_hi of 20 log10(|H(ref)|/|H(f)|).
+
+    For the anti-alias filter the band is the one that folds onto the passband at the ADC's
+    rate (750 Hz to 10 kHz at 1 kS/s and 250 Hz).  |H| in dB is taken linear in log f between
+    points, so the least attenuation lies at a sweep point inside the band or at a band edge
+    (interpolated).  The sweep must cover [f_lo, f_hi] with at least min_per_decade points a
+    decade, or a peak inside the band could fall between two points.
+    """
+    if not (f_lo > 0 and math.isfinite(f_lo) and math.isfinite(f_hi) and f_hi > f_lo):
+        raise MeasureError(f"alias_db: band [{f_lo!r}, {f_hi!r}] Hz must be positive and not empty")
+    lf, db = _mag_db(freq, h)
+    d_ref = _db_at(lf, db, ref, "alias_db ref")
+    d_lo = _db_at(lf, db, f_lo, "alias_db band")
+    d_hi = _db_at(lf, db, f_hi, "alias_db band")
+    x_lo, x_hi = math.log10(f_lo), math.log10(f_hi)
+    inner = (lf > x_lo) & (lf < x_hi)
+    need = min_per_decade * (x_hi - x_lo)
+    if np.count_nonzero(inner) + 1 < need:
+        raise MeasureError(
+            f"alias_db: {np.count_nonzero(inner)} sweep points inside {f_lo:.9g} .. "
+            f"{f_hi:.9g} Hz, need {min_per_decade:g} a decade ({math.ceil(need) - 1})"
+        )
+    worst = max(d_lo, d_hi, float(np.max(db[inner])) if np.any(inner) else -math.inf)
+    return d_ref - worst
 
 
 # ---------------------------------------------------------------- transients

@@ -19,6 +19,11 @@
 * sides carry the same parasitics; C = 2.0 fF/um2 (w + 0.15)(l + 0.15).
 * First cut: with these loads the whole filter gave f-3dB = 284 Hz at CODE 8 (ac at tt), i.e. the
 * effective G/C was 13.5 % high; every node capacitance was scaled up by 1.135 (doc/notes.md).
+* With the extracted core in all five OTAs f-3dB fell to 234.5 Hz at CODE 8 (ac, tt): every node
+* capacitance scaled by 234.5/250 = 0.938 once, loads kept; then the larger unit inputs of the
+* noise repair (C_G 0.37 pF, C_B 0.31 pF: about 0.29 pF of load per unit) and f-3dB 267.7 Hz at
+* CODE 8 on the schematic (ac, tt), about 260 Hz extracted, scaled every node by 1.042 once more
+* (doc/notes.md).
 *
 * habgmc_core has the cmfb outputs (CMO1-5) and the OTAs' CMC inputs (CMI1-5) as separate ports, so
 * that the stability bench can break each common-mode loop in place, and the supplies of the bias
@@ -53,21 +58,21 @@ XCM4 VDD VSS V4P V4N VCM VBP CMO4 cmfb
 XCM5 VDD VSS V5P V5N VCM VBP CMO5 cmfb
 
 * ---- floating integrating capacitors, two anti-parallel halves each ----
-* C1: 1.73 pF node, 0.59 pF of loads -> 1.135 pF: 2 x 0.5675 pF, 16.70 um square
-XC1A V1P V1N sky130_fd_pr__cap_mim_m3_1 w=16.70 l=16.70
-XC1B V1N V1P sky130_fd_pr__cap_mim_m3_1 w=16.70 l=16.70
-* C2: 9.02 pF node, 0.59 pF of loads -> 8.43 pF: 2 x 4.215 pF, 45.76 um square
-XC2A V2P V2N sky130_fd_pr__cap_mim_m3_1 w=45.76 l=45.76
-XC2B V2N V2P sky130_fd_pr__cap_mim_m3_1 w=45.76 l=45.76
-* C3: 11.16 pF node, 0.78 pF of loads -> 10.38 pF: 2 x 5.19 pF, 50.79 um square
-XC3A V3P V3N sky130_fd_pr__cap_mim_m3_1 w=50.79 l=50.79
-XC3B V3N V3P sky130_fd_pr__cap_mim_m3_1 w=50.79 l=50.79
-* C4: 9.02 pF node, 0.78 pF of loads -> 8.24 pF: 2 x 4.12 pF, 45.24 um square
-XC4A V4P V4N sky130_fd_pr__cap_mim_m3_1 w=45.24 l=45.24
-XC4B V4N V4P sky130_fd_pr__cap_mim_m3_1 w=45.24 l=45.24
-* C5: 3.45 pF node, 0.80 pF of loads -> 2.65 pF: 2 x 1.325 pF, 25.59 um square
-XC5A V5P V5N sky130_fd_pr__cap_mim_m3_1 w=25.59 l=25.59
-XC5B V5N V5P sky130_fd_pr__cap_mim_m3_1 w=25.59 l=25.59
+* C1: 2.017 pF node, 0.90 pF of loads -> 1.114 pF: 2 x 0.557 pF, 16.54 um square
+XC1A V1P V1N sky130_fd_pr__cap_mim_m3_1 w=16.54 l=16.54
+XC1B V1N V1P sky130_fd_pr__cap_mim_m3_1 w=16.54 l=16.54
+* C2: 9.142 pF node, 0.90 pF of loads -> 8.239 pF: 2 x 4.120 pF, 45.24 um square
+XC2A V2P V2N sky130_fd_pr__cap_mim_m3_1 w=45.24 l=45.24
+XC2B V2N V2P sky130_fd_pr__cap_mim_m3_1 w=45.24 l=45.24
+* C3: 11.338 pF node, 1.19 pF of loads -> 10.145 pF: 2 x 5.073 pF, 50.21 um square
+XC3A V3P V3N sky130_fd_pr__cap_mim_m3_1 w=50.21 l=50.21
+XC3B V3N V3P sky130_fd_pr__cap_mim_m3_1 w=50.21 l=50.21
+* C4: 9.247 pF node, 1.19 pF of loads -> 8.054 pF: 2 x 4.027 pF, 44.72 um square
+XC4A V4P V4N sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
+XC4B V4N V4P sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
+* C5: 3.814 pF node, 1.22 pF of loads -> 2.590 pF: 2 x 1.295 pF, 25.29 um square
+XC5A V5P V5N sky130_fd_pr__cap_mim_m3_1 w=25.29 l=25.29
+XC5B V5N V5P sky130_fd_pr__cap_mim_m3_1 w=25.29 l=25.29
 
 * ---- output buffer to the ADC ----
 XBUF VDDF VSS V5P V5N OUTP OUTN VBN sf_buffer

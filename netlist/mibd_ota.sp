@@ -1,31 +1,34 @@
 * mibd_ota: multiple-input bulk-driven quasi-floating-gate OTA, the drawn core of habgmc.
 * Holds only devices that are drawn (design review R13): the floating wells' diodes to the
-* substrate and the schematic's wire loads are placed by benches/inc/core_parasitics.sp on the
-* labelled nets. Design explanation: doc/mibd_ota.md. Labelled inner nets (the benches probe only
-* these): GP GN (summing gates), WP WN (pair wells), S (pair source), D1 D2 (pair drains), RB1P..RB4N
+* substrate and the schematic's wire loads are the subcircuit core_wells of
+* benches/inc/core_parasitics_*.sp, placed by the benches on the labelled inner nets:
+* GP GN (summing gates), WP WN (pair wells), S (pair source), D1 D2 (pair drains), RB1P..RB4N
 * (bulk chain middles, each a floating well), RG1P RG2P RG1N RG2N (gate chain middles, wells).
 
 .subckt mibd_ota VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS
 
 * ---- input capacitors, cap_mim_m3_1, top plate on the summing node ----
-* C_G 12 x 12 um ~0.30 pF: four units keep C_G/C_SigmaG near 0.22 and node 1's load under half of
-* C1 (R2); C_B 8.5 x 8.5 um ~0.15 pF, half of C_G, keeps the bridge feedthrough near 63 dB (R3).
-XCG1P GP I1P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCG2P GP I2P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCG3P GP I3P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCG4P GP I4P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCG1N GN I1N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCG2N GN I2N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCG3N GN I3N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCG4N GN I4N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCB1P WP I1P sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB2P WP I2P sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB3P WP I3P sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB4P WP I4P sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB1N WN I1N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB2N WN I2N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB3N WN I3N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XCB4N WN I4N sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* C_G 13.4 x 13.4 um ~0.37 pF, C_B 12.2 x 12.2 um ~0.31 pF: the pseudo-resistors' junction noise
+* reaches a unit's input as i_n / (w C_B) at a well and i_n / (w C_G) at a gate, so the units were
+* grown from 0.30 / 0.15 pF to hold the noise row at ff_hot with pfet_01v8 pseudo-resistors (R12,
+* R21; doc/notes.md, three attempts); larger units cost attenuation through the summing-node
+* bridge (R3): ac at tt, schematic, atten_db 60.8 -> 55.5.
+XCG1P GP I1P sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+XCG2P GP I2P sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+XCG3P GP I3P sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+XCG4P GP I4P sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+XCG1N GN I1N sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+XCG2N GN I2N sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+XCG3N GN I3N sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+XCG4N GN I4N sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+XCB1P WP I1P sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCB2P WP I2P sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCB3P WP I3P sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCB4P WP I4P sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCB1N WN I1N sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCB2N WN I2N sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCB3N WN I3N sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+XCB4N WN I4N sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * ---- input pair: pfet_01v8, drawn ABBA (halves 1A 2A 2B 1B), each half alone in its n-well ----
 * Halves W/L 5/2 as four 1.25 um fingers (S D S D S): 20 um2 per device for flicker; finger width

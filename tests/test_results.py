@@ -52,9 +52,17 @@ def test_good_run_gives_rows(tmp_path):
     lines = {ln.split(" | ")[0].lstrip("| "): ln for ln in text.splitlines() if ln.startswith("| ")}
     assert "ddf4477" in text
     assert lines["well_margin_hot"] == ("| well_margin_hot | qfg.vws_min_mv | at least 100 | 315.7 to 316.5 [2 points] "
-                                        "| not run | not run | mV | met on the schematic |")
+                                        "| not run | not run | mV | schematic | met on the schematic |")
     assert lines["bulk_corner_hot"] == ("| bulk_corner_hot | qfg.f_bulk_hz | at most 0.4 | 2.855 | not run "
-                                        "| not run | Hz | missed on the schematic |")
+                                        "| not run | Hz | schematic | missed on the schematic |")
+
+
+def test_drawn_cell_is_named_extracted(tmp_path):
+    cfg = config(tmp_path)
+    cfg.write_text('[[cell]]\nname = "mibd_ota"\nlayout = "build/layout/{cell}.gds"\n' + CONFIG)
+    text = res.table(spec_dir(tmp_path), cfg, "x")
+    assert "mibd_ota as extracted from its layout" in text
+    assert "| mV | extracted mibd_ota | met on the schematic |" in text
 
 
 def test_garbled_table_fails(tmp_path):

@@ -1,4 +1,6 @@
-"""ac bench: gain at 10 Hz, attenuation at 2.5 kHz, peaking and f-3dB of the whole filter.
+"""ac bench: gain at 10 Hz, attenuation at 2.5 kHz, peaking and f-3dB of the whole filter, and
+alias_db, the least attenuation from 750 Hz to 10 kHz: the band that folds onto 0 to 250 Hz at
+the ADC's 1 kS/s (design review R16). Attenuations and peaking are relative to the 10 Hz gain.
 
 H(f) = (v(outp) - v(outn)) / (v(psp) - v(psn)): differential output at the pins (ADC in track)
 over the preamplifier's differential source voltage.
@@ -16,7 +18,8 @@ def run():
     f = p.vec("frequency").real
     h = (p.vec("v(outp)") - p.vec("v(outn)")) / (p.vec("v(psp)") - p.vec("v(psn)"))
     emit(gain_db=m.gain_db_at(f, h, 10.0), atten_db=m.atten_db(f, h, 2500.0, 10.0),
-         peak_db=m.peak_db(f, h, 10.0), f3db_hz=m.f3db(f, h, 10.0))
+         peak_db=m.peak_db(f, h, 10.0), f3db_hz=m.f3db(f, h, 10.0),
+         alias_db=m.alias_db(f, h, 750.0, 10e3, 10.0))
 
 
 main(run)

@@ -1,14 +1,15 @@
-"""noise bench: BSIM4's .noise plus the pseudo-resistor junction noise it leaves out (R7).
+"""noise bench: BSIM4's .noise plus the MOS junction noise that it leaves out (R7, R21).
 
-noise_bsim.raw: vn_bsim (V rms, 1-250 Hz). noise_op.raw: 5 plots, one per OTA k (1-5), each with,
-per side s (p, n), the conductance g and current i of every junction that conducts between a
-summing node and its DC source: bulk pseudo-resistor chains gb{d}{i}{s}, ib{d}{i}{s} (input
-i = 1-4; d = a, the input-side device, b, the well-side device), gate chain gg{d}{s}, ig{d}{s}
-(d = a, the gate-side device, b, c, towards VQ).
+noise_bsim.raw: vn_bsim (V rms, 1-250 Hz). noise_op.raw: the operating point (every node voltage).
 noise_h.raw: 20 AC plots, the transfer impedance h to the differential output of a current
 injected at wp, wn, gp, gn of OTA 1, then OTA 2, ... (the deck's loop order).
+Junctions: habgmc/qfnodes.py from the run's deck copy (run.sp: the cells' netlists and the kit's
+model files that the run used). Each summing node's Norton noise is the sum of its chains'
+(exact shot noise 2 q (I + 2 Is) of each junction at its bias); vn_pr is its integral through
+|h|^2. Figures: vn_uvrms, vn_bsim_uvrms, vn_pr_uvrms, and vn_pr's parts by kind of junction
+(their squares add up to vn_pr^2): bulk pseudo-resistors, gate pseudo-resistors, the pair's
+junctions on its wells, the fast-settle switches' drains on the gates; and by node: wells, gates.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -16,60 +17,53 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from habgmc import measure as m  # noqa: E402
-from habgmc.bench import BenchError, emit, main, plots  # noqa: E402
+from habgmc.bench import BenchError, emit, main, plots, run_dir  # noqa: E402
+from habgmc.qfnodes import OTAS, SUMMING, Run  # noqa: E402
 
-K_B = 1.380649e-23
-
-
-def junction_psd(g, i, kt):
-    """S = 2 q |I| + 4 k T g (A^2/Hz) for one junction: an estimate, 1/n of the exact
-    2 q (I + 2 Is) at zero bias and above it under forward bias (benches/noise.sp)."""
-    return 2 * m.Q_E * abs(i) + 4 * kt * g
+KINDS = ("bulk", "gate", "pair", "fset")
 
 
-def chain_psd(junctions, kt):
-    """Norton noise at the end of a series chain of junctions [(g, i), ...] (A^2/Hz).
-
-    Junction j's noise current, in parallel with its conductance g_j, reaches the node as
-    i_j G / g_j, with G the series conductance of the chain: S = sum S_j (G / g_j)^2.
-    """
-    g_chain = 1.0 / sum(1.0 / g for g, _ in junctions)
-    return sum(junction_psd(g, i, kt) * (g_chain / g) ** 2 for g, i in junctions)
+def vrms(freq, psd, h) -> float:
+    """sqrt of the integral of psd |h|^2 over 1 to 250 Hz (psd in A^2/Hz, h in V/A)."""
+    return m.integrate_noise_vrms(freq, psd * np.abs(h) ** 2, f_lo=1.0, f_hi=250.0)
 
 
 def run():
-    temp = os.environ.get("SIGNOFF_TEMP")
-    if temp is None:
-        raise BenchError("SIGNOFF_TEMP is not set")
-    kt = K_B * (float(temp) + 273.15)
     vn_bsim = float(plots("noise_bsim.raw")[0].vec("v(vn_bsim)").real[0])
-    ops = plots("noise_op.raw")
-    if len(ops) != 5:
-        raise BenchError(f"noise_op.raw holds {len(ops)} plots, the deck writes 5")
+    op = plots("noise_op.raw")[0]
     hs = plots("noise_h.raw")
-    if len(hs) != 20:
-        raise BenchError(f"noise_h.raw holds {len(hs)} plots, the deck writes 20")
+    if len(hs) != OTAS * len(SUMMING):
+        raise BenchError(f"noise_h.raw holds {len(hs)} plots, the deck writes {OTAS * len(SUMMING)}")
     freq = hs[0].vec("frequency").real
-    currents, gains = [], []
+    cell = Run(run_dir() / "run.sp")
+    parts = {k: 0.0 for k in KINDS}     # squares, V^2
+    nodes = {"w": 0.0, "g": 0.0}
+    per_node: dict[str, float] = {}     # "ota<k>.<node> <kind>": V^2, for the log
+    per_ota = [0.0] * OTAS
     idx = 0
-    for k in range(1, 6):
-        op = ops[k - 1]
-        v = {name: float(op.vec(name).real[0]) for name in op.vectors}
-        for node in ("wp", "wn", "gp", "gn"):
-            s = node[1]
-            if node[0] == "w":
-                psd = sum(chain_psd([(v[f"gb{d}{i}{s}"], v[f"ib{d}{i}{s}"]) for d in "ab"], kt)
-                          for i in range(1, 5))
-            else:
-                psd = chain_psd([(v[f"gg{d}{s}"], v[f"ig{d}{s}"]) for d in "abc"], kt)
+    for k in range(1, OTAS + 1):
+        for node in SUMMING:
             h = hs[idx].vec("h")
             idx += 1
-            # shot_noise_vrms takes a current I with S = 2 q I; express psd as such a current
-            currents.append(psd / (2 * m.Q_E))
-            gains.append(np.abs(h))
-    vn_pr = m.shot_noise_vrms(freq, currents, gains, f_lo=1.0, f_hi=250.0)
+            if len(h) != len(freq):
+                raise BenchError(f"noise_h.raw plot {idx}: {len(h)} points, the first has {len(freq)}")
+            for ch in cell.chains(k, op, node):
+                v2 = vrms(freq, ch.psd, h) ** 2
+                parts[ch.kind] += v2
+                nodes[node[0]] += v2
+                key = f"ota{k}.{node} {ch.kind}"
+                per_node[key] = per_node.get(key, 0.0) + v2
+                per_ota[k - 1] += v2
+    vn_pr = float(np.sqrt(sum(parts.values())))
+    print("note: vn_pr by OTA: " + ", ".join(f"{k + 1}: {1e6 * np.sqrt(v2):.1f}"
+                                              for k, v2 in enumerate(per_ota)) + " uVrms", file=sys.stderr)
+    for key, v2 in sorted(per_node.items(), key=lambda kv: -kv[1])[:12]:
+        print(f"note: {key} junctions: {1e6 * np.sqrt(v2):.2f} uVrms", file=sys.stderr)
     emit(vn_uvrms=1e6 * float(np.hypot(vn_bsim, vn_pr)), vn_bsim_uvrms=1e6 * vn_bsim,
-         vn_pr_uvrms=1e6 * vn_pr)
+         vn_pr_uvrms=1e6 * vn_pr,
+         **{f"vn_pr_{k}_uvrms": 1e6 * float(np.sqrt(parts[k])) for k in KINDS},
+         vn_pr_wells_uvrms=1e6 * float(np.sqrt(nodes["w"])),
+         vn_pr_gates_uvrms=1e6 * float(np.sqrt(nodes["g"])))
 
 
 main(run)

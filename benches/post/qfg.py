@@ -1,9 +1,10 @@
 """qfg bench: corners of the pseudo-resistor networks, well margins and DC input weights.
 
-qfg_op.raw: vws{s}{k} (V_well - V_S) and gpr{s}{k} (conductance of the four bulk pseudo-resistor
-chains, S) for OTA k = 1-5, side s = p, n. qfg_z.raw: 10 AC plots, zp and zn (V per A injected in
-common mode into both nodes) at the wells, then at the gates, of OTA 1, then OTA 2, ... (the deck's
-loop order).
+qfg_op.raw: the operating point (every node voltage). qfg_z.raw: 10 AC plots, zp and zn (V per A
+injected in common mode into both nodes) at the wells, then at the gates, of OTA 1, then OTA 2,
+... (the deck's loop order). Margins from the labelled nets wp, wn, s; the bulk chains' DC
+conductance to the inputs from their junctions at their bias (habgmc/qfnodes.py, from the run's
+deck copy run.sp). Figures: f_low_hz, f_gate_hz, f_bulk_hz, vws_min_mv, eta.
 """
 import sys
 from pathlib import Path
@@ -11,8 +12,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from habgmc.bench import BenchError, emit, main, plots  # noqa: E402
+from habgmc.bench import BenchError, emit, main, plots, run_dir  # noqa: E402
 from habgmc.measure import MeasureError  # noqa: E402
+from habgmc.qfnodes import OTAS, Run  # noqa: E402
 
 
 def corner_hz(freq, z):
@@ -31,11 +33,12 @@ def corner_hz(freq, z):
 def run():
     op = plots("qfg_op.raw")[0]
     zs = plots("qfg_z.raw")
-    if len(zs) != 10:
-        raise BenchError(f"qfg_z.raw holds {len(zs)} plots, the deck writes 10")
+    if len(zs) != 2 * OTAS:
+        raise BenchError(f"qfg_z.raw holds {len(zs)} plots, the deck writes {2 * OTAS}")
+    cell = Run(run_dir() / "run.sp")
     vws, eta, f_bulk, f_gate = [], [], [], []
     idx = 0
-    for k in range(1, 6):
+    for k in range(1, OTAS + 1):
         for net in ("w", "g"):
             p = zs[idx]
             idx += 1
@@ -43,12 +46,16 @@ def run():
             for s in ("p", "n"):
                 z = p.vec(f"v(z{s})" if f"v(z{s})" in p.vectors else f"z{s}")
                 fc = corner_hz(f, z)
-                if net == "w":
-                    f_bulk.append(fc)
-                    vws.append(float(op.vec(f"vws{s}{k}").real[0]))
-                    eta.append(float(op.vec(f"gpr{s}{k}").real[0]) * float(z[0].real))
-                else:
+                if net == "g":
                     f_gate.append(fc)
+                    continue
+                f_bulk.append(fc)
+                v = cell.volts(k, op, (f"w{s}", "s"))
+                vws.append(v[f"w{s}"] - v["s"])
+                g_pr = sum(ch.g for ch in cell.chains(k, op, f"w{s}") if ch.kind == "bulk")
+                if g_pr <= 0:
+                    raise BenchError(f"OTA {k} w{s}: no bulk pseudo-resistor chain to the inputs")
+                eta.append(g_pr * float(z[0].real))
     emit(f_low_hz=max(max(f_bulk), max(f_gate)), f_gate_hz=max(f_gate), f_bulk_hz=max(f_bulk),
          vws_min_mv=1e3 * min(vws), eta=min(eta))
 

@@ -1,0 +1,46 @@
+* core_wells (benches/inc/core_parasitics_<view>.sp) on the labelled nets of each OTA, for the
+* decks that instantiate habgmc_core as X1: power and stb.
+* A misspelt hierarchical name makes ngspice create a new floating node: each deck writes the
+* vectors of $wells at its operating point to wells.raw, and its post script fails the run
+* where a diode node is not a real well (habgmc/wells.py).
+*          VSS WP WN RB1P RB2P RB3P RB4P RB1N RB2N RB3N RB4N GP GN RG1P RG2P RG1N RG2N OUTP OUTN
+XWELLS1 0 x1.xota1.wp x1.xota1.wn
++ x1.xota1.rb1p x1.xota1.rb2p x1.xota1.rb3p x1.xota1.rb4p
++ x1.xota1.rb1n x1.xota1.rb2n x1.xota1.rb3n x1.xota1.rb4n
++ x1.xota1.gp x1.xota1.gn
++ x1.xota1.rg1p x1.xota1.rg2p x1.xota1.rg1n x1.xota1.rg2n
++ x1.v1p x1.v1n core_wells
+XWELLS2 0 x1.xota2.wp x1.xota2.wn
++ x1.xota2.rb1p x1.xota2.rb2p x1.xota2.rb3p x1.xota2.rb4p
++ x1.xota2.rb1n x1.xota2.rb2n x1.xota2.rb3n x1.xota2.rb4n
++ x1.xota2.gp x1.xota2.gn
++ x1.xota2.rg1p x1.xota2.rg2p x1.xota2.rg1n x1.xota2.rg2n
++ x1.v2p x1.v2n core_wells
+XWELLS3 0 x1.xota3.wp x1.xota3.wn
++ x1.xota3.rb1p x1.xota3.rb2p x1.xota3.rb3p x1.xota3.rb4p
++ x1.xota3.rb1n x1.xota3.rb2n x1.xota3.rb3n x1.xota3.rb4n
++ x1.xota3.gp x1.xota3.gn
++ x1.xota3.rg1p x1.xota3.rg2p x1.xota3.rg1n x1.xota3.rg2n
++ x1.v3p x1.v3n core_wells
+XWELLS4 0 x1.xota4.wp x1.xota4.wn
++ x1.xota4.rb1p x1.xota4.rb2p x1.xota4.rb3p x1.xota4.rb4p
++ x1.xota4.rb1n x1.xota4.rb2n x1.xota4.rb3n x1.xota4.rb4n
++ x1.xota4.gp x1.xota4.gn
++ x1.xota4.rg1p x1.xota4.rg2p x1.xota4.rg1n x1.xota4.rg2n
++ x1.v4p x1.v4n core_wells
+XWELLS5 0 x1.xota5.wp x1.xota5.wn
++ x1.xota5.rb1p x1.xota5.rb2p x1.xota5.rb3p x1.xota5.rb4p
++ x1.xota5.rb1n x1.xota5.rb2n x1.xota5.rb3n x1.xota5.rb4n
++ x1.xota5.gp x1.xota5.gn
++ x1.xota5.rg1p x1.xota5.rg2p x1.xota5.rg1n x1.xota5.rg2n
++ x1.v5p x1.v5n core_wells
+.control
+* the diode nodes, and the levels that a real well sits near: VCM (pair wells, bulk chain
+* middles), VQ (summing gates, gate chain middles)
+set wells = ( v(vcm) v(x1.vq) )
+foreach k 1 2 3 4 5
+  foreach n wp wn rb1p rb2p rb3p rb4p rb1n rb2n rb3n rb4n gp gn rg1p rg2p rg1n rg2n
+    set wells = ( $wells v(x1.xota{$k}.{$n}) )
+  end
+end
+.endc

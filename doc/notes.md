@@ -188,3 +188,112 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Cause: only .ci/run installed the Python packages; the README's set-up command does not run it.
 - Fix: `make deps`, on which datasheet and pytest depend, installs numpy, matplotlib and pytest
   where missing.
+
+## mibd_ota layout: end units of the capacitor arrays off by 0.13 to 0.15 %
+- Failed: core bench on the first extracted core (tt): with MIM dummies on VSS at the array ends
+  the unit beside one of them was 0.13 % low; with the dummies tied to the summing node both end
+  units were 0.15 % high (core_rho allows 0.5 %, but the units are meant to be alike).
+- Cause: the end units saw other neighbours (fringe to the dummy's plates) than the inner ones.
+- Fix: on the side that the units' bottom-plate contacts face, a metal-only dummy (met3 on VSS,
+  met4 on the summing node, no capm, no device); on the other side a shorted MIM dummy. rho
+  1.00014 (tt), 1.00011 (ss_cold), 1.00018 (ff_hot), core bench, extracted core.
+
+## mibd_ota layout: bulk chain routes spread the unit weights at 70 C
+- Failed: core bench at ff_hot (extracted): units 0.2 to 0.9 % apart with long routes from each
+  input-side bulk pseudo-resistor to its partner in the pair well.
+- Cause: at 70 C the bulk chains conduct enough to carry part of the 10 Hz weight, so the
+  capacitance of the chain's middle node and its route to the well became part of each unit.
+- Fix: each input-side device sits directly above its partner in the pair well, one short met2
+  line between them; the inputs take the long routes instead.
+
+## habgmc: f-3dB fell to 234.5 Hz at CODE 8 with the extracted core
+- Seen: ac at tt, CODE 8, extracted core in all five OTAs: f3db_hz 234.5 (schematic core: 245.4).
+- Cause: the drawn core's wiring and summing-node capacitance (916 fF of wiring in the cell)
+  lower every unit weight a little, and G with them (design review R3, R22).
+- Fix: every ladder node capacitance scaled by 234.5/250 = 0.938 once, loads kept: 252.3 Hz at
+  CODE 8 (ac, tt, extracted core); the trim codes are chosen afresh by the trim bench.
+
+## habgmc: the stopband floor is the summing-node bridge of OTA2 and OTA4 in series (R16)
+- Seen: ac at tt, CODE 8, schematic core with the decks' n-well diodes and wire loads
+  (-D view=schematic): atten_db 56.8, alias_db 35.7 (least attenuation from 750 Hz to 10 kHz, here
+  at 750 Hz; a Butterworth at the same f-3dB of 255 Hz gives 46.9), and 15 to 20 dB a decade
+  above 2 kHz (-54.1 dB at 2 kHz, -56.8 at 2.5 kHz, -67.9 at 10 kHz). Before the diodes and the
+  rescaled node capacitors the same run gave 62.1 and 38.1.
+- Run: scratch copies of that ac deck (not a bench) in which chosen unit inputs of chosen OTAs
+  drive their C_G and C_B from an ideal unity copy of their ladder node: the summing node still
+  sees the node, but returns no current into it. atten_db / alias_db at tt (unchanged copy:
+  56.9 / 35.9):
+  - feedback units (3, 4) of all five OTAs broken: 100.7 / 48.2 (f-3dB 221 Hz once their loads
+    leave the nodes; a Butterworth there gives 105.4 / 53.1);
+  - only OTA2's and OTA4's bridges left: 57.7 / 36.8; only OTA2's: 78.7 / 42.2; only OTA4's:
+    79.7 / 42.9; only OTA3's: 77.2 / 41.4;
+  - all units of one OTA broken: OTA2 66.6 / 38.4, OTA4 67.6 / 39.1;
+  - all gate capacitors broken: 66.7 / 39.4; all well capacitors: 63.9 / 38.3.
+  The same runs before the diodes gave the same picture (all feedback units 100.2, OTA2 and OTA4
+  left 63.2, either alone 81 to 82 dB).
+- Cause: V1 reaches V3 through OTA2's summing gate and well (around L2), and V3 reaches V5
+  through OTA4's (around L4): two flat capacitive divisions in series that skip four
+  integrators and leave OTA1's alone, hence about 20 dB a decade. Either bridge alone leaves
+  about 79 dB. The gate capacitors carry more of it than the wells (C_G is twice C_B).
+- Fix: open. alias_db is printed by the ac bench and has no row.
+
+## habgmc: output offset after fast settle with mismatch, up to 17 mV at tt
+- Seen: offset bench (benches/offset.sp), tt, schematic core (-D view=schematic), 20 fixed-seed
+  mismatch samples: offset_mv -16.6 to 13.2 mV, sigma 6.7 mV, 13 of 20 outside +-5 mV (nominal:
+  0.00001 mV). An earlier run, before the ladder's node capacitors were rescaled and mibd_ota
+  changed: -13.8 to 6.6 mV, sigma 5.3 mV, 9 outside.
+- Cause, in part (scratch runs of sample 7): while FSET is high the conducting bulk
+  pseudo-resistors join every ladder node to the others through the wells (0.03 mV at that
+  operating point); after FSET the ladder settles to null each pair's mismatch, moving both gate
+  and well of every OTA (1 to 4 mV between GP and GN, and between WP and WN, in each OTA). Which
+  devices carry it is not split yet.
+- Drift (scratch runs at tt before the decks placed the n-well diodes; sample 7 then gave
+  -13.5 mV after FSET): a 4 s transient of samples 7 and 10 moved the output by -0.04 and
+  -0.37 mV. The operating point with FSET low, the state that drift tends to, gave -65 mV for
+  sample 7: there the gates sit at VQ and the wells alone, with their smaller transconductance,
+  null each pair's mismatch. For sample 10 that operating point was not found (gmin and source
+  stepping failed); with the diodes in the decks, ac found it for all 20 samples.
+
+## mibd_ota: pfet_01v8 pseudo-resistors put the noise over its row at ff_hot (R12, R19, R21)
+- Failed: with the pseudo-resistors back on pfet_01v8, the pair as drawn (four half wells) and
+  the exact junction noise of the new noise bench, noise at ff_hot was 162.9 uVrms (limit 150):
+  vn_bsim 111.5, vn_pr 118.7 (wells 90.3, gates 77.0), f_gate 0.156 Hz, f_bulk 3.89 Hz (noise and
+  qfg, ff_hot 70 C, schematic core, units C_G 0.30 pF and C_B 0.15 pF).
+- Cause: a junction noise current i_n at a well reaches a unit's input as i_n / (w C_B), and at a
+  gate as i_n / (w C_G), whatever the node's total capacitance; pfet_01v8's sidewall saturation
+  current is 5.6x the lvt's, and the drawn pair's four-finger halves put more p+ sidewall in
+  each well than the schematic's old pair, so each well and gate carries more current.
+- Attempts, each noise and qfg at ff_hot (70 C), schematic core, view schematic:
+  1. C_B 12.2 x 12.2 um (0.31 pF), C_G 12 um: vn 145.3 uVrms, vn_pr 97.5 (wells 60.0, gates
+     76.8), f_gate 0.156 Hz, f_bulk 2.04 Hz; ac at tt atten_db 56.9 (before the ladder rescale).
+  2. C_B 0.31 pF and C_G 14.8 um (0.45 pF): vn 127.2, vn_pr 77.1 (wells 57.8, gates 51.1),
+     f_gate 0.104 Hz, f_bulk 2.04 Hz; ac at tt atten_db 54.0.
+  3. C_B 0.31 pF and C_G 13.4 um (0.37 pF): vn 134.3, vn_pr 85.4 (wells 58.7, gates 62.0),
+     f_gate 0.126 Hz, f_bulk 2.04 Hz; ac at tt atten_db 55.5.
+- Fix: attempt 3, the middle way between the noise row and the attenuation lost through the
+  summing-node bridge (R3); the core redrawn with these units (rho 1.00011 at tt, core bench,
+  extracted) and the ladder capacitors scaled once more. On the extracted core: noise 136.2 uVrms
+  at ff_hot, 98.8 at ss_cold (noise bench); ac at code 8: atten_db 57.2 (tt), 58.8 (ss_cold),
+  55.1 (ff_hot), f3db_hz 248.6, 205.8, 303.5.
+- Still open: pr_noise (vn_pr 82.8 at ff_hot, extracted, row limit 60), gate_corner_hot
+  (0.126 Hz, plan 0.1) and bulk_corner_hot (2.04 Hz, plan 0.4): signoff/pending.
+
+## noise: no operating point at ss_cold with the solver that .noise needs
+- Failed: noise at ss_cold with the pfet_01v8 pseudo-resistors: dynamic gmin, true gmin and
+  source stepping all failed with the default solver and ngspice fell back on a transient
+  operating point, which the post script refuses; pivtol and pivrel, smaller gmin steps, 100
+  source steps and nodesets at the exact solution did not help. KLU finds the point (ac and qfg
+  use it) but ngspice 45 has no .noise with KLU.
+- Cause: at 0 C the pfet_01v8 junctions of the pseudo-resistor nodes conduct ~1e-17 S, a
+  hundredth of the gmin of 1e-15 S across every junction; the default solver's pivoting fails
+  on those rows.
+- Fix: the noise deck alone sets gmin 1e-14 S. At ff_hot, where every junction conducts far
+  more, the figure moved 0.3 % (134.34 -> 134.73 uVrms, schematic core); at ss_cold the summing
+  gates sit lower (wells_min_ratio 0.058, the gates held by gmin), and noise there is 98.8 uVrms,
+  of which the pseudo-resistors' junctions 8.1 (extracted core).
+
+## Well diodes moved out of the drawn cell: well margin the same (R13)
+- Run: qfg at tt, 70 C, 1.62 and 1.98 V, schematic core, once with the n-well diodes and wire
+  loads inside mibd_ota (a scratch copy of the cell, with an empty core_wells) and once with them
+  placed by core_wells on the labelled nets: vws_min_mv 298.53 and 299.13 both times, eta 0.99931
+  both times, f_bulk 1.906 Hz both times.
