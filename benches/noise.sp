@@ -19,10 +19,6 @@
 .include benches/inc/adc.sp
 .include benches/inc/core_wells.sp
 .param code=8
-* gmin 1e-14 S in this deck alone: with the default solver and the sign-off's 1e-15 S no operating
-* point is found at ss_cold (0 C, where the pfet_01v8 junctions conduct ~1e-17 S); KLU finds it but
-* has no .noise. At ff_hot the figure moved 0.3 % (134.34 -> 134.73 uVrms, schematic; doc/notes.md).
-.options gmin=1e-14
 Vdd vdd 0 {vdd}
 Virefen irefen 0 1
 Vfset fsetd 0 0

@@ -60,7 +60,9 @@ R18 are answered in the issue on the model and the datasheet, and say so.
    * - R7
      - BSIM4 has no junction shot noise; the default gmin swamps the pA nodes
      - high
-     - the noise bench adds the junctions' shot noise (exact form since R21); gmin=1e-15
+     - the noise bench adds the junctions' shot noise (exact form since R21); gmin=1e-15, then
+       1e-14 once the pfet_01v8 pseudo-resistors left 0 C runs without an operating point
+       (doc/notes.md)
      - ``noise.vn_pr_uvrms`` (row pr_noise); tests/test_junction.py (junction currents and
        conductances against ngspice's own op of single devices)
    * - R8

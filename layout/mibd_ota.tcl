@@ -37,9 +37,9 @@ set BUS_DY_CG 3.0    ;# m5 summing bus above the row centre (clear of the via3 r
 set BUS_DY_CB 2.0
 set Y_A       8.9    ;# bulk pseudo-resistors, input side (A), each above its B device
 set Y_I0      11.6   ;# lowest of the six input tracks, 0.8 um pitch
-set Y_VPR_T   4.9    ;# pair band's top channel: VPR, WN, WP tracks
-set Y_WN_T    5.7
-set Y_WP_T    6.5
+set Y_VPR_T   5.7    ;# pair band's top channel: WN, VPR, WP tracks; WP set 1.05 um above VPR, WN 0.8 below, for equal coupling from VPR to both wells (doc/notes.md)
+set Y_WN_T    4.9
+set Y_WP_T    6.75
 set HALF_PITCH 12.83 ;# pair halves: 10.83 um n-well, 2 um apart
 set B_DX      2.5    ;# well-side bulk devices (B) in the pair wells, 2.5 um off the half's centre
 set Y_D2_T   -2.8    ;# pair band's bottom channel

@@ -10,7 +10,7 @@ ladder and buffer), stb (the cmfbs), power (bias and currents), qfg (the pseudo-
 networks), offset_nominal (the input switches and fast settle). A row whose specification
 holds at fewer corners is judged here all the same, and marked.
 
-Run at commit cd9c0d7 with uncommitted changes, -D view=schematic.
+Run at commit 3e3a21b.
 
 | Corner | Process, supply, temperature, passives |
 |---|---|
@@ -23,210 +23,215 @@ Run at commit cd9c0d7 with uncommitted changes, -D view=schematic.
 
 ## What misses
 
-- ss_hot: budget (row holds at tt only) (stretch), missed on the schematic: 57.0412 nA (at most 50) at ss_hot
-- ss_hot: gate_corner_hot, missed on the schematic: 0.119467 Hz (at most 0.1) at ss_hot temp=70
-- ss_hot: bulk_corner_hot, missed on the schematic: 3.07614 Hz (at most 0.4) at ss_hot temp=70
-- ff_cold: gate_corner_hot, missed on the schematic: 0.156255 Hz (at most 0.1) at ff_cold temp=70
-- ff_cold: bulk_corner_hot, missed on the schematic: 3.88735 Hz (at most 0.4) at ff_cold temp=70
-- ff_hot_low: budget (row holds at tt only) (stretch), missed on the schematic: 53.5367 nA (at most 50) at ff_hot_low
-- ff_hot_low: gate_corner_hot, missed on the schematic: 0.156825 Hz (at most 0.1) at ff_hot_low temp=70
-- ff_hot_low: bulk_corner_hot, missed on the schematic: 3.89853 Hz (at most 0.4) at ff_hot_low temp=70
-- ss_cold_high: gate_corner_hot, missed on the schematic: 0.119231 Hz (at most 0.1) at ss_cold_high temp=70
-- ss_cold_high: bulk_corner_hot, missed on the schematic: 3.07042 Hz (at most 0.4) at ss_cold_high temp=70
-- ff_rc_high: budget (row holds at tt only) (stretch), missed on the schematic: 53.6946 nA (at most 50) at ff_rc_high
-- ff_rc_high: gate_corner_hot, missed on the schematic: 0.122005 Hz (at most 0.1) at ff_rc_high temp=70
-- ff_rc_high: bulk_corner_hot, missed on the schematic: 3.07083 Hz (at most 0.4) at ff_rc_high temp=70
-- ss_rc_low: gate_corner_hot, missed on the schematic: 0.153014 Hz (at most 0.1) at ss_rc_low temp=70
-- ss_rc_low: bulk_corner_hot, missed on the schematic: 3.89571 Hz (at most 0.4) at ss_rc_low temp=70
+- ss_hot: budget (row holds at tt only) (stretch), missed on the schematic: 57.0427 nA (at most 50) at ss_hot
+- ss_hot: gate_corner_hot, missed on the schematic: 0.101141 Hz (at most 0.1) at ss_hot temp=70
+- ss_hot: bulk_corner_hot, missed on the schematic: 1.62576 Hz (at most 0.4) at ss_hot temp=70
+- ff_cold: gate_corner_hot, missed on the schematic: 0.130812 Hz (at most 0.1) at ff_cold temp=70
+- ff_cold: bulk_corner_hot, missed on the schematic: 2.03305 Hz (at most 0.4) at ff_cold temp=70
+- ff_cold: offset_nominal, missed on the schematic: -6.7232 mV (at least -5, at most 5) at ff_cold
+- ff_hot_low: budget (row holds at tt only) (stretch), missed on the schematic: 53.5384 nA (at most 50) at ff_hot_low
+- ff_hot_low: gate_corner_hot, missed on the schematic: 0.131416 Hz (at most 0.1) at ff_hot_low temp=70
+- ff_hot_low: bulk_corner_hot, missed on the schematic: 2.03564 Hz (at most 0.4) at ff_hot_low temp=70
+- ff_hot_low: offset_nominal, missed on the schematic: -5.28758 mV (at least -5, at most 5) at ff_hot_low
+- ss_cold_high: gate_corner_hot, missed on the schematic: 0.100862 Hz (at most 0.1) at ss_cold_high temp=70
+- ss_cold_high: bulk_corner_hot, missed on the schematic: 1.62417 Hz (at most 0.4) at ss_cold_high temp=70
+- ss_cold_high: offset_nominal, missed on the schematic: -5.34173 mV (at least -5, at most 5) at ss_cold_high
+- ff_rc_high: budget (row holds at tt only) (stretch), missed on the schematic: 53.6962 nA (at most 50) at ff_rc_high
+- ff_rc_high: gate_corner_hot, missed on the schematic: 0.104113 Hz (at most 0.1) at ff_rc_high temp=70
+- ff_rc_high: bulk_corner_hot, missed on the schematic: 1.62443 Hz (at most 0.4) at ff_rc_high temp=70
+- ff_rc_high: offset_nominal, missed on the schematic: -5.41 mV (at least -5, at most 5) at ff_rc_high
+- ss_rc_low: gate_corner_hot, missed on the schematic: 0.127085 Hz (at most 0.1) at ss_rc_low temp=70
+- ss_rc_low: bulk_corner_hot, missed on the schematic: 2.03502 Hz (at most 0.4) at ss_rc_low temp=70
+- ss_rc_low: offset_nominal, missed on the schematic: -5.28041 mV (at least -5, at most 5) at ss_rc_low
 
 ## ss_hot: ss, 1.62 V, 70 C, res/cap high
 
-signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, mibd_ota, cmfb, sf_buffer.
+signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cmfb, sf_buffer.
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_hot | wells_min_v = 0.105001, wells_min_ratio = 0.589416, gain_db = -0.0864082, atten_db = 61.0261, peak_db = 0.0410837, f3db_hz = 246.934, alias_db = 37.4206 |
-| offset_nominal | ss_hot | wells_min_v = 0.171676, wells_min_ratio = 0.96359, offset_mv = 4.24148e-05, drift_mv = -3.60777e-06, inj_mv = -6.77275e-07 |
-| power | ss_hot | wells_min_v = 0.105001, wells_min_ratio = 0.589416, supply_na = 57.0412, power_nw = 92.4067, bias_na = 8.75656, buffer_na = 16.5998, ota_cmfb_na = 31.6848, ota_cmfb_each_na = 6.33697 |
-| qfg | ss_hot | wells_min_v = 0.105001, wells_min_ratio = 0.589416, f_low_hz = 3.07614, f_gate_hz = 0.119467, f_bulk_hz = 3.07614, vws_min_mv = 301.421, eta = 0.999284 |
-| qfg | ss_hot_temp_70 | wells_min_v = 0.105001, wells_min_ratio = 0.589416, f_low_hz = 3.07614, f_gate_hz = 0.119467, f_bulk_hz = 3.07614, vws_min_mv = 301.421, eta = 0.999284 |
-| qfg | ss_hot_temp_70_vdd_1.62 | wells_min_v = 0.105001, wells_min_ratio = 0.589416, f_low_hz = 3.07614, f_gate_hz = 0.119467, f_bulk_hz = 3.07614, vws_min_mv = 301.421, eta = 0.999284 |
-| qfg | ss_hot_temp_70_vdd_1.98 | wells_min_v = 0.106627, wells_min_ratio = 0.592835, f_low_hz = 3.07042, f_gate_hz = 0.119231, f_bulk_hz = 3.07042, vws_min_mv = 302.013, eta = 0.999285 |
-| stb | ss_hot | wells_min_v = 0.104998, wells_min_ratio = 0.589403, pm_deg = 77.3694, pm1_deg = 77.3766, pm2_deg = 77.3694, pm3_deg = 89.6659, pm4_deg = 89.6374, pm5_deg = 86.5241, ugf_hz = 2415.39 |
+| ac | ss_hot | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, gain_db = -0.098006, atten_db = 57.3826, peak_db = 0.0890563, f3db_hz = 238.083, alias_db = 37.6472 |
+| offset_nominal | ss_hot | wells_min_v = 0.162806, wells_min_ratio = 0.912948, offset_mv = -4.15259, drift_mv = 0.0144264, inj_mv = -1.40119 |
+| power | ss_hot | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, supply_na = 57.0427, power_nw = 92.4091, bias_na = 8.75675, buffer_na = 16.5998, ota_cmfb_na = 31.6862, ota_cmfb_each_na = 6.33724 |
+| qfg | ss_hot | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 1.62576, f_gate_hz = 0.101141, f_bulk_hz = 1.62576, vws_min_mv = 304.431, eta = 0.998502 |
+| qfg | ss_hot_temp_70 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 1.62576, f_gate_hz = 0.101141, f_bulk_hz = 1.62576, vws_min_mv = 304.431, eta = 0.998502 |
+| qfg | ss_hot_temp_70_vdd_1.62 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 1.62576, f_gate_hz = 0.101141, f_bulk_hz = 1.62576, vws_min_mv = 304.431, eta = 0.998502 |
+| qfg | ss_hot_temp_70_vdd_1.98 | wells_min_v = 0.0959836, wells_min_ratio = 0.533689, f_low_hz = 1.62417, f_gate_hz = 0.100862, f_bulk_hz = 1.62417, vws_min_mv = 305.064, eta = 0.998544 |
+| stb | ss_hot | wells_min_v = 0.0944041, wells_min_ratio = 0.529961, pm_deg = 81.073, pm1_deg = 81.073, pm2_deg = 81.1133, pm3_deg = 91.3393, pm4_deg = 91.3806, pm5_deg = 89.7772, ugf_hz = 1517.3 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 92.4067 nW (at most 180) at ss_hot |
-| gain | ac.gain_db | met on the schematic | -0.0864082 dB (at least -0.5, at most 0.5) at ss_hot |
-| atten | ac.atten_db | met on the schematic | 61.0261 dB (at least 50) at ss_hot |
-| cm_stability | stb.pm_deg | met on the schematic | 77.3694 deg (at least 45) at ss_hot |
-| dm_stability | ac.peak_db | met on the schematic | 0.0410837 dB (at most 1) at ss_hot |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 246.934 Hz (no limit) at ss_hot |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 3.07614 Hz (no limit) at ss_hot temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 57.0412 nA (at most 50) at ss_hot |
-| well_margin | qfg.vws_min_mv | met on the schematic | 301.421 mV (at least 100) at ss_hot |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.421 mV (at least 100) at ss_hot temp=70 vdd=1.62; 2 values from 301.42 to 302.01 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.999284 (at least 0.9) at ss_hot temp=70 vdd=1.62; 2 values from 0.99928 to 0.99928 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.119467 Hz (at most 0.1) at ss_hot temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 3.07614 Hz (at most 0.4) at ss_hot temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | 4.24148e-05 mV (at least -5, at most 5) at ss_hot |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 92.4091 nW (at most 180) at ss_hot |
+| gain | ac.gain_db | met on the schematic | -0.098006 dB (at least -0.5, at most 0.5) at ss_hot |
+| atten | ac.atten_db | met on the schematic | 57.3826 dB (at least 50) at ss_hot |
+| cm_stability | stb.pm_deg | met on the schematic | 81.073 deg (at least 45) at ss_hot |
+| dm_stability | ac.peak_db | met on the schematic | 0.0890563 dB (at most 1) at ss_hot |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 238.083 Hz (no limit) at ss_hot |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.62576 Hz (no limit) at ss_hot temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 57.0427 nA (at most 50) at ss_hot |
+| well_margin | qfg.vws_min_mv | met on the schematic | 304.431 mV (at least 100) at ss_hot |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 304.431 mV (at least 100) at ss_hot temp=70 vdd=1.62; 2 values from 304.43 to 305.06 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.998502 (at least 0.9) at ss_hot temp=70 vdd=1.62; 2 values from 0.9985 to 0.99854 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.101141 Hz (at most 0.1) at ss_hot temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.62576 Hz (at most 0.4) at ss_hot temp=70 |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -4.15259 mV (at least -5, at most 5) at ss_hot |
 
 ## ff_cold: ff, 1.98 V, 0 C, res/cap low
 
-signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, mibd_ota, cmfb, sf_buffer.
+signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cmfb, sf_buffer.
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_cold | wells_min_v = 0.0260755, wells_min_ratio = 0.191481, gain_db = -0.0661029, atten_db = 60.287, peak_db = 0.122351, f3db_hz = 275.097, alias_db = 34.7498 |
-| offset_nominal | ff_cold | wells_min_v = 0.141381, wells_min_ratio = 1.01981, offset_mv = 1.12169e-06, drift_mv = -5.63512e-05, inj_mv = 1.8058e-06 |
-| power | ff_cold | wells_min_v = 0.0260755, wells_min_ratio = 0.191481, supply_na = 41.5906, power_nw = 82.3493, bias_na = 6.87851, buffer_na = 9.24749, ota_cmfb_na = 25.4646, ota_cmfb_each_na = 5.09291 |
-| qfg | ff_cold | wells_min_v = 0.0260755, wells_min_ratio = 0.191481, f_low_hz = 0.0181614, f_gate_hz = 0.00069973, f_bulk_hz = 0.0181614, vws_min_mv = 154.771, eta = 0.909154 |
-| qfg | ff_cold_temp_70 | wells_min_v = 0.102942, wells_min_ratio = 0.586777, f_low_hz = 3.88735, f_gate_hz = 0.156255, f_bulk_hz = 3.88735, vws_min_mv = 287.111, eta = 0.999086 |
-| qfg | ff_cold_temp_70_vdd_1.62 | wells_min_v = 0.101328, wells_min_ratio = 0.583409, f_low_hz = 3.89853, f_gate_hz = 0.156825, f_bulk_hz = 3.89853, vws_min_mv = 286.538, eta = 0.999091 |
-| qfg | ff_cold_temp_70_vdd_1.98 | wells_min_v = 0.102942, wells_min_ratio = 0.586777, f_low_hz = 3.88735, f_gate_hz = 0.156255, f_bulk_hz = 3.88735, vws_min_mv = 287.111, eta = 0.999086 |
-| stb | ff_cold | wells_min_v = 0.0260751, wells_min_ratio = 0.191478, pm_deg = 70.6495, pm1_deg = 70.6593, pm2_deg = 70.6495, pm3_deg = 83.9169, pm4_deg = 83.8803, pm5_deg = 78.6241, ugf_hz = 2918.63 |
+| ac | ff_cold | wells_min_v = 0.0259414, wells_min_ratio = 0.190497, gain_db = -0.0676527, atten_db = 56.849, peak_db = 0.153036, f3db_hz = 263.948, alias_db = 35.3965 |
+| offset_nominal | ff_cold | wells_min_v = 0.1439, wells_min_ratio = 1.02029, offset_mv = -6.7232, drift_mv = -0.0162332, inj_mv = -2.39236 |
+| power | ff_cold | wells_min_v = 0.0259414, wells_min_ratio = 0.190497, supply_na = 41.5908, power_nw = 82.3498, bias_na = 6.87852, buffer_na = 9.24748, ota_cmfb_na = 25.4648, ota_cmfb_each_na = 5.09297 |
+| qfg | ff_cold | wells_min_v = 0.0259414, wells_min_ratio = 0.190497, f_low_hz = 0.0173267, f_gate_hz = 0.000524188, f_bulk_hz = 0.0173267, vws_min_mv = 126.293, eta = 0.860628 |
+| qfg | ff_cold_temp_70 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 2.03305, f_gate_hz = 0.130812, f_bulk_hz = 2.03305, vws_min_mv = 292.084, eta = 0.998462 |
+| qfg | ff_cold_temp_70_vdd_1.62 | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 2.03564, f_gate_hz = 0.131416, f_bulk_hz = 2.03564, vws_min_mv = 291.471, eta = 0.998396 |
+| qfg | ff_cold_temp_70_vdd_1.98 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 2.03305, f_gate_hz = 0.130812, f_bulk_hz = 2.03305, vws_min_mv = 292.084, eta = 0.998462 |
+| stb | ff_cold | wells_min_v = 0.0259414, wells_min_ratio = 0.190497, pm_deg = 75.351, pm1_deg = 75.351, pm2_deg = 75.4028, pm3_deg = 86.041, pm4_deg = 86.0895, pm5_deg = 83.7182, ugf_hz = 1821.18 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 82.3493 nW (at most 180) at ff_cold |
-| gain | ac.gain_db | met on the schematic | -0.0661029 dB (at least -0.5, at most 0.5) at ff_cold |
-| atten | ac.atten_db | met on the schematic | 60.287 dB (at least 50) at ff_cold |
-| cm_stability | stb.pm_deg | met on the schematic | 70.6495 deg (at least 45) at ff_cold |
-| dm_stability | ac.peak_db | met on the schematic | 0.122351 dB (at most 1) at ff_cold |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 275.097 Hz (no limit) at ff_cold |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 3.88735 Hz (no limit) at ff_cold temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.5906 nA (at most 50) at ff_cold |
-| well_margin | qfg.vws_min_mv | met on the schematic | 154.771 mV (at least 100) at ff_cold |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 286.538 mV (at least 100) at ff_cold temp=70 vdd=1.62; 2 values from 286.54 to 287.11 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.999086 (at least 0.9) at ff_cold temp=70 vdd=1.98; 2 values from 0.99909 to 0.99909 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.156255 Hz (at most 0.1) at ff_cold temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 3.88735 Hz (at most 0.4) at ff_cold temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | 1.12169e-06 mV (at least -5, at most 5) at ff_cold |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 82.3498 nW (at most 180) at ff_cold |
+| gain | ac.gain_db | met on the schematic | -0.0676527 dB (at least -0.5, at most 0.5) at ff_cold |
+| atten | ac.atten_db | met on the schematic | 56.849 dB (at least 50) at ff_cold |
+| cm_stability | stb.pm_deg | met on the schematic | 75.351 deg (at least 45) at ff_cold |
+| dm_stability | ac.peak_db | met on the schematic | 0.153036 dB (at most 1) at ff_cold |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 263.948 Hz (no limit) at ff_cold |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.03305 Hz (no limit) at ff_cold temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.5908 nA (at most 50) at ff_cold |
+| well_margin | qfg.vws_min_mv | met on the schematic | 126.293 mV (at least 100) at ff_cold |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 291.471 mV (at least 100) at ff_cold temp=70 vdd=1.62; 2 values from 291.47 to 292.08 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.998396 (at least 0.9) at ff_cold temp=70 vdd=1.62; 2 values from 0.9984 to 0.99846 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.130812 Hz (at most 0.1) at ff_cold temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.03305 Hz (at most 0.4) at ff_cold temp=70 |
+| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -6.7232 mV (at least -5, at most 5) at ff_cold |
 
 ## ff_hot_low: ff, 1.62 V, 70 C, res/cap low
 
-signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, mibd_ota, cmfb, sf_buffer.
+signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cmfb, sf_buffer.
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_hot_low | wells_min_v = 0.101328, wells_min_ratio = 0.583409, gain_db = -0.0827343, atten_db = 58.1565, peak_db = 0.0752385, f3db_hz = 314.586, alias_db = 30.5912 |
-| offset_nominal | ff_hot_low | wells_min_v = 0.163822, wells_min_ratio = 0.943071, offset_mv = 6.17416e-05, drift_mv = 2.67606e-05, inj_mv = 1.01078e-06 |
-| power | ff_hot_low | wells_min_v = 0.101328, wells_min_ratio = 0.583409, supply_na = 53.5367, power_nw = 86.7294, bias_na = 8.66941, buffer_na = 13.0428, ota_cmfb_na = 31.8245, ota_cmfb_each_na = 6.3649 |
-| qfg | ff_hot_low | wells_min_v = 0.101328, wells_min_ratio = 0.583409, f_low_hz = 3.89853, f_gate_hz = 0.156825, f_bulk_hz = 3.89853, vws_min_mv = 286.538, eta = 0.999091 |
-| qfg | ff_hot_low_temp_70 | wells_min_v = 0.101328, wells_min_ratio = 0.583409, f_low_hz = 3.89853, f_gate_hz = 0.156825, f_bulk_hz = 3.89853, vws_min_mv = 286.538, eta = 0.999091 |
-| qfg | ff_hot_low_temp_70_vdd_1.62 | wells_min_v = 0.101328, wells_min_ratio = 0.583409, f_low_hz = 3.89853, f_gate_hz = 0.156825, f_bulk_hz = 3.89853, vws_min_mv = 286.538, eta = 0.999091 |
-| qfg | ff_hot_low_temp_70_vdd_1.98 | wells_min_v = 0.102942, wells_min_ratio = 0.586777, f_low_hz = 3.88735, f_gate_hz = 0.156255, f_bulk_hz = 3.88735, vws_min_mv = 287.111, eta = 0.999086 |
-| stb | ff_hot_low | wells_min_v = 0.101328, wells_min_ratio = 0.583411, pm_deg = 72.6907, pm1_deg = 72.6994, pm2_deg = 72.6907, pm3_deg = 85.5051, pm4_deg = 85.471, pm5_deg = 80.7363, ugf_hz = 2970.97 |
+| ac | ff_hot_low | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, gain_db = -0.0979407, atten_db = 55.163, peak_db = 0.158703, f3db_hz = 302.582, alias_db = 31.7364 |
+| offset_nominal | ff_hot_low | wells_min_v = 0.155664, wells_min_ratio = 0.896597, offset_mv = -5.28758, drift_mv = 0.0219687, inj_mv = -2.12735 |
+| power | ff_hot_low | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, supply_na = 53.5384, power_nw = 86.7322, bias_na = 8.66959, buffer_na = 13.0428, ota_cmfb_na = 31.826, ota_cmfb_each_na = 6.36521 |
+| qfg | ff_hot_low | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 2.03564, f_gate_hz = 0.131416, f_bulk_hz = 2.03564, vws_min_mv = 291.471, eta = 0.998396 |
+| qfg | ff_hot_low_temp_70 | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 2.03564, f_gate_hz = 0.131416, f_bulk_hz = 2.03564, vws_min_mv = 291.471, eta = 0.998396 |
+| qfg | ff_hot_low_temp_70_vdd_1.62 | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 2.03564, f_gate_hz = 0.131416, f_bulk_hz = 2.03564, vws_min_mv = 291.471, eta = 0.998396 |
+| qfg | ff_hot_low_temp_70_vdd_1.98 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 2.03305, f_gate_hz = 0.130812, f_bulk_hz = 2.03305, vws_min_mv = 292.084, eta = 0.998462 |
+| stb | ff_hot_low | wells_min_v = 0.0910829, wells_min_ratio = 0.524455, pm_deg = 77.0436, pm1_deg = 77.0436, pm2_deg = 77.1055, pm3_deg = 87.4099, pm4_deg = 87.461, pm5_deg = 85.2892, ugf_hz = 1841.44 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 86.7294 nW (at most 180) at ff_hot_low |
-| gain | ac.gain_db | met on the schematic | -0.0827343 dB (at least -0.5, at most 0.5) at ff_hot_low |
-| atten | ac.atten_db | met on the schematic | 58.1565 dB (at least 50) at ff_hot_low |
-| cm_stability | stb.pm_deg | met on the schematic | 72.6907 deg (at least 45) at ff_hot_low |
-| dm_stability | ac.peak_db | met on the schematic | 0.0752385 dB (at most 1) at ff_hot_low |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 314.586 Hz (no limit) at ff_hot_low |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 3.89853 Hz (no limit) at ff_hot_low temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.5367 nA (at most 50) at ff_hot_low |
-| well_margin | qfg.vws_min_mv | met on the schematic | 286.538 mV (at least 100) at ff_hot_low |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 286.538 mV (at least 100) at ff_hot_low temp=70 vdd=1.62; 2 values from 286.54 to 287.11 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.999086 (at least 0.9) at ff_hot_low temp=70 vdd=1.98; 2 values from 0.99909 to 0.99909 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.156825 Hz (at most 0.1) at ff_hot_low temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 3.89853 Hz (at most 0.4) at ff_hot_low temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | 6.17416e-05 mV (at least -5, at most 5) at ff_hot_low |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 86.7322 nW (at most 180) at ff_hot_low |
+| gain | ac.gain_db | met on the schematic | -0.0979407 dB (at least -0.5, at most 0.5) at ff_hot_low |
+| atten | ac.atten_db | met on the schematic | 55.163 dB (at least 50) at ff_hot_low |
+| cm_stability | stb.pm_deg | met on the schematic | 77.0436 deg (at least 45) at ff_hot_low |
+| dm_stability | ac.peak_db | met on the schematic | 0.158703 dB (at most 1) at ff_hot_low |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 302.582 Hz (no limit) at ff_hot_low |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.03564 Hz (no limit) at ff_hot_low temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.5384 nA (at most 50) at ff_hot_low |
+| well_margin | qfg.vws_min_mv | met on the schematic | 291.471 mV (at least 100) at ff_hot_low |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 291.471 mV (at least 100) at ff_hot_low temp=70 vdd=1.62; 2 values from 291.47 to 292.08 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.998396 (at least 0.9) at ff_hot_low temp=70 vdd=1.62; 2 values from 0.9984 to 0.99846 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.131416 Hz (at most 0.1) at ff_hot_low temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.03564 Hz (at most 0.4) at ff_hot_low temp=70 |
+| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -5.28758 mV (at least -5, at most 5) at ff_hot_low |
 
 ## ss_cold_high: ss, 1.98 V, 0 C, res/cap high
 
-signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, mibd_ota, cmfb, sf_buffer.
+signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cmfb, sf_buffer.
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_cold_high | wells_min_v = 0.017925, wells_min_ratio = 0.128561, gain_db = -0.06854, atten_db = 62.8325, peak_db = 0.0716973, f3db_hz = 214.784, alias_db = 41.2243 |
-| offset_nominal | ss_cold_high | wells_min_v = 0.144047, wells_min_ratio = 1.01552, offset_mv = -1.18876e-05, drift_mv = -4.41544e-05, inj_mv = 5.15734e-07 |
-| power | ss_cold_high | wells_min_v = 0.017925, wells_min_ratio = 0.128561, supply_na = 44.1787, power_nw = 87.4739, bias_na = 6.93705, buffer_na = 11.9152, ota_cmfb_na = 25.3265, ota_cmfb_each_na = 5.06529 |
-| qfg | ss_cold_high | wells_min_v = 0.017925, wells_min_ratio = 0.128561, f_low_hz = 0.0142494, f_gate_hz = 0.000384759, f_bulk_hz = 0.0142494, vws_min_mv = 154.613, eta = 0.907459 |
-| qfg | ss_cold_high_temp_70 | wells_min_v = 0.106627, wells_min_ratio = 0.592835, f_low_hz = 3.07042, f_gate_hz = 0.119231, f_bulk_hz = 3.07042, vws_min_mv = 302.013, eta = 0.999285 |
-| qfg | ss_cold_high_temp_70_vdd_1.62 | wells_min_v = 0.105001, wells_min_ratio = 0.589416, f_low_hz = 3.07614, f_gate_hz = 0.119467, f_bulk_hz = 3.07614, vws_min_mv = 301.421, eta = 0.999284 |
-| qfg | ss_cold_high_temp_70_vdd_1.98 | wells_min_v = 0.106627, wells_min_ratio = 0.592835, f_low_hz = 3.07042, f_gate_hz = 0.119231, f_bulk_hz = 3.07042, vws_min_mv = 302.013, eta = 0.999285 |
-| stb | ss_cold_high | wells_min_v = 0.0179231, wells_min_ratio = 0.128548, pm_deg = 74.8816, pm1_deg = 74.8924, pm2_deg = 74.8816, pm3_deg = 87.7057, pm4_deg = 87.6671, pm5_deg = 84.1545, ugf_hz = 2359.68 |
+| ac | ss_cold_high | wells_min_v = 0.017809, wells_min_ratio = 0.12773, gain_db = -0.0699051, atten_db = 58.8065, peak_db = 0.0825736, f3db_hz = 206.864, alias_db = 40.8989 |
+| offset_nominal | ss_cold_high | wells_min_v = 0.146123, wells_min_ratio = 1.01587, offset_mv = -5.34173, drift_mv = -0.00547852, inj_mv = -1.5599 |
+| power | ss_cold_high | wells_min_v = 0.017809, wells_min_ratio = 0.12773, supply_na = 44.1791, power_nw = 87.4747, bias_na = 6.93705, buffer_na = 11.9152, ota_cmfb_na = 25.3269, ota_cmfb_each_na = 5.06537 |
+| qfg | ss_cold_high | wells_min_v = 0.017809, wells_min_ratio = 0.12773, f_low_hz = 0.0135143, f_gate_hz = 0.000292224, f_bulk_hz = 0.0135143, vws_min_mv = 125.172, eta = 0.861329 |
+| qfg | ss_cold_high_temp_70 | wells_min_v = 0.0959836, wells_min_ratio = 0.533689, f_low_hz = 1.62417, f_gate_hz = 0.100862, f_bulk_hz = 1.62417, vws_min_mv = 305.064, eta = 0.998544 |
+| qfg | ss_cold_high_temp_70_vdd_1.62 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 1.62576, f_gate_hz = 0.101141, f_bulk_hz = 1.62576, vws_min_mv = 304.431, eta = 0.998502 |
+| qfg | ss_cold_high_temp_70_vdd_1.98 | wells_min_v = 0.0959836, wells_min_ratio = 0.533689, f_low_hz = 1.62417, f_gate_hz = 0.100862, f_bulk_hz = 1.62417, vws_min_mv = 305.064, eta = 0.998544 |
+| stb | ss_cold_high | wells_min_v = 0.0178239, wells_min_ratio = 0.127837, pm_deg = 79.1281, pm1_deg = 79.1281, pm2_deg = 79.177, pm3_deg = 89.7898, pm4_deg = 89.8272, pm5_deg = 88.0622, ugf_hz = 1494.82 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 87.4739 nW (at most 180) at ss_cold_high |
-| gain | ac.gain_db | met on the schematic | -0.06854 dB (at least -0.5, at most 0.5) at ss_cold_high |
-| atten | ac.atten_db | met on the schematic | 62.8325 dB (at least 50) at ss_cold_high |
-| cm_stability | stb.pm_deg | met on the schematic | 74.8816 deg (at least 45) at ss_cold_high |
-| dm_stability | ac.peak_db | met on the schematic | 0.0716973 dB (at most 1) at ss_cold_high |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 214.784 Hz (no limit) at ss_cold_high |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 3.07042 Hz (no limit) at ss_cold_high temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 44.1787 nA (at most 50) at ss_cold_high |
-| well_margin | qfg.vws_min_mv | met on the schematic | 154.613 mV (at least 100) at ss_cold_high |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.421 mV (at least 100) at ss_cold_high temp=70 vdd=1.62; 2 values from 301.42 to 302.01 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.999284 (at least 0.9) at ss_cold_high temp=70 vdd=1.62; 2 values from 0.99928 to 0.99928 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.119231 Hz (at most 0.1) at ss_cold_high temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 3.07042 Hz (at most 0.4) at ss_cold_high temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -1.18876e-05 mV (at least -5, at most 5) at ss_cold_high |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 87.4747 nW (at most 180) at ss_cold_high |
+| gain | ac.gain_db | met on the schematic | -0.0699051 dB (at least -0.5, at most 0.5) at ss_cold_high |
+| atten | ac.atten_db | met on the schematic | 58.8065 dB (at least 50) at ss_cold_high |
+| cm_stability | stb.pm_deg | met on the schematic | 79.1281 deg (at least 45) at ss_cold_high |
+| dm_stability | ac.peak_db | met on the schematic | 0.0825736 dB (at most 1) at ss_cold_high |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 206.864 Hz (no limit) at ss_cold_high |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.62417 Hz (no limit) at ss_cold_high temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 44.1791 nA (at most 50) at ss_cold_high |
+| well_margin | qfg.vws_min_mv | met on the schematic | 125.172 mV (at least 100) at ss_cold_high |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 304.431 mV (at least 100) at ss_cold_high temp=70 vdd=1.62; 2 values from 304.43 to 305.06 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.998502 (at least 0.9) at ss_cold_high temp=70 vdd=1.62; 2 values from 0.9985 to 0.99854 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.100862 Hz (at most 0.1) at ss_cold_high temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.62417 Hz (at most 0.4) at ss_cold_high temp=70 |
+| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -5.34173 mV (at least -5, at most 5) at ss_cold_high |
 
 ## ff_rc_high: ff, 1.98 V, 70 C, res/cap high
 
-signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, mibd_ota, cmfb, sf_buffer.
+signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cmfb, sf_buffer.
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_rc_high | wells_min_v = 0.102942, wells_min_ratio = 0.586777, gain_db = -0.0863538, atten_db = 60.8929, peak_db = 0.0403124, f3db_hz = 251.229, alias_db = 36.9702 |
-| offset_nominal | ff_rc_high | wells_min_v = 0.165813, wells_min_ratio = 0.944844, offset_mv = -4.56971e-05, drift_mv = -2.29882e-05, inj_mv = -5.79141e-06 |
-| power | ff_rc_high | wells_min_v = 0.102942, wells_min_ratio = 0.586777, supply_na = 53.6946, power_nw = 106.315, bias_na = 8.69171, buffer_na = 13.0478, ota_cmfb_na = 31.9551, ota_cmfb_each_na = 6.39101 |
-| qfg | ff_rc_high | wells_min_v = 0.102942, wells_min_ratio = 0.586777, f_low_hz = 3.07083, f_gate_hz = 0.122005, f_bulk_hz = 3.07083, vws_min_mv = 287.111, eta = 0.999086 |
-| qfg | ff_rc_high_temp_70 | wells_min_v = 0.102942, wells_min_ratio = 0.586777, f_low_hz = 3.07083, f_gate_hz = 0.122005, f_bulk_hz = 3.07083, vws_min_mv = 287.111, eta = 0.999086 |
-| qfg | ff_rc_high_temp_70_vdd_1.62 | wells_min_v = 0.101328, wells_min_ratio = 0.583409, f_low_hz = 3.07783, f_gate_hz = 0.122447, f_bulk_hz = 3.07783, vws_min_mv = 286.538, eta = 0.999091 |
-| qfg | ff_rc_high_temp_70_vdd_1.98 | wells_min_v = 0.102942, wells_min_ratio = 0.586777, f_low_hz = 3.07083, f_gate_hz = 0.122005, f_bulk_hz = 3.07083, vws_min_mv = 287.111, eta = 0.999086 |
-| stb | ff_rc_high | wells_min_v = 0.102942, wells_min_ratio = 0.586777, pm_deg = 77.3502, pm1_deg = 77.3575, pm2_deg = 77.3502, pm3_deg = 89.6719, pm4_deg = 89.6417, pm5_deg = 86.1889, ugf_hz = 2451.02 |
+| ac | ff_rc_high | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, gain_db = -0.0967992, atten_db = 57.2949, peak_db = 0.0883022, f3db_hz = 241.982, alias_db = 37.2545 |
+| offset_nominal | ff_rc_high | wells_min_v = 0.157339, wells_min_ratio = 0.896563, offset_mv = -5.41, drift_mv = 0.0160158, inj_mv = -1.83088 |
+| power | ff_rc_high | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, supply_na = 53.6962, power_nw = 106.319, bias_na = 8.69189, buffer_na = 13.0478, ota_cmfb_na = 31.9566, ota_cmfb_each_na = 6.39131 |
+| qfg | ff_rc_high | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 1.62443, f_gate_hz = 0.104113, f_bulk_hz = 1.62443, vws_min_mv = 292.084, eta = 0.998462 |
+| qfg | ff_rc_high_temp_70 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 1.62443, f_gate_hz = 0.104113, f_bulk_hz = 1.62443, vws_min_mv = 292.084, eta = 0.998462 |
+| qfg | ff_rc_high_temp_70_vdd_1.62 | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 1.62605, f_gate_hz = 0.104593, f_bulk_hz = 1.62605, vws_min_mv = 291.471, eta = 0.998396 |
+| qfg | ff_rc_high_temp_70_vdd_1.98 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 1.62443, f_gate_hz = 0.104113, f_bulk_hz = 1.62443, vws_min_mv = 292.084, eta = 0.998462 |
+| stb | ff_rc_high | wells_min_v = 0.0926344, wells_min_ratio = 0.528055, pm_deg = 80.9182, pm1_deg = 80.9182, pm2_deg = 80.9585, pm3_deg = 91.2249, pm4_deg = 91.2657, pm5_deg = 89.5196, ugf_hz = 1538.72 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 106.315 nW (at most 180) at ff_rc_high |
-| gain | ac.gain_db | met on the schematic | -0.0863538 dB (at least -0.5, at most 0.5) at ff_rc_high |
-| atten | ac.atten_db | met on the schematic | 60.8929 dB (at least 50) at ff_rc_high |
-| cm_stability | stb.pm_deg | met on the schematic | 77.3502 deg (at least 45) at ff_rc_high |
-| dm_stability | ac.peak_db | met on the schematic | 0.0403124 dB (at most 1) at ff_rc_high |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 251.229 Hz (no limit) at ff_rc_high |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 3.07083 Hz (no limit) at ff_rc_high temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.6946 nA (at most 50) at ff_rc_high |
-| well_margin | qfg.vws_min_mv | met on the schematic | 287.111 mV (at least 100) at ff_rc_high |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 286.538 mV (at least 100) at ff_rc_high temp=70 vdd=1.62; 2 values from 286.54 to 287.11 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.999086 (at least 0.9) at ff_rc_high temp=70 vdd=1.98; 2 values from 0.99909 to 0.99909 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.122005 Hz (at most 0.1) at ff_rc_high temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 3.07083 Hz (at most 0.4) at ff_rc_high temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -4.56971e-05 mV (at least -5, at most 5) at ff_rc_high |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 106.319 nW (at most 180) at ff_rc_high |
+| gain | ac.gain_db | met on the schematic | -0.0967992 dB (at least -0.5, at most 0.5) at ff_rc_high |
+| atten | ac.atten_db | met on the schematic | 57.2949 dB (at least 50) at ff_rc_high |
+| cm_stability | stb.pm_deg | met on the schematic | 80.9182 deg (at least 45) at ff_rc_high |
+| dm_stability | ac.peak_db | met on the schematic | 0.0883022 dB (at most 1) at ff_rc_high |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 241.982 Hz (no limit) at ff_rc_high |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.62443 Hz (no limit) at ff_rc_high temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.6962 nA (at most 50) at ff_rc_high |
+| well_margin | qfg.vws_min_mv | met on the schematic | 292.084 mV (at least 100) at ff_rc_high |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 291.471 mV (at least 100) at ff_rc_high temp=70 vdd=1.62; 2 values from 291.47 to 292.08 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.998396 (at least 0.9) at ff_rc_high temp=70 vdd=1.62; 2 values from 0.9984 to 0.99846 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.104113 Hz (at most 0.1) at ff_rc_high temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.62443 Hz (at most 0.4) at ff_rc_high temp=70 |
+| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -5.41 mV (at least -5, at most 5) at ff_rc_high |
 
 ## ss_rc_low: ss, 1.62 V, 0 C, res/cap low
 
-signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, mibd_ota, cmfb, sf_buffer.
+signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cmfb, sf_buffer.
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_rc_low | wells_min_v = 0.0175463, wells_min_ratio = 0.127386, gain_db = -0.0725552, atten_db = 60.4897, peak_db = 0.121239, f3db_hz = 268.805, alias_db = 35.3764 |
-| offset_nominal | ss_rc_low | wells_min_v = 0.142083, wells_min_ratio = 1.00905, offset_mv = 0.00012031, drift_mv = 0.00013741, inj_mv = -7.71218e-07 |
-| power | ss_rc_low | wells_min_v = 0.0175463, wells_min_ratio = 0.127386, supply_na = 43.9998, power_nw = 71.2797, bias_na = 6.91203, buffer_na = 11.909, ota_cmfb_na = 25.1788, ota_cmfb_each_na = 5.03576 |
-| qfg | ss_rc_low | wells_min_v = 0.0175463, wells_min_ratio = 0.127386, f_low_hz = 0.0179635, f_gate_hz = 0.000494609, f_bulk_hz = 0.0179635, vws_min_mv = 152.98, eta = 0.908764 |
-| qfg | ss_rc_low_temp_70 | wells_min_v = 0.105001, wells_min_ratio = 0.589416, f_low_hz = 3.89571, f_gate_hz = 0.153014, f_bulk_hz = 3.89571, vws_min_mv = 301.421, eta = 0.999284 |
-| qfg | ss_rc_low_temp_70_vdd_1.62 | wells_min_v = 0.105001, wells_min_ratio = 0.589416, f_low_hz = 3.89571, f_gate_hz = 0.153014, f_bulk_hz = 3.89571, vws_min_mv = 301.421, eta = 0.999284 |
-| qfg | ss_rc_low_temp_70_vdd_1.98 | wells_min_v = 0.106627, wells_min_ratio = 0.592835, f_low_hz = 3.88648, f_gate_hz = 0.152708, f_bulk_hz = 3.88648, vws_min_mv = 302.013, eta = 0.999285 |
-| stb | ss_rc_low | wells_min_v = 0.0175608, wells_min_ratio = 0.127492, pm_deg = 70.4745, pm1_deg = 70.4831, pm2_deg = 70.4745, pm3_deg = 83.7172, pm4_deg = 83.6761, pm5_deg = 78.9972, ugf_hz = 2824.89 |
+| ac | ss_rc_low | wells_min_v = 0.0174932, wells_min_ratio = 0.127001, gain_db = -0.0741602, atten_db = 56.982, peak_db = 0.15101, f3db_hz = 258.058, alias_db = 35.9384 |
+| offset_nominal | ss_rc_low | wells_min_v = 0.144577, wells_min_ratio = 1.01118, offset_mv = -5.28041, drift_mv = -0.0134567, inj_mv = -1.87965 |
+| power | ss_rc_low | wells_min_v = 0.0174932, wells_min_ratio = 0.127001, supply_na = 44.0003, power_nw = 71.2806, bias_na = 6.91203, buffer_na = 11.909, ota_cmfb_na = 25.1793, ota_cmfb_each_na = 5.03587 |
+| qfg | ss_rc_low | wells_min_v = 0.0174932, wells_min_ratio = 0.127001, f_low_hz = 0.0168543, f_gate_hz = 0.000368172, f_bulk_hz = 0.0168543, vws_min_mv = 123.316, eta = 0.860069 |
+| qfg | ss_rc_low_temp_70 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 2.03502, f_gate_hz = 0.127085, f_bulk_hz = 2.03502, vws_min_mv = 304.431, eta = 0.998502 |
+| qfg | ss_rc_low_temp_70_vdd_1.62 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 2.03502, f_gate_hz = 0.127085, f_bulk_hz = 2.03502, vws_min_mv = 304.431, eta = 0.998502 |
+| qfg | ss_rc_low_temp_70_vdd_1.98 | wells_min_v = 0.0959836, wells_min_ratio = 0.533689, f_low_hz = 2.03255, f_gate_hz = 0.126734, f_bulk_hz = 2.03255, vws_min_mv = 305.064, eta = 0.998544 |
+| stb | ss_rc_low | wells_min_v = 0.0174932, wells_min_ratio = 0.127001, pm_deg = 75.4595, pm1_deg = 75.4595, pm2_deg = 75.5292, pm3_deg = 86.124, pm4_deg = 86.1764, pm5_deg = 84.0458, ugf_hz = 1769.9 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 71.2797 nW (at most 180) at ss_rc_low |
-| gain | ac.gain_db | met on the schematic | -0.0725552 dB (at least -0.5, at most 0.5) at ss_rc_low |
-| atten | ac.atten_db | met on the schematic | 60.4897 dB (at least 50) at ss_rc_low |
-| cm_stability | stb.pm_deg | met on the schematic | 70.4745 deg (at least 45) at ss_rc_low |
-| dm_stability | ac.peak_db | met on the schematic | 0.121239 dB (at most 1) at ss_rc_low |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 268.805 Hz (no limit) at ss_rc_low |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 3.89571 Hz (no limit) at ss_rc_low temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 43.9998 nA (at most 50) at ss_rc_low |
-| well_margin | qfg.vws_min_mv | met on the schematic | 152.98 mV (at least 100) at ss_rc_low |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.421 mV (at least 100) at ss_rc_low temp=70 vdd=1.62; 2 values from 301.42 to 302.01 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.999284 (at least 0.9) at ss_rc_low temp=70 vdd=1.62; 2 values from 0.99928 to 0.99928 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.153014 Hz (at most 0.1) at ss_rc_low temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 3.89571 Hz (at most 0.4) at ss_rc_low temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | 0.00012031 mV (at least -5, at most 5) at ss_rc_low |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 71.2806 nW (at most 180) at ss_rc_low |
+| gain | ac.gain_db | met on the schematic | -0.0741602 dB (at least -0.5, at most 0.5) at ss_rc_low |
+| atten | ac.atten_db | met on the schematic | 56.982 dB (at least 50) at ss_rc_low |
+| cm_stability | stb.pm_deg | met on the schematic | 75.4595 deg (at least 45) at ss_rc_low |
+| dm_stability | ac.peak_db | met on the schematic | 0.15101 dB (at most 1) at ss_rc_low |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 258.058 Hz (no limit) at ss_rc_low |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.03502 Hz (no limit) at ss_rc_low temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 44.0003 nA (at most 50) at ss_rc_low |
+| well_margin | qfg.vws_min_mv | met on the schematic | 123.316 mV (at least 100) at ss_rc_low |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 304.431 mV (at least 100) at ss_rc_low temp=70 vdd=1.62; 2 values from 304.43 to 305.06 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.998502 (at least 0.9) at ss_rc_low temp=70 vdd=1.62; 2 values from 0.9985 to 0.99854 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.127085 Hz (at most 0.1) at ss_rc_low temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.03502 Hz (at most 0.4) at ss_rc_low temp=70 |
+| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -5.28041 mV (at least -5, at most 5) at ss_rc_low |

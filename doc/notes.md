@@ -278,19 +278,33 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Still open: pr_noise (vn_pr 82.8 at ff_hot, extracted, row limit 60), gate_corner_hot
   (0.126 Hz, plan 0.1) and bulk_corner_hot (2.04 Hz, plan 0.4): signoff/pending.
 
-## noise: no operating point at ss_cold with the solver that .noise needs
-- Failed: noise at ss_cold with the pfet_01v8 pseudo-resistors: dynamic gmin, true gmin and
-  source stepping all failed with the default solver and ngspice fell back on a transient
-  operating point, which the post script refuses; pivtol and pivrel, smaller gmin steps, 100
-  source steps and nodesets at the exact solution did not help. KLU finds the point (ac and qfg
-  use it) but ngspice 45 has no .noise with KLU.
+## No operating point at 0 C with the pfet_01v8 pseudo-resistors
+- Failed: noise at ss_cold (default solver, which .noise needs): dynamic gmin, true gmin and
+  source stepping all failed and ngspice fell back on a transient operating point, which the post
+  script refuses; pivtol and pivrel, smaller gmin steps, 100 source steps and nodesets at the
+  exact solution did not help. Then, in the whole sign-off run at 3e3a21b (KLU where the decks
+  use it): 10 of 20 psrr, ac_mc and offset samples at ss_cold and the trim's row at ff, 0 C,
+  1.62 V found no operating point either.
 - Cause: at 0 C the pfet_01v8 junctions of the pseudo-resistor nodes conduct ~1e-17 S, a
-  hundredth of the gmin of 1e-15 S across every junction; the default solver's pivoting fails
-  on those rows.
-- Fix: the noise deck alone sets gmin 1e-14 S. At ff_hot, where every junction conducts far
-  more, the figure moved 0.3 % (134.34 -> 134.73 uVrms, schematic core); at ss_cold the summing
-  gates sit lower (wells_min_ratio 0.058, the gates held by gmin), and noise there is 98.8 uVrms,
-  of which the pseudo-resistors' junctions 8.1 (extracted core).
+  hundredth of the gmin of 1e-15 S across every junction; the solver's pivoting fails on those
+  rows.
+- Fix: [spice] options gmin 1e-14 S (both configurations). At ff_hot, where every junction
+  conducts 1e-13 to 1e-12 S, the noise figure moved 0.3 % (134.34 -> 134.73 uVrms, schematic
+  core, noise bench with the deck's own gmin); psrr at ss_cold then gave all 20 samples
+  (57.8 dB worst, extracted core). At 0 C the quasi-floating nodes are held by gmin either way
+  (the summing gates sit near 8 mV against VQ 138 mV: wells_min_ratio 0.058).
+
+## mibd_ota layout: 5.3 mV of output offset with no mismatch, extracted core only
+- Failed: offset bench (no mismatch) at tt: 0.00008 mV with the schematic core, -5.33 mV with
+  the extracted one; func offset_mv -5.36 (tt) and -6.65 mV (ff_hot) in the sign-off run at
+  3e3a21b, over the row's 5 mV.
+- Cause: the extracted core coupled VPR 4.58 fF to WP and 7.96 fF to WN: VPR's track ran next
+  to WN's in the pair band's top channel. VPR swings 1.8 V when FSET falls, and the 3.4 fF
+  difference leaves ~6 fC more on one well than on the other, which the ladder keeps as offset.
+- Fix: VPR's track moved between WN's and WP's, WP's set 1.05 um above it and WN's 0.8 below:
+  7.92 fF to WP, 8.01 to WN (Magic's extraction). An intermediate try with VPR 0.725 um from WN
+  failed DRC (met3.2 at the via pads). offset bench at tt with the track between the wells
+  (first try, 5.625 um): -0.084 mV.
 
 ## Well diodes moved out of the drawn cell: well margin the same (R13)
 - Run: qfg at tt, 70 C, 1.62 and 1.98 V, schematic core, once with the n-well diodes and wire
