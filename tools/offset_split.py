@@ -1,0 +1,173 @@
+"""habgmc: the output offset split by device, outside CI.
+
+Reads one run folder of the offset bench (signoff sim signoff/habgmc.toml offset --samples 0
+--out DIR; the folder DIR/spec/offset/CORNER holds run.sp and cells.spice) and runs that deck
+again, once per device below, with a 1 mV source in series with the device's gate: in one OTA
+at a time for the cores' devices, in the buffer for its own. Each run's offset (mean of
+v(outp) - v(outn) over 15 to 20 ms, as the bench's post) less the unshifted run's is that
+device's sensitivity S (mV at the pins per mV of threshold). With the kit's Pelgrom slope of the
+threshold (vth0_slope / sqrt(W L), the kit's mismatch form) each device's share of the output
+offset's variance is S^2 sigma_vt^2; devices that the circuit's symmetry makes alike (the four
+pair halves, the four mirror devices, the four output units of one OTA) count with their number.
+The kit's other mismatch terms (nfactor, toxe) are not split here: the sum's sigma is printed
+beside what the sampled offset rows show, and the difference is theirs.
+
+    python3 tools/offset_split.py --run build/offs/spec/offset/tt [--out build/offsplit] [-j 4]
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from habgmc import measure as m  # noqa: E402
+from habgmc.rawfile import read_raw  # noqa: E402
+
+# The kit's threshold mismatch slopes (V um), libs.tech/ngspice/parameters/invariant.spice
+SLOPE = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
+
+# (label, subckt, instance, how many alike in one OTA or in the buffer, model)
+DEVICES = [
+    ("pair half", "mibd_ota", "XM1A", 4, "pfet_01v8"),
+    ("mirror lower, in", "mibd_ota", "XNI1A", 2, "nfet_01v8"),
+    ("mirror lower, out", "mibd_ota", "XNO1A", 2, "nfet_01v8"),
+    ("mirror upper, out", "mibd_ota", "XNO1B", 2, "nfet_01v8"),
+    ("output unit lower", "mibd_ota", "XP1AA", 4, "pfet_01v8"),
+    ("output unit upper", "mibd_ota", "XP1AB", 4, "pfet_01v8"),
+    ("follower", "sf_buffer", "XMFP", 2, "nfet_01v8"),
+    ("follower sink lower", "sf_buffer", "XMSPL", 2, "nfet_01v8"),
+]
+OTAS = ["XOTA1", "XOTA2", "XOTA3", "XOTA4", "XOTA5"]
+DV = 1e-3
+
+
+class SplitError(RuntimeError):
+    pass
+
+
+def subckt_span(lines: list[str], name: str) -> tuple[int, int]:
+    start = next((i for i, ln in enumerate(lines) if ln.lower().startswith(f".subckt {name} ")),
+                 None)
+    if start is None:
+        raise SplitError(f"cells.spice: no .subckt {name}")
+    end = next((i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends")), None)
+    if end is None:
+        raise SplitError(f"cells.spice: .subckt {name} has no .ends")
+    return start, end
+
+
+def device_params(line: str) -> tuple[float, float]:
+    w = re.search(r"\bw=([0-9.e+-]+)", line)
+    l_ = re.search(r"\bl=([0-9.e+-]+)", line)
+    if not (w and l_):
+        raise SplitError(f"no w= and l= on: {line.strip()}")
+    return float(w.group(1)), float(l_.group(1))
+
+
+def shifted_cells(text: str, subckt: str, inst: str, value: str) -> tuple[str, float, float]:
+    """cells.spice with a source of `value` in series with inst's gate inside subckt."""
+    lines = text.splitlines()
+    start, end = subckt_span(lines, subckt)
+    idx = next((i for i in range(start, end) if lines[i].split()[:1] == [inst]), None)
+    if idx is None:
+        raise SplitError(f"cells.spice: no device {inst} in {subckt}")
+    tok = lines[idx].split()
+    gate = tok[2]
+    tok[2] = f"{gate}_sh"
+    w, l_ = device_params(lines[idx])
+    lines[idx] = " ".join(tok)
+    lines.insert(idx + 1, f"VSH_{inst} {gate}_sh {gate} {value}")
+    if subckt == "mibd_ota":
+        lines[start] = lines[start] + " params: dv=0"
+    return "\n".join(lines) + "\n", w, l_
+
+
+def run_case(src: Path, out: Path, cells: str, run_sp: str) -> float:
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "cells.spice").write_text(cells)
+    (out / "run.sp").write_text(run_sp)
+    spiceinit = src.parents[2] / "spice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SplitError(f"{spiceinit}: missing (the run folder's ngspice settings)")
+    shutil.copy(spiceinit, out / ".spiceinit")
+    with open(out / "run.log", "w") as log:
+        rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log,
+                            stderr=subprocess.STDOUT, timeout=1800).returncode
+    if rc != 0:
+        raise SplitError(f"{out}: ngspice exit {rc} (run.log)")
+    p = read_raw(out / "offset.raw")[0]
+    t = p.vec("time").real
+    y = p.vec("v(outp)").real - p.vec("v(outn)").real
+    return float(np.mean(m.resample_uniform(t, y, 15e-3, 20e-3, 5000)[1]))
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", required=True, type=Path)
+    ap.add_argument("--out", default=Path("build/offsplit"), type=Path)
+    ap.add_argument("-j", type=int, default=4)
+    a = ap.parse_args()
+    src = a.run.resolve()
+    for f in ("run.sp", "cells.spice"):
+        if not (src / f).is_file():
+            raise SplitError(f"{src / f}: missing (a run folder of the offset bench)")
+    cells0 = (src / "cells.spice").read_text()
+    run0 = (src / "run.sp").read_text()
+
+    cases = {"none": (cells0, run0, None)}
+    for label, sub, inst, count, model in DEVICES:
+        targets = OTAS if sub == "mibd_ota" else [None]
+        for ota in targets:
+            if ota:
+                cells, w, l_ = shifted_cells(cells0, sub, inst, "{dv}")
+                pat = re.compile(rf"^({ota} .* mibd_ota)\s*$", re.M)
+                if not pat.search(run0):
+                    raise SplitError(f"run.sp: no instance {ota} of mibd_ota")
+                run_sp = pat.sub(rf"\1 dv={DV}", run0)
+            else:
+                cells, w, l_ = shifted_cells(cells0, sub, inst, str(DV))
+                run_sp = run0
+            key = f"{ota or 'XBUF'}.{inst}"
+            sig = SLOPE[model] / math.sqrt(w * l_)
+            cases[key] = (cells, run_sp, (label, count, sig))
+
+    with ThreadPoolExecutor(max_workers=a.j) as ex:
+        fut = {k: ex.submit(run_case, src, a.out / k, c, r) for k, (c, r, _) in cases.items()}
+        res = {k: f.result() for k, f in fut.items()}
+
+    base = res["none"]
+    print(f"# offset split, deck {src}; unshifted offset {base * 1e3:.4g} mV")
+    print("| device | instance | sigma_vt (mV) | S (mV/mV) | alike | share sigma (mV) |")
+    print("|---|---|---|---|---|---|")
+    total = 0.0
+    by_label: dict[str, float] = {}
+    for k, (_, _, info) in cases.items():
+        if info is None:
+            continue
+        label, count, sig = info
+        s = (res[k] - base) / DV
+        var = count * (s * sig) ** 2
+        total += var
+        by_label[label] = by_label.get(label, 0.0) + var
+        print(f"| {label} | {k} | {sig * 1e3:.3g} | {s:.4g} | {count} | {math.sqrt(var) * 1e3:.3g} |")
+    print()
+    for label, var in by_label.items():
+        print(f"{label}: {math.sqrt(var) * 1e3:.3g} mV ({100 * var / total:.1f} % of the variance)")
+    print(f"threshold terms together: sigma {math.sqrt(total) * 1e3:.3g} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SplitError, m.MeasureError, OSError, subprocess.TimeoutExpired) as e:
+        print(f"offset_split: {e}", file=sys.stderr)
+        sys.exit(1)

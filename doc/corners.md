@@ -10,7 +10,7 @@ ladder and buffer), stb (the cmfbs), power (bias and currents), qfg (the pseudo-
 networks), offset_nominal (the input switches and fast settle). A row whose specification
 holds at fewer corners is judged here all the same, and marked.
 
-Run at commit 3e3a21b.
+Run at commit c510b49.
 
 | Corner | Process, supply, temperature, passives |
 |---|---|
@@ -23,26 +23,24 @@ Run at commit 3e3a21b.
 
 ## What misses
 
-- ss_hot: budget (row holds at tt only) (stretch), missed on the schematic: 57.0427 nA (at most 50) at ss_hot
-- ss_hot: gate_corner_hot, missed on the schematic: 0.101141 Hz (at most 0.1) at ss_hot temp=70
-- ss_hot: bulk_corner_hot, missed on the schematic: 1.62576 Hz (at most 0.4) at ss_hot temp=70
-- ff_cold: gate_corner_hot, missed on the schematic: 0.130812 Hz (at most 0.1) at ff_cold temp=70
-- ff_cold: bulk_corner_hot, missed on the schematic: 2.03305 Hz (at most 0.4) at ff_cold temp=70
-- ff_cold: offset_nominal, missed on the schematic: -6.7232 mV (at least -5, at most 5) at ff_cold
-- ff_hot_low: budget (row holds at tt only) (stretch), missed on the schematic: 53.5384 nA (at most 50) at ff_hot_low
-- ff_hot_low: gate_corner_hot, missed on the schematic: 0.131416 Hz (at most 0.1) at ff_hot_low temp=70
-- ff_hot_low: bulk_corner_hot, missed on the schematic: 2.03564 Hz (at most 0.4) at ff_hot_low temp=70
-- ff_hot_low: offset_nominal, missed on the schematic: -5.28758 mV (at least -5, at most 5) at ff_hot_low
-- ss_cold_high: gate_corner_hot, missed on the schematic: 0.100862 Hz (at most 0.1) at ss_cold_high temp=70
-- ss_cold_high: bulk_corner_hot, missed on the schematic: 1.62417 Hz (at most 0.4) at ss_cold_high temp=70
-- ss_cold_high: offset_nominal, missed on the schematic: -5.34173 mV (at least -5, at most 5) at ss_cold_high
-- ff_rc_high: budget (row holds at tt only) (stretch), missed on the schematic: 53.6962 nA (at most 50) at ff_rc_high
-- ff_rc_high: gate_corner_hot, missed on the schematic: 0.104113 Hz (at most 0.1) at ff_rc_high temp=70
-- ff_rc_high: bulk_corner_hot, missed on the schematic: 1.62443 Hz (at most 0.4) at ff_rc_high temp=70
-- ff_rc_high: offset_nominal, missed on the schematic: -5.41 mV (at least -5, at most 5) at ff_rc_high
-- ss_rc_low: gate_corner_hot, missed on the schematic: 0.127085 Hz (at most 0.1) at ss_rc_low temp=70
-- ss_rc_low: bulk_corner_hot, missed on the schematic: 2.03502 Hz (at most 0.4) at ss_rc_low temp=70
-- ss_rc_low: offset_nominal, missed on the schematic: -5.28041 mV (at least -5, at most 5) at ss_rc_low
+- ss_hot: budget (row holds at tt only) (stretch), missed on the schematic: 57.046 nA (at most 50) at ss_hot
+- ss_hot: gate_corner_hot, missed on the schematic: 0.105323 Hz (at most 0.1) at ss_hot temp=70
+- ss_hot: bulk_corner_hot, missed on the schematic: 1.76765 Hz (at most 0.4) at ss_hot temp=70
+- ff_cold: well_margin, missed on the schematic: 42.6227 mV (at least 100) at ff_cold
+- ff_cold: gate_corner_hot, missed on the schematic: 0.136299 Hz (at most 0.1) at ff_cold temp=70
+- ff_cold: bulk_corner_hot, missed on the schematic: 2.20604 Hz (at most 0.4) at ff_cold temp=70
+- ff_hot_low: budget (row holds at tt only) (stretch), missed on the schematic: 53.5418 nA (at most 50) at ff_hot_low
+- ff_hot_low: gate_corner_hot, missed on the schematic: 0.136893 Hz (at most 0.1) at ff_hot_low temp=70
+- ff_hot_low: bulk_corner_hot, missed on the schematic: 2.2086 Hz (at most 0.4) at ff_hot_low temp=70
+- ss_cold_high: well_margin, missed on the schematic: 37.4429 mV (at least 100) at ss_cold_high
+- ss_cold_high: gate_corner_hot, missed on the schematic: 0.105074 Hz (at most 0.1) at ss_cold_high temp=70
+- ss_cold_high: bulk_corner_hot, missed on the schematic: 1.76646 Hz (at most 0.4) at ss_cold_high temp=70
+- ff_rc_high: budget (row holds at tt only) (stretch), missed on the schematic: 53.7001 nA (at most 50) at ff_rc_high
+- ff_rc_high: gate_corner_hot, missed on the schematic: 0.108478 Hz (at most 0.1) at ff_rc_high temp=70
+- ff_rc_high: bulk_corner_hot, missed on the schematic: 1.76347 Hz (at most 0.4) at ff_rc_high temp=70
+- ss_rc_low: well_margin, missed on the schematic: 35.6548 mV (at least 100) at ss_rc_low
+- ss_rc_low: gate_corner_hot, missed on the schematic: 0.132342 Hz (at most 0.1) at ss_rc_low temp=70
+- ss_rc_low: bulk_corner_hot, missed on the schematic: 2.21159 Hz (at most 0.4) at ss_rc_low temp=70
 
 ## ss_hot: ss, 1.62 V, 70 C, res/cap high
 
@@ -50,31 +48,31 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_hot | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, gain_db = -0.098006, atten_db = 57.3826, peak_db = 0.0890563, f3db_hz = 238.083, alias_db = 37.6472 |
-| offset_nominal | ss_hot | wells_min_v = 0.162806, wells_min_ratio = 0.912948, offset_mv = -4.15259, drift_mv = 0.0144264, inj_mv = -1.40119 |
-| power | ss_hot | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, supply_na = 57.0427, power_nw = 92.4091, bias_na = 8.75675, buffer_na = 16.5998, ota_cmfb_na = 31.6862, ota_cmfb_each_na = 6.33724 |
-| qfg | ss_hot | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 1.62576, f_gate_hz = 0.101141, f_bulk_hz = 1.62576, vws_min_mv = 304.431, eta = 0.998502 |
-| qfg | ss_hot_temp_70 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 1.62576, f_gate_hz = 0.101141, f_bulk_hz = 1.62576, vws_min_mv = 304.431, eta = 0.998502 |
-| qfg | ss_hot_temp_70_vdd_1.62 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 1.62576, f_gate_hz = 0.101141, f_bulk_hz = 1.62576, vws_min_mv = 304.431, eta = 0.998502 |
-| qfg | ss_hot_temp_70_vdd_1.98 | wells_min_v = 0.0959836, wells_min_ratio = 0.533689, f_low_hz = 1.62417, f_gate_hz = 0.100862, f_bulk_hz = 1.62417, vws_min_mv = 305.064, eta = 0.998544 |
-| stb | ss_hot | wells_min_v = 0.0944041, wells_min_ratio = 0.529961, pm_deg = 81.073, pm1_deg = 81.073, pm2_deg = 81.1133, pm3_deg = 91.3393, pm4_deg = 91.3806, pm5_deg = 89.7772, ugf_hz = 1517.3 |
+| ac | ss_hot | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, gain_db = -0.100654, atten_db = 57.3309, peak_db = 0.0893216, f3db_hz = 238.387, alias_db = 37.5989 |
+| offset_nominal | ss_hot | wells_min_v = 0.161926, wells_min_ratio = 0.908027, offset_mv = -0.34753, drift_mv = -0.00703325, inj_mv = -0.278215 |
+| power | ss_hot | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, supply_na = 57.046, power_nw = 92.4146, bias_na = 8.75698, buffer_na = 16.5996, ota_cmfb_na = 31.6894, ota_cmfb_each_na = 6.33788 |
+| qfg | ss_hot | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 1.76765, f_gate_hz = 0.105323, f_bulk_hz = 1.76765, vws_min_mv = 301.072, eta = 0.989705 |
+| qfg | ss_hot_temp_70 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 1.76765, f_gate_hz = 0.105323, f_bulk_hz = 1.76765, vws_min_mv = 301.072, eta = 0.989705 |
+| qfg | ss_hot_temp_70_vdd_1.62 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 1.76765, f_gate_hz = 0.105323, f_bulk_hz = 1.76765, vws_min_mv = 301.072, eta = 0.989705 |
+| qfg | ss_hot_temp_70_vdd_1.98 | wells_min_v = 0.0939314, wells_min_ratio = 0.522282, f_low_hz = 1.76646, f_gate_hz = 0.105074, f_bulk_hz = 1.76646, vws_min_mv = 301.726, eta = 0.989694 |
+| stb | ss_hot | wells_min_v = 0.0923909, wells_min_ratio = 0.518664, pm_deg = 81.0655, pm1_deg = 81.0655, pm2_deg = 81.1052, pm3_deg = 91.3075, pm4_deg = 91.3477, pm5_deg = 89.7477, ugf_hz = 1516.64 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 92.4091 nW (at most 180) at ss_hot |
-| gain | ac.gain_db | met on the schematic | -0.098006 dB (at least -0.5, at most 0.5) at ss_hot |
-| atten | ac.atten_db | met on the schematic | 57.3826 dB (at least 50) at ss_hot |
-| cm_stability | stb.pm_deg | met on the schematic | 81.073 deg (at least 45) at ss_hot |
-| dm_stability | ac.peak_db | met on the schematic | 0.0890563 dB (at most 1) at ss_hot |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 238.083 Hz (no limit) at ss_hot |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.62576 Hz (no limit) at ss_hot temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 57.0427 nA (at most 50) at ss_hot |
-| well_margin | qfg.vws_min_mv | met on the schematic | 304.431 mV (at least 100) at ss_hot |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 304.431 mV (at least 100) at ss_hot temp=70 vdd=1.62; 2 values from 304.43 to 305.06 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.998502 (at least 0.9) at ss_hot temp=70 vdd=1.62; 2 values from 0.9985 to 0.99854 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.101141 Hz (at most 0.1) at ss_hot temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.62576 Hz (at most 0.4) at ss_hot temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -4.15259 mV (at least -5, at most 5) at ss_hot |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 92.4146 nW (at most 180) at ss_hot |
+| gain | ac.gain_db | met on the schematic | -0.100654 dB (at least -0.5, at most 0.5) at ss_hot |
+| atten | ac.atten_db | met on the schematic | 57.3309 dB (at least 50) at ss_hot |
+| cm_stability | stb.pm_deg | met on the schematic | 81.0655 deg (at least 45) at ss_hot |
+| dm_stability | ac.peak_db | met on the schematic | 0.0893216 dB (at most 1) at ss_hot |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 238.387 Hz (no limit) at ss_hot |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.76765 Hz (no limit) at ss_hot temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 57.046 nA (at most 50) at ss_hot |
+| well_margin | qfg.vws_min_mv | met on the schematic | 301.072 mV (at least 100) at ss_hot |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.072 mV (at least 100) at ss_hot temp=70 vdd=1.62; 2 values from 301.07 to 301.73 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989694 (at least 0.9) at ss_hot temp=70 vdd=1.98; 2 values from 0.98969 to 0.9897 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.105323 Hz (at most 0.1) at ss_hot temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.76765 Hz (at most 0.4) at ss_hot temp=70 |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.34753 mV (at least -5, at most 5) at ss_hot |
 
 ## ff_cold: ff, 1.98 V, 0 C, res/cap low
 
@@ -82,31 +80,31 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_cold | wells_min_v = 0.0259414, wells_min_ratio = 0.190497, gain_db = -0.0676527, atten_db = 56.849, peak_db = 0.153036, f3db_hz = 263.948, alias_db = 35.3965 |
-| offset_nominal | ff_cold | wells_min_v = 0.1439, wells_min_ratio = 1.02029, offset_mv = -6.7232, drift_mv = -0.0162332, inj_mv = -2.39236 |
-| power | ff_cold | wells_min_v = 0.0259414, wells_min_ratio = 0.190497, supply_na = 41.5908, power_nw = 82.3498, bias_na = 6.87852, buffer_na = 9.24748, ota_cmfb_na = 25.4648, ota_cmfb_each_na = 5.09297 |
-| qfg | ff_cold | wells_min_v = 0.0259414, wells_min_ratio = 0.190497, f_low_hz = 0.0173267, f_gate_hz = 0.000524188, f_bulk_hz = 0.0173267, vws_min_mv = 126.293, eta = 0.860628 |
-| qfg | ff_cold_temp_70 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 2.03305, f_gate_hz = 0.130812, f_bulk_hz = 2.03305, vws_min_mv = 292.084, eta = 0.998462 |
-| qfg | ff_cold_temp_70_vdd_1.62 | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 2.03564, f_gate_hz = 0.131416, f_bulk_hz = 2.03564, vws_min_mv = 291.471, eta = 0.998396 |
-| qfg | ff_cold_temp_70_vdd_1.98 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 2.03305, f_gate_hz = 0.130812, f_bulk_hz = 2.03305, vws_min_mv = 292.084, eta = 0.998462 |
-| stb | ff_cold | wells_min_v = 0.0259414, wells_min_ratio = 0.190497, pm_deg = 75.351, pm1_deg = 75.351, pm2_deg = 75.4028, pm3_deg = 86.041, pm4_deg = 86.0895, pm5_deg = 83.7182, ugf_hz = 1821.18 |
+| ac | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, gain_db = -0.0704452, atten_db = 56.6815, peak_db = 0.152146, f3db_hz = 266.858, alias_db = 35.0787 |
+| offset_nominal | ff_cold | wells_min_v = 0.143974, wells_min_ratio = 1.02263, offset_mv = -0.235428, drift_mv = -0.0194902, inj_mv = -0.365966 |
+| power | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, supply_na = 41.5948, power_nw = 82.3578, bias_na = 6.87877, buffer_na = 9.24742, ota_cmfb_na = 25.4686, ota_cmfb_each_na = 5.09373 |
+| qfg | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, f_low_hz = 0.117688, f_gate_hz = 0.00337396, f_bulk_hz = 0.117688, vws_min_mv = 42.6227, eta = 0.816274 |
+| qfg | ff_cold_temp_70 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 2.20604, f_gate_hz = 0.136299, f_bulk_hz = 2.20604, vws_min_mv = 288.766, eta = 0.989583 |
+| qfg | ff_cold_temp_70_vdd_1.62 | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 2.2086, f_gate_hz = 0.136893, f_bulk_hz = 2.2086, vws_min_mv = 288.123, eta = 0.989558 |
+| qfg | ff_cold_temp_70_vdd_1.98 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 2.20604, f_gate_hz = 0.136299, f_bulk_hz = 2.20604, vws_min_mv = 288.766, eta = 0.989583 |
+| stb | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, pm_deg = 75.319, pm1_deg = 75.319, pm2_deg = 75.3779, pm3_deg = 85.9589, pm4_deg = 86.0061, pm5_deg = 83.6178, ugf_hz = 1821.01 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 82.3498 nW (at most 180) at ff_cold |
-| gain | ac.gain_db | met on the schematic | -0.0676527 dB (at least -0.5, at most 0.5) at ff_cold |
-| atten | ac.atten_db | met on the schematic | 56.849 dB (at least 50) at ff_cold |
-| cm_stability | stb.pm_deg | met on the schematic | 75.351 deg (at least 45) at ff_cold |
-| dm_stability | ac.peak_db | met on the schematic | 0.153036 dB (at most 1) at ff_cold |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 263.948 Hz (no limit) at ff_cold |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.03305 Hz (no limit) at ff_cold temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.5908 nA (at most 50) at ff_cold |
-| well_margin | qfg.vws_min_mv | met on the schematic | 126.293 mV (at least 100) at ff_cold |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 291.471 mV (at least 100) at ff_cold temp=70 vdd=1.62; 2 values from 291.47 to 292.08 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.998396 (at least 0.9) at ff_cold temp=70 vdd=1.62; 2 values from 0.9984 to 0.99846 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.130812 Hz (at most 0.1) at ff_cold temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.03305 Hz (at most 0.4) at ff_cold temp=70 |
-| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -6.7232 mV (at least -5, at most 5) at ff_cold |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 82.3578 nW (at most 180) at ff_cold |
+| gain | ac.gain_db | met on the schematic | -0.0704452 dB (at least -0.5, at most 0.5) at ff_cold |
+| atten | ac.atten_db | met on the schematic | 56.6815 dB (at least 50) at ff_cold |
+| cm_stability | stb.pm_deg | met on the schematic | 75.319 deg (at least 45) at ff_cold |
+| dm_stability | ac.peak_db | met on the schematic | 0.152146 dB (at most 1) at ff_cold |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 266.858 Hz (no limit) at ff_cold |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.20604 Hz (no limit) at ff_cold temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.5948 nA (at most 50) at ff_cold |
+| well_margin | qfg.vws_min_mv | missed on the schematic | 42.6227 mV (at least 100) at ff_cold |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.123 mV (at least 100) at ff_cold temp=70 vdd=1.62; 2 values from 288.12 to 288.77 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989558 (at least 0.9) at ff_cold temp=70 vdd=1.62; 2 values from 0.98956 to 0.98958 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.136299 Hz (at most 0.1) at ff_cold temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.20604 Hz (at most 0.4) at ff_cold temp=70 |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.235428 mV (at least -5, at most 5) at ff_cold |
 
 ## ff_hot_low: ff, 1.62 V, 70 C, res/cap low
 
@@ -114,31 +112,31 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_hot_low | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, gain_db = -0.0979407, atten_db = 55.163, peak_db = 0.158703, f3db_hz = 302.582, alias_db = 31.7364 |
-| offset_nominal | ff_hot_low | wells_min_v = 0.155664, wells_min_ratio = 0.896597, offset_mv = -5.28758, drift_mv = 0.0219687, inj_mv = -2.12735 |
-| power | ff_hot_low | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, supply_na = 53.5384, power_nw = 86.7322, bias_na = 8.66959, buffer_na = 13.0428, ota_cmfb_na = 31.826, ota_cmfb_each_na = 6.36521 |
-| qfg | ff_hot_low | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 2.03564, f_gate_hz = 0.131416, f_bulk_hz = 2.03564, vws_min_mv = 291.471, eta = 0.998396 |
-| qfg | ff_hot_low_temp_70 | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 2.03564, f_gate_hz = 0.131416, f_bulk_hz = 2.03564, vws_min_mv = 291.471, eta = 0.998396 |
-| qfg | ff_hot_low_temp_70_vdd_1.62 | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 2.03564, f_gate_hz = 0.131416, f_bulk_hz = 2.03564, vws_min_mv = 291.471, eta = 0.998396 |
-| qfg | ff_hot_low_temp_70_vdd_1.98 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 2.03305, f_gate_hz = 0.130812, f_bulk_hz = 2.03305, vws_min_mv = 292.084, eta = 0.998462 |
-| stb | ff_hot_low | wells_min_v = 0.0910829, wells_min_ratio = 0.524455, pm_deg = 77.0436, pm1_deg = 77.0436, pm2_deg = 77.1055, pm3_deg = 87.4099, pm4_deg = 87.461, pm5_deg = 85.2892, ugf_hz = 1841.44 |
+| ac | ff_hot_low | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, gain_db = -0.100365, atten_db = 55.0991, peak_db = 0.158886, f3db_hz = 302.98, alias_db = 31.677 |
+| offset_nominal | ff_hot_low | wells_min_v = 0.154886, wells_min_ratio = 0.892132, offset_mv = -0.441946, drift_mv = -0.00866406, inj_mv = -0.3926 |
+| power | ff_hot_low | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, supply_na = 53.5418, power_nw = 86.7377, bias_na = 8.66983, buffer_na = 13.0427, ota_cmfb_na = 31.8293, ota_cmfb_each_na = 6.36585 |
+| qfg | ff_hot_low | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 2.2086, f_gate_hz = 0.136893, f_bulk_hz = 2.2086, vws_min_mv = 288.123, eta = 0.989558 |
+| qfg | ff_hot_low_temp_70 | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 2.2086, f_gate_hz = 0.136893, f_bulk_hz = 2.2086, vws_min_mv = 288.123, eta = 0.989558 |
+| qfg | ff_hot_low_temp_70_vdd_1.62 | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 2.2086, f_gate_hz = 0.136893, f_bulk_hz = 2.2086, vws_min_mv = 288.123, eta = 0.989558 |
+| qfg | ff_hot_low_temp_70_vdd_1.98 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 2.20604, f_gate_hz = 0.136299, f_bulk_hz = 2.20604, vws_min_mv = 288.766, eta = 0.989583 |
+| stb | ff_hot_low | wells_min_v = 0.089207, wells_min_ratio = 0.513661, pm_deg = 77.0346, pm1_deg = 77.0346, pm2_deg = 77.0959, pm3_deg = 87.3731, pm4_deg = 87.4228, pm5_deg = 85.2571, ugf_hz = 1840.55 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 86.7322 nW (at most 180) at ff_hot_low |
-| gain | ac.gain_db | met on the schematic | -0.0979407 dB (at least -0.5, at most 0.5) at ff_hot_low |
-| atten | ac.atten_db | met on the schematic | 55.163 dB (at least 50) at ff_hot_low |
-| cm_stability | stb.pm_deg | met on the schematic | 77.0436 deg (at least 45) at ff_hot_low |
-| dm_stability | ac.peak_db | met on the schematic | 0.158703 dB (at most 1) at ff_hot_low |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 302.582 Hz (no limit) at ff_hot_low |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.03564 Hz (no limit) at ff_hot_low temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.5384 nA (at most 50) at ff_hot_low |
-| well_margin | qfg.vws_min_mv | met on the schematic | 291.471 mV (at least 100) at ff_hot_low |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 291.471 mV (at least 100) at ff_hot_low temp=70 vdd=1.62; 2 values from 291.47 to 292.08 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.998396 (at least 0.9) at ff_hot_low temp=70 vdd=1.62; 2 values from 0.9984 to 0.99846 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.131416 Hz (at most 0.1) at ff_hot_low temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.03564 Hz (at most 0.4) at ff_hot_low temp=70 |
-| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -5.28758 mV (at least -5, at most 5) at ff_hot_low |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 86.7377 nW (at most 180) at ff_hot_low |
+| gain | ac.gain_db | met on the schematic | -0.100365 dB (at least -0.5, at most 0.5) at ff_hot_low |
+| atten | ac.atten_db | met on the schematic | 55.0991 dB (at least 50) at ff_hot_low |
+| cm_stability | stb.pm_deg | met on the schematic | 77.0346 deg (at least 45) at ff_hot_low |
+| dm_stability | ac.peak_db | met on the schematic | 0.158886 dB (at most 1) at ff_hot_low |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 302.98 Hz (no limit) at ff_hot_low |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.2086 Hz (no limit) at ff_hot_low temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.5418 nA (at most 50) at ff_hot_low |
+| well_margin | qfg.vws_min_mv | met on the schematic | 288.123 mV (at least 100) at ff_hot_low |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.123 mV (at least 100) at ff_hot_low temp=70 vdd=1.62; 2 values from 288.12 to 288.77 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989558 (at least 0.9) at ff_hot_low temp=70 vdd=1.62; 2 values from 0.98956 to 0.98958 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.136893 Hz (at most 0.1) at ff_hot_low temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.2086 Hz (at most 0.4) at ff_hot_low temp=70 |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.441946 mV (at least -5, at most 5) at ff_hot_low |
 
 ## ss_cold_high: ss, 1.98 V, 0 C, res/cap high
 
@@ -146,31 +144,31 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_cold_high | wells_min_v = 0.017809, wells_min_ratio = 0.12773, gain_db = -0.0699051, atten_db = 58.8065, peak_db = 0.0825736, f3db_hz = 206.864, alias_db = 40.8989 |
-| offset_nominal | ss_cold_high | wells_min_v = 0.146123, wells_min_ratio = 1.01587, offset_mv = -5.34173, drift_mv = -0.00547852, inj_mv = -1.5599 |
-| power | ss_cold_high | wells_min_v = 0.017809, wells_min_ratio = 0.12773, supply_na = 44.1791, power_nw = 87.4747, bias_na = 6.93705, buffer_na = 11.9152, ota_cmfb_na = 25.3269, ota_cmfb_each_na = 5.06537 |
-| qfg | ss_cold_high | wells_min_v = 0.017809, wells_min_ratio = 0.12773, f_low_hz = 0.0135143, f_gate_hz = 0.000292224, f_bulk_hz = 0.0135143, vws_min_mv = 125.172, eta = 0.861329 |
-| qfg | ss_cold_high_temp_70 | wells_min_v = 0.0959836, wells_min_ratio = 0.533689, f_low_hz = 1.62417, f_gate_hz = 0.100862, f_bulk_hz = 1.62417, vws_min_mv = 305.064, eta = 0.998544 |
-| qfg | ss_cold_high_temp_70_vdd_1.62 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 1.62576, f_gate_hz = 0.101141, f_bulk_hz = 1.62576, vws_min_mv = 304.431, eta = 0.998502 |
-| qfg | ss_cold_high_temp_70_vdd_1.98 | wells_min_v = 0.0959836, wells_min_ratio = 0.533689, f_low_hz = 1.62417, f_gate_hz = 0.100862, f_bulk_hz = 1.62417, vws_min_mv = 305.064, eta = 0.998544 |
-| stb | ss_cold_high | wells_min_v = 0.0178239, wells_min_ratio = 0.127837, pm_deg = 79.1281, pm1_deg = 79.1281, pm2_deg = 79.177, pm3_deg = 89.7898, pm4_deg = 89.8272, pm5_deg = 88.0622, ugf_hz = 1494.82 |
+| ac | ss_cold_high | wells_min_v = 0.00810497, wells_min_ratio = 0.0581303, gain_db = -0.0726508, atten_db = 58.6626, peak_db = 0.0816886, f3db_hz = 209.473, alias_db = 40.6143 |
+| offset_nominal | ss_cold_high | wells_min_v = 0.146202, wells_min_ratio = 1.01782, offset_mv = -0.192814, drift_mv = -0.0141539, inj_mv = -0.262701 |
+| power | ss_cold_high | wells_min_v = 0.00810497, wells_min_ratio = 0.0581303, supply_na = 44.1839, power_nw = 87.484, bias_na = 6.93731, buffer_na = 11.9151, ota_cmfb_na = 25.3315, ota_cmfb_each_na = 5.06629 |
+| qfg | ss_cold_high | wells_min_v = 0.00810497, wells_min_ratio = 0.0581303, f_low_hz = 0.0910472, f_gate_hz = 0.00237196, f_bulk_hz = 0.0910472, vws_min_mv = 37.4429, eta = 0.809343 |
+| qfg | ss_cold_high_temp_70 | wells_min_v = 0.0939314, wells_min_ratio = 0.522282, f_low_hz = 1.76646, f_gate_hz = 0.105074, f_bulk_hz = 1.76646, vws_min_mv = 301.726, eta = 0.989694 |
+| qfg | ss_cold_high_temp_70_vdd_1.62 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 1.76765, f_gate_hz = 0.105323, f_bulk_hz = 1.76765, vws_min_mv = 301.072, eta = 0.989705 |
+| qfg | ss_cold_high_temp_70_vdd_1.98 | wells_min_v = 0.0939314, wells_min_ratio = 0.522282, f_low_hz = 1.76646, f_gate_hz = 0.105074, f_bulk_hz = 1.76646, vws_min_mv = 301.726, eta = 0.989694 |
+| stb | ss_cold_high | wells_min_v = 0.00810497, wells_min_ratio = 0.0581303, pm_deg = 79.0869, pm1_deg = 79.0869, pm2_deg = 79.1288, pm3_deg = 89.6931, pm4_deg = 89.7281, pm5_deg = 87.9478, ugf_hz = 1495.2 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 87.4747 nW (at most 180) at ss_cold_high |
-| gain | ac.gain_db | met on the schematic | -0.0699051 dB (at least -0.5, at most 0.5) at ss_cold_high |
-| atten | ac.atten_db | met on the schematic | 58.8065 dB (at least 50) at ss_cold_high |
-| cm_stability | stb.pm_deg | met on the schematic | 79.1281 deg (at least 45) at ss_cold_high |
-| dm_stability | ac.peak_db | met on the schematic | 0.0825736 dB (at most 1) at ss_cold_high |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 206.864 Hz (no limit) at ss_cold_high |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.62417 Hz (no limit) at ss_cold_high temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 44.1791 nA (at most 50) at ss_cold_high |
-| well_margin | qfg.vws_min_mv | met on the schematic | 125.172 mV (at least 100) at ss_cold_high |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 304.431 mV (at least 100) at ss_cold_high temp=70 vdd=1.62; 2 values from 304.43 to 305.06 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.998502 (at least 0.9) at ss_cold_high temp=70 vdd=1.62; 2 values from 0.9985 to 0.99854 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.100862 Hz (at most 0.1) at ss_cold_high temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.62417 Hz (at most 0.4) at ss_cold_high temp=70 |
-| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -5.34173 mV (at least -5, at most 5) at ss_cold_high |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 87.484 nW (at most 180) at ss_cold_high |
+| gain | ac.gain_db | met on the schematic | -0.0726508 dB (at least -0.5, at most 0.5) at ss_cold_high |
+| atten | ac.atten_db | met on the schematic | 58.6626 dB (at least 50) at ss_cold_high |
+| cm_stability | stb.pm_deg | met on the schematic | 79.0869 deg (at least 45) at ss_cold_high |
+| dm_stability | ac.peak_db | met on the schematic | 0.0816886 dB (at most 1) at ss_cold_high |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 209.473 Hz (no limit) at ss_cold_high |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.76646 Hz (no limit) at ss_cold_high temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 44.1839 nA (at most 50) at ss_cold_high |
+| well_margin | qfg.vws_min_mv | missed on the schematic | 37.4429 mV (at least 100) at ss_cold_high |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.072 mV (at least 100) at ss_cold_high temp=70 vdd=1.62; 2 values from 301.07 to 301.73 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989694 (at least 0.9) at ss_cold_high temp=70 vdd=1.98; 2 values from 0.98969 to 0.9897 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.105074 Hz (at most 0.1) at ss_cold_high temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.76646 Hz (at most 0.4) at ss_cold_high temp=70 |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.192814 mV (at least -5, at most 5) at ss_cold_high |
 
 ## ff_rc_high: ff, 1.98 V, 70 C, res/cap high
 
@@ -178,31 +176,31 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_rc_high | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, gain_db = -0.0967992, atten_db = 57.2949, peak_db = 0.0883022, f3db_hz = 241.982, alias_db = 37.2545 |
-| offset_nominal | ff_rc_high | wells_min_v = 0.157339, wells_min_ratio = 0.896563, offset_mv = -5.41, drift_mv = 0.0160158, inj_mv = -1.83088 |
-| power | ff_rc_high | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, supply_na = 53.6962, power_nw = 106.319, bias_na = 8.69189, buffer_na = 13.0478, ota_cmfb_na = 31.9566, ota_cmfb_each_na = 6.39131 |
-| qfg | ff_rc_high | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 1.62443, f_gate_hz = 0.104113, f_bulk_hz = 1.62443, vws_min_mv = 292.084, eta = 0.998462 |
-| qfg | ff_rc_high_temp_70 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 1.62443, f_gate_hz = 0.104113, f_bulk_hz = 1.62443, vws_min_mv = 292.084, eta = 0.998462 |
-| qfg | ff_rc_high_temp_70_vdd_1.62 | wells_min_v = 0.0910827, wells_min_ratio = 0.524454, f_low_hz = 1.62605, f_gate_hz = 0.104593, f_bulk_hz = 1.62605, vws_min_mv = 291.471, eta = 0.998396 |
-| qfg | ff_rc_high_temp_70_vdd_1.98 | wells_min_v = 0.0926337, wells_min_ratio = 0.528051, f_low_hz = 1.62443, f_gate_hz = 0.104113, f_bulk_hz = 1.62443, vws_min_mv = 292.084, eta = 0.998462 |
-| stb | ff_rc_high | wells_min_v = 0.0926344, wells_min_ratio = 0.528055, pm_deg = 80.9182, pm1_deg = 80.9182, pm2_deg = 80.9585, pm3_deg = 91.2249, pm4_deg = 91.2657, pm5_deg = 89.5196, ugf_hz = 1538.72 |
+| ac | ff_rc_high | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, gain_db = -0.09949, atten_db = 57.2427, peak_db = 0.0887029, f3db_hz = 242.259, alias_db = 37.2054 |
+| offset_nominal | ff_rc_high | wells_min_v = 0.156574, wells_min_ratio = 0.892205, offset_mv = -0.409785, drift_mv = -0.00865832, inj_mv = -0.342319 |
+| power | ff_rc_high | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, supply_na = 53.7001, power_nw = 106.326, bias_na = 8.6922, buffer_na = 13.0477, ota_cmfb_na = 31.9602, ota_cmfb_each_na = 6.39205 |
+| qfg | ff_rc_high | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 1.76347, f_gate_hz = 0.108478, f_bulk_hz = 1.76347, vws_min_mv = 288.766, eta = 0.989583 |
+| qfg | ff_rc_high_temp_70 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 1.76347, f_gate_hz = 0.108478, f_bulk_hz = 1.76347, vws_min_mv = 288.766, eta = 0.989583 |
+| qfg | ff_rc_high_temp_70_vdd_1.62 | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 1.76504, f_gate_hz = 0.10895, f_bulk_hz = 1.76504, vws_min_mv = 288.123, eta = 0.989558 |
+| qfg | ff_rc_high_temp_70_vdd_1.98 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 1.76347, f_gate_hz = 0.108478, f_bulk_hz = 1.76347, vws_min_mv = 288.766, eta = 0.989583 |
+| stb | ff_rc_high | wells_min_v = 0.0907178, wells_min_ratio = 0.517135, pm_deg = 80.9107, pm1_deg = 80.9107, pm2_deg = 80.9505, pm3_deg = 91.1936, pm4_deg = 91.2333, pm5_deg = 89.4907, ugf_hz = 1538.08 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 106.319 nW (at most 180) at ff_rc_high |
-| gain | ac.gain_db | met on the schematic | -0.0967992 dB (at least -0.5, at most 0.5) at ff_rc_high |
-| atten | ac.atten_db | met on the schematic | 57.2949 dB (at least 50) at ff_rc_high |
-| cm_stability | stb.pm_deg | met on the schematic | 80.9182 deg (at least 45) at ff_rc_high |
-| dm_stability | ac.peak_db | met on the schematic | 0.0883022 dB (at most 1) at ff_rc_high |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 241.982 Hz (no limit) at ff_rc_high |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.62443 Hz (no limit) at ff_rc_high temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.6962 nA (at most 50) at ff_rc_high |
-| well_margin | qfg.vws_min_mv | met on the schematic | 292.084 mV (at least 100) at ff_rc_high |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 291.471 mV (at least 100) at ff_rc_high temp=70 vdd=1.62; 2 values from 291.47 to 292.08 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.998396 (at least 0.9) at ff_rc_high temp=70 vdd=1.62; 2 values from 0.9984 to 0.99846 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.104113 Hz (at most 0.1) at ff_rc_high temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.62443 Hz (at most 0.4) at ff_rc_high temp=70 |
-| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -5.41 mV (at least -5, at most 5) at ff_rc_high |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 106.326 nW (at most 180) at ff_rc_high |
+| gain | ac.gain_db | met on the schematic | -0.09949 dB (at least -0.5, at most 0.5) at ff_rc_high |
+| atten | ac.atten_db | met on the schematic | 57.2427 dB (at least 50) at ff_rc_high |
+| cm_stability | stb.pm_deg | met on the schematic | 80.9107 deg (at least 45) at ff_rc_high |
+| dm_stability | ac.peak_db | met on the schematic | 0.0887029 dB (at most 1) at ff_rc_high |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 242.259 Hz (no limit) at ff_rc_high |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.76347 Hz (no limit) at ff_rc_high temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.7001 nA (at most 50) at ff_rc_high |
+| well_margin | qfg.vws_min_mv | met on the schematic | 288.766 mV (at least 100) at ff_rc_high |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.123 mV (at least 100) at ff_rc_high temp=70 vdd=1.62; 2 values from 288.12 to 288.77 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989558 (at least 0.9) at ff_rc_high temp=70 vdd=1.62; 2 values from 0.98956 to 0.98958 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.108478 Hz (at most 0.1) at ff_rc_high temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.76347 Hz (at most 0.4) at ff_rc_high temp=70 |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.409785 mV (at least -5, at most 5) at ff_rc_high |
 
 ## ss_rc_low: ss, 1.62 V, 0 C, res/cap low
 
@@ -210,28 +208,28 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_rc_low | wells_min_v = 0.0174932, wells_min_ratio = 0.127001, gain_db = -0.0741602, atten_db = 56.982, peak_db = 0.15101, f3db_hz = 258.058, alias_db = 35.9384 |
-| offset_nominal | ss_rc_low | wells_min_v = 0.144577, wells_min_ratio = 1.01118, offset_mv = -5.28041, drift_mv = -0.0134567, inj_mv = -1.87965 |
-| power | ss_rc_low | wells_min_v = 0.0174932, wells_min_ratio = 0.127001, supply_na = 44.0003, power_nw = 71.2806, bias_na = 6.91203, buffer_na = 11.909, ota_cmfb_na = 25.1793, ota_cmfb_each_na = 5.03587 |
-| qfg | ss_rc_low | wells_min_v = 0.0174932, wells_min_ratio = 0.127001, f_low_hz = 0.0168543, f_gate_hz = 0.000368172, f_bulk_hz = 0.0168543, vws_min_mv = 123.316, eta = 0.860069 |
-| qfg | ss_rc_low_temp_70 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 2.03502, f_gate_hz = 0.127085, f_bulk_hz = 2.03502, vws_min_mv = 304.431, eta = 0.998502 |
-| qfg | ss_rc_low_temp_70_vdd_1.62 | wells_min_v = 0.0944024, wells_min_ratio = 0.529951, f_low_hz = 2.03502, f_gate_hz = 0.127085, f_bulk_hz = 2.03502, vws_min_mv = 304.431, eta = 0.998502 |
-| qfg | ss_rc_low_temp_70_vdd_1.98 | wells_min_v = 0.0959836, wells_min_ratio = 0.533689, f_low_hz = 2.03255, f_gate_hz = 0.126734, f_bulk_hz = 2.03255, vws_min_mv = 305.064, eta = 0.998544 |
-| stb | ss_rc_low | wells_min_v = 0.0174932, wells_min_ratio = 0.127001, pm_deg = 75.4595, pm1_deg = 75.4595, pm2_deg = 75.5292, pm3_deg = 86.124, pm4_deg = 86.1764, pm5_deg = 84.0458, ugf_hz = 1769.9 |
+| ac | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, gain_db = -0.0769247, atten_db = 56.8113, peak_db = 0.151481, f3db_hz = 261.38, alias_db = 35.6102 |
+| offset_nominal | ss_rc_low | wells_min_v = 0.144568, wells_min_ratio = 1.01274, offset_mv = -0.174144, drift_mv = -0.0193986, inj_mv = -0.299177 |
+| power | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, supply_na = 44.0047, power_nw = 71.2877, bias_na = 6.91222, buffer_na = 11.9089, ota_cmfb_na = 25.1836, ota_cmfb_each_na = 5.03672 |
+| qfg | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, f_low_hz = 0.113044, f_gate_hz = 0.00297856, f_bulk_hz = 0.113044, vws_min_mv = 35.6548, eta = 0.807446 |
+| qfg | ss_rc_low_temp_70 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 2.21159, f_gate_hz = 0.132342, f_bulk_hz = 2.21159, vws_min_mv = 301.072, eta = 0.989705 |
+| qfg | ss_rc_low_temp_70_vdd_1.62 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 2.21159, f_gate_hz = 0.132342, f_bulk_hz = 2.21159, vws_min_mv = 301.072, eta = 0.989705 |
+| qfg | ss_rc_low_temp_70_vdd_1.98 | wells_min_v = 0.0939314, wells_min_ratio = 0.522282, f_low_hz = 2.20959, f_gate_hz = 0.132029, f_bulk_hz = 2.20959, vws_min_mv = 301.726, eta = 0.989694 |
+| stb | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, pm_deg = 75.4269, pm1_deg = 75.4269, pm2_deg = 75.4888, pm3_deg = 86.0298, pm4_deg = 86.0742, pm5_deg = 83.9228, ugf_hz = 1769.26 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 71.2806 nW (at most 180) at ss_rc_low |
-| gain | ac.gain_db | met on the schematic | -0.0741602 dB (at least -0.5, at most 0.5) at ss_rc_low |
-| atten | ac.atten_db | met on the schematic | 56.982 dB (at least 50) at ss_rc_low |
-| cm_stability | stb.pm_deg | met on the schematic | 75.4595 deg (at least 45) at ss_rc_low |
-| dm_stability | ac.peak_db | met on the schematic | 0.15101 dB (at most 1) at ss_rc_low |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 258.058 Hz (no limit) at ss_rc_low |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.03502 Hz (no limit) at ss_rc_low temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 44.0003 nA (at most 50) at ss_rc_low |
-| well_margin | qfg.vws_min_mv | met on the schematic | 123.316 mV (at least 100) at ss_rc_low |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 304.431 mV (at least 100) at ss_rc_low temp=70 vdd=1.62; 2 values from 304.43 to 305.06 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.998502 (at least 0.9) at ss_rc_low temp=70 vdd=1.62; 2 values from 0.9985 to 0.99854 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.127085 Hz (at most 0.1) at ss_rc_low temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.03502 Hz (at most 0.4) at ss_rc_low temp=70 |
-| offset_nominal | offset_nominal.offset_mv | missed on the schematic | -5.28041 mV (at least -5, at most 5) at ss_rc_low |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 71.2877 nW (at most 180) at ss_rc_low |
+| gain | ac.gain_db | met on the schematic | -0.0769247 dB (at least -0.5, at most 0.5) at ss_rc_low |
+| atten | ac.atten_db | met on the schematic | 56.8113 dB (at least 50) at ss_rc_low |
+| cm_stability | stb.pm_deg | met on the schematic | 75.4269 deg (at least 45) at ss_rc_low |
+| dm_stability | ac.peak_db | met on the schematic | 0.151481 dB (at most 1) at ss_rc_low |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 261.38 Hz (no limit) at ss_rc_low |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.21159 Hz (no limit) at ss_rc_low temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 44.0047 nA (at most 50) at ss_rc_low |
+| well_margin | qfg.vws_min_mv | missed on the schematic | 35.6548 mV (at least 100) at ss_rc_low |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.072 mV (at least 100) at ss_rc_low temp=70 vdd=1.62; 2 values from 301.07 to 301.73 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989694 (at least 0.9) at ss_rc_low temp=70 vdd=1.98; 2 values from 0.98969 to 0.9897 |
+| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.132342 Hz (at most 0.1) at ss_rc_low temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.21159 Hz (at most 0.4) at ss_rc_low temp=70 |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.174144 mV (at least -5, at most 5) at ss_rc_low |

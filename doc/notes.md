@@ -245,14 +245,38 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Cause, in part (scratch runs of sample 7): while FSET is high the conducting bulk
   pseudo-resistors join every ladder node to the others through the wells (0.03 mV at that
   operating point); after FSET the ladder settles to null each pair's mismatch, moving both gate
-  and well of every OTA (1 to 4 mV between GP and GN, and between WP and WN, in each OTA). Which
-  devices carry it is not split yet.
+  and well of every OTA (1 to 4 mV between GP and GN, and between WP and WN, in each OTA); the
+  split below names the devices.
 - Drift (scratch runs at tt before the decks placed the n-well diodes; sample 7 then gave
   -13.5 mV after FSET): a 4 s transient of samples 7 and 10 moved the output by -0.04 and
   -0.37 mV. The operating point with FSET low, the state that drift tends to, gave -65 mV for
   sample 7: there the gates sit at VQ and the wells alone, with their smaller transconductance,
   null each pair's mismatch. For sample 10 that operating point was not found (gmin and source
   stepping failed); with the diodes in the decks, ac found it for all 20 samples.
+- Split by device (tools/offset_split.py, offset bench at tt, schematic core, commit c510b49):
+  a 1 mV source in series with one device's gate, in one OTA at a time, gives each device's
+  sensitivity at the pins; with the kit's threshold slopes (5.856 mV um for pfet_01v8, 3.356
+  for nfet_01v8) the threshold terms add to sigma 6.1 mV (the 20 samples: 5.2 mV). Shares of
+  the variance: the pair halves 51 % (4.37 mV alone), the mirrors' lower devices 28 %, the output
+  units' lower devices 18 %, the buffer 2 %; self-cascode upper devices under 1 %. OTA1 weighs
+  twice any other OTA (0.83 mV at the pins per mV on a pair half, 0.41 to 0.42 for OTAs 2 to
+  5): half the variance is OTA1's.
+- Attempts (offset bench, tt, schematic, 20 fixed-seed samples, a scratch copy of mibd_ota.sp;
+  the present circuit gives -13.7 to 6.5 mV, sigma 5.17, 9 of 20 outside +-5 mV):
+  1. Mirror and output-unit lower devices four times the area at the same W/L (two 2/20 nfet_01v8
+     in series for each 1/20, two 1/20 pfet_01v8 for each 0.5/20; L above 20 um has no model bin):
+     -8.7 to 6.3 mV, sigma 4.27, 3 outside; wells_min_v fell to 23 mV in one sample (from 148,
+     not looked into); the mirrors' 80 um2 gates put ~1.4 pF on each pair drain.
+  2. Pair halves twice the area (W 10, eight fingers): -11.9 to 5.7 mV, sigma 4.50, 6 outside; at
+     ff_hot 70 C f_bulk 2.25 -> 2.70 Hz (qfg), vn_pr 86.0 -> 90.1 uVrms, noise 137.2 -> 137.0
+     (noise bench).
+  3. Both: -7.1 to 5.4 mV, sigma 3.41, 3 outside.
+- Out of reach by size: 60 samples within +-5 mV need sigma near 1.8 mV; the pair alone gives 4.37,
+  so the pair would need about six times its area, and its wells' leakage already sets f_bulk and
+  the pseudo-resistor noise over their rows (attempt 2). None of the attempts is adopted (none
+  meets the row; 1 and 3 cost a redraw and load the pair drains). What would meet it is an offset
+  stored at FSET: gates set against each OTA's own imbalance rather than to VQ, which the plan
+  does not have. The row stays pending with these records (out_of_reach in signoff/habgmc.toml).
 
 ## mibd_ota: pfet_01v8 pseudo-resistors put the noise over its row at ff_hot (R12, R19, R21)
 - Failed: with the pseudo-resistors back on pfet_01v8, the pair as drawn (four half wells) and
