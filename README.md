@@ -114,7 +114,8 @@ designing, one bench at one corner: `make sim BENCH=ac CORNER=tt`, or
 `signoff sim signoff/habgmc.toml BENCH --corner tt` (after `make layout`: every bench runs the
 extracted core; `--schematic -D view=schematic` runs the core's schematic with its estimated
 wire loads and well diodes). `tools/crossings.sh` runs the short benches at the crossings of the
-corners (outside CI) and writes doc/corners.md.
+corners (outside CI) and writes doc/corners.md; `tools/offset_split.py` splits the output offset
+of one offset-bench run by device (outside CI).
 
 ## Layout of the project
 

@@ -335,3 +335,24 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   loads inside mibd_ota (a scratch copy of the cell, with an empty core_wells) and once with them
   placed by core_wells on the labelled nets: vws_min_mv 298.53 and 299.13 both times, eta 0.99931
   both times, f_bulk 1.906 Hz both times.
+
+## func: fast settle read against a moving reference at ff_hot
+- Seen: func at ff_hot (extracted core, commit 82f93c5): t_settle_ms 76.3, against the mean of
+  each gate and well over the run's last 20 ms. Means over 22-42, 42-62 and 62-82 ms: every
+  well falls 18 mV a window (1.154, 1.136, 1.118 V in OTA1), every gate 1.5 mV (0.175, 0.174,
+  0.172 V), a straight line, not a settling exponential. The operating point with FSET low (qfg,
+  ff_hot, extracted) has the wells at 0.995 to 0.997 V and the gates at 0.091 V: 121 and 80 mV
+  below where the run ends.
+- Cause: at 70 C the leakage into each well (the pair's junctions, the well's own diode) and out
+  of each gate (the FSET switch's drain, the gate well's diode) sets DC levels that FSET does
+  not set: FSET puts the wells at their inputs and the gates at VQ. After FSET the nodes walk to
+  the leakage's levels through the pseudo-resistor networks; the gate network's corner (f_gate
+  0.14 Hz at ff_hot, a time constant of 1.1 s) makes that seconds for the gates. Why the wells
+  walk in a straight line rather than with their own corner (f_bulk 2.2 Hz) is not looked into
+  yet. The bench's figure is a lower bound only.
+- At tt the same comparison is not a finding: with gmin 1e-14 S across every junction, the
+  operating point at 27 C is held by gmin (wells 285 mV below the run's end), as well_margin is
+  at 0 C (design review R15).
+- Fix: open (signoff/pending: fast_settle). The bench's reference and the circuit (FSET targets
+  nearer the leakage's levels, or chains that carry the leakage with a drop of a few mV) are the
+  next issue's, with the gmin run of R15.
