@@ -6,11 +6,13 @@ again, once per device below, with a 1 mV source in series with the device's gat
 at a time for the cores' devices, in the buffer for its own. Each run's offset (mean of
 v(outp) - v(outn) over 15 to 20 ms, as the bench's post) less the unshifted run's is that
 device's sensitivity S (mV at the pins per mV of threshold). With the kit's Pelgrom slope of the
-threshold (vth0_slope / sqrt(W L), the kit's mismatch form) each device's share of the output
+threshold (sw_mm_vth0 / sqrt(W L), the kit's mismatch form) each device's share of the output
 offset's variance is S^2 sigma_vt^2; devices that the circuit's symmetry makes alike (the four
 pair halves, the four mirror devices, the four output units of one OTA) count with their number.
-The kit's other mismatch terms (nfactor, toxe) are not split here: the sum's sigma is printed
-beside what the sampled offset rows show, and the difference is theirs.
+Each run goes through the bench's own post (benches/post/offset.py: its window, its drift check,
+its log and well checks), so a run that fails there fails this script. The kit's other mismatch
+terms (oxide thickness, for one) are not split here; compare the printed sum with the sampled
+offset row's sigma.
 
     python3 tools/offset_split.py --run build/offs/spec/offset/tt [--out build/offsplit] [-j 4]
 """
@@ -18,6 +20,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -25,14 +28,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from habgmc import measure as m  # noqa: E402
-from habgmc.rawfile import read_raw  # noqa: E402
-
-# The kit's threshold mismatch slopes (V um), libs.tech/ngspice/parameters/invariant.spice
-SLOPE = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
+ROOT = Path(__file__).resolve().parents[1]
+# The kit's threshold mismatch slopes (V um), read from the model file that the decks include
+KIT_GLOBAL = "libs.tech/combined/continuous/models_global.spice"
 
 # (label, subckt, instance, how many alike in one OTA or in the buffer, model)
 DEVICES = [
@@ -90,8 +88,26 @@ def shifted_cells(text: str, subckt: str, inst: str, value: str) -> tuple[str, f
     return "\n".join(lines) + "\n", w, l_
 
 
+def kit_slopes(run_sp: str) -> dict[str, float]:
+    """sw_mm_vth0 of nfet_01v8 and pfet_01v8 from the models_global.spice that run.sp includes."""
+    inc = re.search(rf"^\.include\s+(\S*{re.escape(KIT_GLOBAL)})\s*$", run_sp, re.M)
+    if not inc:
+        raise SplitError(f"run.sp: no .include of the kit's {KIT_GLOBAL}")
+    text = Path(inc.group(1)).read_text()
+    slopes = {}
+    for model in ("nfet_01v8", "pfet_01v8"):
+        found = re.search(rf"sw_mm_vth0_sky130_fd_pr__{model}\s*=\s*([0-9.eE+-]+)", text)
+        if not found:
+            raise SplitError(f"{inc.group(1)}: no sw_mm_vth0 of {model}")
+        slopes[model] = float(found.group(1))
+    return slopes
+
+
 def run_case(src: Path, out: Path, cells: str, run_sp: str) -> float:
-    out.mkdir(parents=True, exist_ok=True)
+    """One run of the deck in a fresh folder; its offset_mv from the bench's own post, in V."""
+    if out.exists():
+        shutil.rmtree(out)  # no raw file of an earlier run may stand in for this one
+    out.mkdir(parents=True)
     (out / "cells.spice").write_text(cells)
     (out / "run.sp").write_text(run_sp)
     spiceinit = src.parents[2] / "spice" / ".spiceinit"
@@ -103,10 +119,15 @@ def run_case(src: Path, out: Path, cells: str, run_sp: str) -> float:
                             stderr=subprocess.STDOUT, timeout=1800).returncode
     if rc != 0:
         raise SplitError(f"{out}: ngspice exit {rc} (run.log)")
-    p = read_raw(out / "offset.raw")[0]
-    t = p.vec("time").real
-    y = p.vec("v(outp)").real - p.vec("v(outn)").real
-    return float(np.mean(m.resample_uniform(t, y, 15e-3, 20e-3, 5000)[1]))
+    post = subprocess.run([sys.executable, str(ROOT / "benches/post/offset.py")], cwd=ROOT,
+                          env={**os.environ, "SIGNOFF_DIR": str(out)}, capture_output=True,
+                          text=True, timeout=600)
+    if post.returncode != 0:
+        raise SplitError(f"{out}: the offset post failed: {post.stderr.strip()}")
+    found = re.search(r"^offset_mv = (\S+)$", post.stdout, re.M)
+    if not found:
+        raise SplitError(f"{out}: the offset post printed no offset_mv")
+    return float(found.group(1)) * 1e-3
 
 
 def main() -> int:
@@ -121,6 +142,7 @@ def main() -> int:
             raise SplitError(f"{src / f}: missing (a run folder of the offset bench)")
     cells0 = (src / "cells.spice").read_text()
     run0 = (src / "run.sp").read_text()
+    slope = kit_slopes(run0)
 
     cases = {"none": (cells0, run0, None)}
     for label, sub, inst, count, model in DEVICES:
@@ -136,7 +158,7 @@ def main() -> int:
                 cells, w, l_ = shifted_cells(cells0, sub, inst, str(DV))
                 run_sp = run0
             key = f"{ota or 'XBUF'}.{inst}"
-            sig = SLOPE[model] / math.sqrt(w * l_)
+            sig = slope[model] / math.sqrt(w * l_)
             cases[key] = (cells, run_sp, (label, count, sig))
 
     with ThreadPoolExecutor(max_workers=a.j) as ex:
@@ -168,6 +190,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SplitError, m.MeasureError, OSError, subprocess.TimeoutExpired) as e:
+    except (SplitError, OSError, subprocess.TimeoutExpired) as e:
         print(f"offset_split: {e}", file=sys.stderr)
         sys.exit(1)

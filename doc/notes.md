@@ -337,8 +337,8 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   both times, f_bulk 1.906 Hz both times.
 
 ## func: fast settle read against a moving reference at ff_hot
-- Seen: func at ff_hot (extracted core, commit 82f93c5): t_settle_ms 76.3, against the mean of
-  each gate and well over the run's last 20 ms. Means over 22-42, 42-62 and 62-82 ms: every
+- Seen: func at ff_hot (extracted core, the circuit of c510b49, unchanged at 82f93c5):
+  t_settle_ms 76.3, against the mean of each gate and well over the run's last 20 ms. Means over 22-42, 42-62 and 62-82 ms: every
   well falls 18 mV a window (1.154, 1.136, 1.118 V in OTA1), every gate 1.5 mV (0.175, 0.174,
   0.172 V), a straight line, not a settling exponential. The operating point with FSET low (qfg,
   ff_hot, extracted) has the wells at 0.995 to 0.997 V and the gates at 0.091 V: 121 and 80 mV
@@ -356,3 +356,14 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix: open (signoff/pending: fast_settle). The bench's reference and the circuit (FSET targets
   nearer the leakage's levels, or chains that carry the leakage with a drop of a few mV) are the
   next issue's, with the gmin run of R15.
+
+## Sign-off configuration: out_of_reach written as text
+- Failed: the whole sign-off run at 402715e (.ci/run, clean clone) gave the row offset_mismatch
+  as an error, not a figure: "out_of_reach of offset_mismatch: there is no file 1: mirror and
+  output-unit lower devices ...". The verdict stayed SIGNOFF OPEN (the row is pending), but the
+  row's figure was missing from the report.
+- Cause: out_of_reach names the files of three attempt records; the configuration held the
+  attempts' one-line summaries instead.
+- Fix: one record a file in doc/attempts/ (the change as a diff, the run, the figures), named by
+  out_of_reach. The run at f0711c7 gave the row's figure (18.2 mV at ss_cold sample 18) and the
+  note that it is recorded as out of reach.
