@@ -22,14 +22,17 @@ deps:
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
 
 datasheet: deps layout
-	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise
+	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise build/datasheet-trim
 	signoff sim $(CONFIG) ac --corner tt --at code=$(CODE)
 	cp -r $(SIM).ac/spec build/datasheet-ac
 	signoff sim $(CONFIG) power --corner tt --at code=$(CODE)
 	cp -r $(SIM).power/spec build/datasheet-power
 	signoff sim $(CONFIG) noise --corner tt --at code=$(CODE)
 	cp -r $(SIM).noise/spec build/datasheet-noise
-	$(PYTHON) tools/datasheet.py --code $(CODE) --ac build/datasheet-ac --power build/datasheet-power --noise build/datasheet-noise --out doc
+	signoff sim $(CONFIG) trim --corner tt --at temp=27 --at vdd=1.8
+	cp -r $(SIM).trim/spec build/datasheet-trim
+	$(PYTHON) tools/datasheet.py --code $(CODE) --ac build/datasheet-ac --power build/datasheet-power \
+	  --noise build/datasheet-noise --trim build/datasheet-trim --out doc
 
 test: pytest layout signoff
 

@@ -1,7 +1,7 @@
 * noise: differential output noise of the whole habgmc filter, 1 to 250 Hz, ADC in track.
 * Default solver (KLU breaks .noise).
 * 1. .noise from the preamplifier's source: vn_bsim_uvrms, all that BSIM4 and the kit's diodes
-*    model (ngspice gives the integrated noise onoise_total in V rms).
+*    model (the post integrates the output spectrum onoise_spectrum over 1 to 250 Hz).
 * 2. The MOS junctions on the quasi-floating nodes (design review R7, R21): BSIM4 gives a junction
 *    no noise, so .noise leaves out the pseudo-resistors', the pair's junctions on its wells and
 *    the fast-settle switch's drain on the gates. The deck writes the operating point (every node
@@ -57,10 +57,11 @@ Ign5 0 x1.xcore.xota5.gn dc 0 ac 0
 op
 write wells.raw $wells
 write noise_op.raw
-noise v(outp,outn) vdiff dec 20 1 250
-setplot noise2
-let vn_bsim = onoise_total
-write noise_bsim.raw vn_bsim
+* .noise steps by exactly 20 points a decade from 1 Hz and stops at the last point below its end
+* frequency: 260 Hz puts one at 251 Hz, so that the band 1 to 250 Hz is all inside the sweep.
+noise v(outp,outn) vdiff dec 20 1 260
+setplot noise1
+write noise_spec.raw onoise_spectrum
 set appendwrite
 foreach k 1 2 3 4 5
   foreach n wp wn gp gn

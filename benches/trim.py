@@ -8,7 +8,8 @@ absolute, the cells from $SIGNOFF_NETLIST and the models from $SIGNOFF_HEADER.
 Each deck first writes its operating point's well-check vectors ($wells, benches/inc/core_wells.sp)
 and the run fails where a diode node of core_wells is not a real well (habgmc/wells.py).
 Prints: code, f3db_27_hz (at 27 C, 1.8 V), f3db_hz (at the row's temp and vdd), and the row
-deck's wells_min_v, wells_min_ratio.
+deck's wells_min_v, wells_min_ratio. Writes trim_search.csv (f-3dB of every code at 27 C, 1.8 V)
+in the run folder, for the datasheet's trim table.
 Exits non-zero when a simulation, a measure or the well check fails.
 """
 import os
@@ -76,6 +77,9 @@ def main():
         raise SystemExit(f"trim: search.raw holds {len(plots)} plots, expected {len(CODES)}")
     f27 = [f3db_of(p) for p in plots]
     code = min(CODES, key=lambda c: abs(f27[c] - TARGET_HZ))
+    with open(Path(env("SIGNOFF_DIR")) / "trim_search.csv", "w") as fh:
+        fh.write("# written by benches/trim.py: f-3dB of each code at 27 C, 1.8 V\ncode,f3db_hz\n")
+        fh.writelines(f"{c},{f27[c]:.6g}\n" for c in CODES)
     if any(b <= a for a, b in zip(f27, f27[1:])):
         print("trim: note: f-3dB is not monotonic in the code at 27 C: "
               + " ".join(f"{x:.1f}" for x in f27), file=sys.stderr)

@@ -29,6 +29,7 @@ def spec_copy(tmp_path: Path, post: str = "datasheet_ac_post.log") -> Path:
     run.mkdir(parents=True)
     shutil.copy(CASES / "datasheet_ac_values.csv", spec / "values.csv")
     shutil.copy(CASES / "datasheet_ac_run.sp", run / "run.sp")
+    shutil.copy(CASES / "datasheet_ac_cells.spice", run / "cells.spice")
     if post:
         shutil.copy(CASES / post, run / "post.log")
     return spec
@@ -41,7 +42,7 @@ def test_good_post_log_parses():
 def test_good_run_reads(tmp_path):
     run = ds.read_run(spec_copy(tmp_path), "ac", 8)
     assert run.figures == GOOD
-    assert (run.corner, run.code, run.netlist) == ("tt", 8.0, "schematic")
+    assert (run.corner, run.code) == ("tt", 8.0)
     assert (run.vdd, run.temp) == (1.8, 27.0)
     assert run.folder.name == RUN
 
@@ -84,6 +85,29 @@ def test_other_code_fails(tmp_path):
         ds.read_run(spec_copy(tmp_path), "ac", 9)
 
 
+def test_netlist_names_the_extracted_core(tmp_path):
+    run = ds.read_run(spec_copy(tmp_path), "ac", 8)
+    assert run.netlist == "extracted mibd_ota, other blocks schematic"
+
+
+def test_missing_cells_fails(tmp_path):
+    spec = spec_copy(tmp_path)
+    (spec / "ac" / RUN / "cells.spice").unlink()
+    with pytest.raises(ds.DatasheetError, match="no cells.spice"):
+        ds.read_run(spec, "ac", 8)
+
+
+def test_command_log_notes_pass_over_but_other_lines_fail(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("trim: note: f-3dB is not monotonic\ncode = 8\n")
+    assert ds.parse_post_log(log, ["code"], notes=True) == {"code": 8.0}
+    with pytest.raises(ds.DatasheetError, match="not a 'name = value' line"):
+        ds.parse_post_log(log, ["code"])
+    log.write_text("code = 8\nTraceback (most recent call last):\n")
+    with pytest.raises(ds.DatasheetError, match="not a 'name = value' line"):
+        ds.parse_post_log(log, ["code"], notes=True)
+
+
 def test_nested_copy_fails(tmp_path):
     spec = spec_copy(tmp_path)
     (spec / "spec").mkdir()
@@ -96,7 +120,8 @@ def test_main_fails_and_writes_nothing(tmp_path, capsys):
     out.mkdir()
     ac = spec_copy(tmp_path, "datasheet_missing_figure_post.log")
     rc = ds.main(["--code", "8", "--ac", str(ac), "--power", str(tmp_path / "p"),
-                  "--noise", str(tmp_path / "n"), "--out", str(out)])
+                  "--noise", str(tmp_path / "n"), "--trim", str(tmp_path / "t"),
+                  "--out", str(out)])
     assert rc == 1
     assert "datasheet: error:" in capsys.readouterr().err
     assert list(out.iterdir()) == []

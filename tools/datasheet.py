@@ -1,23 +1,26 @@
 #!/usr/bin/env python3
 """The datasheet of habgmc at one trim code, typical corner: doc/datasheet.md and its plots.
 
-Usage (what `make datasheet CODE=N` runs, after the ac, power and noise benches):
+Usage (what `make datasheet CODE=N` runs, after the ac, power, noise and trim benches):
 
-    python3 tools/datasheet.py --code N --ac DIR --power DIR --noise DIR --out doc
+    python3 tools/datasheet.py --code N --ac DIR --power DIR --noise DIR --trim DIR --out doc
 
-Each DIR is a copy of a `signoff sim ... --corner tt --at code=N` spec folder:
+Each DIR is a copy of a `signoff sim ... --corner tt` spec folder (at code=N; the trim search
+runs every code at 27 C, 1.8 V):
 
     DIR/values.csv                 row, where, value, unit, netlist of the run's spec rows
-    DIR/<bench>/<run>/post.log     the post script's `name = value` lines
+    DIR/<bench>/<run>/post.log     the post script's `name = value` lines (a command bench's
+                                   are in its command.log)
+    DIR/<bench>/<run>/cells.spice  the cells as simulated: which are extracted from the layout
     DIR/<bench>/<run>/run.sp       the deck as run; its title names corner, supply, temperature
     DIR/ac/<run>/ac.raw            the ac bench's sweep (for the response plot)
+    DIR/noise/<run>/noise_spectrum.csv   the output noise density (for the noise plot)
+    DIR/trim/<run>/trim_search.csv       f-3dB of every code (for the trim table)
 
+The pin table is checked against the port list of `.subckt habgmc` in netlist/habgmc.sp.
 Every figure in the datasheet is read from these files. A missing folder, file, figure or
 vector, a line that is not `name = number`, a run at another code or corner: a message on
 stderr, exit status 1, and nothing is written.
-
-The noise bench writes only the integrated output noise (no spectrum), so there is no noise
-plot; adding one would need the deck to write its spectrum.
 """
 
 from __future__ import annotations
@@ -66,6 +69,27 @@ FIGURES = {
     ],
 }
 GENERATED = ("doc/datasheet.md", "doc/response_code*.png", "doc/noise_code*.png")
+NOISE_AGREE_REL = 2e-2           # noise_spectrum.csv integrated against post.log (20 points a decade)
+TRIM_CODES = 16
+TRIM_TARGET_HZ = 250.0
+
+# The pins of habgmc, in the order of `.subckt habgmc`: name, kind, what the SoC connects.
+PINS = [
+    ("VDD", "supply", "1.62 to 1.98 V, shared with the radio and the microcontroller"),
+    ("VSS", "supply", "ground"),
+    ("INP", "analog in", "preamplifier output, positive side; common mode at VCM"),
+    ("INN", "analog in", "preamplifier output, negative side"),
+    ("OUTP", "analog out", "to the SAR ADC, positive side (2 pF sampling capacitor)"),
+    ("OUTN", "analog out", "to the SAR ADC, negative side"),
+    ("VCM", "analog out", "the filter's input common mode, for the preamplifier's output stage"),
+    ("IREF", "bias in", "2 nA PTAT reference current (at 27 C), sunk by the filter"),
+    ("T0", "digital in", "trim code bit 0 (CODE = 8 T3 + 4 T2 + 2 T1 + T0), static CMOS level"),
+    ("T1", "digital in", "trim code bit 1"),
+    ("T2", "digital in", "trim code bit 2"),
+    ("T3", "digital in", "trim code bit 3"),
+    ("FSET", "digital in", "fast settle: high for a few ms after power-up, after IREF is valid "
+     "and after an input overload; inputs parted from the pins while high"),
+]
 
 _LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 _TITLE = re.compile(r"^\*\s*run at (\S+), ([0-9.]+) V, (-?[0-9.]+) C\s*$", re.IGNORECASE)
@@ -91,14 +115,16 @@ class Run:
 
 # ---------------------------------------------------------------- reading
 
-def parse_post_log(path: Path, required: list[str]) -> dict[str, float]:
-    """The `name = value` lines of a post.log; every line must be one, every required name there."""
+def parse_post_log(path: Path, required: list[str], notes: bool = False) -> dict[str, float]:
+    """The `name = value` lines of a post.log; every line must be one, every required name there.
+    With notes, lines of the form 'note: ...' or 'BENCH: note: ...' (a command's stderr) are
+    passed over."""
     if not path.is_file():
         raise DatasheetError(f"{path}: no post.log (did the bench's post script run?)")
     figures: dict[str, float] = {}
     for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         text = line.strip()
-        if not text:
+        if not text or (notes and re.match(r"^(\w+: )?note: ", text)):
             continue
         hit = _LINE.match(text)
         if hit is None:
@@ -169,6 +195,25 @@ def read_title(path: Path) -> tuple[str, float, float]:
     return hit.group(1), float(hit.group(2)), float(hit.group(3))
 
 
+_EXTRACTED = re.compile(r"^\*\s*(\w+), extracted by Magic\s*$")
+
+
+def netlist_label(folder: Path) -> str:
+    """Which netlists the run simulated, from its cells.spice: signoff's values.csv says
+    'schematic' while any block is one, so the drawn cells are named here."""
+    path = folder / "cells.spice"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no cells.spice (the cells that the run simulated)")
+    drawn = []
+    for line in path.read_text(errors="replace").splitlines():
+        hit = _EXTRACTED.match(line.strip())
+        if hit:
+            drawn.append(hit.group(1))
+    if not drawn:
+        return "schematic"
+    return "extracted " + ", ".join(drawn) + ", other blocks schematic"
+
+
 def read_run(spec_dir: Path, bench: str, code: int) -> Run:
     """The single run of `bench` in a copied spec folder, checked to be at CORNER and `code`."""
     if not spec_dir.is_dir():
@@ -200,8 +245,8 @@ def read_run(spec_dir: Path, bench: str, code: int) -> Run:
     t_corner, vdd, temp = read_title(folder / "run.sp")
     if t_corner != corner:
         raise DatasheetError(f"{folder}/run.sp: ran at {t_corner}, values.csv says {corner}")
-    figures = parse_post_log(folder / "post.log", [k for k, _, _ in FIGURES[bench]])
-    return Run(bench, folder, corner, run_code, netlist, vdd, temp, figures)
+    figures = parse_post_log(folder / "post.log", [k for k, _, _ in FIGURES[bench]], notes=True)
+    return Run(bench, folder, corner, run_code, netlist_label(folder), vdd, temp, figures)
 
 
 def read_response(ac: Run) -> tuple[np.ndarray, np.ndarray]:
@@ -233,6 +278,84 @@ def read_response(ac: Run) -> tuple[np.ndarray, np.ndarray]:
             raise DatasheetError(f"{path}: {k} from ac.raw is {v:.6g}, post.log says "
                                  f"{printed:.6g}: not the same run")
     return f, db
+
+
+def read_spectrum(noise: Run) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Frequency and the two output densities (V/rtHz) of noise_spectrum.csv, checked against
+    the integrated figure of the same run's post.log."""
+    path = noise.folder / "noise_spectrum.csv"
+    rows = read_csv_table(path, ["freq_hz", "bsim_v_rthz", "junctions_v_rthz"])
+    f, a, b = (np.array(c) for c in zip(*rows))
+    try:
+        total = m.integrate_noise_vrms(f, a ** 2 + b ** 2, f_lo=1.0, f_hi=250.0)
+    except m.MeasureError as e:
+        raise DatasheetError(f"{path}: {e}") from None
+    printed = noise.figures["vn_uvrms"]
+    if abs(1e6 * total - printed) > NOISE_AGREE_REL * printed:
+        raise DatasheetError(f"{path}: integrates to {1e6 * total:.4g} uVrms, post.log says "
+                             f"{printed:.4g}: not the same run")
+    return f, a, b
+
+
+def read_csv_table(path: Path, columns: list[str]) -> list[list[float]]:
+    """The numeric rows of a CSV whose first lines are '#' comments and then a header."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    lines = [ln for ln in path.read_text(errors="replace").splitlines()
+             if ln.strip() and not ln.startswith("#")]
+    if not lines or lines[0].split(",") != columns:
+        raise DatasheetError(f"{path}: header is not {','.join(columns)}")
+    rows = []
+    for n, ln in enumerate(lines[1:], 2):
+        cells = ln.split(",")
+        try:
+            vals = [float(c) for c in cells]
+        except ValueError:
+            raise DatasheetError(f"{path}: row {n}: {ln!r} is not numbers") from None
+        if len(vals) != len(columns) or not all(math.isfinite(v) for v in vals):
+            raise DatasheetError(f"{path}: row {n}: {ln!r} is not {len(columns)} finite numbers")
+        rows.append(vals)
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def read_trim(spec_dir: Path) -> tuple[Run, list[float]]:
+    """The trim search's run at CORNER: its chosen code and f-3dB of every code at 27 C."""
+    if not spec_dir.is_dir():
+        raise DatasheetError(f"{spec_dir}: no such folder (the trim bench's spec copy)")
+    where, netlist = read_values(spec_dir / "values.csv")
+    corner, _ = parse_where(where, spec_dir / "values.csv")
+    if corner != CORNER:
+        raise DatasheetError(f"{spec_dir}: run at corner {corner}, the datasheet is at {CORNER}")
+    runs = sorted(p for p in (spec_dir / "trim").glob("*") if p.is_dir())
+    if len(runs) != 1:
+        raise DatasheetError(f"{spec_dir / 'trim'}: expected one run folder, found {len(runs)}")
+    folder = runs[0]
+    figures = parse_post_log(folder / "command.log", ["code", "f3db_27_hz", "f3db_hz"],
+                             notes=True)
+    rows = read_csv_table(folder / "trim_search.csv", ["code", "f3db_hz"])
+    if [int(r[0]) for r in rows] != list(range(TRIM_CODES)):
+        raise DatasheetError(f"{folder / 'trim_search.csv'}: codes are not 0..{TRIM_CODES - 1}")
+    f3 = [r[1] for r in rows]
+    code = int(figures["code"])
+    if abs(f3[code] - figures["f3db_27_hz"]) > AGREE_REL * figures["f3db_27_hz"]:
+        raise DatasheetError(f"{folder}: trim_search.csv and run.log disagree at code {code}")
+    return Run("trim", folder, corner, code, netlist_label(folder), 1.8, 27.0, figures), f3
+
+
+def read_pins(netlist: Path) -> list[str]:
+    """The ports of `.subckt habgmc` in the top-level netlist."""
+    from habgmc.spice import SpiceError, read
+    try:
+        lines = read(netlist)
+    except SpiceError as e:
+        raise DatasheetError(str(e)) from None
+    for ln in lines:
+        words = ln.split()
+        if words[:2] == [".subckt", "habgmc"]:
+            return [w.upper() for w in words[2:]]
+    raise DatasheetError(f"{netlist}: no .subckt habgmc")
 
 
 # ---------------------------------------------------------------- provenance
@@ -303,6 +426,11 @@ def plot_response(f, db, ac: Run, code: int, out: Path) -> None:
     ax.grid(True, which="major", color="0.8", lw=0.7)
     ax.grid(True, which="minor", color="0.92", lw=0.5)
     ax.legend(loc="lower left", fontsize=9)
+    save(fig, out)
+
+
+def save(fig, out: Path) -> None:
+    import matplotlib.pyplot as plt
     fig.tight_layout()
     tmp = out.with_name(out.name + ".tmp")
     fig.savefig(tmp, format="png", dpi=100)
@@ -310,11 +438,33 @@ def plot_response(f, db, ac: Run, code: int, out: Path) -> None:
     os.replace(tmp, out)
 
 
+def plot_noise(f, a, b, noise: Run, code: int, out: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(7, 4), dpi=100)
+    ax.loglog(f, 1e9 * np.hypot(a, b), color="C0", lw=1.8,
+              label=f"total: {noise.figures['vn_uvrms']:.1f} uVrms, 1-250 Hz")
+    ax.loglog(f, 1e9 * a, color="C1", lw=1.0, ls="--",
+              label=f"BSIM4 devices (.noise): {noise.figures['vn_bsim_uvrms']:.1f} uVrms")
+    ax.loglog(f, 1e9 * b, color="C2", lw=1.0, ls=":",
+              label=f"pseudo-resistor junctions: {noise.figures['vn_pr_uvrms']:.1f} uVrms")
+    ax.set_xlabel("Frequency (Hz)")
+    ax.set_ylabel("Output noise density (nV/rtHz)")
+    ax.set_title(f"habgmc output noise, code {code}, {noise.corner} {noise.vdd:g} V "
+                 f"{noise.temp:g} C ({noise.netlist})", fontsize=10)
+    ax.grid(True, which="both", color="0.88", lw=0.5)
+    ax.legend(loc="lower left", fontsize=8)
+    save(fig, out)
+
+
 def fmt(v: float) -> str:
     return f"{v:.4g}"
 
 
-def datasheet_md(code: int, runs: dict[str, Run], commit: str, plot_name: str) -> str:
+def datasheet_md(code: int, runs: dict[str, Run], commit: str, plots: dict[str, str],
+                 trim: tuple[Run, list[float]], pins: list[str]) -> str:
     ac = runs["ac"]
     lines = [
         f"Generated by tools/datasheet.py from `make datasheet CODE={code}`: do not edit by hand.",
@@ -324,7 +474,8 @@ def datasheet_md(code: int, runs: dict[str, Run], commit: str, plot_name: str) -
         "Fully differential fifth-order Butterworth anti-alias low-pass filter, 250 Hz, on SKY130. "
         f"Each figure is from its bench's run at trim code {code}, corner {ac.corner} "
         f"({ac.vdd:g} V, {ac.temp:g} C), the ADC's sampling capacitors in track; "
-        "each row names the run.",
+        "each row names the run and its netlist (the drawn core extracted from its layout in all "
+        "five OTAs, the other blocks as schematics).",
         "",
         "| Figure | Value | Unit | Bench | Corner | Netlist | Code | Commit |",
         "|---|---|---|---|---|---|---|---|",
@@ -335,6 +486,8 @@ def datasheet_md(code: int, runs: dict[str, Run], commit: str, plot_name: str) -
             lines.append(f"| {label} | {fmt(r.figures[key])} | {unit} | {bench} | "
                          f"{r.corner} ({r.vdd:g} V, {r.temp:g} C) | {r.netlist} | "
                          f"{r.code:g} | {commit} |")
+    noise = runs["noise"]
+    t_run, f3 = trim
     lines += [
         "",
         "The output noise is sqrt(BSIM4^2 + pseudo-resistor^2): .noise leaves out the junction "
@@ -342,34 +495,72 @@ def datasheet_md(code: int, runs: dict[str, Run], commit: str, plot_name: str) -
         "",
         "## Response",
         "",
-        f"![Differential response at code {code}]({plot_name})",
+        f"![Differential response at code {code}]({plots['response']})",
         "",
         "`H = (v(outp) - v(outn)) / (v(psp) - v(psn))`, 1 Hz to 10 kHz: the 250 Hz band edge, "
-        "the 2.5 kHz attenuation mark and the -3 dB point; the inset is the pass band.",
+        "the 2.5 kHz attenuation mark and the -3 dB point; the inset is the pass band. "
+        f"Run: ac, {ac.corner}, code {code}, {ac.netlist}, commit {commit}.",
         "",
         "## Noise spectrum",
         "",
-        "Not plotted: the noise bench writes only the integrated output noise.",
+        f"![Output noise density at code {code}]({plots['noise']})",
         "",
+        "Differential output noise density from .noise (BSIM4 devices and the kit's diodes) and "
+        "the pseudo-resistors' junction shot noise that the noise bench adds, 1 to 250 Hz. "
+        f"Run: noise, {noise.corner}, code {code}, {noise.netlist}, commit {commit}.",
+        "",
+        "## Trim",
+        "",
+        f"f-3dB at each code, {t_run.corner}, 27 C, 1.8 V (run: trim, {t_run.netlist}, commit "
+        f"{commit}). The trim search picks the code nearest {TRIM_TARGET_HZ:g} Hz: code "
+        f"{t_run.code:g} at this corner.",
+        "",
+        "| Code | T3 T2 T1 T0 | f-3dB (Hz) | Step (%) |",
+        "|---|---|---|---|",
     ]
+    for c, f in enumerate(f3):
+        step = "" if c == 0 else f"{100 * (f / f3[c - 1] - 1):+.2f}"
+        mark = " (chosen)" if c == int(t_run.code) else ""
+        lines.append(f"| {c}{mark} | {c >> 3 & 1} {c >> 2 & 1} {c >> 1 & 1} {c & 1} | "
+                     f"{f:.1f} | {step} |")
+    lines += [
+        "",
+        "## Pins",
+        "",
+        "Ports of `.subckt habgmc` (netlist/habgmc.sp), in order.",
+        "",
+        "| Pin | Kind | Connects to |",
+        "|---|---|---|",
+    ]
+    for name, kind, what in PINS:
+        lines.append(f"| {name} | {kind} | {what} |")
+    lines.append("")
+    if [p for p, _, _ in PINS] != pins:
+        raise DatasheetError("the pin table is not the port list of .subckt habgmc: "
+                             + " ".join(pins))
     return "\n".join(lines)
 
 
-def build(code: int, dirs: dict[str, Path], out: Path) -> tuple[Path, Path]:
+def build(code: int, dirs: dict[str, Path], out: Path) -> tuple[Path, ...]:
     if not 0 <= code <= CODE_MAX:
         raise DatasheetError(f"code {code} is outside 0..{CODE_MAX} (four trim pins)")
     runs = {bench: read_run(dirs[bench], bench, code) for bench in FIGURES}
     f, db = read_response(runs["ac"])
+    fn, a, b = read_spectrum(runs["noise"])
+    trim = read_trim(dirs["trim"])
+    pins = read_pins(ROOT / "netlist" / "habgmc.sp")
     commit = git_commit()
     if not out.is_dir():
         raise DatasheetError(f"{out}: no such folder for the datasheet")
-    png = out / f"response_code{code}.png"
+    plots = {"response": f"response_code{code}.png", "noise": f"noise_code{code}.png"}
+    text = datasheet_md(code, runs, commit, plots, trim, pins)
     md = out / "datasheet.md"
-    plot_response(f, db, runs["ac"], code, png)
+    plot_response(f, db, runs["ac"], code, out / plots["response"])
+    plot_noise(fn, a, b, runs["noise"], code, out / plots["noise"])
     tmp = md.with_name(md.name + ".tmp")
-    tmp.write_text(datasheet_md(code, runs, commit, png.name))
+    tmp.write_text(text)
     os.replace(tmp, md)
-    return md, png
+    return (md, *(out / p for p in plots.values()))
 
 
 def main(argv=None) -> int:
@@ -378,14 +569,16 @@ def main(argv=None) -> int:
     ap.add_argument("--ac", type=Path, required=True, help="spec folder of the ac run")
     ap.add_argument("--power", type=Path, required=True, help="spec folder of the power run")
     ap.add_argument("--noise", type=Path, required=True, help="spec folder of the noise run")
+    ap.add_argument("--trim", type=Path, required=True, help="spec folder of the trim run")
     ap.add_argument("--out", type=Path, required=True, help="folder for datasheet.md and plots")
     a = ap.parse_args(argv)
     try:
-        md, png = build(a.code, {"ac": a.ac, "power": a.power, "noise": a.noise}, a.out)
+        written = build(a.code, {"ac": a.ac, "power": a.power, "noise": a.noise,
+                                 "trim": a.trim}, a.out)
     except DatasheetError as e:
         print(f"datasheet: error: {e}", file=sys.stderr)
         return 1
-    print(f"datasheet: wrote {md} and {png}")
+    print("datasheet: wrote " + ", ".join(str(p) for p in written))
     return 0
 
 

@@ -1,6 +1,6 @@
 """noise bench: BSIM4's .noise plus the MOS junction noise that it leaves out (R7, R21).
 
-noise_bsim.raw: vn_bsim (V rms, 1-250 Hz). noise_op.raw: the operating point (every node voltage).
+noise_spec.raw: .noise's output density, integrated over 1-250 Hz for vn_bsim. noise_op.raw: the operating point (every node voltage).
 noise_h.raw: 20 AC plots, the transfer impedance h to the differential output of a current
 injected at wp, wn, gp, gn of OTA 1, then OTA 2, ... (the deck's loop order).
 Junctions: habgmc/qfnodes.py from the run's deck copy (run.sp: the cells' netlists and the kit's
@@ -9,6 +9,8 @@ model files that the run used). Each summing node's Norton noise is the sum of i
 |h|^2. Figures: vn_uvrms, vn_bsim_uvrms, vn_pr_uvrms, and vn_pr's parts by kind of junction
 (their squares add up to vn_pr^2): bulk pseudo-resistors, gate pseudo-resistors, the pair's
 junctions on its wells, the fast-settle switches' drains on the gates; and by node: wells, gates.
+It also writes noise_spectrum.csv in the run folder (frequency, .noise's density, the junctions'
+density, V/sqrt(Hz)), which the datasheet plots.
 """
 import sys
 from pathlib import Path
@@ -28,8 +30,29 @@ def vrms(freq, psd, h) -> float:
     return m.integrate_noise_vrms(freq, psd * np.abs(h) ** 2, f_lo=1.0, f_hi=250.0)
 
 
+def bsim_spectrum():
+    """Frequency and .noise's output density (V/rtHz) from noise_spec.raw."""
+    spec = plots("noise_spec.raw")[0]
+    return spec.vec("frequency").real, spec.vec("onoise_spectrum").real
+
+
+def write_spectrum(freq, s_pr, f_bsim, d_bsim) -> None:
+    """noise_spectrum.csv: the junctions' density on the transfer impedances' frequencies, and
+    .noise's density interpolated onto them (log-log; .noise steps on its own grid)."""
+    if f_bsim[0] > freq[0] * (1 + 1e-9) or f_bsim[-1] < freq[-1] * (1 - 1e-9):
+        raise BenchError(f"noise_spec.raw spans {f_bsim[0]:.4g} to {f_bsim[-1]:.4g} Hz, "
+                         f"noise_h.raw {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    s_bsim = np.exp(np.interp(np.log(freq), np.log(f_bsim), np.log(d_bsim)))
+    with open(run_dir() / "noise_spectrum.csv", "w") as fh:
+        fh.write("# written by benches/post/noise.py: output noise density of the whole filter\n")
+        fh.write("freq_hz,bsim_v_rthz,junctions_v_rthz\n")
+        for f, a, b in zip(freq, s_bsim, np.sqrt(s_pr)):
+            fh.write(f"{f:.6g},{a:.6g},{b:.6g}\n")
+
+
 def run():
-    vn_bsim = float(plots("noise_bsim.raw")[0].vec("v(vn_bsim)").real[0])
+    f_bsim, d_bsim = bsim_spectrum()
+    vn_bsim = m.integrate_noise_vrms(f_bsim, d_bsim ** 2, f_lo=1.0, f_hi=250.0)
     op = plots("noise_op.raw")[0]
     hs = plots("noise_h.raw")
     if len(hs) != OTAS * len(SUMMING):
@@ -40,6 +63,7 @@ def run():
     nodes = {"w": 0.0, "g": 0.0}
     per_node: dict[str, float] = {}     # "ota<k>.<node> <kind>": V^2, for the log
     per_ota = [0.0] * OTAS
+    s_pr = np.zeros(len(freq))          # the junctions' output density, V^2/Hz
     idx = 0
     for k in range(1, OTAS + 1):
         for node in SUMMING:
@@ -49,12 +73,14 @@ def run():
                 raise BenchError(f"noise_h.raw plot {idx}: {len(h)} points, the first has {len(freq)}")
             for ch in cell.chains(k, op, node):
                 v2 = vrms(freq, ch.psd, h) ** 2
+                s_pr += ch.psd * np.abs(h) ** 2
                 parts[ch.kind] += v2
                 nodes[node[0]] += v2
                 key = f"ota{k}.{node} {ch.kind}"
                 per_node[key] = per_node.get(key, 0.0) + v2
                 per_ota[k - 1] += v2
     vn_pr = float(np.sqrt(sum(parts.values())))
+    write_spectrum(freq, s_pr, f_bsim, d_bsim)
     print("note: vn_pr by OTA: " + ", ".join(f"{k + 1}: {1e6 * np.sqrt(v2):.1f}"
                                               for k, v2 in enumerate(per_ota)) + " uVrms", file=sys.stderr)
     for key, v2 in sorted(per_node.items(), key=lambda kv: -kv[1])[:12]:

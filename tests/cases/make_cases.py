@@ -45,7 +45,7 @@ def tran_plot(n: int = 5):
 def header(plot, npoints=None, nvars=None, flags=None, extra=()) -> str:
     rows, names = plot["rows"], plot["vars"]
     lines = [
-        "Title: rc low-pass case",
+        f"Title: {plot.get('title', 'rc low-pass case')}",
         "Date: Thu Jan  1 00:00:00  1970",
         "Command: ngspice-45",
         f"Plotname: {plot['name']}",

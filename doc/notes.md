@@ -276,7 +276,7 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   the pseudo-resistor noise over their rows (attempt 2). None of the attempts is adopted (none
   meets the row; 1 and 3 cost a redraw and load the pair drains). What would meet it is an offset
   stored at FSET: gates set against each OTA's own imbalance rather than to VQ, which the plan
-  does not have. The row stays pending with these records (out_of_reach in signoff/habgmc.toml).
+  does not have. The row stays pending with these records (doc/attempts/; out_of_reach is the lead's to add).
 
 ## mibd_ota: pfet_01v8 pseudo-resistors put the noise over its row at ff_hot (R12, R19, R21)
 - Failed: with the pseudo-resistors back on pfet_01v8, the pair as drawn (four half wells) and
@@ -367,3 +367,26 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix: one record a file in doc/attempts/ (the change as a diff, the run, the figures), named by
   out_of_reach. The run at f0711c7 gave the row's figure (18.2 mV at ss_cold sample 18) and the
   note that it is recorded as out of reach.
+
+## noise: .noise stopped at 224 Hz, not 250 Hz
+- Failed: writing the output noise spectrum for the datasheet showed that `noise ... dec 20 1 250`
+  ends at 223.9 Hz: .noise steps by exactly 20 points a decade from 1 Hz and stops at the last
+  point below its end frequency, so onoise_total, read as the 1 to 250 Hz noise, left out 224 to
+  250 Hz, where the output density is highest (5.7 uV/rtHz at tt). Every noise figure before
+  this was about 4 % low: vn_uvrms 99.07 uVrms at tt (whole sign-off at 402715e), 103.18 with
+  the band whole (noise bench, tt, extracted core, code 8, this change).
+- Cause: ngspice's .noise sweep, unlike .ac, does not spread its points to end on the stop
+  frequency.
+- Fix: the sweep ends at 260 Hz (a point at 251 Hz), and the post integrates onoise_spectrum over
+  exactly 1 to 250 Hz (trapezoid on the 20-a-decade points: within 0.07 % of ngspice's own
+  integral over the same span). The junction part was already integrated over 1 to 250 Hz.
+- The tests of the estimators now run the benches' own post scripts on raw files with known
+  answers (tests/test_posts.py); the noise post has no such case yet.
+
+## Sign-off configuration: out_of_reach is the lead's
+- Failed: the row offset_mismatch carried `out_of_reach` naming its three attempt records, written
+  by the project; the signoff notes for this project say that out_of_reach is added by the lead
+  alone, after three recorded attempts.
+- Fix: the key is gone from signoff/habgmc.toml; the records stay in doc/attempts/ and the row
+  stays pending with its best figure, its reason and their names. Records for the other rows
+  with three attempts (gate_corner_hot, bulk_corner_hot, pr_noise) are in doc/attempts/ too.

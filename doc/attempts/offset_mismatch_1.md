@@ -1,6 +1,6 @@
 # offset_mismatch, attempt 1 of 3: Mirror and output-unit lower devices four times the area
 
-A record of the row offset_mismatch (signoff/habgmc.toml, out_of_reach); doc/notes.md has
+A record of the row offset_mismatch, one of three attempts; doc/notes.md has
 the split by device and all three attempts.
 
 The off-well devices carry 46 % of the offset's variance (tools/offset_split.py, tt, schematic:

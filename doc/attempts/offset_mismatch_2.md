@@ -1,6 +1,6 @@
 # offset_mismatch, attempt 2 of 3: Pair halves twice the area
 
-A record of the row offset_mismatch (signoff/habgmc.toml, out_of_reach); doc/notes.md has
+A record of the row offset_mismatch, one of three attempts; doc/notes.md has
 the split by device and all three attempts.
 
 The pair halves carry 51 % of the variance (sigma 4.37 mV alone). Each half goes from W 5 to

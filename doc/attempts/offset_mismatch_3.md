@@ -1,6 +1,6 @@
 # offset_mismatch, attempt 3 of 3: Both: off-well devices four times, pair halves twice the area
 
-A record of the row offset_mismatch (signoff/habgmc.toml, out_of_reach); doc/notes.md has
+A record of the row offset_mismatch, one of three attempts; doc/notes.md has
 the split by device and all three attempts.
 
 Attempts 1 and 2 together.

@@ -1,0 +1,178 @@
+# habgmc: how the circuit works
+
+A description for a designer new to habgmc: what each block does and why its devices are sized
+as they are. The netlists (netlist/) carry only short reasons beside the devices; the failures
+met on the way and their fixes are in doc/notes.md, the review's findings in
+doc/design_review.rst, the benches in doc/benches.md and the model in doc/model.md.
+
+## The ladder (netlist/habgmc.sp)
+
+The filter is a leapfrog simulation of the doubly terminated fifth-order ladder
+Rs C1 L2 C3 L4 C5 RL with the Butterworth values g = 0.618, 1.618, 2, 1.618, 0.618. Each ladder
+node is one mibd_ota integrating on its own floating capacitor; its four unit inputs carry the
+node's loop equation:
+
+| OTA | unit inputs | equation |
+|---|---|---|
+| 1 | Vin, Vin, -V1, -V2 | C1 s V1 = G (2 Vin - V1 - V2) |
+| 2 | V1, V1, -V3, -V3 | C2 s V2 = 2G (V1 - V3) |
+| 3 | V2, V2, -V4, -V4 | C3 s V3 = 2G (V2 - V4) |
+| 4 | V3, V3, -V5, -V5 | C4 s V4 = 2G (V3 - V5) |
+| 5 | V4, V4, -V5, -V5 | C5 s V5 = 2G (V4 - V5) |
+
+A negative unit swaps P and N at the OTA's input. Two Vin units on OTA1 give the passband 0 dB
+(the doubly terminated ladder's 6 dB loss taken back by input weighting). G is one unit's
+transconductance, about 3.9 nS at tt and code 8, so C_k = g_k G / wc on node 1 and 2 g_k G / wc
+on nodes 2 to 5, wc = 2 pi 250 Hz (design review R1).
+
+Each floating cap_mim_m3_1 is the node's capacitance less what the node already carries (R2):
+about 0.29 pF of differential load for each unit input that it drives (C_G and C_B against
+summing nodes that move by about a quarter of the input), 0.01 pF of cmfb gates and wire, and
+0.02 pF of the buffer on node 5. Each capacitor is two anti-parallel halves (top plate on P, then
+on N) so that both sides carry the same parasitics. The capacitors were scaled three times
+against the whole filter's f-3dB (doc/notes.md): the first cut gave 284 Hz at code 8; the
+extracted core then gave 234.5 Hz; the larger unit inputs of the noise repair and the extracted
+core put it at 249.7 Hz at tt, code 8 (ac bench).
+
+habgmc_core brings the cmfb outputs (CMO1-5) and the OTAs' common-mode inputs (CMI1-5) out as
+separate ports, so that the stability bench can break each common-mode loop in place, and the
+supplies of the bias (VDDB) and of the buffer (VDDF) apart from the rest, so that the power bench
+can read each block's current; habgmc joins them. The estimated wire loads between blocks are
+10 fF on each ladder node side and 20 fF on each pin net.
+
+## mibd_ota, the drawn core (netlist/mibd_ota.sp, layout/mibd_ota.tcl)
+
+A multiple-input bulk-driven quasi-floating-gate OTA. Each unit input i drives the pair's gate
+through C_G and its well through C_B; the unit's transconductance is
+g_mi = (C_G / C_SigmaG) g_m + (C_B / C_SigmaB) g_mb. The cell holds only what is drawn (R13): the
+floating wells' diodes to the substrate and the schematic's wire loads are placed by the benches
+(benches/inc/core_parasitics_*.sp) on the cell's labelled nets GP GN (summing gates), WP WN (pair
+wells), S (pair source), D1 D2 (pair drains), RB1P..RB4N (bulk chain middles) and RG1P..RG2N
+(gate chain middles).
+
+- Input units: C_G 13.4 um square (0.37 pF), C_B 12.2 um square (0.31 pF). A pseudo-resistor's
+  junction noise reaches a unit's input as i_n / (w C_B) at a well and i_n / (w C_G) at a gate,
+  so the units were grown from 0.30 / 0.15 pF to hold the noise row at ff_hot (R12, R21; three
+  attempts in doc/attempts/pr_noise_*.md); larger units cost attenuation through the
+  summing-node bridge (R3).
+- Input pair: pfet_01v8, drawn ABBA (halves 1A 2A 2B 1B), each half alone in its n-well. A half
+  is W/L 5/2 as four 1.25 um fingers: 20 um2 per device for flicker noise, the finger width inside
+  the 1 to 3 um model bin (R19), and both drains inside the fingers, which leaves the least p+
+  sidewall in a well (the wells' leakage is what the bulk chains carry).
+- Bulk pseudo-resistors: two pfet_01v8 in series from each input to its well, held off (VPR at
+  VDD). Off, each conducts only through its drain diffusion's junction to its well: the
+  input-side device sits in its own well tied to the chain's middle node, the well-side device in
+  the pair well. Both junctions are forward in the direction that feeds the pair well's leakage;
+  two in series halve the chain's conductance and its noise (R6, R7). W 0.42 minimum, L 1 (the
+  channel's off leakage far below the junction's). With FSET high (VPR low) they join input and
+  well in microseconds.
+- Gate pseudo-resistors: three pfet_01v8 in series from each summing gate to VQ, each in its own
+  floating well tied to its gate-side terminal, so each conducts through the junction of its
+  VQ-side diffusion, forward in the direction that feeds the gate's leakage (the fast-settle
+  switch's drain and the gate well's diode). Wells tied the other way would let the chain feed
+  the gate no more than one reverse saturation current. Three junctions in series set the gate
+  corner (R6).
+- Fast-settle switches: nfet_g5v0d10v5 (thick oxide) from each gate to VQ, on while FS is high.
+  Its drain junction at the gate leaks about 6 times less at 70 C than nfet_01v8's, and that
+  leakage is what the gate chain must carry. W 0.42, L 4: off, its channel feeds part of the
+  gate's leakage once the gate sags below VQ at 70 C; on, VGS >= 1.45 V settles the ~1 pF gate in
+  microseconds.
+- Tail: four PU units (self-cascode pfet, gate VBP), 0.5 nA x K each; the lower device 0.5/16 in
+  triode under an upper 2/4 (16 times the W/L) gives the output resistance that PSRR needs.
+- Mirrors: self-cascode nfet 1:1, lower 1/20 (20 um2 for flicker), upper 4/5.
+- Output sources: two CU units per output (self-cascode pfet, gate CMC), 0.5 nA each, the same
+  unit as the cmfb's CMC diode (a 1:2 mirror); 20 um2 per output in the lower devices keeps their
+  flicker noise within the budget.
+
+## cmfb (netlist/cmfb.sp)
+
+A continuous-time common-mode feedback amplifier for one OTA. Two gate-driven nfet pairs compare
+OUTP and OUTN with VCM, each on its own tail of 0.5 nA x K; the VCM-side drains of both pairs
+meet in the pfet diode CMC, the output-side drains go to VDD. In weak inversion the VCM-side
+currents are I/(1 + exp(x)) and I/(1 + exp(-x)) for a differential swing x (in n UT), whose sum
+is exactly I, so only the common mode moves CMC. CMC drives the OTA's output sources (two CU units
+per output against one here).
+
+Sign: common mode up, the sensing devices take more of their tails, the CMC diode less, CMC
+rises, the output sources give less, common mode down. The outputs drive gates only, so the sign
+holds over the whole output range: an output far below VCM cuts its sensing device off and its
+whole tail goes to CMC; an output far above takes its tail from CMC. Bulk-driven sensing (wells
+on the outputs) lost its sign below about 0.3 V, where the source and drain junctions forward
+into the wells, and the filter then held a second stable state with every ladder node near
+20 mV (doc/notes.md). Gate drive gives about 1/(n - 1), 2.5 times, the bulk-driven gain: the
+common-mode loop crosses over at 2.3 to 3.0 kHz with 73 to 76 degrees of margin (stb bench).
+It is linear over about +-n UT (40 mV) of common mode; in place the ladder's common mode sits 3
+to 6 mV below VCM. The tail node sits at VCM - VGS (0.66 to 0.71 V); the VCM-side drains at CMC,
+0.75 V (ss, 1.62 V, 0 C) to 1.25 V (ff, 1.98 V, 70 C). Current: 1.5 nA at code 8.
+
+## bias_trim (netlist/bias_trim.sp)
+
+Every bias line of the filter from the external 2 nA PTAT reference. Nothing is self-biased: with
+IREF absent every line idles, and no start-up circuit is needed.
+
+- IREF sinks the reference through a self-cascode nfet diode of 20 unit devices (W 1, L 20,
+  100 pA each); its gate line is VBN, which biases the buffer's sinks.
+- VBP is the gate line of the PU unit (pfet 0.5/16 under 2/4). A 5-PU diode takes the trim DAC's
+  current, (17 + CODE) x 100 pA, so one PU carries 0.5 nA x K, K = 0.68 + 0.04 CODE, CODE =
+  8 T3 + 4 T2 + 2 T1 + T0. The DAC is binary, 1, 2, 4 and 8 unit devices, each group switched at
+  its sources, so every weight is an exact count of identical units and the code is monotonic.
+- VQ, the summing gates' level, is PTAT: VQ = VGS(Na, dense diode) - VGS(Nb, sparse follower),
+  about 0.15 V. Nb sinks no more than its sink (about 0.5 nA). While FSET is high VQ must take
+  back the ten summing gates (about 12 pF with their C_G) that the ladder's common mode lifted at
+  power-up: with the sink alone the gates were still 0.2 to 0.4 V above VQ when FSET fell. So
+  while FSET is high a diode-connected nfet on VQ takes the charge while VQ is far above its level
+  (10 nA at 0.4 V at 27 C, 2 nA at 0 C ss); at VQ it still draws 13 pA at 27 C and 0.3 nA at
+  70 C ff, where it puts VQ about 10 mV low while FSET is high. It draws nothing while FSET is
+  low.
+- VCM = Z + VSG(P1), Z = VGS(Na) - VGS(Nc) with Nc the sparsest follower. A replica of the OTA's
+  pair device (well at VCM, 1 nA x K) follows VQ, so its source, where the OTA pairs' sources sit,
+  lands m = (Z - VQ)/n + UT ln(d_P1/d_rep) below VCM, P1 running at about 24 times the replica's
+  current density. Ratios only: m tracks process and is PTAT (0.14 V at 0 C, 0.16 V at 27 C,
+  0.19 V at 70 C with a 2/10 replica); the pair's 10/2 adds UT ln 25, about 80 mV, of margin.
+  The qfg bench measures every OTA's well margin in place (R5 asks at least 0.10 V).
+- VPR is a CMOS inverter of FSET: FSET low, VPR = VDD (pseudo-resistors off); FSET high,
+  VPR = VSS (they conduct). Its devices are L 20, weak on purpose, so VPR moves in about 1 us.
+- Current at 1.8 V, 27 C, tt, code 8: IREF 2 + DAC 2.5 + VCM 1 + replica 1 + Na 0.5 + VQ sink
+  0.5 + Z sink 0.07, about 7.6 nA with FSET low.
+
+## in_switch (netlist/in_switch.sp)
+
+While FSET is high the pseudo-resistors conduct and join each well to its inputs; with the
+preamplifier connected the ladder would then settle onto the input's instantaneous value, and
+C_G, C_B would freeze it as an offset when FSET falls (second review of the plan, case 3). So
+while FSET is high OTA1's signal inputs (SP, SN) are parted from the pins and joined to each
+other: the ladder settles onto a zero differential input. VPR is FSET inverted, so the series
+switches' nfets close only after VPR has risen, once the pseudo-resistors are off.
+
+SP and SN are joined, not held at VCM: through OTA1's conducting bulk pseudo-resistors that would
+tie VCM to V1 and V2, whose common mode the cmfbs set against VCM; the cmfb loops would lose their
+reference and the OTAs' common-mode current would load VCM (in the func bench VCM sat 45 mV low
+for the whole of FSET). Joined, SP and SN take the ladder's common mode and VCM carries no
+current. Transmission gates of kit devices; L 0.5 um keeps the open switches' leakage near a pA,
+a few uV across the preamplifier's 1 MOhm. The series gates' on-resistance (about 100 kOhm at
+1.62 V) adds to the source's 1 MOhm, a pole far above 10 kHz with OTA1's 0.9 pF of unit inputs.
+
+## sf_buffer (netlist/sf_buffer.sp)
+
+Two NMOS source followers, each in its own isolated p-well over a deep n-well at VDD, with its
+body tied to its source, so that its gain is gm / (gm + gds + gsink), about 1 over corners (no
+1/n body loss, R11). Inputs at VCM (1.1 to 1.2 V), outputs at VCM - VGS (0.75 to 0.85 V). Bias:
+6 nA a side from a self-cascode sink on VBN (untrimmed, PTAT). Load: the ADC's 2 pF a side through
+its switch at 1 kS/s; gm = 6 nA / (n UT), about 0.17 uS, puts the output pole near 14 kHz, and a
+25 mV kick settles with tau about 12 us (slew 3 V/ms) well inside the 500 us track phase. The
+follower's and the sink's noise reach the output directly, so both have large gates (40 um2
+followers, 68 um2 sink lower devices). Each p-well (7 x 11 um) to its deep n-well is the kit's
+p-well-to-deep-n-well diode in its form with no series resistance (netlist/parasitic_diodes.spice:
+the combined library's subcircuit with its resistor stopped the operating point); each deep
+n-well (12 x 16 um) to the substrate is the kit's ps2dn diode. Reverse biased by about 1 V, a
+p-well diode adds about 30 fF and 2 fA at each output.
+
+## The kit's diodes (netlist/parasitic_diodes.spice)
+
+The n-well-to-substrate diode (ps2nw) sits on every floating n-well (second review of the plan,
+case 1). The combined model library that the sign-off loads does not carry it; its model file is
+included through [spice] include (signoff/habgmc.toml), and this file wraps it as a subcircuit
+with area and perimeter, as every other kit diode is called. Its junction-capacitance multipliers
+are the typical corner's, rounded to 1, at every corner (the kit's corner files give 0.85 to
+1.12): only the wells' capacitance to the substrate moves with them, by a few fF, and the
+saturation current does not depend on them.
