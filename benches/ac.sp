@@ -1,7 +1,4 @@
-* ac: small-signal response of the whole habgmc filter at the trim code (default 8), the ADC's
-* sampling capacitors in track. Figures (post: benches/post/ac.py, from ac.raw):
-*   gain_db (10 Hz), atten_db (2.5 kHz below the 10 Hz gain), peak_db (above the 10 Hz gain),
-*   f3db_hz.
+* ac: small-signal response of the whole filter (doc/benches.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp

@@ -1,13 +1,4 @@
-* core: the drawn mibd_ota alone (its extracted netlist, signoff/mibd_ota.toml), in OTA3's place.
-* Bias from the real bias_trim at trim code 8, output common mode from its own cmfb, the
-* integrating capacitor C3 of netlist/habgmc.sp across its outputs, every unit input at VCM (where
-* the ladder nodes sit). At 10 Hz, one unit input at a time carries 1 V AC, the other seven stay at
-* AC ground; OUTP and OUTN are joined through a 0 V source, whose current is the differential
-* short-circuit current out of OUTP (the short takes C3 and any other load out of the figure; the
-* cmfb still holds the outputs' common mode as in place). Eight AC runs, in the order
-* I1P I2P I3P I4P I1N I2N I3N I4N, written to core.raw; the operating point to core_op.raw.
-* Post (benches/post/core.py): G of each unit and side, rho (feedback over forward unit weight,
-* the worst of the unit pairs), g_ns; and the check that every well diode sits on a real well.
+* core: the drawn mibd_ota alone in OTA3's place, unit weights at 10 Hz (doc/benches.md).
 .include netlist/bias_trim.sp
 .include netlist/cmfb.sp
 .include benches/inc/pins.sp

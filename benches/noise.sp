@@ -1,17 +1,4 @@
-* noise: differential output noise of the whole habgmc filter, 1 to 250 Hz, ADC in track.
-* Default solver (KLU breaks .noise).
-* 1. .noise from the preamplifier's source: vn_bsim_uvrms, all that BSIM4 and the kit's diodes
-*    model (the post integrates the output spectrum onoise_spectrum over 1 to 250 Hz).
-* 2. The MOS junctions on the quasi-floating nodes (design review R7, R21): BSIM4 gives a junction
-*    no noise, so .noise leaves out the pseudo-resistors', the pair's junctions on its wells and
-*    the fast-settle switch's drain on the gates. The deck writes the operating point (every node
-*    voltage) and, for the two wells and two summing gates of each OTA, the transfer impedance H(f)
-*    to the differential output of a 1 A AC current injected at the node (a bench source on the
-*    labelled net). The post script (benches/post/noise.py) finds each junction by its nets in the
-*    cell's netlist that the run simulates, takes its parameters from the kit's model files of the
-*    run's corner, and adds the exact shot noise S = 2 q (I + 2 Is) at its bias, chains combined
-*    as series conductances, times |H|^2, over 1 to 250 Hz: vn_pr_uvrms, with its share by kind
-*    of junction. vn_uvrms = sqrt(vn_bsim^2 + vn_pr^2).
+* noise: differential output noise, 1 to 250 Hz, with the junction noise BSIM4 omits (doc/benches.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp

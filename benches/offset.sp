@@ -1,16 +1,4 @@
-* offset: differential output offset of the whole habgmc filter with zero input after fast settle,
-* at the trim code (default 8), mismatch as the run's sample, the ADC's sampling capacitors in
-* track. The run starts from the operating point with FSET high (the PWL's value at t = 0:
-* pseudo-resistors conducting, gates at VQ, OTA1's inputs joined by in_switch); FSET falls at
-* 1 ms (10 ns edge), the input switches reconnect the preamplifier (zero differential, centred on
-* VCM), and the ladder settles with the charge of the summing gates and wells frozen, which the
-* pseudo-resistor networks then move only slowly (doc/notes.md).
-*   1 ms         FSET falls
-*   10 to 20 ms  two 5 ms windows of the differential output at the pins
-* Figures (post: benches/post/offset.py, from offset.raw): offset_mv (mean over 15 to 20 ms),
-* drift_mv (that mean less the mean over 10 to 15 ms: the post fails the run when the ladder has
-* not settled), inj_mv (mean over 1.5 to 2 ms less the value at t = 0: the step that the release
-* of FSET and the input switches leaves).
+* offset: output offset with zero input after fast settle (doc/benches.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp

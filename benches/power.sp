@@ -1,10 +1,4 @@
-* power: supply current and power of the whole habgmc filter at the trim code, from a transient
-* (never from .op): 20 ms from the operating point, the mean over 10 to 20 ms of the current from
-* VDD. The deck instantiates habgmc_core with its three supply ports on three sources at the same
-* voltage (bias, buffer, and the rest: five OTAs with their cmfbs and the input switches), and
-* joins each cmfb output to its OTA, as habgmc does. The ADC's switches are static (track) and
-* draw from their own source. Figures (post: benches/post/power.py): supply_na, power_nw (the
-* three together), bias_na, buffer_na, ota_cmfb_na (all five), ota_cmfb_each_na.
+* power: supply current and power from a transient (doc/benches.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/source.sp

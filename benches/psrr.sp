@@ -1,8 +1,4 @@
-* psrr: differential PSRR at 100 Hz of the whole habgmc filter, ADC in track; one mismatch
-* sample per run (signoff runs 20 fixed seeds at each corner).
-* Two AC runs at 100 Hz in one session: the differential gain (1 V on the source, none on VDD) and
-* the supply gain (1 V on VDD, none on the source); psrr_db = 20 log10(A_dm / A_dd), both taken as
-* differential output at the pins (post: benches/post/psrr.py, from psrr.raw; also adm_db, add_db).
+* psrr: differential PSRR at 100 Hz (doc/benches.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp

@@ -1,15 +1,4 @@
-* stb: common-mode feedback loop of each of the five OTAs, broken in place, at the trim code
-* (default 8), input at rest, the ADC's sampling capacitors in track. Figures (post:
-* benches/post/stb.py, from stb.raw):
-*   pm_deg (worst of the five), pm1_deg .. pm5_deg, ugf_hz (unity-gain frequency of the worst).
-* Each loop is broken on the wire from its cmfb's output (CMOk: a pfet diode of ~70 MOhm) to its
-* OTA's CMC input (CMIk: the gates of the output sources, ~0.5 pF) by Middlebrook's double
-* injection, so both sides keep their closed-loop loading and operating point:
-*   Vinjk  series voltage source, + on the OTA side xk  -> Tv = -v(cmok)/v(xk)
-*   Iinjk  shunt current source into xk                 -> Ti = i(vinjk)/i(vlk)
-*   Vlk    0 V ammeter from xk into the OTA's CMC input
-* All are 0 V / 0 A at DC. Ten AC analyses (voltage then current injection, OTA 1 to 5), each
-* written as its own plot, titled, to stb.raw.
+* stb: common-mode loop of each OTA broken in place, double injection (doc/benches.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp

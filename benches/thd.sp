@@ -1,6 +1,4 @@
-* thd: distortion of the whole habgmc filter at 100 mVpp differential, 10 Hz, ADC in track.
-* Transient from the operating point (FSET low), 0.3 s; THD over the last two whole periods
-* (0.1 to 0.3 s), harmonics 2 to 9, at the output pins (post: benches/post/thd.py, from thd.raw).
+* thd: THD at 100 mVpp differential, 10 Hz (doc/benches.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp

@@ -1,36 +1,5 @@
-* bias_trim: bias lines of habgmc from the external 2 nA PTAT reference.
-*
-* IREF  sinks the reference through a self-cascode nfet diode of 20 unit devices
-*       (unit: W=1 L=20 lower, 100 pA each); its gate line is VBN. Nothing is
-*       self-biased: with IREF absent every line idles and no start-up is needed.
-* VBP   gate line of the PU unit (pfet W=0.5 L=16 under W=2 L=4). A 5-PU diode takes
-*       the trim DAC's current (17 + CODE) x 100 pA, so one PU carries
-*       0.5 nA x K, K = 0.68 + 0.04 CODE, CODE = 8 T3 + 4 T2 + 2 T1 + T0.
-*       The DAC is binary: 1, 2, 4, 8 unit devices, each group switched at its
-*       sources, so every weight is an exact count of identical units (monotonic).
-* VQ    PTAT level: VQ = VGS(Na, dense diode) - VGS(Nb, sparse follower), ~0.15 V.
-*       Nb sinks no more than its sink (~0.5 nA), and while FSET is high VQ holds the ten summing
-*       gates, ~12 pF with their C_G, that the ladder's common mode has lifted at power-up
-*       (~12 pC to take back). With the sink alone the gates were still 0.2 to 0.4 V above VQ
-*       when FSET fell (func bench, tt, ff_hot; doc/notes.md). So while FSET is high a
-*       diode-connected nfet on VQ takes the charge while VQ is far above its level (10 nA at
-*       0.4 V at 27 C, 2 nA at 0 C ss). At VQ it still draws 13 pA at 27 C and 0.3 nA at 70 C ff,
-*       where it puts VQ ~10 mV low while FSET is high; the gates keep that level when FSET
-*       falls (no step), a few mV nearer the level their own leakage takes them to. It draws
-*       nothing while FSET is low.
-* VCM   VCM = Z + VSG(P1), Z = VGS(Na) - VGS(Nc) (Nc sparsest).
-*       A replica of the OTA pair device (pfet W=10 L=2, well at VCM, 1 nA x K)
-*       follows VQ, so its source (srep, where the OTA pair's sources sit) lands
-*       m = (Z - VQ)/n + UT ln(d_P1/d_rep) below VCM, P1 running at ~24x the
-*       replica's current density. Ratios only: m tracks process and is PTAT,
-*       0.14 V at 0 C, 0.16 V at 27 C, 0.19 V at 70 C with a W/L 2/10 replica; the pair is
-*       W/L 10/2 (25x the W/L, so UT ln 25 ~ 80 mV more margin): the qfg bench
-*       measures the margin of every OTA in place (R5 asks at least 0.10 V).
-* VPR   CMOS inverter of FSET: FSET low -> VPR = VDD (pseudo-resistors off),
-*       FSET high -> VPR = VSS (they conduct). No static current.
-* Current at 1.8 V, 27 C, tt, CODE 8: IREF 2 + DAC 2.5 + VCM 1 + replica 1
-*       + Na 0.5 + VQ sink 0.5 + Z sink 0.07 = about 7.6 nA (FSET low).
-*
+* bias_trim: every bias line of habgmc from the 2 nA reference, with the 4-bit trim (doc/design.md).
+
 .subckt bias_trim VDD VSS IREF T0 T1 T2 T3 FSET VBP VQ VCM VBN VPR
 
 * --- reference diode: 20 units (100 pA each at 2 nA), self-cascode upper W=20 L=2

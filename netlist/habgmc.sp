@@ -1,40 +1,11 @@
-* habgmc: fifth-order Butterworth low-pass (250 Hz), fully differential, top level.
-* Not a listed cell: the benches include this file; its leaf cells (mibd_ota, cmfb, bias_trim,
-* sf_buffer) come from signoff.
-*
-* Leapfrog simulation of the doubly terminated ladder Rs C1 L2 C3 L4 C5 RL (g = 0.618, 1.618, 2,
-* 1.618, 0.618): one mibd_ota per ladder node, each integrating on its own floating capacitor.
-*   OTA1: Vin, Vin, -V1, -V2 -> C1 s V1 = G (2 Vin - V1 - V2)   (two Vin units: 0 dB passband)
-*   OTA2: V1, V1, -V3, -V3   -> C2 s V2 = 2G (V1 - V3)
-*   OTA3: V2, V2, -V4, -V4   -> C3 s V3 = 2G (V2 - V4)
-*   OTA4: V3, V3, -V5, -V5   -> C4 s V4 = 2G (V3 - V5)
-*   OTA5: V4, V4, -V5, -V5   -> C5 s V5 = 2G (V4 - V5)
-* A negative unit swaps P and N at the OTA's input. G = 3.86 nS (tt, CODE 8: OTA bench at the
-* typical corner), so C_k = g_k G/wc for node 1 and 2 g_k G/wc for nodes 2-5, wc = 2 pi 250 Hz
-* (design review R1): 1.52, 7.95, 9.83, 7.95, 3.04 pF of whole node capacitance.
-* Each floating cap_mim_m3_1 is C_k less what the node already carries (R2): about 0.19 pF of
-* differential load per unit input (C_G and C_B against summing nodes that move by ~0.24 of the
-* input), 3 units on nodes 1-2 and 4 on nodes 3-5, 0.01 pF of cmfb wells and wire, 0.02 pF of
-* buffer on node 5. Each is split in two anti-parallel halves (top plate on P, then on N) so both
-* sides carry the same parasitics; C = 2.0 fF/um2 (w + 0.15)(l + 0.15).
-* First cut: with these loads the whole filter gave f-3dB = 284 Hz at CODE 8 (ac at tt), i.e. the
-* effective G/C was 13.5 % high; every node capacitance was scaled up by 1.135 (doc/notes.md).
-* With the extracted core in all five OTAs f-3dB fell to 234.5 Hz at CODE 8 (ac, tt): every node
-* capacitance scaled by 234.5/250 = 0.938 once, loads kept; then the larger unit inputs of the
-* noise repair (C_G 0.37 pF, C_B 0.31 pF: about 0.29 pF of load per unit) and f-3dB 267.7 Hz at
-* CODE 8 on the schematic (ac, tt), about 260 Hz extracted, scaled every node by 1.042 once more
-* (doc/notes.md).
-*
-* habgmc_core has the cmfb outputs (CMO1-5) and the OTAs' CMC inputs (CMI1-5) as separate ports, so
-* that the stability bench can break each common-mode loop in place, and the supplies of the bias
-* (VDDB) and of the buffer (VDDF) apart from the rest (VDD: OTAs, cmfbs, input switches), so that
-* the power bench can read each block's current; habgmc joins them.
+* habgmc: fifth-order Butterworth ladder low-pass, 250 Hz, fully differential (doc/design.md).
 
 .subckt habgmc VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET
 XCORE VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET CM1 CM2 CM3 CM4 CM5 CM1 CM2 CM3 CM4 CM5
 + VDD VDD habgmc_core
 .ends habgmc
 
+* the filter with each cmfb loop and the bias and buffer supplies on ports of their own (stb, power)
 .subckt habgmc_core VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET
 + CMO1 CMO2 CMO3 CMO4 CMO5 CMI1 CMI2 CMI3 CMI4 CMI5 VDDB VDDF
 
@@ -44,7 +15,7 @@ XBIAS VDDB VSS IREF T0 T1 T2 T3 FSET VBP VQ VCM VBN VPR bias_trim
 * ---- input switches: OTA1's signal inputs SP, SN follow the pins, or are joined while FSET is high ----
 XSW VDD VSS INP INN SP SN FSET VPR in_switch
 
-* ---- the five integrators: OTA (unit inputs 1..4 as P N pairs), its cmfb ----
+* ---- the five integrators: OTA k sums its four units onto C_k; a negative unit swaps P and N ----
 *     VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS
 XOTA1 VDD VSS SP SN SP SN V1N V1P V2N V2P V1P V1N VBP VQ VPR CMI1 FSET mibd_ota
 XOTA2 VDD VSS V1P V1N V1P V1N V3N V3P V3N V3P V2P V2N VBP VQ VPR CMI2 FSET mibd_ota
@@ -57,7 +28,7 @@ XCM3 VDD VSS V3P V3N VCM VBP CMO3 cmfb
 XCM4 VDD VSS V4P V4N VCM VBP CMO4 cmfb
 XCM5 VDD VSS V5P V5N VCM VBP CMO5 cmfb
 
-* ---- floating integrating capacitors, two anti-parallel halves each ----
+* ---- floating integrating capacitors, C_k less the node's own load, two anti-parallel halves ----
 * C1: 2.017 pF node, 0.90 pF of loads -> 1.114 pF: 2 x 0.557 pF, 16.54 um square
 XC1A V1P V1N sky130_fd_pr__cap_mim_m3_1 w=16.54 l=16.54
 XC1B V1N V1P sky130_fd_pr__cap_mim_m3_1 w=16.54 l=16.54

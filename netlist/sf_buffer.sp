@@ -1,25 +1,5 @@
-* sf_buffer: differential output buffer of habgmc, two NMOS source followers.
-*
-* Each follower sits in its own isolated p-well over a deep n-well at VDD, with
-* its body tied to its source, so its gain is gm/(gm + gds + gsink), ~1 over
-* corners (no 1/n body loss, design review R11). Inputs at VCM (1.1 to 1.2 V),
-* outputs at VCM - VGS (~0.75 to 0.85 V).
-* Bias: 6 nA per side from a self-cascode sink on VBN (the 2 nA reference
-* diode's gate line, untrimmed, PTAT).
-* Load: the ADC's 2 pF per side through its switch at 1 kS/s. gm = 6 nA/(n UT)
-* ~ 0.17 uS, so the output pole is ~14 kHz and a 25 mV kick settles with
-* tau ~ 12 us (slew 6 nA / 2 pF = 3 V/ms) well inside a 500 us track phase.
-* Noise: follower and sink noise reach the output directly, so both have
-* large gates (40 um2 followers, 68 um2 sink lower devices).
-* Junctions: each p-well (7 x 11 um) to its deep n-well is the kit's p-well-to-
-* deep-n-well diode in its form with no series resistance (netlist/
-* parasitic_diodes.spice: the combined library's pw2dn subcircuit stops the
-* operating point, doc/notes.md); each deep n-well (12 x 16 um: the p-well and
-* its n-well ring) to the substrate is the kit's ps2dn diode. The deep n-wells
-* sit at VDD.
-* Reverse biased by ~1 V, a p-well diode adds ~30 fF and ~2 fA at each output,
-* beside the 2 pF load and the 6 nA sink; the deep n-well diodes only load VDD.
-*
+* sf_buffer: the output buffer of habgmc, two NMOS source followers (doc/design.md).
+
 .subckt sf_buffer VDD VSS INP INN OUTP OUTN VBN
 
 * --- P side

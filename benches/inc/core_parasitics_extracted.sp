@@ -1,8 +1,4 @@
-* core_wells, extracted view: the n-well-to-substrate diodes that Magic does not extract, with no
-* capacitance (Magic extracts the wells' capacitance already: design review R22). Selected by
-* view = "extracted", the default (signoff/habgmc.toml [vars]); placed once per OTA by
-* benches/inc/core_wells.sp. The same diodes and sizes as core_parasitics_schematic.sp (see its
-* notes); no wire loads. OUTP and OUTN are unused here, kept so that both views share one port list.
+* core_wells, extracted view: well diodes with no capacitance (doc/benches.md).
 .subckt core_wells VSS WP WN RB1P RB2P RB3P RB4P RB1N RB2N RB3N RB4N GP GN RG1P RG2P RG1N RG2N
 + OUTP OUTN
 

@@ -1,8 +1,4 @@
-* core_wells, schematic view: what one mibd_ota's drawn netlist leaves out, on its labelled nets.
-* The n-well-to-substrate diode (ps2nw) of every floating n-well and the core's estimated wire
-* loads (design review R13). Selected by view = "schematic" (signoff/habgmc.toml [vars]); placed
-* once per OTA by benches/inc/core_wells.sp. Areas um2, perimeters um: the drawn n-wells of
-* layout/mibd_ota.tcl (read off the layout).
+* core_wells, schematic view: well diodes and estimated wire loads of one drawn core (doc/benches.md).
 .subckt core_wells VSS WP WN RB1P RB2P RB3P RB4P RB1N RB2N RB3N RB4N GP GN RG1P RG2P RG1N RG2N
 + OUTP OUTN
 

@@ -1,8 +1,4 @@
-* core_wells (benches/inc/core_parasitics_<view>.sp) on the labelled nets of each OTA, for the
-* decks that instantiate habgmc_core as X1: power and stb.
-* A misspelt hierarchical name makes ngspice create a new floating node: each deck writes the
-* vectors of $wells at its operating point to wells.raw, and its post script fails the run
-* where a diode node is not a real well (habgmc/wells.py).
+* core_wells on the labelled nets of each OTA, for decks with habgmc_core as X1 (doc/benches.md).
 *          VSS WP WN RB1P RB2P RB3P RB4P RB1N RB2N RB3N RB4N GP GN RG1P RG2P RG1N RG2N OUTP OUTN
 XWELLS1 0 x1.xota1.wp x1.xota1.wn
 + x1.xota1.rb1p x1.xota1.rb2p x1.xota1.rb3p x1.xota1.rb4p

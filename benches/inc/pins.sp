@@ -1,5 +1,4 @@
-* Trim pins of habgmc from the code: static CMOS levels from the SoC, each through 1 kOhm.
-* CODE = 8 T3 + 4 T2 + 2 T1 + T0; `.param code` is set by the bench (and by --at code=N).
+* Trim pins from .param code, static CMOS levels through 1 kOhm (doc/benches.md).
 Vt0 t0d 0 {vdd*(code - 2*floor(code/2))}
 Vt1 t1d 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vt2 t2d 0 {vdd*(floor(code/4) - 2*floor(code/8))}

@@ -176,3 +176,18 @@ with area and perimeter, as every other kit diode is called. Its junction-capaci
 are the typical corner's, rounded to 1, at every corner (the kit's corner files give 0.85 to
 1.12): only the wells' capacitance to the substrate moves with them, by a few fF, and the
 saturation current does not depend on them.
+
+The isolated p-well's diode to its deep n-well sits on the buffer's source followers (R11). The
+combined library's subcircuit sky130_fd_pr__model__parasitic__diode_pw2dn scales its series
+resistance by 1e-12 (about 1e-11 Ohm at 77 um2): about 1e11 S on the buffer's output, where the
+follower's 0.17 uS falls below the last digit of the matrix row, and ngspice found no operating
+point for the whole filter (doc/notes.md). The netlists call the kit's model of the same junction
+with no series resistance instead (its 12 Ohm at 77 um2 is nothing beside fA and 30 fF), wrapped
+here around the kit's .model, which is included through [spice] include. Its
+junction-capacitance multipliers are the combined library's corner parameters for this junction
+mapped onto the kit model's typical values, so that the well's capacitance follows the corners
+as the combined subcircuit's would: the area multiplier comes out as the kit's corner files give
+it (0.982 tt, 0.774 ff, 1.189 ss), the perimeter one as the combined library scales it (1.0 tt,
+0.79 ff, 1.21 ss, against the corner files' 0.96, 0.92, 1.01: a few fF). The deep n-well's diode
+to the substrate (ps2dn) stays the combined library's subcircuit: it sits across the supply,
+where its series resistance meets an ideal node on both sides.

@@ -1,0 +1,112 @@
+# habgmc benches
+
+What each bench does and prints; the decks (benches/*.sp) carry a one-line title and short
+comments, the post scripts (benches/post/*.py) the details of what they read. Every deck
+includes netlist/habgmc.sp and pieces from benches/inc/; the sign-off supplies the kit's models,
+the corner, the seed and the cells (schematic, or the drawn core extracted from its layout).
+Each bench is a [[bench]] of signoff/habgmc.toml; one bench at one corner runs with
+`signoff sim signoff/habgmc.toml BENCH --corner tt`.
+
+## Shared pieces (benches/inc/)
+
+- pins.sp: the trim pins from `.param code` (CODE = 8 T3 + 4 T2 + 2 T1 + T0), static CMOS levels
+  through 1 kOhm each.
+- ref.sp: IREF, the SoC's 2 nA PTAT reference (2 nA x T / 300.15 K), sourced from VDD into the
+  pin with 1 TOhm of output resistance; node irefen (0 to 1) switches it on.
+- source.sp: the ECG preamplifier as the filter sees it, a differential source on node pdiff
+  centred on the filter's own VCM, 1 MOhm a side. Its common mode is clamped within its supplies,
+  as any amplifier output's is: before the bias is valid VCM is undefined, and an unclamped copy
+  of it, fed back through the input switches' channels, settled VCM at -0.4 V (doc/notes.md).
+- adc.sp: one side of the SAR ADC's input: a kit transmission gate (nfet W 1, pfet W 2, L 0.15)
+  from the pin to the 2 pF sampling capacitor, closed while CLK is high (track), and a second one
+  that resets the capacitor to the ADC's nominal common mode VREF while RST is high (late in
+  hold). The capacitor is the ADC's, outside the IP.
+- core_parasitics_schematic.sp and core_parasitics_extracted.sp: what one drawn core's netlist
+  leaves out, placed on its labelled nets (R13, R22): the n-well-to-substrate diode of every
+  floating n-well (areas and perimeters read off the layout), and, on schematic runs only, the
+  core's estimated wire loads (Magic extracts the real ones and the wells' capacitance, so the
+  extracted view's diodes carry no capacitance). `[vars] view` in signoff/habgmc.toml chooses.
+- core_wells.sp and core_wells_core.sp: those pieces once per OTA, for decks that instantiate
+  habgmc (X1) or habgmc_core. A misspelt hierarchical name makes ngspice create a new floating
+  node, so each deck writes the vectors of $wells at its operating point to wells.raw and its
+  post fails the run where a diode node is not a real well (habgmc/wells.py).
+
+## ac (benches/ac.sp, post ac.py)
+
+Small-signal response of the whole filter at the trim code (default 8), the ADC in track.
+H = (v(outp) - v(outn)) / (v(psp) - v(psn)): the differential output at the pins over the
+preamplifier's differential source voltage. Prints gain_db (10 Hz), atten_db (2.5 kHz below the
+10 Hz gain), peak_db (above it), f3db_hz, and alias_db, the least attenuation from 750 Hz to
+10 kHz, the band that folds onto 0 to 250 Hz at the ADC's 1 kS/s (R16). The same deck runs as
+ac_mc, with 20 fixed-seed mismatch samples a corner.
+
+## trim (benches/trim.py, a command bench)
+
+The trim search as the SoC would run it at test: at the corner's process, 27 C and 1.8 V, all 16
+codes in one ngspice session (alterparam code, reset: the mismatch sample stays); the code whose
+f-3dB lies nearest 250 Hz is chosen; then that code at the row's temperature and supply. The deck
+is ac.sp's circuit with the cells from $SIGNOFF_NETLIST and the models from $SIGNOFF_HEADER.
+Prints code, f3db_27_hz, f3db_hz and the well check's figures; writes trim_search.csv (every
+code's f-3dB) for the datasheet's trim table.
+
+## power (benches/power.sp, post power.py)
+
+Supply current and power from a transient (never from .op): 20 ms from the operating point, the
+mean over 10 to 20 ms. The deck instantiates habgmc_core with its three supplies on three sources
+at the same voltage (bias, buffer, and the rest) so that each block's current is read apart.
+Prints supply_na, power_nw, bias_na, buffer_na, ota_cmfb_na and ota_cmfb_each_na.
+
+## psrr (benches/psrr.sp, post psrr.py)
+
+Two AC runs at 100 Hz in one session, the differential gain (1 V on the source) and the supply
+gain (1 V on VDD), both as differential output at the pins; psrr_db = 20 log10(A_dm / A_dd).
+One mismatch sample a run: the sign-off runs 20 fixed seeds at each corner.
+
+## thd (benches/thd.sp, post thd.py)
+
+100 mVpp differential at 10 Hz from the operating point (FSET low), 0.3 s; THD over the last two
+whole periods (0.1 to 0.3 s), harmonics 2 to 9, at the output pins.
+
+## noise (benches/noise.sp, post noise.py)
+
+Default solver (KLU breaks .noise). Two parts, added as powers:
+1. .noise from the preamplifier's source: all that BSIM4 and the kit's diodes model. The sweep
+   runs to 260 Hz and the post integrates onoise_spectrum over exactly 1 to 250 Hz (.noise stops
+   at the last point below its end frequency: doc/notes.md).
+2. The MOS junctions on the quasi-floating nodes (R7, R21), which BSIM4 leaves silent: the
+   pseudo-resistors', the pair's junctions on its wells and the fast-settle switches' drains on
+   the gates. The deck writes the operating point and, for the two wells and two summing gates
+   of each OTA, the transfer impedance to the differential output of a 1 A AC current injected
+   at the node. The post finds each junction by its nets in the cell's netlist that the run
+   simulates, takes its parameters from the kit's model files of the run's corner, and adds the
+   exact shot noise 2 q (I + 2 Is) at its bias, chains combined as series conductances, through
+   |H|^2.
+Prints vn_uvrms, vn_bsim_uvrms, vn_pr_uvrms and vn_pr's parts by kind of junction and by node;
+writes noise_spectrum.csv for the datasheet.
+
+## stb (benches/stb.sp, post stb.py)
+
+The common-mode loop of each of the five OTAs, broken in place on the wire from its cmfb's output
+(CMOk, a pfet diode of about 70 MOhm) to its OTA's CMC input (about 0.5 pF) by Middlebrook's
+double injection, so that both sides keep their loading and operating point: a series voltage
+source (Tv = -v(cmok)/v(xk)), a shunt current source (Ti = i(vinjk)/i(vlk)) and a 0 V ammeter.
+Ten AC analyses; T = (Tv Ti - 1)/(Tv + Ti + 2). Prints pm_deg (worst of five), pm1_deg to
+pm5_deg, ugf_hz.
+
+## offset (benches/offset.sp, post offset.py)
+
+The differential output offset with zero input after fast settle, mismatch as the run's sample.
+The run starts from the operating point with FSET high (pseudo-resistors conducting, gates at VQ,
+OTA1's inputs joined); FSET falls at 1 ms, the input switches reconnect the preamplifier (zero
+differential, centred on VCM) and the ladder settles with the charge of the gates and wells
+frozen. Prints offset_mv (mean over 15 to 20 ms), drift_mv (that less the mean over 10 to 15 ms;
+the post fails the run when the ladder has not settled) and inj_mv (the step that the release of
+FSET leaves).
+
+## core (benches/core.sp, post core.py; signoff/mibd_ota.toml)
+
+The drawn core alone, extracted, in OTA3's place: bias from the real bias_trim at code 8, output
+common mode from its own cmfb, C3 across its outputs, every unit input at VCM. At 10 Hz one unit
+input at a time carries 1 V AC; OUTP and OUTN are joined through a 0 V source, whose current is
+the differential short-circuit current. Prints G of each unit and side, rho (feedback over
+forward unit weight, the worst pair) and g_ns, with the well check.
