@@ -107,7 +107,8 @@ R18 are answered in the issue on the model and the datasheet, and say so.
      - high
      - pfet_01v8 in every bulk and gate chain; the noise row held by larger input units
        (three attempts in doc/notes.md)
-     - row noise at every corner; rows gate_corner_hot, bulk_corner_hot, pr_noise (pending)
+     - row noise at every corner; rows gate_corner_hot, bulk_corner_hot, pr_noise (pending, three
+       attempts each recorded in doc/attempts/)
    * - R13
      - wire loads and well diodes inside the drawn cell fail LVS; dropping the diodes drops the
        leakage
@@ -140,8 +141,9 @@ R18 are answered in the issue on the model and the datasheet, and say so.
    * - R18
      - netlists open with long essays
      - low
-     - style pass in the issue on the model and the datasheet
-     - open
+     - every netlist and deck opens with one title line; the reasons for sizes sit beside the
+       devices; the design and bench descriptions are doc/design.md and doc/benches.md
+     - reading (netlist/, benches/)
    * - R19
      - the pair in the schematic had no drain sidewall and sat on a bin edge
      - high
