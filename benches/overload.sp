@@ -1,0 +1,65 @@
+* overload: the whole habgmc filter after two input overloads, each followed by FSET from the SoC.
+* Every block as transistors; the preamplifier's 1 MOhm per side at the pins; the ADC's 2 pF
+* sampling capacitors in track (as the offset bench). Figures from the pins (post:
+* benches/post/overload.py), each event read in its own window.
+*   0 to 1 ms     FSET high from the operating point, falls at 1 ms (10 ns edge); the filter runs
+*                 with 100 mVpp differential at 50 Hz (cosine) centred on VCM
+*   11 to 21 ms   event A, a common-mode overload: both of the preamplifier's outputs at VSS
+*                 (a full-rail common-mode event, the larger swing from VCM), 10 us edges
+*   22 to 27 ms   FSET for 5 ms, 1 ms after the overload ends (the SoC on its saturation flag)
+*   37 to 57 ms   window A: one 50 Hz period from 10 ms after FSET falls
+*   58 to 68 ms   event B, a differential overload: the P output at VDD, the N output at VSS
+*                 (electrode pop or defibrillation recovery); the ladder's nodes go to the rails
+*   88 to 93 ms   FSET for 5 ms, 20 ms after the overload ends (the SoC waiting for the ADC's
+*                 codes): the ladder has come back by itself and lifted the summing gates above
+*                 VQ, so the gates' charge goes out through VQ
+*   103 to 123 ms window B
+* The tone is off while an overload holds the outputs at the rails.
+.include netlist/habgmc.sp
+.include benches/inc/pins.sp
+.include benches/inc/ref.sp
+.include benches/inc/adc.sp
+.include benches/inc/core_wells.sp
+.param code=8
+* KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
+* operating point at some corners and codes (doc/notes.md).
+.options klu
+Vdd vdd 0 {vdd}
+Virefen irefen 0 1
+Vfset fsetd 0 PWL(0 {vdd} 1m {vdd} 1.00001m 0 22m 0 22.00001m {vdd} 27m {vdd} 27.00001m 0
++ 88m 0 88.00001m {vdd} 93m {vdd} 93.00001m 0)
+Rfset fsetd fset 1k
+Vovla ovla 0 PWL(0 0 11m 0 11.01m 1 21m 1 21.01m 0)
+Vovlb ovlb 0 PWL(0 0 58m 0 58.01m 1 68m 1 68.01m 0)
+* The preamplifier as benches/inc/source.sp, its outputs at the rails while ovla or ovlb is 1.
+Vtone ptone 0 SIN(0 0.05 50 0 0 90)
+Btone pdiff 0 V = v(ptone)*(1 - v(ovla) - v(ovlb)) + v(ovlb)*v(vdd)
+Bcm pcm 0 V = max(0, min(v(vcm), v(vdd)))*(1 - v(ovla) - v(ovlb)) + v(ovlb)*0.5*v(vdd)
+Esp psp pcm pdiff 0 0.5
+Esn psn pcm pdiff 0 -0.5
+Rsp psp inp 1Meg
+Rsn psn inn 1Meg
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+* ADC in track: sampling switches closed, reset open
+Vclk clk 0 {vdd}
+Vclkb clkb 0 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+Vref vref 0 0.75
+XADCP vdd outp sp clk clkb rst rstb vref adc_side
+XADCN vdd outn sn clk clkb rst rstb vref adc_side
+.save v(vdd) v(outp) v(outn) v(fset) v(pdiff) v(inp) v(inn) v(vcm) v(x1.xcore.vq)
++ v(x1.xcore.v1p) v(x1.xcore.v1n) v(x1.xcore.v3p) v(x1.xcore.v3n) v(x1.xcore.v5p) v(x1.xcore.v5n)
++ v(x1.xcore.xota1.gp) v(x1.xcore.xota1.gn) v(x1.xcore.xota1.wp) v(x1.xcore.xota1.wn)
++ v(x1.xcore.xota2.gp) v(x1.xcore.xota2.gn) v(x1.xcore.xota2.wp) v(x1.xcore.xota2.wn)
++ v(x1.xcore.xota3.gp) v(x1.xcore.xota3.gn) v(x1.xcore.xota3.wp) v(x1.xcore.xota3.wn)
++ v(x1.xcore.xota4.gp) v(x1.xcore.xota4.gn) v(x1.xcore.xota4.wp) v(x1.xcore.xota4.wn)
++ v(x1.xcore.xota5.gp) v(x1.xcore.xota5.gn) v(x1.xcore.xota5.wp) v(x1.xcore.xota5.wn)
+.control
+* the well check (benches/inc/core_wells.sp) at the end of the run, FSET low, as func does
+save $wells
+tran 10u 123m 0 50u
+write overload.raw
+write wells.raw $wells
+.endc
+.end
