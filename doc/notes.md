@@ -367,3 +367,43 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix: one record a file in doc/attempts/ (the change as a diff, the run, the figures), named by
   out_of_reach. The run at f0711c7 gave the row's figure (18.2 mV at ss_cold sample 18) and the
   note that it is recorded as out of reach.
+
+## overload: the preamplifier as one behavioural source per side stalled at FSET's fall
+- Failed: the first overload deck, each side's source one B-source (VCM clamp, half the tone and
+  the rail in one expression), at ss_cold (schematic and extracted core, both overload
+  polarities): time step too small at OTA1's well WP 2 us after FSET fell at 1 ms, before any
+  overload. The offset bench, with the same FSET edge, runs.
+- Cause: not found; the same circuit with the preamplifier built as benches/inc/source.sp builds
+  it runs, so the edge is marginal for the solver (as the ripple note above found at ss_cold).
+- Fix: the bench builds the preamplifier as the include does (a clamped common mode and two
+  E-sources on the tone), the overload entering through the common mode and the tone's node.
+
+## overload: the open finding fset_after_overload, and what an input overload does
+- Seen: the overload bench (commit cdc294d, extracted core) meets both rows at tt, ss_cold and
+  ff_hot and at the crossings ss_cold_high, ff_cold, ss_hot and ff_hot_low: offset -0.14 to
+  -0.56 mV, 50 Hz gain -0.060 to -0.081 dB 10 ms after 5 ms of FSET; back within +-5 mV 2.7 to
+  4.4 ms after FSET falls; gates at VQ and wells at their level 1.2 to 2.0 ms after FSET rises.
+  Scratch runs at ss_cold with the common mode at VDD, with a 50 ms differential overload and
+  with FSET 1 or 20 ms after it ended recovered as fast. No input overload took the ladder's
+  common mode below 0.73 V.
+- The finding as written ("gates of OTAs 3-5 follow their inputs by ~1 V; 6 ms of FSET clears
+  it at ss 70 C but not at ss 0 C") comes back only when a scratch deck sinks every ladder node
+  to VSS for 1 ms: the gates of OTAs 2-5 come back 0.66 V above VQ; FSET takes them to VQ, which
+  rises to 0.42 V and falls only as fast as its clamp (bias_trim's switched diode-connected nfet,
+  which sinks little once VQ is within ~0.2 V of its level at 0 C) takes the ten gates' charge:
+  after 6 ms VQ and the gates are 77 mV above VQ's level at ss, 0 C, 12 mV at tt, 0 at ss, 70 C.
+  The offset and the gain were within their bands 10 ms after FSET even then (ss, 0 C: -0.11 mV,
+  -0.08 dB; ss, 70 C: -0.40 mV, -0.07 dB; scratch, extracted core).
+- Fix: none made; no row fails. If a ladder-wide dip is to be covered, VQ needs a sink that
+  turns on a few tens of mV above its level (a push-pull VQ while FSET is high) rather than a
+  diode's 0.3 to 0.4 V.
+
+## overload: the schematic view stalls 0.17 ms after FSET rises
+- Failed: overload with the schematic core (--schematic -D view=schematic) at tt and ss_cold:
+  time step too small at the gate chain middle RG1P of OTA3 or OTA4, 0.17 ms after FSET rises at
+  22 ms; ff_hot runs. Gear integration and a 10 us step limit stalled at the same point.
+- Cause: not found. VPR's fall couples through the gate pseudo-resistors into the chain middles
+  (+0.26 V to -0.27 V) and takes VQ and the gates some 25 mV below ground; the extracted core
+  (the same devices, the wells' diodes with no capacitance, Magic's capacitances) runs through
+  it at every corner. No other bench raises FSET while the filter is settled.
+- Fix: open; CI runs the extracted core.
