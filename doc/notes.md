@@ -370,8 +370,8 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 
 ## overload: the preamplifier as one behavioural source per side stalled at FSET's fall
 - Failed: the first overload deck, each side's source one B-source (VCM clamp, half the tone and
-  the rail in one expression), at ss_cold (schematic and extracted core, both overload
-  polarities): time step too small at OTA1's well WP 2 us after FSET fell at 1 ms, before any
+  the rail in one expression), at ss_cold (schematic core, both overload polarities, and with
+  the tone off): time step too small at OTA1's well WP 2 us after FSET fell at 1 ms, before any
   overload. The offset bench, with the same FSET edge, runs.
 - Cause: not found; the same circuit with the preamplifier built as benches/inc/source.sp builds
   it runs, so the edge is marginal for the solver (as the ripple note above found at ss_cold).
@@ -393,7 +393,8 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   which sinks little once VQ is within ~0.2 V of its level at 0 C) takes the ten gates' charge:
   after 6 ms VQ and the gates are 77 mV above VQ's level at ss, 0 C, 12 mV at tt, 0 at ss, 70 C.
   The offset and the gain were within their bands 10 ms after FSET even then (ss, 0 C: -0.11 mV,
-  -0.08 dB; ss, 70 C: -0.40 mV, -0.07 dB; scratch, extracted core).
+  -0.08 dB; ss, 70 C: -0.40 mV, -0.07 dB; a scratch deck, extracted core, the circuit of
+  92d3cbd, unchanged at cdc294d).
 - Fix: none made; no row fails. If a ladder-wide dip is to be covered, VQ needs a sink that
   turns on a few tens of mV above its level (a push-pull VQ while FSET is high) rather than a
   diode's 0.3 to 0.4 V.
