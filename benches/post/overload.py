@@ -19,7 +19,7 @@ from habgmc.bench import emit, main, plots  # noqa: E402
 F_SIG = 50.0
 T_REC = 10e-3                   # the stated time after FSET falls
 BAND = 5e-3                     # the offset row's +-5 mV
-RAIL_TOL = 0.1                  # each pin within 0.1 V of its rail at the overload's end
+RAIL_TOL = 0.1                  # each pin within 0.1 V of its rail 0.1 ms before the overload ends
 N_GRID = 20000                  # 1 us grid over a window
 # event: (name, overload start and end, FSET rise and fall, pins' rails at the end: P, N
 # as fractions of VDD)
