@@ -1,20 +1,4 @@
-* overload: the whole habgmc filter after two input overloads, each followed by FSET from the SoC.
-* Every block as transistors; the preamplifier's 1 MOhm per side at the pins; the ADC's 2 pF
-* sampling capacitors in track (as the offset bench). Figures from the pins (post:
-* benches/post/overload.py), each event read in its own window.
-*   0 to 1 ms     FSET high from the operating point, falls at 1 ms (10 ns edge); the filter runs
-*                 with 100 mVpp differential at 50 Hz (cosine) centred on VCM
-*   11 to 21 ms   event A, a common-mode overload: both of the preamplifier's outputs at VSS
-*                 (a full-rail common-mode event, the larger swing from VCM), 10 us edges
-*   22 to 27 ms   FSET for 5 ms, 1 ms after the overload ends (the SoC on its saturation flag)
-*   37 to 57 ms   window A: one 50 Hz period from 10 ms after FSET falls
-*   58 to 68 ms   event B, a differential overload: the P output at VDD, the N output at VSS
-*                 (electrode pop or defibrillation recovery); the ladder's nodes go to the rails
-*   88 to 93 ms   FSET for 5 ms, 20 ms after the overload ends (the SoC waiting for the ADC's
-*                 codes): the ladder has come back by itself and lifted the summing gates above
-*                 VQ, so the gates' charge goes out through VQ
-*   103 to 123 ms window B
-* The tone is off while an overload holds the outputs at the rails.
+* overload: the filter after two input overloads, each followed by 5 ms of FSET (doc/overload.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp

@@ -110,3 +110,10 @@ common mode from its own cmfb, C3 across its outputs, every unit input at VCM. A
 input at a time carries 1 V AC; OUTP and OUTN are joined through a 0 V source, whose current is
 the differential short-circuit current. Prints G of each unit and side, rho (feedback over
 forward unit weight, the worst pair) and g_ns, with the well check.
+
+## overload (benches/overload.sp, post overload.py)
+
+The filter after two input overloads through the preamplifier's 1 MOhm (both outputs at VSS;
+P at VDD and N at VSS), each followed by 5 ms of FSET; offset_mv and gain_db in one 50 Hz period
+from 10 ms after FSET falls, the worse of the two events, and t_rec_ms. doc/overload.md has the
+timing, the terms the SoC gives and the figures.

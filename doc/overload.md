@@ -35,6 +35,24 @@ follower only sources (a switched diode clamp sinks while FSET is high, bias_tri
 were tried for the common-mode event (scratch, ss_cold): the VDD side moves the nodes less
 (VDD - VCM is 0.4 to 0.85 V) and recovered as well; so did a 50 ms differential overload.
 
+The deck's timing (benches/overload.sp):
+
+```
+   0 to 1 ms     FSET high from the operating point, falls at 1 ms (10 ns edge); the filter runs
+                 with 100 mVpp differential at 50 Hz (cosine) centred on VCM
+   11 to 21 ms   event A, a common-mode overload: both of the preamplifier's outputs at VSS
+                 (a full-rail common-mode event, the larger swing from VCM), 10 us edges
+   22 to 27 ms   FSET for 5 ms, 1 ms after the overload ends (the SoC on its saturation flag)
+   37 to 57 ms   window A: one 50 Hz period from 10 ms after FSET falls
+   58 to 68 ms   event B, a differential overload: the P output at VDD, the N output at VSS
+                 (electrode pop or defibrillation recovery); the ladder's nodes go to the rails
+   88 to 93 ms   FSET for 5 ms, 20 ms after the overload ends (the SoC waiting for the ADC's
+                 codes): the ladder has come back by itself and lifted the summing gates above
+                 VQ, so the gates' charge goes out through VQ
+   103 to 123 ms window B
+ The tone is off while an overload holds the outputs at the rails.
+```
+
 For each event one whole 50 Hz period from 10 ms after FSET falls gives the offset (its mean)
 and the gain (correlated with the source). The bench reads the pins: with the ADC in track there
 is no reset kick to leave out, and what it judges is set by the ladder's slow nodes, not by the
