@@ -3,6 +3,8 @@
 #   make test               the project's tests, the drawn core and the whole sign-off runs
 #   make layout             the drawn core (build/layout/mibd_ota.gds)
 #   make sim BENCH=ac CORNER=tt   one bench at one corner while designing
+#   make sweep CORNER=tt          THD against amplitude of the ladder model (doc/thd_sweep.md,
+#                                 doc/thd_sweep.png; the result appended to doc/notes.md)
 #   make results COMMIT=abc1234   README's table of results from the last whole sign-off run,
 #                                 made at that commit
 
@@ -13,13 +15,13 @@ PYTHON ?= python3
 CONFIG := signoff/habgmc.toml
 SIM := build/signoff/habgmc.sim
 
-.PHONY: deps datasheet test pytest signoff sim results clean layout
+.PHONY: deps datasheet test pytest signoff sim sweep results clean layout
 
-# the Python packages that the project imports (numpy, matplotlib) and its test runner, from PyPI
-# where missing
+# the Python packages that the project imports (numpy, scipy, matplotlib) and its test runner,
+# from PyPI where missing
 deps:
-	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 datasheet: deps layout
 	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise
@@ -44,6 +46,10 @@ signoff:
 
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the model bench at CORNER, then the long sweep on the model it fitted
+sweep: deps layout
+	$(PYTHON) tools/thd_sweep.py --corner $(CORNER)
 
 results:
 	@test -n "$(COMMIT)" || { echo "make results: name the commit of the run, COMMIT=..." >&2; exit 1; }

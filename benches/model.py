@@ -167,7 +167,8 @@ def main():
     for k in range(N):
         c = lad.curves[k]
         print(f"model: OTA {k + 1}: G {1e9 * c.G:.4f} nS, saturates at {1e9 * c.i_sat:.4f} nA, "
-              f"curve fit {100 * c.fit_rms:.2f} % rms, swept to {c.e_max:.2f} V; "
+              f"curve fit {100 * c.fit_rms:.2f} % rms, swept to {c.e_max:.2f} V, offset left out "
+              f"{1e3 * c.e_os:.1f} mV; "
               f"g {1e12 * lad.g[k]:.4f} pS, {1e9 * lad.outs[k].d_max:.4f} nA more at "
               f"{lad.outs[k].v_max:.2f} V; C_kk {1e12 * lad.C[k, k]:.4f} pF; "
               f"Y fit {100 * err[k]:.2f} %; noise at 10 Hz "

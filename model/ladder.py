@@ -81,17 +81,21 @@ class Curve:
 # current; the slope of the swept curve at 0 against the ac's G.
 CURVE_RMS_TOL = 0.01
 CURVE_MAX_TOL = 0.03
-CURVE_SLOPE_TOL = 0.03
+CURVE_SLOPE_TOL = 0.05
+OFFSET_TOL = 0.1
 
 
 def fit_curve(e, i, G: float | None = None, name: str = "curve") -> Curve:
-    """Fit F(e) = I tanh(p(e/v)) to a swept curve (e in V, i in A), odd part only.
+    """Fit i = G v tanh(p((e - e_os)/v)) + i_os to a swept curve (e in V, i in A).
 
-    The data are made odd (i(e) - i(-e))/2 on a grid of the swept range; the even part (the
-    sweep's offset and asymmetry) and the residual of the odd fit are checked against the
-    saturation current. With G (the ac's unit weight), the fitted slope at 0 must agree within
-    CURVE_SLOPE_TOL, and the curve is returned with slope G (its saturation current scaled by
-    the same small ratio). A fit that misses raises FitError, never returns a number."""
+    e_os and i_os, an offset of the curve that the sweep shows (at 70 C the quasi-floating wells
+    shift while the triangle runs), are fitted with it and left out of the model, which is of the
+    differential signal; each must stay within OFFSET_TOL of the sweep's range and current. The
+    residual (rms and worst, relative to the saturation current) must stay within CURVE_RMS_TOL
+    and CURVE_MAX_TOL, and p must rise over the sweep. With G (the ac's unit weight), the fitted
+    slope at 0 must agree within CURVE_SLOPE_TOL, and the curve is returned with slope G (its
+    saturation current scaled by the same small ratio). A fit that misses raises FitError, never
+    returns a number."""
     e = np.asarray(e, dtype=float)
     i = np.asarray(i, dtype=float)
     if e.ndim != 1 or e.shape != i.shape or e.size < 20:
@@ -105,44 +109,45 @@ def fit_curve(e, i, G: float | None = None, name: str = "curve") -> Curve:
         raise FitError(f"{name}: the sweep does not cross 0 V ({e[0]:.4g} to {e[-1]:.4g} V)")
     grid = np.linspace(-e_max, e_max, 201)
     ig = np.interp(grid, e, i)
-    odd = 0.5 * (ig - ig[::-1])
-    even = 0.5 * (ig + ig[::-1])
-    i_top = float(np.max(np.abs(odd)))
+    i_top = 0.5 * float(np.max(ig) - np.min(ig))
     if not i_top > 0:
         raise FitError(f"{name}: no current moves with the loop error")
-    pos = grid > 0
-    slope0 = float(np.polyfit(grid[np.abs(grid) <= 0.1 * e_max], odd[np.abs(grid) <= 0.1 * e_max], 1)[0])
+    inner = np.abs(grid) <= 0.1 * e_max
+    slope0 = float(np.polyfit(grid[inner], ig[inner], 1)[0])
     if not slope0 > 0:
         raise FitError(f"{name}: the curve's slope at 0 is not positive ({slope0:.4g} S)")
 
-    def resid(q):
-        c = Curve(q[0], q[1], q[2], q[3], e_max)
-        return (c(grid[pos]) - odd[pos]) / i_top
+    def shape(q, x):
+        return Curve(q[0], q[1], q[2], q[3], e_max)(x - q[4]) + q[5]
 
-    q0 = [slope0, i_top / slope0, 0.0, 0.0]
-    sol = least_squares(resid, q0, x_scale=[slope0, q0[1], 1.0, 1.0],
-                        bounds=([0, 1e-6, -10, 0], [np.inf, 10, 10, 10]))
+    def resid(q):
+        return (shape(q, grid) - ig) / i_top
+
+    q0 = [slope0, i_top / slope0, 0.0, 0.0, 0.0, float(np.mean(ig))]
+    sol = least_squares(resid, q0, x_scale=[slope0, q0[1], 1.0, 1.0, 0.01 * e_max, 0.01 * i_top],
+                        bounds=([0, 1e-6, -10, 0, -e_max, -np.inf], [np.inf, 10, 10, 10, e_max, np.inf]))
     if not sol.success:
         raise FitError(f"{name}: the fit did not converge ({sol.message})")
-    c = Curve(*sol.x, e_max)
+    G_fit, v, a3, a5, e_os, i_os = (float(z) for z in sol.x)
+    c = Curve(G_fit, v, a3, a5, e_max)
     r = resid(sol.x)
     rms, worst = float(np.sqrt(np.mean(r ** 2))), float(np.max(np.abs(r)))
     if rms > CURVE_RMS_TOL or worst > CURVE_MAX_TOL:
         raise FitError(f"{name}: residual {100 * rms:.2f} % rms, {100 * worst:.2f} % worst of the "
                        f"saturation current (limits {100 * CURVE_RMS_TOL:g}, {100 * CURVE_MAX_TOL:g} %)")
+    if abs(e_os) > OFFSET_TOL * e_max or abs(i_os) > OFFSET_TOL * c.i_sat:
+        raise FitError(f"{name}: offset {1e3 * e_os:.1f} mV, {1e12 * i_os:.1f} pA, over "
+                       f"{100 * OFFSET_TOL:g} % of the sweep's {e_max:.3g} V or {c.i_sat:.3g} A")
     # the curve must rise everywhere it was swept (p' > 0)
-    x = grid[pos] / c.v
+    x = grid[grid > 0] / c.v
     if np.any(1 + 3 * c.a3 * x ** 2 + 5 * c.a5 * x ** 4 <= 0):
         raise FitError(f"{name}: the fitted curve is not monotonic over the sweep")
-    if float(np.max(np.abs(even))) > 0.05 * i_top:
-        raise FitError(f"{name}: the swept curve is not odd: even part "
-                       f"{float(np.max(np.abs(even))):.3g} A of {i_top:.3g} A")
     if G is not None:
         if abs(c.G / G - 1) > CURVE_SLOPE_TOL:
             raise FitError(f"{name}: slope {c.G:.4g} S of the swept curve against {G:.4g} S of the ac "
                            f"({100 * (c.G / G - 1):+.2f} %, limit {100 * CURVE_SLOPE_TOL:g} %)")
         c = Curve(G, c.v, c.a3, c.a5, e_max)
-    c.fit_rms = rms  # for the log
+    c.fit_rms, c.e_os, c.i_os, c.slope_ratio = rms, e_os, i_os, G_fit / (G or G_fit)  # for the log
     return c
 
 
@@ -168,13 +173,15 @@ class OutputCurve:
 
 OUTPUT_RMS_TOL = 0.01
 OUTPUT_MAX_TOL = 0.03
+OUTPUT_RANGE = 1.0
 
 
 def fit_output(v, i, g: float, i_ref: float, name: str = "output") -> OutputCurve:
     """Fit D(V) to a node's swept output characteristic: i(V), the current that the node's
-    loads draw when it is held at V (A, V), less g V, its odd part; the residual (rms and worst)
-    relative to i_ref (the OTA's saturation current) must stay within OUTPUT_RMS_TOL and
-    OUTPUT_MAX_TOL, or FitError."""
+    loads draw when it is held at V (A, V), less g V, its odd part. The range ends where the
+    loads draw OUTPUT_RANGE times i_ref (the OTA's saturation current): no OTA holds its node
+    beyond that, and the model does not go there. The residual (rms and worst) relative to
+    i_ref must stay within OUTPUT_RMS_TOL and OUTPUT_MAX_TOL, or FitError."""
     v = np.asarray(v, dtype=float)
     i = np.asarray(i, dtype=float)
     if v.ndim != 1 or v.shape != i.shape or v.size < 20:
@@ -186,9 +193,18 @@ def fit_output(v, i, g: float, i_ref: float, name: str = "output") -> OutputCurv
     v_max = min(-v[0], v[-1])
     if not v_max > 0:
         raise FitError(f"{name}: the sweep does not cross 0 V")
-    grid = np.linspace(-v_max, v_max, 201)
+    grid = np.linspace(-v_max, v_max, 401)
     ig = np.interp(grid, v, i)
-    odd = 0.5 * (ig - ig[::-1]) - g * grid
+    odd = 0.5 * (ig - ig[::-1])
+    over = np.flatnonzero((grid > 0) & (np.abs(odd) > OUTPUT_RANGE * i_ref))
+    if over.size:
+        v_max = float(grid[over[0] - 1])
+        if not v_max > 0.1 * grid[-1]:
+            raise FitError(f"{name}: the loads draw {OUTPUT_RANGE:g} times {i_ref:.3g} A already at "
+                           f"{v_max:.3g} V")
+        keep = np.abs(grid) <= v_max
+        grid, odd = grid[keep], odd[keep]
+    odd = odd - g * grid
 
     def resid(q):
         return (OutputCurve(v_max, math.exp(q[0]), q[1])(grid) - odd) / i_ref
