@@ -13,9 +13,9 @@ wells; c_0 the bridges from the input. e_k is OTA k's loop error: its four unit 
 with their weights w_kj (signed unit counts of the netlist, about +-1 and +-2, each unit's weight
 relative to the OTA's mean unit as measured). G_k is the OTA's unit weight (the short-circuit
 current out of OUTP per volt on one unit input), F_k its large-signal curve with F_k'(0) = G_k,
-g_k its output conductance with every load of node k, D_k(V) = I_d,k (sinh(V / V_d,k) - V / V_d,k)
-what node k's output characteristic adds to g_k V at large swings (a knee as the node nears a
-rail), i_n,k its current noise.
+g_k its output conductance with every load of node k, D_k(V) what node k's output characteristic
+adds to g_k V at large swings (a knee at V_k as a side of the node nears a rail, OutputCurve),
+i_n,k its current noise.
 
 Linearised (F_k(e) -> G_k e), with J = diag(G) W - diag(g) and j_0 = diag(G) w_0:
 
@@ -155,16 +155,20 @@ def fit_curve(e, i, G: float | None = None, name: str = "curve") -> Curve:
 
 @dataclass
 class OutputCurve:
-    """D(V) = I_d (sinh(V / V_d) - V / V_d): the current that node k's loads draw beyond g V when
-    the node swings V (differential), a junction's knee as the output stage nears a rail;
-    v_max: the swept range."""
+    """D(V) = sgn(V) I_k [ln(1 + e^((|V| - V_k)/V_s)) - ln(1 + e^(-V_k/V_s))]: the current that node
+    k's loads draw beyond g V when the node swings V (differential). A knee at V_k, exponential
+    below it (the output stage leaving saturation as a side nears its rail) and straight above
+    it (slope I_k / V_s); v_max: the range that the model may use."""
     v_max: float
-    i_d: float = 0.0
-    v_d: float = 1.0
+    i_k: float = 0.0
+    v_k: float = 1.0
+    v_s: float = 0.05
 
     def __call__(self, V):
-        x = np.asarray(V) / self.v_d
-        return self.i_d * (np.sinh(x) - x)
+        V = np.asarray(V)
+        a = np.abs(V)
+        return np.sign(V) * self.i_k * (np.logaddexp(0.0, (a - self.v_k) / self.v_s)
+                                        - np.logaddexp(0.0, -self.v_k / self.v_s))
 
     @property
     def d_max(self) -> float:
@@ -206,14 +210,17 @@ def fit_output(v, i, g: float, i_ref: float, name: str = "output") -> OutputCurv
         grid, odd = grid[keep], odd[keep]
     odd = odd - g * grid
 
-    def resid(q):
-        return (OutputCurve(v_max, math.exp(q[0]), q[1])(grid) - odd) / i_ref
+    def curve(q):
+        return OutputCurve(float(v_max), float(math.exp(q[0])), float(q[1]), float(q[2]))
 
-    sol = least_squares(resid, [math.log(1e-3 * i_ref), 0.05 * v_max], x_scale=[1.0, 0.01 * v_max],
-                        bounds=([math.log(1e-30), 0.005 * v_max], [math.log(10 * i_ref), 2 * v_max]))
+    def resid(q):
+        return (curve(q)(grid) - odd) / i_ref
+
+    sol = least_squares(resid, [math.log(i_ref), 0.8 * v_max, 0.05], x_scale=[1.0, 0.01, 0.01],
+                        bounds=([math.log(1e-18), 0.0, 0.003], [math.log(100 * i_ref), 3.0, 1.0]))
     if not sol.success:
         raise FitError(f"{name}: the fit did not converge ({sol.message})")
-    c = OutputCurve(float(v_max), float(math.exp(sol.x[0])), float(sol.x[1]))
+    c = curve(sol.x)
     r = resid(sol.x)
     rms, worst = float(np.sqrt(np.mean(r ** 2))), float(np.max(np.abs(r)))
     if rms > OUTPUT_RMS_TOL or worst > OUTPUT_MAX_TOL:
@@ -419,7 +426,7 @@ class Ladder:
              "curves": [{k: v for k, v in asdict(c).items()} for c in self.curves],
              "noise_f": self.noise_f.tolist(), "noise_i": self.noise_i.tolist(),
              "noise_out": self.noise_out.tolist(),
-             "outs": [{"v_max": d.v_max, "i_d": d.i_d, "v_d": d.v_d} for d in self.outs]}
+             "outs": [asdict(d) for d in self.outs]}
         return json.dumps(d, indent=1)
 
     @classmethod
@@ -427,7 +434,7 @@ class Ladder:
         try:
             d = json.loads(text)
             curves = [Curve(**c) for c in d["curves"]]
-            outs = [OutputCurve(o["v_max"], o["i_d"], o["v_d"]) for o in d["outs"]]
+            outs = [OutputCurve(**o) for o in d["outs"]]
             return cls(d["C"], d["c0"], d["W"], d["w0"], d["g"], curves, d["b"],
                        d["noise_f"], d["noise_i"], d["noise_out"], outs)
         except (KeyError, TypeError, ValueError) as e:

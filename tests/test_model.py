@@ -101,10 +101,10 @@ def test_noise_of_one_white_node_current():
 
 def test_json_round_trip():
     lad = linear_ladder()
-    lad.outs = [OutputCurve(1.2, 1e-19, 0.05) for _ in range(N)]
+    lad.outs = [OutputCurve(1.2, 5e-10, 1.1, 0.05) for _ in range(N)]
     back = Ladder.from_json(lad.to_json())
     assert np.allclose(back.C, lad.C) and np.allclose(back.W, lad.W)
-    assert back.outs[2].v_d == 0.05
+    assert back.outs[2].v_k == 1.1
     assert back.response(250.0)[0] == pytest.approx(lad.response(250.0)[0])
 
 
@@ -164,10 +164,11 @@ def test_curve_fit_fails_on_garbage(case):
 def test_output_fit_recovers_a_knee_and_fails_on_garbage():
     v = np.linspace(-1.2, 1.2, 300)
     g = 4e-12
-    i = g * v + OutputCurve(1.2, 6e-20, 0.052)(v)
+    knee = OutputCurve(1.2, 4.8e-10, 1.05, 0.046)
+    i = g * v + knee(v)
     c = fit_output(v, i, g, 1e-9)
-    assert c.v_d == pytest.approx(0.052, rel=2e-2)
-    assert c(1.1) == pytest.approx(OutputCurve(1.2, 6e-20, 0.052)(1.1), rel=5e-2)
+    assert c.v_k == pytest.approx(1.05, rel=1e-2)
+    assert c(1.0) == pytest.approx(knee(1.0), rel=5e-2)
     rng = np.random.default_rng(2)
     with pytest.raises(FitError):
         fit_output(v, rng.normal(0, 2e-10, v.size), g, 1e-9)
@@ -226,7 +227,7 @@ def sweeps_for(G, n, n0):
 
 def outputs_for(G, g, n):
     x = np.concatenate((np.linspace(0, 1.2, 60), np.linspace(1.2, -1.2, 120), np.linspace(-1.2, 0, 60)))
-    knee = OutputCurve(1.2, 6e-20, 0.052)
+    knee = OutputCurve(1.2, 4.8e-10, 1.05, 0.046)
     return [(x, G * 0.26 * np.tanh(n[k, k] * x / 0.26) - g * x - knee(x)) for k in range(N)]
 
 
@@ -238,7 +239,7 @@ def test_ladder_from_bench_data():
     assert np.allclose(lad.g, g)
     assert np.allclose(lad.W, n)
     assert lad.C[2, 0] == pytest.approx(0.32e-12)
-    assert lad.outs[2].v_d == pytest.approx(0.052, rel=2e-2)
+    assert lad.outs[2].v_k == pytest.approx(1.05, rel=1e-2)
 
 
 def test_ladder_refuses_a_weight_where_the_netlist_has_no_unit():
