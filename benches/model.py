@@ -38,7 +38,9 @@ from model.ladder import N, FitError, ModelError  # noqa: E402
 F_TRI = 40.0        # Hz: the triangle, far above the pseudo-resistor corners (<= 2.2 Hz)
 A_IN = 1.0          # V differential on the input: a loop error of 2 V on OTA1's two units
 A_FWD = 1.0         # V differential on an OTA's forward node: a loop error of 2 V on two units
-A_NODE = 1.2        # V differential on a node for its output: each side 0.6 V from VCM
+# V differential on a node for its output: each side 0.6 V from VCM at 1.8 V and below, and
+# 1.25 times as far again as the supply rises above 1.8 V (the 1 % THD point moves out with it)
+A_NODE_18 = 1.2
 TONE_HZ = 10.0
 TONE_VPP = 0.1      # the thd row's 100 mVpp
 NOISE_BAND = (1.0, 250.0)
@@ -49,6 +51,11 @@ def code_override() -> str:
     """The trim code of the run (--at code=N), else the decks' own .param code=8."""
     code = os.environ.get("SIGNOFF_CODE")
     return f".param code={code}\n" if code else ""
+
+
+def node_amplitude() -> float:
+    vdd = float(env("SIGNOFF_VDD"))
+    return A_NODE_18 + 2.5 * max(0.0, vdd - 1.8)
 
 
 def triangles(segments) -> str:
@@ -67,7 +74,7 @@ def triangles(segments) -> str:
 
 def held_deck(n, n0):
     """benches/model.sp's circuit with a triangle on each OTA's forward net in turn (its curve),
-    then on each node in turn (its output characteristic: A_NODE swings each node near the
+    then on each node in turn (its output characteristic: node_amplitude() swings each node near the
     rails, where the loads' junctions rectify and shift the OTAs that read it, so these come
     last and give no curve). Returns the body, the segments as (excitation, OTAs whose curve it
     sweeps, node whose output it sweeps or None, start time), and the end time."""
@@ -77,7 +84,8 @@ def held_deck(n, n0):
     for k in range(N):
         plan.setdefault(fit.forward_source(n, n0, k), []).append(k)
     segments = [(j, otas, None, A_IN if j == 0 else A_FWD) for j, otas in sorted(plan.items())]
-    segments += [(j, [], j, A_NODE) for j in range(1, N + 1)]
+    a_node = node_amplitude()
+    segments += [(j, [], j, a_node) for j in range(1, N + 1)]
     per_source: dict[int, list] = {}
     out = []
     for s, (j, otas, node, a) in enumerate(segments):

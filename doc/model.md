@@ -1,0 +1,149 @@
+# The model of the ladder
+
+The model is a state-space description of habgmc's leapfrog ladder in Python (numpy, scipy):
+five OTA integrators whose parameters are measured at the corner, each time it runs, on the
+transistors in place. It answers what the transistor benches are slow at: the THD against input
+amplitude, the amplitude of 1 % THD and the dynamic range, and it explains the -3 dB frequency
+by its parts. The command bench `model` (benches/model.py) runs the block bench, fits the model
+and prints its figures; `make sweep CORNER=tt` runs the long THD sweep on it.
+
+Files: model/ladder.py (the equations, the linear and the time-domain solutions), model/fit.py
+(the fit to the block bench, the netlist's topology), benches/model.sp (the block bench's
+circuit), benches/model.py (the command bench), tools/thd_sweep.py (the sweep), tests/test_model.py.
+
+## The equations
+
+State: the differential voltages V_1..V_5 of the ladder nodes (VkP - VkN). Input: u, the
+preamplifier's differential source voltage. Output: y = b V_5 at the pins, b the buffer's gain
+with the ADC's sampling capacitors in track. For node k:
+
+    sum_j C_kj dV_j/dt + c_k0 du/dt = F_k(e_k) - g_k V_k - D_k(V_k) + i_n,k        (1)
+    e_k = sum_j w_kj V_j + w_k0 u                                                    (2)
+    F_k(e) = G_k v_k tanh(p_k(e / v_k)),  p_k(x) = x + a3_k x^3 + a5_k x^5           (3)
+
+- e_k is OTA k's loop error. Each mibd_ota sums its four unit inputs as charge on its summing
+  gate and well before one input pair, so the pair sees only the weighted sum: the nonlinearity
+  acts on e_k, not on each unit. The weights w_kj are the signed unit counts of the netlist
+  (OTA1: +2 on u, -1 on V1, -1 on V2; OTA2: +2 V1, -2 V3; OTA3: +2 V2, -2 V4; OTA4: +2 V3, -2 V5;
+  OTA5: +2 V4, -2 V5), each scaled by its measured weight against the OTA's mean unit.
+- G_k is the unit weight: the short-circuit current out of OUTP per volt of differential input
+  on one unit (the architecture's G). F_k is the large-signal curve with F_k'(0) = G_k; G_k v_k
+  is the current it saturates at.
+- C is the capacitance of the held nodes (5 x 5): its diagonal is each node's whole differential
+  capacitance (the floating MIM capacitors of netlist/habgmc.sp, the unit inputs that load the
+  node, the OTA's output, the cmfb, the buffer on node 5, wiring); the rest are the bridges from
+  one node to another through the OTAs' summing gates and wells (V1 to V3 through OTA2, for
+  instance), and c_0 the bridges from the input. The bridges are 0.09 to 0.42 pF against node
+  capacitances of 1.7 to 10.9 pF, and node 1's is a fifth of its own: a diagonal C misses the
+  -3 dB frequency by several per cent.
+- g_k is the output conductance of node k with all its loads; D_k the knee of its output
+  characteristic at large swings: sgn(V) I_k [ln(1 + e^((|V| - V_k)/V_s)) - ln(1 + e^(-V_k/V_s))],
+  exponential below V_k (a side nearing its rail: the output sources leave saturation) and
+  straight above.
+- i_n,k is node k's noise current.
+
+Linearised (F_k(e) = G_k e, D_k = 0), with J = diag(G) W - diag(g) and j_0 = diag(G) w_0:
+
+    C dV/dt = J V + j_0 u - c_0 du/dt
+
+and in the state x = V + C^-1 c_0 u, which takes the input's derivative out:
+
+    dx/dt = A x + B u,   y = Cy x + D u
+    A = C^-1 J,   B = C^-1 (j_0 - J C^-1 c_0),   Cy = b e_5^T,   D = -b (C^-1 c_0)_5
+
+With exact weights, no bridges, g = 0 and C_1 = g_1 G/wc, C_k = 2 g_k G/wc (k = 2..5, g the
+Butterworth values 0.618, 1.618, 2, 1.618, 0.618), this is the fifth-order Butterworth response
+(tests/test_model.py checks it against the analytic magnitude to 1e-4 dB).
+
+## The block bench: the held ladder
+
+benches/model.sp is the whole filter (bias, five OTAs with their cmfbs, the capacitors, input
+switches, preamplifier source, buffer, ADC load in track; the cells that the sign-off hands over,
+so the extracted core in all five OTAs) with its five ladder nodes held: each side of node k is
+held by an ideal source at VCM +- d_k/2, through an ammeter. The unit current of node k is
+i_k = (i_P - i_N)/2, the differential current that the circuit delivers into the held node. With
+every node held, each OTA sees only the voltages that the bench puts on its unit inputs, while
+its bias, cmfb and loads are those it has in the filter: each OTA is measured in place, and the
+five at once. benches/model.py runs three decks on this circuit and one on benches/ac.sp's:
+
+1. **held.sp, ac** (KLU): one excitation at a time, u (the source's pdiff) and then d1..d5, 50 Hz
+   to 1 kHz, ten points a decade. The currents give the admittance Y_kj(f) = T_kj - j w C_kj,
+   fitted over 50 Hz to 1 kHz (above the pseudo-resistor corners, 0.1 to 2.2 Hz at 70 C; around
+   the -3 dB frequency); a row that departs from that form by more than 2 % of its largest entry
+   is an error. The real part gives the weights: G_k is the mean |T_kj| per unit over OTA k's
+   inputs other than its own node; an entry where the netlist has no unit must stay under 5 % of
+   a unit, and every unit within 5 % of its count, or the bench fails (the bench is wired as the
+   netlist says). A node's own units cannot be told from its output conductance in T_kk (OTA1
+   and OTA5 read their own nodes): they are taken at the count, and g_k = G_k n_kk - T_kk
+   carries the difference between forward and feedback units (rho, 1.0001 on the core bench),
+   +-0.4 pS; the linear model uses T_kk exactly either way. The buffer's gain b is the pins'
+   differential voltage over d5.
+2. **held.sp, slow triangles** (KLU, the same session): two periods of a 40 Hz triangle on each
+   OTA's forward net in turn (u for OTA1, V1 for OTA2, ..., V4 for OTA5; 1 V differential, a
+   loop error of +-2 V on two units), then on each node in turn (1.2 V differential, each side
+   0.6 V from VCM) for its output characteristic. A DC sweep would not do: the gates and wells
+   are quasi-floating, so at DC the weights are pseudo-resistor ratios, not the capacitive ones
+   of the signal; 40 Hz is 18 times the highest network corner. Only the second period is used,
+   and its rising and falling ramps are averaged at equal voltage, which cancels the capacitive
+   current C dV/dt (it changes sign with the ramp). The node sweeps come last: swinging a node
+   0.6 V a side makes the bulk pseudo-resistors of the OTAs that read it conduct and shifts their
+   wells (an offset of 0.1 nA in OTA2's curve when V1 was swept to 0.7 V a side first).
+   - F_k: i = G v tanh(p((e - e_os)/v)) + i_os, fitted by least squares. The offset (e_os 6 mV of
+     loop error at tt, 18 mV at ff_hot, where the wells shift while the triangle runs) is fitted
+     and left out: the model is of the differential signal. Residual limits 1 % rms and 3 % worst
+     of the saturation current; the fitted slope at 0 must agree with the ac's G_k within 5 %
+     (the swept curve reads 1 to 2 % low), and the curve is then scaled to G_k.
+   - D_k: what node k draws when held at V_k, less its own units' F_k(n_kk V_k) and g_k V_k, odd
+     part, fitted up to where it reaches the OTA's saturation current (no OTA can hold its node
+     beyond that, and the model may not go there: at ss_cold, 1.62 V, that is 0.89 V).
+3. **noise.sp** (default solver, which .noise needs): .noise of each i_k (current-controlled
+   sources turn the ammeters' currents into a voltage, 1 V per A), 1 to 300 Hz, and of the pins
+   with node 5 held (the buffer and the ADC's switches). The model takes the five nodes' noise as
+   uncorrelated and puts |Z_5k(f)|^2 S_k(f) at the output, Z = (jwC - J)^-1 b; the bench's log
+   gives each OTA's noise referred to its loop error by G_k (about 13 uV/rtHz at 10 Hz at tt).
+4. **ac.sp**: benches/ac.sp's circuit at the same corner and code, the transistors' -3 dB
+   frequency for model_agree, run in the same command (benches share no results).
+
+The ladder's topology (which unit of which OTA sees which node, with its sign) is read from
+netlist/habgmc.sp and the cells' mibd_ota ports (model/fit.py, topology()); the capacitors enter
+through the held bench, which simulates the netlist's. A slip in the netlist therefore moves the
+model twice: in its unit counts and in what the bench measures, and the two must agree.
+
+## Figures
+
+`model` prints, each the model's except f3db_ac_hz:
+
+| figure | what |
+|---|---|
+| f3db_hz | -3 dB frequency of the linearised model, relative to its 10 Hz gain |
+| f3db_ac_hz | the transistors' (benches/ac.sp at the same corner and code) |
+| f3db_err_pct | abs(f3db_hz / f3db_ac_hz - 1), % (row model_agree, <= 5 %) |
+| gain_db, peak_db | gain at 10 Hz; peaking above it (row model_gain, +-0.5 dB) |
+| thd_pct | THD at 100 mVpp, 10 Hz, harmonics 2 to 9, time-domain solution of (1) to (3) |
+| a_thd1_mvpp | input amplitude of 1 % THD at 10 Hz |
+| vn_uvrms | output noise, 1 to 250 Hz |
+| dr_db | 20 log10(output rms at 1 % THD / vn_rms) (stretch row dynamic_range, >= 55 dB) |
+
+The time-domain solution (scipy's DOP853, relative tolerance 1e-10) starts on the linear
+steady state, runs one period to settle and judges the next, resampled as the thd bench does.
+The 1 % amplitude is found on a grid in log amplitude and refined by Brent's method. A tone
+whose loop errors or node swings leave the bench's swept ranges is an error, not a figure.
+
+## What the model leaves out
+
+- Offsets and even-order distortion: the curves are odd, their offsets are dropped.
+- Junction shot noise of the pseudo-resistors, the pair's junctions on its wells and the FSET
+  switches, which BSIM4 does not model (the noise bench adds it as vn_pr_uvrms: 14 uVrms at tt,
+  83 at ff_hot). The model's noise is BSIM4's .noise only, so its dr_db at ff_hot is optimistic
+  by about 1.8 dB (136 against 108 uVrms).
+- Correlation between the nodes' noise currents (a summing node's noise reaches its neighbours'
+  nodes through the bridges, a few per cent of its share).
+- The weights' frequency dependence below 50 Hz (the pseudo-resistor networks) and above 1 kHz.
+- Interaction between the curves: F_k is swept with its node held at 0, D_k with the OTA's
+  inputs at 0; large swings of both at once, and the wells that large swings shift, are not in
+  the model. The buffer is linear (its gain b).
+
+## Runs
+
+See doc/notes.md ("The model of the ladder") for the figures of each run, with corner, core and
+commit, and doc/thd_sweep.md for the sweep.
