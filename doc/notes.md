@@ -367,3 +367,52 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix: one record a file in doc/attempts/ (the change as a diff, the run, the figures), named by
   out_of_reach. The run at f0711c7 gave the row's figure (18.2 mV at ss_cold sample 18) and the
   note that it is recorded as out of reach.
+
+## The model of the ladder: its block bench and fits
+- Runs: the model bench (benches/model.py), extracted core, code 8, commit 692ebc3 at tt and
+  ss_cold, c189bf7 at ff_hot (it widens the node sweep above 1.8 V only, so tt and ss_cold are
+  unchanged by it): f3db_hz 249.61 / f3db_ac_hz 249.67 Hz at tt (0.025 %), 208.22 / 208.43
+  at ss_cold (0.10 %), 304.43 / 303.93 at ff_hot (0.16 %); gain_db -0.081, -0.085, -0.108 dB;
+  a_thd1_mvpp 2231, 1446, 3142; vn_uvrms 101.9, 101.3, 111.9; dr_db 77.7, 74.0, 79.8. On the
+  schematic core at tt: 254.59 against 254.54 Hz.
+- Node capacitance: a diagonal C would not do. The held ladder's ac shows bridges of 0.09 to
+  0.42 pF between nodes through the summing gates and wells (V1 to V3 through OTA2: 0.32 pF at
+  tt, a fifth of node 1's 1.76 pF); the model carries the whole 5 x 5 matrix and the input's
+  bridges.
+- Failed: the first curve fit (tanh of an odd polynomial, free fifth-order term) bent down at the
+  end of the sweep, where the swept current droops 0.06 % in saturation, and so was not monotonic.
+  Fix: the fifth-order term may not be negative.
+- Failed: with the triangles at 0.5 V a side the model's THD stayed under 1 % (0.47 % at 0.95 V)
+  up to the swept range: the 1 % point lies where the output stage nears the rails. A sweep of
+  the input to 0.7 V a side stopped the transient (timestep too small at 5.9 ms, held tt,
+  schematic); node sweeps to 0.6 and 0.7 V a side shifted the wells of the OTAs that read the
+  node, and the next curve showed an even part of 7 and 11 % of its saturation current. Fix: the
+  forward curves at 1 V differential first, then each node alone at 1.2 V differential (1.65 V at
+  ff_hot, 1.98 V supply) for its output characteristic only.
+- Failed: the output characteristic as an odd polynomial (V^3 .. V^9) put a cubic into small
+  swings: THD at 100 mVpp 0.0043 % against 0.00093 % with a knee (tt, schematic). A knee
+  I (sinh(V/V_d) - V/V_d) then missed ss_cold (residual 2.4 % rms, 11 % worst of the saturation
+  current: the knee turns from exponential to straight as a side nears the 1.62 V rail). Fix: a
+  knee that is exponential below V_k and straight above (softplus), 0.1 to 0.3 % rms at the three
+  corners, fitted only up to where the loads draw the OTA's saturation current (0.89 V at
+  ss_cold): no OTA can hold its node farther.
+- Failed: at ff_hot every swept curve was offset, 18 mV of loop error (0.07 nA), while the
+  nominal circuit is symmetric: at 70 C the quasi-floating wells shift while the triangle runs.
+  The even-part check failed the bench. Fix: the offset is fitted with the curve and left out of
+  the model (differential signal only); the bench's log prints it (5.6 mV at tt, 1.2 at ss_cold).
+- Seen: the swept curve's slope reads 1 to 2 % under the ac's G (3.759 nS at tt from the ac);
+  the model takes G from the ac and the shape from the sweep, the slopes must agree within 5 %.
+- Checked against the transistors (a scratch copy of the thd bench, tt, extracted core, not a
+  bench): THD at 1.4 Vpp 0.181 % (model 0.227 %), at 2.2 Vpp 0.699 % (model 0.894 %): the model
+  is pessimistic by about a quarter, so its a_thd1_mvpp (2231) is a little under the
+  transistors'.
+- Noise: the model's vn_uvrms is BSIM4's .noise only, 101.9 uVrms at tt and 111.9 at ff_hot,
+  against vn_bsim_uvrms of the noise bench, 98.0 and 108.1 (from vn 99.07 / 136.2 and vn_pr
+  14.19 / 82.87 of the run at 402715e): 4 % over; the junction shot noise (vn_pr) is not in
+  the model, so dr_db at ff_hot reads about 1.8 dB high.
+- Time: 108 s at tt, 243 s at ss_cold, 272 s at ff_hot on one core; the operating points take
+  most of it (each ac and each .noise finds its own: 6 ac, 6 .noise at 10 to 18 s each at 0 C
+  and 70 C).
+- Planted fault ota5_termination_sign (tests/faults/ota5_termination_sign.patch, OTA5's fourth
+  unit on V5P V5N, a scratch copy at tt, extracted): model gain_db 5.929 dB (row model_gain
+  +-0.5 dB missed), f3db_hz 297.22 against 297.91 Hz of the transistors (0.23 %).
