@@ -13,7 +13,6 @@ from __future__ import annotations
 import argparse
 import datetime as dt
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -57,14 +56,25 @@ def run_bench(config: str, corner: str, out: Path) -> tuple[Ladder, str]:
 
 
 def sweep(lad: Ladder):
-    """{f: (amplitudes V peak, THD %)} and {f: amplitude of 1 % THD or None}."""
+    """{f: (amplitudes V peak, THD %)} and {f: amplitude of 1 % THD or None}. A column starts at
+    LOWEST_VPP and ends below the amplitude whose linear node swings and loop errors would fill
+    the swept ranges, or earlier, at the first tone that leaves them (the nonlinear swings can
+    exceed the linear ones)."""
     table, one = {}, {}
     for f in FREQS:
         top = 0.999 * lad.max_amplitude(f)
-        amps = np.geomspace(LOWEST_VPP / 2, top, POINTS)
-        table[f] = (amps, np.array([lad.thd_pct(a, f) for a in amps]))
+        amps, thd = [], []
+        for a in np.geomspace(LOWEST_VPP / 2, top, POINTS):
+            try:
+                thd.append(lad.thd_pct(a, f))
+            except ModelError:
+                break
+            amps.append(a)
+        if len(amps) < 2:
+            raise ModelError(f"the sweep at {f:g} Hz leaves the swept ranges at {2e3 * LOWEST_VPP:g} mVpp")
+        table[f] = (np.array(amps), np.array(thd))
         try:
-            one[f] = lad.amplitude_at_thd(1.0, f, lo=LOWEST_VPP / 2, hi=top)
+            one[f] = lad.amplitude_at_thd(1.0, f, lo=amps[0], hi=amps[-1])
         except ModelError:
             one[f] = None
     return table, one

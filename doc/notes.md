@@ -416,3 +416,10 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Planted fault ota5_termination_sign (tests/faults/ota5_termination_sign.patch, OTA5's fourth
   unit on V5P V5N, a scratch copy at tt, extracted): model gain_db 5.929 dB (row model_gain
   +-0.5 dB missed), f3db_hz 297.22 against 297.91 Hz of the transistors (0.23 %).
+
+## make sweep CORNER=tt: THD against amplitude of the model
+- Run: make sweep CORNER=tt (tools/thd_sweep.py) on 2026-12-24, model bench at tt, extracted core, commit 2f5ac1a.
+- Failed: ModelError: tone 0.5987 V at 50 Hz: a loop error or a node reaches 1.20 of its swept range
+- Cause: each column ran up to the amplitude whose linear swings fill the swept ranges; as the
+  OTAs compress, the ladder's inner nodes swing farther than the linear solution at 50 Hz.
+- Fix: a column ends at the first tone that leaves the swept ranges (tools/thd_sweep.py).
