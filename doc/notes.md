@@ -414,8 +414,10 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   most of it (each ac and each .noise finds its own: 6 ac, 6 .noise at 10 to 18 s each at 0 C
   and 70 C).
 - Planted fault ota5_termination_sign (tests/faults/ota5_termination_sign.patch, OTA5's fourth
-  unit on V5P V5N, a scratch copy at tt, extracted): model gain_db 5.929 dB (row model_gain
-  +-0.5 dB missed), f3db_hz 297.22 against 297.91 Hz of the transistors (0.23 %).
+  unit on V5P V5N; the model bench on a patched scratch copy of c189bf7, extracted core): model
+  gain_db 5.929 (tt), 5.921 (ss_cold), 5.896 dB (ff_hot), row model_gain (+-0.5 dB) missed at
+  each; the model still follows the transistors: f3db_hz 297.22 / 297.91, 248.90 / 249.49,
+  360.94 / 361.35 Hz (0.23, 0.24, 0.11 %).
 
 ## make sweep CORNER=tt: THD against amplitude of the model
 - Run: make sweep CORNER=tt (tools/thd_sweep.py) on 2026-12-24, model bench at tt, extracted core, commit 2f5ac1a.
