@@ -14,6 +14,7 @@ import argparse
 import datetime as dt
 import math
 import subprocess
+import textwrap
 import sys
 from pathlib import Path
 
@@ -129,7 +130,8 @@ def write_plot(path: Path, corner: str, table, one) -> None:
 
 def append_notes(path: Path, corner: str, lines: list[str]) -> None:
     text = path.read_text()
-    entry = [f"\n## make sweep CORNER={corner}: THD against amplitude of the model"] + lines
+    entry = [f"\n## make sweep CORNER={corner}: THD against amplitude of the model"] + [
+        textwrap.fill(ln, width=100, subsequent_indent="  ", break_on_hyphens=False) for ln in lines]
     path.write_text(text.rstrip("\n") + "\n" + "\n".join(entry) + "\n")
 
 

@@ -34,8 +34,8 @@ with the ADC's sampling capacitors in track. For node k:
   node, the OTA's output, the cmfb, the buffer on node 5, wiring); the rest are the bridges from
   one node to another through the OTAs' summing gates and wells (V1 to V3 through OTA2, for
   instance), and c_0 the bridges from the input. The bridges are 0.09 to 0.42 pF against node
-  capacitances of 1.7 to 10.9 pF, and node 1's is a fifth of its own: a diagonal C misses the
-  -3 dB frequency by several per cent.
+  capacitances of 1.7 to 10.9 pF, and node 1's is a fifth of its own: with the diagonal alone the
+  model at tt gives 218.0 Hz against 249.6 Hz with the whole matrix (the transistors: 249.7).
 - g_k is the output conductance of node k with all its loads; D_k the knee of its output
   characteristic at large swings: sgn(V) I_k [ln(1 + e^((|V| - V_k)/V_s)) - ln(1 + e^(-V_k/V_s))],
   exponential below V_k (a side nearing its rail: the output sources leave saturation) and
@@ -145,5 +145,18 @@ whose loop errors or node swings leave the bench's swept ranges is an error, not
 
 ## Runs
 
-See doc/notes.md ("The model of the ladder") for the figures of each run, with corner, core and
-commit, and doc/thd_sweep.md for the sweep.
+The model bench at code 8, extracted core (doc/notes.md, "The model of the ladder", names the
+commits):
+
+| corner | f3db_hz (model) | f3db_ac_hz | error | gain_db | thd_pct, 100 mVpp | a_thd1_mvpp | vn_uvrms | dr_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 249.61 | 249.67 | 0.025 % | -0.081 | 0.00099 | 2231 | 101.9 | 77.7 |
+| ss_cold | 208.22 | 208.43 | 0.10 % | -0.085 | 0.0017 | 1446 | 101.3 | 74.0 |
+| ff_hot | 304.43 | 303.93 | 0.16 % | -0.108 | 0.00049 | 3142 | 111.9 | 79.8 |
+
+Checks against the transistors' THD (scratch copies of the thd bench at tt, extracted core):
+0.181 % at 1.4 Vpp and 0.699 % at 2.2 Vpp, 10 Hz (model 0.227 and 0.894 %); 0.756 % at 100 mVpp,
+100 Hz (model 0.746 %). The model is a little pessimistic at 10 Hz, close at 100 Hz. The sweep
+(`make sweep CORNER=tt`, doc/thd_sweep.md) shows THD growing with frequency in the passband: the
+loop errors grow as j w C_k V_k / G, so 100 mVpp at 100 Hz is at 0.75 %, which the thd row, at
+10 Hz, does not see.

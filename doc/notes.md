@@ -425,3 +425,17 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Cause: each column ran up to the amplitude whose linear swings fill the swept ranges; as the
   OTAs compress, the ladder's inner nodes swing farther than the linear solution at 50 Hz.
 - Fix: a column ends at the first tone that leaves the swept ranges (tools/thd_sweep.py).
+
+## make sweep CORNER=tt: THD against amplitude of the model
+- Run: make sweep CORNER=tt (tools/thd_sweep.py) on 2026-12-24, model bench at tt, extracted core,
+  commit 7172433.
+- Result: 1 % THD at 2231 mVpp at 10 Hz; 251 mVpp at 50 Hz; 117 mVpp at 100 Hz; THD at 100 mVpp, 10
+  Hz 0.000994 % (interpolated on the sweep); table doc/thd_sweep.md, plot doc/thd_sweep.png.
+- The bench's figures in that run: f3db_hz=249.61, f3db_ac_hz=249.67, f3db_err_pct=0.02525,
+  gain_db=-0.081331, peak_db=0.12769, thd_pct=0.00098534, a_thd1_mvpp=2231.1, vn_uvrms=101.9,
+  dr_db=77.695.
+- Checked against the transistors (a scratch copy of the thd bench at 100 mVpp and 100 Hz, tt,
+  extracted core, not a bench): THD 0.756 %, the model 0.746 % (model_params.json of this run).
+  In the passband the loop errors grow with frequency (e_k = j w C_k V_k / G at the integrators),
+  so THD at 100 mVpp rises from 0.001 % at 10 Hz to 0.14 % at 50 Hz and 0.75 % at 100 Hz: the
+  thd row (10 Hz) does not see it. Not a row of the specification; open for the next issue.
