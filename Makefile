@@ -24,7 +24,8 @@ deps:
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 datasheet: deps layout
-	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise build/datasheet-trim
+	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise build/datasheet-trim \
+	  build/datasheet-model
 	signoff sim $(CONFIG) ac --corner tt --at code=$(CODE)
 	cp -r $(SIM).ac/spec build/datasheet-ac
 	signoff sim $(CONFIG) power --corner tt --at code=$(CODE)
@@ -33,8 +34,11 @@ datasheet: deps layout
 	cp -r $(SIM).noise/spec build/datasheet-noise
 	signoff sim $(CONFIG) trim --corner tt --at temp=27 --at vdd=1.8
 	cp -r $(SIM).trim/spec build/datasheet-trim
+	signoff sim $(CONFIG) model --corner tt --at code=$(CODE)
+	cp -r $(SIM).model/spec build/datasheet-model
 	$(PYTHON) tools/datasheet.py --code $(CODE) --ac build/datasheet-ac --power build/datasheet-power \
-	  --noise build/datasheet-noise --trim build/datasheet-trim --out doc
+	  --noise build/datasheet-noise --trim build/datasheet-trim --model build/datasheet-model \
+	  --out doc
 
 test: pytest layout signoff
 

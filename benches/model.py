@@ -170,11 +170,11 @@ def main():
                    a_thd1_mvpp=2e3 * a1, vn_uvrms=1e6 * vn, dr_db=20 * math.log10(out_rms / vn))
 
     log = sys.stderr
-    print("model: every figure below is the model's (model/ladder.py fitted to the held ladder "
+    print("model: note: every figure below is the model's (model/ladder.py fitted to the held ladder "
           "at this corner), except f3db_ac_hz, the transistors' ac", file=log)
     for k in range(N):
         c = lad.curves[k]
-        print(f"model: OTA {k + 1}: G {1e9 * c.G:.4f} nS, saturates at {1e9 * c.i_sat:.4f} nA, "
+        print(f"model: note: OTA {k + 1}: G {1e9 * c.G:.4f} nS, saturates at {1e9 * c.i_sat:.4f} nA, "
               f"curve fit {100 * c.fit_rms:.2f} % rms, swept to {c.e_max:.2f} V, offset left out "
               f"{1e3 * c.e_os:.1f} mV; "
               f"g {1e12 * lad.g[k]:.4f} pS, {1e9 * lad.outs[k].d_max:.4f} nA more at "
@@ -182,8 +182,8 @@ def main():
               f"Y fit {100 * err[k]:.2f} %; noise at 10 Hz "
               f"{1e9 * math.sqrt(np.interp(10.0, nf, dens[k])) / c.G:.1f} nV/rtHz at the loop error",
               file=log)
-    print("model: W = " + np.array2string(lad.W, precision=4).replace("\n", ""), file=log)
-    print(f"model: buffer gain {b:.5f}; C (pF) = "
+    print("model: note: W = " + np.array2string(lad.W, precision=4).replace("\n", ""), file=log)
+    print(f"model: note: buffer gain {b:.5f}; C (pF) = "
           + np.array2string(1e12 * lad.C, precision=4).replace("\n", ""), file=log)
     for k, v in figures.items():
         if not math.isfinite(v):

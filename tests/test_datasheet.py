@@ -121,6 +121,7 @@ def test_main_fails_and_writes_nothing(tmp_path, capsys):
     ac = spec_copy(tmp_path, "datasheet_missing_figure_post.log")
     rc = ds.main(["--code", "8", "--ac", str(ac), "--power", str(tmp_path / "p"),
                   "--noise", str(tmp_path / "n"), "--trim", str(tmp_path / "t"),
+                  "--model", str(tmp_path / "m"),
                   "--out", str(out)])
     assert rc == 1
     assert "datasheet: error:" in capsys.readouterr().err

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """The datasheet of habgmc at one trim code, typical corner: doc/datasheet.md and its plots.
 
-Usage (what `make datasheet CODE=N` runs, after the ac, power, noise and trim benches):
+Usage (what `make datasheet CODE=N` runs, after the ac, power, noise, trim and model benches):
 
-    python3 tools/datasheet.py --code N --ac DIR --power DIR --noise DIR --trim DIR --out doc
+    python3 tools/datasheet.py --code N --ac DIR --power DIR --noise DIR --trim DIR --model DIR \
+        --out doc
 
 Each DIR is a copy of a `signoff sim ... --corner tt` spec folder (at code=N; the trim search
 runs every code at 27 C, 1.8 V):
@@ -16,6 +17,7 @@ runs every code at 27 C, 1.8 V):
     DIR/ac/<run>/ac.raw            the ac bench's sweep (for the response plot)
     DIR/noise/<run>/noise_spectrum.csv   the output noise density (for the noise plot)
     DIR/trim/<run>/trim_search.csv       f-3dB of every code (for the trim table)
+    DIR/model/<run>/model_params.json    the fitted ladder model (THD against amplitude)
 
 The pin table is checked against the port list of `.subckt habgmc` in netlist/habgmc.sp.
 Every figure in the datasheet is read from these files. A missing folder, file, figure or
@@ -68,7 +70,19 @@ FIGURES = {
         ("vn_pr_uvrms", "of which pseudo-resistor junctions", "uVrms"),
     ],
 }
-GENERATED = ("doc/datasheet.md", "doc/response_code*.png", "doc/noise_code*.png")
+# The model bench's figures (a command bench: its figures are in command.log). Every one is the
+# model's, except f3db_ac_hz, the transistors' ac in the same command.
+MODEL_FIGURES = [
+    ("f3db_hz", "-3 dB frequency (model)", "Hz"),
+    ("f3db_err_pct", "against the transistors' ac in the same run (model_agree)", "%"),
+    ("gain_db", "Passband gain at 10 Hz (model)", "dB"),
+    ("thd_pct", "THD at 100 mVpp, 10 Hz (model)", "%"),
+    ("a_thd1_mvpp", "Input amplitude of 1 % THD at 10 Hz (model)", "mVpp"),
+    ("vn_uvrms", "Output noise, 1-250 Hz, BSIM4 devices only (model)", "uVrms"),
+    ("dr_db", "Dynamic range: 1 %-THD output over that noise (model)", "dB"),
+]
+GENERATED = ("doc/datasheet.md", "doc/response_code*.png", "doc/noise_code*.png",
+             "doc/thd_code*.png")
 NOISE_AGREE_REL = 2e-2           # noise_spectrum.csv integrated against post.log (20 points a decade)
 TRIM_CODES = 16
 TRIM_TARGET_HZ = 250.0
@@ -341,7 +355,68 @@ def read_trim(spec_dir: Path) -> tuple[Run, list[float]]:
     code = int(figures["code"])
     if abs(f3[code] - figures["f3db_27_hz"]) > AGREE_REL * figures["f3db_27_hz"]:
         raise DatasheetError(f"{folder}: trim_search.csv and run.log disagree at code {code}")
-    return Run("trim", folder, corner, code, netlist_label(folder), 1.8, 27.0, figures), f3
+    vdd, temp = read_header(folder / "header.spice")
+    return Run("trim", folder, corner, code, netlist_label(folder), vdd, temp, figures), f3
+
+
+_TEMP = re.compile(r"^\.temp\s+(-?[0-9.eE+-]+)\s*$", re.IGNORECASE)
+_VDD = re.compile(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", re.IGNORECASE)
+
+
+def read_header(path: Path) -> tuple[float, float]:
+    """Supply and temperature of a command bench's run, from the header signoff wrote for it."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no header.spice (the command bench's models and corner)")
+    temp = vdd = None
+    for line in path.read_text(errors="replace").splitlines():
+        t, v = _TEMP.match(line.strip()), _VDD.match(line.strip())
+        temp = float(t.group(1)) if t else temp
+        vdd = float(v.group(1)) if v else vdd
+    if temp is None or vdd is None:
+        raise DatasheetError(f"{path}: no .temp or no .param vdd")
+    return vdd, temp
+
+
+def read_model(spec_dir: Path, code: int) -> tuple[Run, Path]:
+    """The model bench's run at CORNER and `code`: its figures and its model_params.json."""
+    if not spec_dir.is_dir():
+        raise DatasheetError(f"{spec_dir}: no such folder (the model bench's spec copy)")
+    where, _ = read_values(spec_dir / "values.csv")
+    corner, params = parse_where(where, spec_dir / "values.csv")
+    if corner != CORNER:
+        raise DatasheetError(f"{spec_dir}: run at corner {corner}, the datasheet is at {CORNER}")
+    if params.get("code") is None or float(params["code"]) != code:
+        raise DatasheetError(f"{spec_dir}: run '{where}' is not at code {code}")
+    folder = spec_dir / "model" / where.replace(" ", "_").replace("=", "_")
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such run folder")
+    figures = parse_post_log(folder / "command.log", [k for k, _, _ in MODEL_FIGURES] +
+                             ["f3db_ac_hz"], notes=True)
+    vdd, temp = read_header(folder / "header.spice")
+    net = "model fitted on " + netlist_label(folder)
+    jpath = folder / "model_params.json"
+    if not jpath.is_file():
+        raise DatasheetError(f"{jpath}: no model_params.json (the fitted model)")
+    return Run("model", folder, corner, float(code), net, vdd, temp, figures), jpath
+
+
+def thd_curves(jpath: Path, run: Run):
+    """THD against amplitude at 10, 50 and 100 Hz on the fitted model (tools/thd_sweep.py's
+    sweep), checked against the model bench's own THD at 100 mVpp, 10 Hz."""
+    from model.ladder import FitError, Ladder, ModelError
+    sys.path.insert(0, str(ROOT / "tools"))
+    import thd_sweep
+    try:
+        lad = Ladder.from_json(jpath.read_text())
+        again = lad.thd_pct(0.05, 10.0)
+        table, one = thd_sweep.sweep(lad)
+    except (FitError, ModelError, m.MeasureError, ValueError, KeyError) as e:
+        raise DatasheetError(f"{jpath}: {e}") from None
+    printed = run.figures["thd_pct"]
+    if abs(again - printed) > 1e-2 * printed:
+        raise DatasheetError(f"{jpath}: THD at 100 mVpp is {again:.4g} %, command.log says "
+                             f"{printed:.4g} %: not the same run")
+    return table, one
 
 
 def read_pins(netlist: Path) -> list[str]:
@@ -464,7 +539,7 @@ def fmt(v: float) -> str:
 
 
 def datasheet_md(code: int, runs: dict[str, Run], commit: str, plots: dict[str, str],
-                 trim: tuple[Run, list[float]], pins: list[str]) -> str:
+                 trim: tuple[Run, list[float]], pins: list[str], thd) -> str:
     ac = runs["ac"]
     lines = [
         f"Generated by tools/datasheet.py from `make datasheet CODE={code}`: do not edit by hand.",
@@ -480,13 +555,15 @@ def datasheet_md(code: int, runs: dict[str, Run], commit: str, plots: dict[str, 
         "| Figure | Value | Unit | Bench | Corner | Netlist | Code | Commit |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for bench, rows in FIGURES.items():
+    for bench, rows in list(FIGURES.items()) + [("model", MODEL_FIGURES)]:
         r = runs[bench]
         for key, label, unit in rows:
             lines.append(f"| {label} | {fmt(r.figures[key])} | {unit} | {bench} | "
                          f"{r.corner} ({r.vdd:g} V, {r.temp:g} C) | {r.netlist} | "
                          f"{r.code:g} | {commit} |")
     noise = runs["noise"]
+    mod = runs["model"]
+    table, one = thd
     t_run, f3 = trim
     lines += [
         "",
@@ -508,6 +585,31 @@ def datasheet_md(code: int, runs: dict[str, Run], commit: str, plots: dict[str, 
         "Differential output noise density from .noise (BSIM4 devices and the kit's diodes) and "
         "the pseudo-resistors' junction shot noise that the noise bench adds, 1 to 250 Hz. "
         f"Run: noise, {noise.corner}, code {code}, {noise.netlist}, commit {commit}.",
+        "",
+        "## THD against amplitude (model)",
+        "",
+        f"![THD against input amplitude at code {code}]({plots['thd']})",
+        "",
+        "The ladder model (doc/model.md) fitted by the model bench at "
+        f"{mod.corner}, code {code}, on the {mod.netlist[len('model fitted on '):]} (commit "
+        f"{commit}); not the transistors. Input: the preamplifier's differential source voltage, "
+        "a sine; THD of the differential output, harmonics 2 to 9. Each curve ends where a node's "
+        "swing or an OTA's loop error would leave the range that the block bench swept.",
+        "",
+        "| Tone | THD at 100 mVpp (%) | Amplitude of 1 % THD (mVpp) |",
+        "|---|---|---|",
+    ]
+    for f in sorted(table):
+        amps, thd_pct = table[f]
+        at100 = float(np.exp(np.interp(np.log(0.05), np.log(amps), np.log(thd_pct))))
+        a1 = f"{2e3 * one[f]:.0f}" if one[f] else "not reached in the swept range"
+        lines.append(f"| {f:g} Hz | {at100:.3g} | {a1} |")
+    lines += [
+        "",
+        "In the pass band each OTA's loop error grows with frequency (it drives the integrating "
+        "capacitor: e = w C V / G), so THD rises from 10 Hz to the band edge; the thd row is taken "
+        "at 10 Hz. The model's noise is the BSIM4 devices' only (no junction noise), so dr_db "
+        "reads a little high where the junctions count (ff_hot).",
         "",
         "## Trim",
         "",
@@ -548,15 +650,22 @@ def build(code: int, dirs: dict[str, Path], out: Path) -> tuple[Path, ...]:
     f, db = read_response(runs["ac"])
     fn, a, b = read_spectrum(runs["noise"])
     trim = read_trim(dirs["trim"])
+    runs["model"], jpath = read_model(dirs["model"], code)
+    thd = thd_curves(jpath, runs["model"])
     pins = read_pins(ROOT / "netlist" / "habgmc.sp")
     commit = git_commit()
     if not out.is_dir():
         raise DatasheetError(f"{out}: no such folder for the datasheet")
-    plots = {"response": f"response_code{code}.png", "noise": f"noise_code{code}.png"}
-    text = datasheet_md(code, runs, commit, plots, trim, pins)
+    plots = {"response": f"response_code{code}.png", "noise": f"noise_code{code}.png",
+             "thd": f"thd_code{code}.png"}
+    text = datasheet_md(code, runs, commit, plots, trim, pins, thd)
     md = out / "datasheet.md"
     plot_response(f, db, runs["ac"], code, out / plots["response"])
     plot_noise(fn, a, b, runs["noise"], code, out / plots["noise"])
+    import thd_sweep
+    tmp_png = out / (plots["thd"] + ".tmp.png")
+    thd_sweep.write_plot(tmp_png, runs["model"].corner, *thd, code=code)
+    os.replace(tmp_png, out / plots["thd"])
     tmp = md.with_name(md.name + ".tmp")
     tmp.write_text(text)
     os.replace(tmp, md)
@@ -570,11 +679,12 @@ def main(argv=None) -> int:
     ap.add_argument("--power", type=Path, required=True, help="spec folder of the power run")
     ap.add_argument("--noise", type=Path, required=True, help="spec folder of the noise run")
     ap.add_argument("--trim", type=Path, required=True, help="spec folder of the trim run")
+    ap.add_argument("--model", type=Path, required=True, help="spec folder of the model run")
     ap.add_argument("--out", type=Path, required=True, help="folder for datasheet.md and plots")
     a = ap.parse_args(argv)
     try:
         written = build(a.code, {"ac": a.ac, "power": a.power, "noise": a.noise,
-                                 "trim": a.trim}, a.out)
+                                 "trim": a.trim, "model": a.model}, a.out)
     except DatasheetError as e:
         print(f"datasheet: error: {e}", file=sys.stderr)
         return 1

@@ -109,7 +109,7 @@ def write_table(path: Path, corner: str, bench_line: str, table, one, when: str,
     path.write_text("\n".join(rows) + "\n")
 
 
-def write_plot(path: Path, corner: str, table, one) -> None:
+def write_plot(path: Path, corner: str, table, one, code: int = 8) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -120,7 +120,7 @@ def write_plot(path: Path, corner: str, table, one) -> None:
     ax.axhline(1.0, color="grey", lw=0.8, ls="--")
     ax.set_xlabel("input amplitude (mVpp, differential)")
     ax.set_ylabel("THD (%)")
-    ax.set_title(f"habgmc model, {corner}, code 8", fontsize=10)
+    ax.set_title(f"habgmc model, {corner}, code {code}", fontsize=10)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()
