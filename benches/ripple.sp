@@ -1,6 +1,6 @@
 * ripple: in-band output shift under supply ripple. VDD carries a 20 mV peak-to-peak, 32 kHz
 * square (5 ns edges) around its corner value, as the radio and the MCU leave it. Two transients
-* from the operating point, 12 ms each, with and without the ripple, no input signal, ADC in track;
+* from one operating point, 12 ms each, with and without the ripple, no input signal, ADC in track;
 * shift_uv is the mean difference of the differential output at the pins over 7 to 12 ms (160
 * whole ripple periods, after the ladder and cmfb loops have settled), and inband_uv its rms
 * below 250 Hz (post: benches/post/ripple.py).
@@ -15,10 +15,13 @@
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
 .options klu
 Vdd0 vdd0 0 {vdd}
-* The square starts in its upper half: at ss_cold the operating point with VDD 10 mV below the
-* corner's value failed every ngspice method (gmin, source stepping, transient op) in the
-* sign-off's compatibility mode, while 10 mV above converged (doc/notes.md).
-Vrip vdd vdd0 PULSE(0.01 -0.01 0 5n 5n 15.62u 31.25u)
+* The square is two pulses in series, each 0 V at t = 0: both transients start from one operating
+* point, at the corner's own VDD. A square that is 10 mV off at t = 0 gave the first transient
+* another operating point than the second, and the slow wells and gates kept that difference
+* through the whole run (design review R14, doc/notes.md). Vripa is +10 mV for the first half of
+* each period, Vripb -10 mV for the second.
+Vripa vdd vrip PULSE(0 0.01 0 5n 5n 15.62u 31.25u)
+Vripb vrip vdd0 PULSE(0 -0.01 15.625u 5n 5n 15.62u 31.25u)
 Virefen irefen 0 1
 Vfset fsetd 0 0
 Rfset fsetd fset 1k
@@ -41,7 +44,8 @@ delete all
 save v(outp) v(outn) v(vdd)
 tran 1u 12m 0 1u
 write ripple_with.raw
-alter @vrip[pulse] = [ 0 0 0 5n 5n 15.62u 31.25u ]
+alter @vripa[pulse] = [ 0 0 0 5n 5n 15.62u 31.25u ]
+alter @vripb[pulse] = [ 0 0 15.625u 5n 5n 15.62u 31.25u ]
 tran 1u 12m 0 1u
 write ripple_without.raw
 .endc
