@@ -11,8 +11,11 @@
 *   40 to 80 ms  the measuring window: two whole periods of 50 Hz, 40 held samples
 * Figures (post: benches/post/func.py, from func.raw): gain_db (held samples over the source at
 * the same instants, correlated at 50 Hz), reject_db (2.5 kHz at the pins, below its input),
-* t_settle_ms (every gate and well of the five OTAs within 5 mV of its final mean, means over one
-* 50 Hz period), settle_err_pct (rms residual of the held samples against the 50 Hz fit, over its
+* t_settle_ms (every gate and well of the five OTAs within 5 mV of its mean over the run's last
+* 20 ms, means over one 50 Hz period: a lower bound wherever the nodes still walk then),
+* settle_dc_mv (the largest distance of a gate's or well's mean over the last 20 ms from its level
+* at the DC operating point with FSET low; printed only where the kit's junctions, not gmin, hold
+* that operating point: at 70 C, not at 0 or 27 C; design review R15), settle_err_pct (rms residual of the held samples against the 50 Hz fit, over its
 * amplitude: an upper bound on the track-phase settling error), offset_mv (mean of the held
 * differential samples), out_cm_v (mean common mode at the output pins).
 .include netlist/habgmc.sp
@@ -25,18 +28,18 @@
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
 .options klu
-Vdds vdds 0 PWL(0 0 1m {vdd})
+Vdds vdds 0 DC {vdd} PWL(0 0 1m {vdd})
 Rdd vdds vdd 1
-Virefen irefen 0 PWL(0 0 5m 0 5.01m 1)
-Vfset fsetd 0 PWL(0 0 6m 0 6.00001m {vdd} 20m {vdd} 20.00001m 0)
+Virefen irefen 0 DC 1 PWL(0 0 5m 0 5.01m 1)
+Vfset fsetd 0 DC 0 PWL(0 0 6m 0 6.00001m {vdd} 20m {vdd} 20.00001m 0)
 Rfset fsetd fset 1k
-Vtone pdiff pint SIN(0 0.05 50 0 0 90)
-Vint pint 0 SIN(0 0.05 2500)
+Vtone pdiff pint DC 0 SIN(0 0.05 50 0 0 90)
+Vint pint 0 DC 0 SIN(0 0.05 2500)
 X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
-Vclk clk 0 PULSE(0 {vdd} 0 10n 10n 0.49999m 1m)
-Vclkb clkb 0 PULSE({vdd} 0 0 10n 10n 0.49999m 1m)
-Vrst rst 0 PULSE(0 {vdd} 0.9m 10n 10n 0.08999m 1m)
-Vrstb rstb 0 PULSE({vdd} 0 0.9m 10n 10n 0.08999m 1m)
+Vclk clk 0 DC {vdd} PULSE(0 {vdd} 0 10n 10n 0.49999m 1m)
+Vclkb clkb 0 DC 0 PULSE({vdd} 0 0 10n 10n 0.49999m 1m)
+Vrst rst 0 DC 0 PULSE(0 {vdd} 0.9m 10n 10n 0.08999m 1m)
+Vrstb rstb 0 DC {vdd} PULSE({vdd} 0 0.9m 10n 10n 0.08999m 1m)
 Vref vref 0 0.75
 XADCP vdd outp sp clk clkb rst rstb vref adc_side
 XADCN vdd outn sn clk clkb rst rstb vref adc_side
@@ -53,5 +56,11 @@ save $wells
 tran 5u 82m 0 5u
 write func.raw
 write wells.raw $wells
+* the DC operating point with FSET low and no input (the sources' DC values), where the gates and
+* wells end up after their pseudo-resistor networks' slow walk, the ADC in track as in the qfg
+* bench: the reference of settle_dc_mv
+delete all
+op
+write func_op.raw
 .endc
 .end

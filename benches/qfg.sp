@@ -1,7 +1,14 @@
-* qfg: the quasi-floating nodes of the five OTAs in place (design review R5, R6, R20).
-* Operating point, every node voltage (qfg_op.raw): for each well, its margin over the pair's
-* common source (V_well - V_S, labelled nets wp, wn, s; must stay >= 0.1 V: vws_min_mv, the least
-* of ten), and the DC conductance of its four bulk pseudo-resistor chains to the inputs: each
+* qfg: the quasi-floating nodes of the five OTAs in place (design review R5, R6, R15, R20).
+* Each well's margin over the pair's common source (V_well - V_S, labelled nets wp, wn, s; must
+* stay >= 0.1 V) is read twice: at the operating point, and at the end of a power-up transient
+* (qfg_ramp.raw: func's sequence, VDD ramp, IREF at 5 ms, FSET 6 to 20 ms, read at 40 ms) run
+* with gmin 1e-17 S, below the kit's junction currents at 0 C (~1e-17 A). An operating point
+* below gmin 1e-15 S is not found at 0 C, and at 0 and 27 C the configuration's gmin across every
+* junction carries more than the junctions and sets the wells' level (R15, doc/notes.md): the
+* post counts the operating point's margin only where the junctions outweigh gmin at every well
+* (70 C), and the transient's always (vws_min_mv, the least of ten; R15).
+* Operating point, every node voltage (qfg_op.raw): for each well, the DC conductance of its
+* four bulk pseudo-resistor chains to the inputs: each
 * junction found by its nets in the cell's netlist that the run simulates, its current and
 * conductance from the kit's junction parameters at its bias, the links of a chain combined as
 * series conductances (habgmc/qfnodes.py). The channels of the cut-off pseudo-resistors are left
@@ -27,9 +34,10 @@
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
 .options klu
-Vdd vdd 0 {vdd}
-Virefen irefen 0 1
-Vfset fsetd 0 0
+* DC values for the operating point and the AC sweeps; the waveforms for the power-up transient
+Vdd vdd 0 DC {vdd} PWL(0 0 1m {vdd})
+Virefen irefen 0 DC 1 PWL(0 0 5m 0 5.01m 1)
+Vfset fsetd 0 DC 0 PWL(0 0 6m 0 6.00001m {vdd} 20m {vdd} 20.00001m 0)
 Rfset fsetd fset 1k
 Vdiff pdiff 0 dc 0 ac 0
 X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
@@ -77,5 +85,17 @@ foreach k 1 2 3 4 5
     alter i{$n}n{$k} ac = 0
   end
 end
+* the power-up transient, wells, gates and pair sources only
+set rampsave = ( v(vdd) )
+foreach k 1 2 3 4 5
+  foreach n wp wn s gp gn
+    set rampsave = ( $rampsave v(x1.xcore.xota{$k}.{$n}) )
+  end
+end
+delete all
+save $rampsave
+option gmin=1e-17
+tran 5u 40m 0 5u
+write qfg_ramp.raw
 .endc
 .end

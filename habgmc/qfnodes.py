@@ -28,6 +28,9 @@ SUMMING = ("wp", "wn", "gp", "gn")
 MIDDLES = frozenset([f"rb{i}{s}" for i in range(1, 5) for s in "pn"]
                     + [f"rg{i}{s}" for i in (1, 2) for s in "pn"])
 NGSPICE_GMIN = 1e-12
+# Largest Run.gmin_ratio at which an operating point's level of a quasi-floating node is taken as
+# the circuit's (gmin then lowers it by at most 2 n UT ln 1.25, ~18 mV at 70 C)
+GMIN_RATIO_MAX = 0.25
 
 
 def kind(far: str) -> str:
@@ -78,8 +81,9 @@ class Run:
         self.junctions = J.cell_junctions(self.lines, CELL, self.kit, self.temp)
         self.top = top
 
-    def volts(self, k: int, op: Plot, nets) -> dict[str, float]:
-        """Operating-point voltage of each cell net of OTA k, by its hierarchical name."""
+    def volts(self, k: int, op: Plot, nets, index: int = 0) -> dict[str, float]:
+        """Voltage of each cell net of OTA k, by its hierarchical name, at point `index` of the
+        plot (an operating point's only point by default; -1, a transient's last)."""
         names = {n.lower(): n for n in op.vectors}
         out = {}
         for net in nets:
@@ -89,7 +93,7 @@ class Run:
                 continue
             for name in (f"v({path})", path):
                 if name in names:
-                    out[net] = float(op.vec(names[name]).real[0])
+                    out[net] = float(op.vec(names[name]).real[index])
                     break
             else:
                 raise J.JunctionError(f"the operating point holds no voltage of {path} (net {net} of OTA {k})")
@@ -107,3 +111,28 @@ class Run:
             links = [Link(*b.op(v, self.temp, self.gmin)) for b in path]
             out.append(Chain(node, far, kind(far), links))
         return out
+
+    def gmin_ratio(self, k: int, op: Plot, node: str) -> float:
+        """Current that gmin carries out of OTA k's node at the operating point, across each MOS
+        junction on the node and each n-well diode of the decks' core_wells on it, over the
+        node's leakage in the kit's junctions (the junction currents without gmin, of the
+        junctions biased to draw from the node). Well above 1, gmin and not the circuit sets the
+        node's DC level (design review R15); gmin pulls a well or gate down, never up."""
+        js = [j for j in self.junctions if node in (j.p, j.n)]
+        if not js:
+            raise J.JunctionError(f"no junction of {CELL} reaches net {node}")
+        v = self.volts(k, op, {j.p for j in js} | {j.n for j in js} | {node})
+        subs = self.subs.get("core_wells")
+        if subs is None:
+            raise J.JunctionError("the run's deck holds no core_wells (benches/inc/core_wells.sp)")
+        diodes = sum(1 for line in spice.own_lines(subs)
+                     if line[0] == "d" and line.split()[2] == node)
+        i_gmin = sum(self.gmin * abs(v[j.p] - v[j.n]) for j in js) + diodes * self.gmin * abs(v[node])
+        leak = 0.0
+        for j in js:
+            i = j.op(v, self.temp, 0.0)[0]
+            if (j.n == node and i < 0) or (j.p == node and i > 0):
+                leak += abs(i)
+        if leak <= 0:
+            raise J.JunctionError(f"OTA {k} {node}: no junction draws from the node at the operating point")
+        return i_gmin / leak

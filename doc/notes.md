@@ -367,3 +367,55 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix: one record a file in doc/attempts/ (the change as a diff, the run, the figures), named by
   out_of_reach. The run at f0711c7 gave the row's figure (18.2 mV at ss_cold sample 18) and the
   note that it is recorded as out of reach.
+
+## ripple: a shift of 506 uV with no mismatch came from two operating points (R14)
+- Failed: ripple at ss_cold, extracted core, commit 92d3cbd: shift_uv 506.3 (the whole sign-off
+  at 402715e: 506 ss_cold, 204 tt, 46 ff_hot), in a circuit with no mismatch.
+- Cause: the square on VDD started in its upper half, so the first transient started from the
+  operating point at VDD + 10 mV and the second, without ripple, from the one at VDD. The wells
+  and gates hold their levels for seconds (at 0 C they are held by gmin, R15), so each run kept
+  the differential state of its own start: the differential output of that run was 1181 uV at
+  t = 0 and 1192 uV over 11 to 12 ms with the ripple, 1700 and 1697 uV without. The shift was
+  the difference of two starting points, not a rectified ripple. (The 1.2 to 1.7 mV of output at
+  these gmin-held operating points, with no mismatch, is itself a sign that the operating point's
+  differential state is loosely held.)
+- Fix: the square is two pulses in series, each 0 V at t = 0, so both transients start from the
+  one operating point at the corner's VDD (which converges at ss_cold; 10 mV below it did not).
+  ripple, extracted core, this bench: shift_uv 0.41 (ss_cold), 0.61 (tt), 0.86 uV (ff_hot).
+
+## well_margin at 0 C: gmin, not the circuit, set the wells (R15)
+- Failed: qfg at ss_cold, extracted core, commit 92d3cbd: vws_min_mv 35.7 (well_margin >= 100).
+- Runs (scratch copies of that run's deck, ss_cold, extracted core):
+  - the same operating point at gmin 1e-14 S: wells 0.764 V, pair source 0.726 V, bulk chain
+    middles 0.971 V, inputs 1.201 V, gates 8 mV against VQ 138 mV: margin 35.7 mV;
+  - at gmin 1e-15 S (true gmin stepping): wells 0.884 V, source 0.758 V, gates 17.5 mV: margin
+    123.3 mV. The figure moves with the simulator's gmin;
+  - at gmin 1e-16 S and below: no operating point (gmin stepping, source stepping failed; the
+    transient operating point left VCM at 0.16 V), also from nodesets at the 1e-15 solution, with
+    pivtol 1e-30, and with 1e-14 S pulls on every quasi-floating node;
+  - the power-up of the func bench (VDD ramp, IREF at 5 ms, FSET 6 to 20 ms) run at gmin 1e-17 S
+    to 40 ms: wells 1.2167 V, 20 mV above their inputs (VPR's rise when FSET falls), source 0.928 V,
+    gates 148 mV: margin 288.8 mV (OTA1 and OTA3 alike), moving by 0.1 mV over 25 to 40 ms.
+- Cause: at ss, 0 C the kit's junctions on a well draw about 1.1e-16 A (pair drains and sources,
+  reverse biased) and each bulk chain junction has Is 1.4e-17 A; gmin 1e-14 S across every
+  junction and n-well diode carries 4.9e-14 A out of each well, 440 times that (the post's
+  gmin_ratio), and the chains must feed it with two forward drops of some 200 mV. At 70 C the
+  ratio is 0.14 (gmin lowers the wells by about 10 mV there).
+- Fix: the qfg bench reads each margin twice: at the end of the power-up transient at gmin
+  1e-17 S (vws_ramp_mv), and at the operating point (vws_op_mv), which counts only where gmin
+  carries at most a quarter of each well's junction leakage (gmin_ratio <= 0.25; habgmc/qfnodes.py).
+  vws_min_mv, the row, is the least of those that count. qfg, extracted core, this bench:
+  ss_cold 288.8 mV (the operating point's 35.7 not counted, gmin_ratio 438); tt 323.2 (187.2 not
+  counted, gmin_ratio 12.7); at 70 C the operating point counts (gmin_ratio 0.13): ss 301.1 (its
+  transient 344.8), tt 294.9 to 295.6 mV.
+- Not known: the DC level that the wells reach at 0 C. The junctions move a well by about
+  Is/C ~ 0.1 mV/s, so the power-up level holds for minutes; ngspice finds no operating point at a
+  gmin low enough to give that level, and long transients at gmin 1e-17 S with the default
+  tolerances are not to be trusted at these currents: from the power-up state, 1100 s of them
+  raised OTA1's wells 80 mV above their inputs, which no junction current can do (likely cause:
+  Newton's acceptance of about 1 mV at C/dt ~ 1e-13 S is an error current the size of the
+  junctions'; not looked into further). From the kit's junctions alone (two forward
+  drops carrying 1.1e-16 A through chains of Is 4 x 1.4e-17 A), the wells' DC level at ss, 0 C lies
+  some 80 mV below their inputs, about 100 mV below the power-up level; with the source
+  following a well by a fraction of its move, the margin there would stay well above 100 mV
+  (an estimate, not a run).
