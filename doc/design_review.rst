@@ -8,8 +8,9 @@ of the specification fails or a run is void; medium: a figure is wrong or a marg
 reading), the fix or the reason for none, and the run or test that covers it, with what it
 showed. Unless a row says otherwise, figures come from the whole ``signoff run`` named in the
 heading of README's table of results (.ci/run on a clean clone), where every bench of the whole
-filter runs the extracted core in all five OTAs and the other blocks as schematics; R14, R15 and
-R18 are answered in the issue on the model and the datasheet, and say so.
+filter runs the extracted core in all five OTAs and the other blocks as schematics; R18 is
+answered in the issue on the model and the datasheet, and says so; R14 and R15 give the scratch
+runs that answered them, until the next whole run.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +51,7 @@ R18 are answered in the issue on the model and the datasheet, and say so.
      - high
      - well at least 0.1 V above the source; VQ from a replica; bulk chains sized for the leakage
      - ``qfg.vws_min_mv`` and ``qfg.eta`` at 70 C, both supplies (rows well_margin_hot,
-       well_weight_hot) and at each corner (row well_margin, pending at ss_cold: R15)
+       well_weight_hot) and at each corner (row well_margin; R15 for what 0 C runs can show)
    * - R6
      - bulk network corner far above the gate's; noise at ff_hot
      - high
@@ -119,13 +120,21 @@ R18 are answered in the issue on the model and the datasheet, and say so.
    * - R14
      - ripple.shift_uv of 481 uV at ss_cold is not understood
      - medium
-     - answered in the issue on the model and the datasheet
-     - open: signoff/pending, ripple_shift
+     - the two transients started from two operating points (the square began 10 mV above VDD)
+       and the slow wells and gates kept the difference; the square now starts at VDD, so both
+       runs start from one operating point (doc/notes.md)
+     - ``ripple.shift_uv`` at every corner (stretch row ripple), extracted core, scratch runs of
+       this issue: 0.41 (ss_cold), 0.61 (tt), 0.86 uV (ff_hot), from 506, 204 and 46
    * - R15
      - well_margin at ss_cold put down to gmin without a run
      - medium
-     - answered in the issue on the model and the datasheet
-     - open: signoff/pending, habgmc:spec:well_margin
+     - shown: the operating point's margin moves with gmin (35.7 mV at 1e-14 S, 123.3 at 1e-15;
+       none found below); gmin carries 440 times the wells' junction leakage at ss, 0 C. qfg reads
+       the margin at the end of a power-up transient at gmin 1e-17 S, and at the operating point
+       only where gmin carries at most a quarter of the leakage (70 C) (doc/notes.md)
+     - ``qfg.vws_min_mv`` (rows well_margin, well_margin_hot) with ``qfg.gmin_ratio``, extracted
+       core, scratch runs of this issue: 288.8 mV (ss_cold), 323.2 (tt), 288.8 to 301.1 at 70 C;
+       the wells' DC level at 0 C is not known from a run (doc/notes.md)
    * - R16
      - the stopband follows the Butterworth only to about -25 dB; the alias band starts at 750 Hz
      - medium

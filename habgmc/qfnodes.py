@@ -125,8 +125,10 @@ class Run:
         subs = self.subs.get("core_wells")
         if subs is None:
             raise J.JunctionError("the run's deck holds no core_wells (benches/inc/core_wells.sp)")
+        # the n-well diodes: D lines (extracted view) or the kit's diode subcircuit (schematic
+        # view), anode on VSS, cathode on the node
         diodes = sum(1 for line in spice.own_lines(subs)
-                     if line[0] == "d" and line.split()[2] == node)
+                     if line[0] in "dx" and line.split()[2] == node)
         i_gmin = sum(self.gmin * abs(v[j.p] - v[j.n]) for j in js) + diodes * self.gmin * abs(v[node])
         leak = 0.0
         for j in js:

@@ -406,8 +406,8 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   carries at most a quarter of each well's junction leakage (gmin_ratio <= 0.25; habgmc/qfnodes.py).
   vws_min_mv, the row, is the least of those that count. qfg, extracted core, this bench:
   ss_cold 288.8 mV (the operating point's 35.7 not counted, gmin_ratio 438); tt 323.2 (187.2 not
-  counted, gmin_ratio 12.7); at 70 C the operating point counts (gmin_ratio 0.13): ss 301.1 (its
-  transient 344.8), tt 294.9 to 295.6 mV.
+  counted, gmin_ratio 12.7); at 70 C the operating point counts (gmin_ratio 0.13): ff_hot 288.8
+  (its transient 345.1), ss 301.1 (344.8), tt 294.9 to 295.6 mV.
 - Not known: the DC level that the wells reach at 0 C. The junctions move a well by about
   Is/C ~ 0.1 mV/s, so the power-up level holds for minutes; ngspice finds no operating point at a
   gmin low enough to give that level, and long transients at gmin 1e-17 S with the default
@@ -419,3 +419,29 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   some 80 mV below their inputs, about 100 mV below the power-up level; with the source
   following a well by a fraction of its move, the margin there would stay well above 100 mV
   (an estimate, not a run).
+
+## func: fast settle against the DC levels at 70 C (R8, R15)
+- Seen: func at ff_hot, extracted core, this issue's bench: t_settle_ms 76.3 against the run's
+  last 20 ms (a lower bound: the nodes still walk then); settle_dc_mv 121.1, gmin_ratio 0.13:
+  at 82 ms every well is still 121 mV above its level at the DC operating point with FSET low
+  (1.000 V against inputs at 1.129 V in the schematic run below), every gate 79 mV above its
+  level (0.091 V against VQ 0.175 V). At ss_cold the DC operating point is gmin's (gmin_ratio
+  1227, wells and gates), so settle_dc_mv is not printed there; t_settle_ms 34.1.
+- Cause: FSET puts each well at its inputs and each gate at VQ. Off, the chains feed the leakage
+  of the pair's junctions (wells) and of the FSET switch's drain (gates) only through forward
+  drops: at ff, 70 C the wells sit 129 mV below their inputs (two junctions carrying about
+  2.7 times their saturation current) and the gates 85 mV below VQ. After FSET the wells first
+  fall in a straight line (the leakage discharging C_B until the drops build), then with the
+  bulk network's corner; the gates with the gate network's (0.15 Hz, about a second).
+- Fix: the bench (benches/func.sp) now runs the DC operating point with FSET low after its
+  transient, and prints settle_dc_mv where the junctions hold it (gmin_ratio <= 0.25); a row
+  settle_dc (<= 5 mV, ff_hot) judges it beside fast_settle.
+- Attempts on the circuit (func and qfg at ff_hot, schematic core with view=schematic, scratch
+  copies of netlist/mibd_ota.sp; the circuit as it stands, same runs: t_settle_ms 75.9,
+  settle_dc_mv 102.7, f_bulk 2.25 Hz, f_gate 0.148 Hz; records in doc/attempts/fast_settle_*.md):
+  1. every pseudo-resistor W 4.2 um (ten times the junction): the DC drops shrink (wells 49 mV
+     below the inputs, gates 25 mV below VQ) but VPR's rise at the end of FSET, through ten times
+     the gate overlap, lifts the wells 160 mV above their inputs and the gates 100 mV above VQ:
+     settle_dc_mv 151.1, t_settle_ms 78.6; f_bulk 3.54 Hz, f_gate 0.374 Hz.
+  2. W 1.68 um (four times): drops 81 mV (wells) and 47 mV (gates), kick 67 and 33 mV:
+     settle_dc_mv 105.7, t_settle_ms 77.0.
