@@ -444,4 +444,18 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
      the gate overlap, lifts the wells 160 mV above their inputs and the gates 100 mV above VQ:
      settle_dc_mv 151.1, t_settle_ms 78.6; f_bulk 3.54 Hz, f_gate 0.374 Hz.
   2. W 1.68 um (four times): drops 81 mV (wells) and 47 mV (gates), kick 67 and 33 mV:
-     settle_dc_mv 105.7, t_settle_ms 77.0.
+     settle_dc_mv 105.7, t_settle_ms 77.0; f_bulk 2.70 Hz, f_gate 0.221 Hz.
+  3. W 0.42 um, drain and source 10 um long (about 14 times the junction, the same overlap):
+     drops 13 mV (wells) and 6.5 mV (gates), kick 5 mV: settle_dc_mv 4.09 (met), t_settle_ms
+     56.9; but f_bulk 10.9 Hz, f_gate 1.40 Hz and noise 241.6 uVrms (vn_pr 216.6; limit 150, a
+     binding row), gain_db -0.266 (the diffusions load the summing nodes).
+  Tried and dropped: MIM capacitors from FS to each well and gate, sized so that FS's fall moves
+  them by their DC drop at ff_hot: func at ff_hot did not finish in its 30 minutes (not looked
+  into), and a fixed kick cannot follow a drop that changes with corner and supply.
+- Out of reach by size: the nodes reach their DC levels within a few mV only when the chains'
+  junctions carry many times the nodes' leakage, and that saturation current is what sets the
+  network corners (R6) and the junction noise (R7). What would meet both rows without touching
+  the chains is FSET targets at the leakage-set levels: a replica of a well and of a gate (its
+  leakage and its chain, a few fF, so it settles in ms), buffered and switched onto the wells and
+  gates during FSET; that needs new switches on each well, a new port of mibd_ota and a redraw
+  of the core, and was not tried. The rows stay pending with these records (out_of_reach).
