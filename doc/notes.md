@@ -407,7 +407,9 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   vws_min_mv, the row, is the least of those that count. qfg, extracted core, this bench:
   ss_cold 288.8 mV (the operating point's 35.7 not counted, gmin_ratio 438); tt 323.2 (187.2 not
   counted, gmin_ratio 12.7); at 70 C the operating point counts (gmin_ratio 0.13): ff_hot 288.8
-  (its transient 345.1), ss 301.1 (344.8), tt 294.9 to 295.6 mV.
+  (its transient 345.1), ss 301.1 (344.8), tt 294.9 to 295.6 mV. The 0 C crossings
+  (tools/crossings.toml, qfg alone, extracted core, scratch runs at b55f2f1, doc/corners.md not
+  rewritten): ff_cold 312.5, ss_cold_high 296.0, ss_rc_low 292.2 mV (42.6, 37.4 and 35.7 before).
 - Not known: the DC level that the wells reach at 0 C. The junctions move a well by about
   Is/C ~ 0.1 mV/s, so the power-up level holds for minutes; ngspice finds no operating point at a
   gmin low enough to give that level, and long transients at gmin 1e-17 S with the default
