@@ -1,22 +1,4 @@
-* qfg: the quasi-floating nodes of the five OTAs in place (design review R5, R6, R20).
-* Operating point, every node voltage (qfg_op.raw): for each well, its margin over the pair's
-* common source (V_well - V_S, labelled nets wp, wn, s; must stay >= 0.1 V: vws_min_mv, the least
-* of ten), and the DC conductance of its four bulk pseudo-resistor chains to the inputs: each
-* junction found by its nets in the cell's netlist that the run simulates, its current and
-* conductance from the kit's junction parameters at its bias, the links of a chain combined as
-* series conductances (habgmc/qfnodes.py). The channels of the cut-off pseudo-resistors are left
-* out: 5e-25 S against 1e-13 S of junction in an ngspice op at tt, 27 C.
-* AC, 0.1 mHz to 100 Hz: a 1 A AC current injected in common mode into both wells of one OTA, then
-* into both of its summing gates (bench sources on the labelled nets, one OTA and one pair at a
-* time), gives each node's impedance Z(f) in place. Common mode, because a differential injection
-* is taken up by the ladder's own loop (the wells and gates are its summing points), which hides
-* the network; the common mode sees only the network, the output common mode being held by the
-* cmfb. Its corner (phase of Z at -45 deg: G = wC) is the network's high-pass corner; f_bulk_hz
-* and f_gate_hz are the highest of the ten wells and of the ten gates, f_low_hz the higher of the
-* two (R6: gate <= 0.1 Hz, bulk <= 0.4 Hz at 70 C). eta, the DC input weight of a well: the share
-* of the well's DC conductance that leads to its inputs, G_pr Re(Z(0.1 mHz)) (R5: ~1 when the
-* pseudo-resistors hold the well, -> 0 when leakage does); the least of ten.
-* Post: benches/post/qfg.py.
+* qfg: the quasi-floating nodes of the five OTAs in place: margins, weights, corners (doc/benches.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp
@@ -27,9 +9,10 @@
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
 .options klu
-Vdd vdd 0 {vdd}
-Virefen irefen 0 1
-Vfset fsetd 0 0
+* DC values for the operating point and the AC sweeps; the waveforms for the power-up transient
+Vdd vdd 0 DC {vdd} PWL(0 0 1m {vdd})
+Virefen irefen 0 DC 1 PWL(0 0 5m 0 5.01m 1)
+Vfset fsetd 0 DC 0 PWL(0 0 6m 0 6.00001m {vdd} 20m {vdd} 20.00001m 0)
 Rfset fsetd fset 1k
 Vdiff pdiff 0 dc 0 ac 0
 X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
@@ -77,5 +60,17 @@ foreach k 1 2 3 4 5
     alter i{$n}n{$k} ac = 0
   end
 end
+* the power-up transient, wells, gates and pair sources only
+set rampsave = ( v(vdd) )
+foreach k 1 2 3 4 5
+  foreach n wp wn s gp gn
+    set rampsave = ( $rampsave v(x1.xcore.xota{$k}.{$n}) )
+  end
+end
+delete all
+save $rampsave
+option gmin=1e-17
+tran 5u 40m 0 5u
+write qfg_ramp.raw
 .endc
 .end

@@ -31,6 +31,65 @@ Each bench is a [[bench]] of signoff/habgmc.toml; one bench at one corner runs w
   node, so each deck writes the vectors of $wells at its operating point to wells.raw and its
   post fails the run where a diode node is not a real well (habgmc/wells.py).
 
+## func (benches/func.sp, post func.py)
+
+The main function from power-up: the whole filter, every block as transistors, driving the SAR
+ADC's sampled 2 pF load per side.
+
+```
+0 to 1 ms    VDD ramps from 0 to its corner value (1 Ohm source)
+5 ms         IREF (2 nA PTAT) arrives, 10 us edge
+6 to 20 ms   FSET high (pseudo-resistors and gate switches conduct); it falls at a crest of the
+             50 Hz tone, the worst instant for a frozen offset
+from 0       100 mVpp differential at 50 Hz (cosine) plus a 100 mVpp 2.5 kHz interferer from the
+             preamplifier's 1 MOhm per side, centred on the filter's VCM
+ADC          1 kS/s: track for 0.5 ms, the sampling edge at k ms + 0.5 ms (10 ns edges), hold,
+             and reset to VREF = 0.75 V from k + 0.9 to k + 0.99 ms
+40 to 80 ms  the measuring window: two whole periods of 50 Hz, 40 held samples
+after 82 ms  the DC operating point with FSET low (the levels the gates and wells walk to)
+```
+
+Prints gain_db (held samples over the source at the same instants, correlated at 50 Hz; R9),
+reject_db (2.5 kHz at the pins, below its input), t_settle_ms (every gate and well of the five
+OTAs within 5 mV of its mean over the run's last 20 ms, means over one 50 Hz period: a lower
+bound wherever the nodes still walk then), settle_dc_mv (the largest distance of a gate's or
+well's mean over the last 20 ms from its level at the DC operating point with FSET low, printed
+only where the kit's junctions, not gmin, hold that operating point: at 70 C; R15), gmin_ratio,
+settle_err_pct (rms residual of the held samples against the 50 Hz fit, over its amplitude: an
+upper bound on the track-phase settling error), offset_mv (mean of the held differential
+samples) and out_cm_v (mean common mode at the output pins).
+
+## qfg (benches/qfg.sp, post qfg.py)
+
+The quasi-floating nodes of the five OTAs in place (R5, R6, R15, R20).
+
+- Well margin, V_well - V_S on the labelled nets wp, wn, s (at least 0.1 V), read twice: at the
+  operating point, and at the end of a power-up transient (func's sequence, read at 40 ms) run
+  with gmin 1e-17 S, below the kit's junction currents at 0 C. No operating point is found below
+  gmin 1e-15 S at 0 C, and at 0 and 27 C the configuration's gmin across every junction carries
+  more than the junctions and sets the wells' level (doc/notes.md): the post counts the operating
+  point's margin only where the junctions outweigh gmin at every well (70 C: gmin_ratio), and the
+  transient's always. vws_min_mv is the least of ten; vws_ramp_mv and vws_op_mv are printed too.
+- eta, the DC input weight of a well: the share of its DC conductance that leads to its inputs,
+  from the junctions of its four bulk chains at their bias (each found by its nets in the cell's
+  netlist that the run simulates, the kit's junction parameters, links combined as series
+  conductances; habgmc/qfnodes.py); the cut-off channels are left out (5e-25 S against 1e-13 S
+  of junction at tt, 27 C). R5: about 1 when the pseudo-resistors hold the well.
+- Corners: from 0.1 mHz to 100 Hz, a 1 A AC current injected in common mode into both wells of
+  one OTA, then into both of its gates, gives each node's impedance in place. Common mode,
+  because a differential injection is taken up by the ladder's own loop, which hides the network;
+  the output common mode is held by the cmfb. The corner (phase of Z at -45 degrees) is the
+  network's high-pass corner: f_bulk_hz and f_gate_hz are the highest of ten, f_low_hz the higher
+  of the two (R6: gate at most 0.1 Hz, bulk at most 0.4 Hz at 70 C).
+
+## ripple (benches/ripple.sp, post ripple.py)
+
+VDD carries a 20 mV peak-to-peak, 32 kHz square (5 ns edges) around its corner value, as the radio
+and the microcontroller leave it. Two transients from one operating point (the square is two
+pulses that are 0 V at t = 0: R14), 12 ms each, with and without the ripple, no input, the ADC in
+track. shift_uv is the mean difference of the differential output at the pins over 7 to 12 ms
+(160 whole ripple periods, after the loops have settled), inband_uv its rms below 250 Hz.
+
 ## ac (benches/ac.sp, post ac.py)
 
 Small-signal response of the whole filter at the trim code (default 8), the ADC in track.

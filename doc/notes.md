@@ -503,3 +503,97 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   In the passband the loop errors grow with frequency (e_k = j w C_k V_k / G at the integrators),
   so THD at 100 mVpp rises from 0.001 % at 10 Hz to 0.14 % at 50 Hz and 0.75 % at 100 Hz: the
   thd row (10 Hz) does not see it. Not a row of the specification; open for the next issue.
+
+## ripple: a shift of 506 uV with no mismatch came from two operating points (R14)
+- Failed: ripple at ss_cold, extracted core, commit 92d3cbd: shift_uv 506.3 (the whole sign-off
+  at 402715e: 506 ss_cold, 204 tt, 46 ff_hot), in a circuit with no mismatch.
+- Cause: the square on VDD started in its upper half, so the first transient started from the
+  operating point at VDD + 10 mV and the second, without ripple, from the one at VDD. The wells
+  and gates hold their levels for seconds (at 0 C they are held by gmin, R15), so each run kept
+  the differential state of its own start: the differential output of that run was 1181 uV at
+  t = 0 and 1192 uV over 11 to 12 ms with the ripple, 1700 and 1697 uV without. The shift was
+  the difference of two starting points, not a rectified ripple. (The 1.2 to 1.7 mV of output at
+  these gmin-held operating points, with no mismatch, is itself a sign that the operating point's
+  differential state is loosely held.)
+- Fix: the square is two pulses in series, each 0 V at t = 0, so both transients start from the
+  one operating point at the corner's VDD (which converges at ss_cold; 10 mV below it did not).
+  ripple, extracted core, this bench: shift_uv 0.41 (ss_cold), 0.61 (tt), 0.86 uV (ff_hot).
+
+## well_margin at 0 C: gmin, not the circuit, set the wells (R15)
+- Failed: qfg at ss_cold, extracted core, commit 92d3cbd: vws_min_mv 35.7 (well_margin >= 100).
+- Runs (scratch copies of that run's deck, ss_cold, extracted core):
+  - the same operating point at gmin 1e-14 S: wells 0.764 V, pair source 0.726 V, bulk chain
+    middles 0.971 V, inputs 1.201 V, gates 8 mV against VQ 138 mV: margin 35.7 mV;
+  - at gmin 1e-15 S (true gmin stepping): wells 0.884 V, source 0.758 V, gates 17.5 mV: margin
+    123.3 mV. The figure moves with the simulator's gmin;
+  - at gmin 1e-16 S and below: no operating point (gmin stepping, source stepping failed; the
+    transient operating point left VCM at 0.16 V), also from nodesets at the 1e-15 solution, with
+    pivtol 1e-30, and with 1e-14 S pulls on every quasi-floating node;
+  - the power-up of the func bench (VDD ramp, IREF at 5 ms, FSET 6 to 20 ms) run at gmin 1e-17 S
+    to 40 ms: wells 1.2167 V, 20 mV above their inputs (VPR's rise when FSET falls), source 0.928 V,
+    gates 148 mV: margin 288.8 mV (OTA1 and OTA3 alike), moving by 0.1 mV over 25 to 40 ms.
+- Cause: at ss, 0 C the kit's junctions on a well draw about 1.1e-16 A (pair drains and sources,
+  reverse biased) and each bulk chain junction has Is 1.4e-17 A; gmin 1e-14 S across every
+  junction and n-well diode carries 4.9e-14 A out of each well, 440 times that (the post's
+  gmin_ratio), and the chains must feed it with two forward drops of some 200 mV. At 70 C the
+  ratio is 0.14 (gmin lowers the wells by about 10 mV there).
+- Fix: the qfg bench reads each margin twice: at the end of the power-up transient at gmin
+  1e-17 S (vws_ramp_mv), and at the operating point (vws_op_mv), which counts only where gmin
+  carries at most a quarter of each well's junction leakage (gmin_ratio <= 0.25; habgmc/qfnodes.py).
+  vws_min_mv, the row, is the least of those that count. qfg, extracted core, this bench:
+  ss_cold 288.8 mV (the operating point's 35.7 not counted, gmin_ratio 438); tt 323.2 (187.2 not
+  counted, gmin_ratio 12.7); at 70 C the operating point counts (gmin_ratio 0.13): ff_hot 288.8
+  (its transient 345.1), ss 301.1 (344.8), tt 294.9 to 295.6 mV. The 0 C crossings
+  (tools/crossings.toml, qfg alone, extracted core, scratch runs at b55f2f1, doc/corners.md not
+  rewritten): ff_cold 312.5, ss_cold_high 296.0, ss_rc_low 292.2 mV (42.6, 37.4 and 35.7 before).
+- Not known: the DC level that the wells reach at 0 C. The junctions move a well by about
+  Is/C ~ 0.1 mV/s, so the power-up level holds for minutes; ngspice finds no operating point at a
+  gmin low enough to give that level, and long transients at gmin 1e-17 S with the default
+  tolerances are not to be trusted at these currents: from the power-up state, 1100 s of them
+  raised OTA1's wells 80 mV above their inputs, which no junction current can do (likely cause:
+  Newton's acceptance of about 1 mV at C/dt ~ 1e-13 S is an error current the size of the
+  junctions'; not looked into further). From the kit's junctions alone (two forward
+  drops carrying 1.1e-16 A through chains of Is 4 x 1.4e-17 A), the wells' DC level at ss, 0 C lies
+  some 80 mV below their inputs, about 100 mV below the power-up level; with the source
+  following a well by a fraction of its move, the margin there would stay well above 100 mV
+  (an estimate, not a run).
+
+## func: fast settle against the DC levels at 70 C (R8, R15)
+- Seen: func at ff_hot, extracted core, this issue's bench: t_settle_ms 76.3 against the run's
+  last 20 ms (a lower bound: the nodes still walk then); settle_dc_mv 121.1, gmin_ratio 0.13:
+  at 82 ms every well is still 121 mV above its level at the DC operating point with FSET low
+  (1.000 V against inputs at 1.129 V in the schematic run below), every gate 79 mV above its
+  level (0.091 V against VQ 0.175 V). At ss_cold the DC operating point is gmin's (gmin_ratio
+  1227, wells and gates), so settle_dc_mv is not printed there; t_settle_ms 34.1.
+- Cause: FSET puts each well at its inputs and each gate at VQ. Off, the chains feed the leakage
+  of the pair's junctions (wells) and of the FSET switch's drain (gates) only through forward
+  drops: at ff, 70 C the wells sit 129 mV below their inputs (two junctions carrying about
+  2.7 times their saturation current) and the gates 85 mV below VQ. After FSET the wells first
+  fall in a straight line (the leakage discharging C_B until the drops build), then with the
+  bulk network's corner; the gates with the gate network's (0.15 Hz, about a second).
+- Fix: the bench (benches/func.sp) now runs the DC operating point with FSET low after its
+  transient, and prints settle_dc_mv where the junctions hold it (gmin_ratio <= 0.25); a row
+  settle_dc (<= 5 mV, ff_hot) judges it beside fast_settle.
+- Attempts on the circuit (func and qfg at ff_hot, schematic core with view=schematic, scratch
+  copies of netlist/mibd_ota.sp; the circuit as it stands, same runs: t_settle_ms 75.9,
+  settle_dc_mv 102.7, f_bulk 2.25 Hz, f_gate 0.148 Hz; records in doc/attempts/fast_settle_*.md):
+  1. every pseudo-resistor W 4.2 um (ten times the junction): the DC drops shrink (wells 49 mV
+     below the inputs, gates 25 mV below VQ) but VPR's rise at the end of FSET, through ten times
+     the gate overlap, lifts the wells 160 mV above their inputs and the gates 100 mV above VQ:
+     settle_dc_mv 151.1, t_settle_ms 78.6; f_bulk 3.54 Hz, f_gate 0.374 Hz.
+  2. W 1.68 um (four times): drops 81 mV (wells) and 47 mV (gates), kick 67 and 33 mV:
+     settle_dc_mv 105.7, t_settle_ms 77.0; f_bulk 2.70 Hz, f_gate 0.221 Hz.
+  3. W 0.42 um, drain and source 10 um long (about 14 times the junction, the same overlap):
+     drops 13 mV (wells) and 6.5 mV (gates), kick 5 mV: settle_dc_mv 4.09 (met), t_settle_ms
+     56.9; but f_bulk 10.9 Hz, f_gate 1.40 Hz and noise 241.6 uVrms (vn_pr 216.6; limit 150, a
+     binding row), gain_db -0.266 (the diffusions load the summing nodes).
+  Tried and dropped: MIM capacitors from FS to each well and gate, sized so that FS's fall moves
+  them by their DC drop at ff_hot: func at ff_hot did not finish in its 30 minutes (not looked
+  into), and a fixed kick cannot follow a drop that changes with corner and supply.
+- Out of reach by size: the nodes reach their DC levels within a few mV only when the chains'
+  junctions carry many times the nodes' leakage, and that saturation current is what sets the
+  network corners (R6) and the junction noise (R7). What would meet both rows without touching
+  the chains is FSET targets at the leakage-set levels: a replica of a well and of a gate (its
+  leakage and its chain, a few fF, so it settles in ms), buffered and switched onto the wells and
+  gates during FSET; that needs new switches on each well, a new port of mibd_ota and a redraw
+  of the core, and was not tried. The rows stay pending with these records (out_of_reach is the lead's to add).
