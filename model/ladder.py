@@ -85,6 +85,24 @@ CURVE_SLOPE_TOL = 0.05
 OFFSET_TOL = 0.1
 
 
+def _symmetric(x, y, points: int, name: str):
+    """A swept curve y(x) checked (1-D, at least 20 finite points, crossing 0) and sorted, with
+    its largest range +-x_max symmetric about 0 and y on `points` grid points across it."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 20:
+        raise FitError(f"{name}: need two 1-D arrays of at least 20 points, got {x.shape}, {y.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise FitError(f"{name}: non-finite data")
+    order = np.argsort(x)
+    x, y = x[order], y[order]
+    x_max = min(-x[0], x[-1])
+    if not x_max > 0:
+        raise FitError(f"{name}: the sweep does not cross 0 V ({x[0]:.4g} to {x[-1]:.4g} V)")
+    grid = np.linspace(-x_max, x_max, points)
+    return x, y, x_max, grid, np.interp(grid, x, y)
+
+
 def fit_curve(e, i, G: float | None = None, name: str = "curve") -> Curve:
     """Fit i = G v tanh(p((e - e_os)/v)) + i_os to a swept curve (e in V, i in A).
 
@@ -96,19 +114,7 @@ def fit_curve(e, i, G: float | None = None, name: str = "curve") -> Curve:
     slope at 0 must agree within CURVE_SLOPE_TOL, and the curve is returned with slope G (its
     saturation current scaled by the same small ratio). A fit that misses raises FitError, never
     returns a number."""
-    e = np.asarray(e, dtype=float)
-    i = np.asarray(i, dtype=float)
-    if e.ndim != 1 or e.shape != i.shape or e.size < 20:
-        raise FitError(f"{name}: need two 1-D arrays of at least 20 points, got {e.shape}, {i.shape}")
-    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(i))):
-        raise FitError(f"{name}: non-finite data")
-    order = np.argsort(e)
-    e, i = e[order], i[order]
-    e_max = min(-e[0], e[-1])
-    if not e_max > 0:
-        raise FitError(f"{name}: the sweep does not cross 0 V ({e[0]:.4g} to {e[-1]:.4g} V)")
-    grid = np.linspace(-e_max, e_max, 201)
-    ig = np.interp(grid, e, i)
+    e, i, e_max, grid, ig = _symmetric(e, i, 201, name)
     i_top = 0.5 * float(np.max(ig) - np.min(ig))
     if not i_top > 0:
         raise FitError(f"{name}: no current moves with the loop error")
@@ -186,19 +192,7 @@ def fit_output(v, i, g: float, i_ref: float, name: str = "output") -> OutputCurv
     loads draw OUTPUT_RANGE times i_ref (the OTA's saturation current): no OTA holds its node
     beyond that, and the model does not go there. The residual (rms and worst) relative to
     i_ref must stay within OUTPUT_RMS_TOL and OUTPUT_MAX_TOL, or FitError."""
-    v = np.asarray(v, dtype=float)
-    i = np.asarray(i, dtype=float)
-    if v.ndim != 1 or v.shape != i.shape or v.size < 20:
-        raise FitError(f"{name}: need two 1-D arrays of at least 20 points")
-    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
-        raise FitError(f"{name}: non-finite data")
-    o = np.argsort(v)
-    v, i = v[o], i[o]
-    v_max = min(-v[0], v[-1])
-    if not v_max > 0:
-        raise FitError(f"{name}: the sweep does not cross 0 V")
-    grid = np.linspace(-v_max, v_max, 401)
-    ig = np.interp(grid, v, i)
+    v, i, v_max, grid, ig = _symmetric(v, i, 401, name)
     odd = 0.5 * (ig - ig[::-1])
     over = np.flatnonzero((grid > 0) & (np.abs(odd) > OUTPUT_RANGE * i_ref))
     if over.size:

@@ -118,12 +118,17 @@ def cases() -> dict[str, bytes]:
     return c
 
 
-def main(argv: list[str]) -> int:
-    out = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent
+def write_cases(made: dict[str, bytes], argv: list[str], default: Path) -> int:
+    """Write each case into argv[1], or into `default` when no folder is named."""
+    out = Path(argv[1]) if len(argv) > 1 else default
     out.mkdir(parents=True, exist_ok=True)
-    for name, data in cases().items():
+    for name, data in made.items():
         (out / name).write_bytes(data)
     return 0
+
+
+def main(argv: list[str]) -> int:
+    return write_cases(cases(), argv, Path(__file__).resolve().parent)
 
 
 if __name__ == "__main__":

@@ -119,11 +119,7 @@ def cases() -> dict[str, bytes]:
 
 
 def main(argv: list[str]) -> int:
-    out = Path(argv[1]) if len(argv) > 1 else HERE / "post"
-    out.mkdir(parents=True, exist_ok=True)
-    for name, data in cases().items():
-        (out / name).write_bytes(data)
-    return 0
+    return mc.write_cases(cases(), argv, HERE / "post")
 
 
 if __name__ == "__main__":
