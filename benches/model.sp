@@ -1,12 +1,4 @@
-* model: the whole habgmc filter with its five ladder nodes held, the model's block bench.
-* Each ladder node k is held by sources: V(VkP) = VCM + dk/2, V(VkN) = VCM - dk/2, dk the voltage
-* of node dk (0 at the operating point). Ammeters Vmkp, Vmkn read the current that the circuit
-* delivers into VkP and VkN; the bench's unit current of node k is ik = (i(vmkp) - i(vmkn))/2, the
-* differential short-circuit current of OTA k with every load of node k in place. With every node
-* held, each OTA sees only the voltages that the bench sets on its unit inputs, through the real
-* bias, cmfbs, input switches, preamplifier source, buffer and ADC load at the run's corner and
-* code. benches/model.py runs this circuit with its own analyses (ac, a slow transient, .noise)
-* and fits the model (model/ladder.py, doc/model.md); the control block here is its ac part.
+* model: the whole filter with its five ladder nodes held, the model's block bench (doc/model.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp

@@ -1,4 +1,5 @@
 * core_wells on the labelled nets of each OTA, for decks with habgmc_core as X1 (doc/benches.md).
+
 *          VSS WP WN RB1P RB2P RB3P RB4P RB1N RB2N RB3N RB4N GP GN RG1P RG2P RG1N RG2N OUTP OUTN
 XWELLS1 0 x1.xota1.wp x1.xota1.wn
 + x1.xota1.rb1p x1.xota1.rb2p x1.xota1.rb3p x1.xota1.rb4p
