@@ -10,7 +10,7 @@ XNBB NB NB NBS VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * ---- tails: the same nfet unit mirrored 1:1 from NB, one per pair ----
 XTAA TA NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5 nA x K a tail
-XTAB SA NB TA VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTAB SA NB TA VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ upper: 16x the lower's W/L, as NB's
 XTBA TB NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTBB SB NB TB VSS sky130_fd_pr__nfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -22,7 +22,7 @@ XMB2 CMC VCM SB VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * ---- CMC: one CU unit as a diode, mirrored 1:2 into each output ----
 XPDA VDD CMC PD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ CU lower, as the OTA's output sources
-XPDB PD CMC CMC VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPDB PD CMC CMC VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ CU upper: 16x the lower's W/L
 
 CWNB NB VSS 3f  $ estimated wire loads
 CWCMC CMC VSS 3f

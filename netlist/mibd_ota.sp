@@ -70,7 +70,7 @@ XT4B T4 VBP S VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * ---- self-cascode nfet mirrors, 1:1: M1's current sinks from OUTP, M2's from OUTN ----
 XNI1A NI1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lower: 20 um2 for flicker
 XNI1B D1 D1 NI1 VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ upper: 16x the W/L
-XNO1A NO1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNO1A NO1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output side: the same unit as the input side, 1:1
 XNO1B OUTP D1 NO1 VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNI2A NI2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNI2B D2 D2 NI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -79,7 +79,7 @@ XNO2B OUTN D2 NO2 VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps
 
 * ---- output sources: two CU units per output (self-cascode pfet, gate CMC), 0.5 nA each ----
 XP1AA VDD CMC P1A VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ CU lower, as the cmfb's CMC diode (1:2); 20 um2 an output for flicker
-XP1AB P1A CMC OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1AB P1A CMC OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ CU upper: 16x the lower's W/L
 XP1BA VDD CMC P1B VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP1BB P1B CMC OUTP VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2AA VDD CMC P2A VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

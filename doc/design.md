@@ -1,7 +1,9 @@
 # habgmc: how the circuit works
 
 A description for a designer new to habgmc: what each block does and why its devices are sized
-as they are. The netlists (netlist/) carry only short reasons beside the devices; the failures
+as they are. A figure with a run named is that run's; "whole sign-off at 1e0fc67" is `.ci/run` on a
+clean clone at that commit, extracted core in all five OTAs. Figures with no run named are hand
+estimates made while sizing, from the device equations and the kit's parameters. The netlists (netlist/) carry only short reasons beside the devices; the failures
 met on the way and their fixes are in doc/notes.md, the review's findings in
 doc/design_review.rst, the benches in doc/benches.md and the model in doc/model.md.
 
@@ -32,7 +34,7 @@ summing nodes that move by about a quarter of the input), 0.01 pF of cmfb gates 
 on N) so that both sides carry the same parasitics. The capacitors were scaled three times
 against the whole filter's f-3dB (doc/notes.md): the first cut gave 284 Hz at code 8; the
 extracted core then gave 234.5 Hz; the larger unit inputs of the noise repair and the extracted
-core put it at 249.7 Hz at tt, code 8 (ac bench).
+core put it at 249.7 Hz at tt, code 8 (ac bench, whole sign-off at 1e0fc67).
 
 habgmc_core brings the cmfb outputs (CMO1-5) and the OTAs' common-mode inputs (CMI1-5) out as
 separate ports, so that the stability bench can break each common-mode loop in place, and the
@@ -100,10 +102,11 @@ whole tail goes to CMC; an output far above takes its tail from CMC. Bulk-driven
 on the outputs) lost its sign below about 0.3 V, where the source and drain junctions forward
 into the wells, and the filter then held a second stable state with every ladder node near
 20 mV (doc/notes.md). Gate drive gives about 1/(n - 1), 2.5 times, the bulk-driven gain: the
-common-mode loop crosses over at 2.3 to 3.0 kHz with 73 to 76 degrees of margin (stb bench).
-It is linear over about +-n UT (40 mV) of common mode; in place the ladder's common mode sits 3
-to 6 mV below VCM. The tail node sits at VCM - VGS (0.66 to 0.71 V); the VCM-side drains at CMC,
-0.75 V (ss, 1.62 V, 0 C) to 1.25 V (ff, 1.98 V, 70 C). Current: 1.5 nA at code 8.
+common-mode loop of the worst of the five OTAs crosses over at 1.47 to 1.85 kHz with 76.9 to
+79.5 degrees of margin over the three corners (stb bench, whole sign-off at 1e0fc67). It is
+linear over about +-n UT (40 mV) of common mode. The tail node sits at VCM - VGS and the VCM-side
+drains at CMC, which leaves them 0.08 V (3.6 UT) of drain voltage at ss, 1.62 V, 0 C (hand
+estimate at sizing). Current: 1.5 nA at code 8 (3 x 0.5 nA x K).
 
 ## bias_trim (netlist/bias_trim.sp)
 
@@ -119,21 +122,23 @@ IREF absent every line idles, and no start-up circuit is needed.
 - VQ, the summing gates' level, is PTAT: VQ = VGS(Na, dense diode) - VGS(Nb, sparse follower),
   about 0.15 V. Nb sinks no more than its sink (about 0.5 nA). While FSET is high VQ must take
   back the ten summing gates (about 12 pF with their C_G) that the ladder's common mode lifted at
-  power-up: with the sink alone the gates were still 0.2 to 0.4 V above VQ when FSET fell. So
+  power-up: with the sink alone the gates were still 0.2 to 0.4 V above VQ when FSET fell (func,
+  tt and ff_hot; doc/notes.md, "func: the summing gates were still 0.2 to 0.4 V above VQ"). So
   while FSET is high a diode-connected nfet on VQ takes the charge while VQ is far above its level
-  (10 nA at 0.4 V at 27 C, 2 nA at 0 C ss); at VQ it still draws 13 pA at 27 C and 0.3 nA at
-  70 C ff, where it puts VQ about 10 mV low while FSET is high. It draws nothing while FSET is
+  (by hand: 10 nA at 0.4 V at 27 C, 2 nA at 0 C ss; 13 pA at VQ at 27 C and 0.3 nA at 70 C ff,
+  where it puts VQ about 10 mV low while FSET is high). It draws nothing while FSET is
   low.
 - VCM = Z + VSG(P1), Z = VGS(Na) - VGS(Nc) with Nc the sparsest follower. A replica of the OTA's
   pair device (well at VCM, 1 nA x K) follows VQ, so its source, where the OTA pairs' sources sit,
   lands m = (Z - VQ)/n + UT ln(d_P1/d_rep) below VCM, P1 running at about 24 times the replica's
-  current density. Ratios only: m tracks process and is PTAT (0.14 V at 0 C, 0.16 V at 27 C,
-  0.19 V at 70 C with a 2/10 replica); the pair's 10/2 adds UT ln 25, about 80 mV, of margin.
-  The qfg bench measures every OTA's well margin in place (R5 asks at least 0.10 V).
+  current density. Ratios only: m tracks process and is PTAT. The qfg bench measures every
+  OTA's well margin in place (R5 asks at least 0.10 V): 288.8 mV at the worst corner (whole
+  sign-off at 1e0fc67).
 - VPR is a CMOS inverter of FSET: FSET low, VPR = VDD (pseudo-resistors off); FSET high,
   VPR = VSS (they conduct). Its devices are L 20, weak on purpose, so VPR moves in about 1 us.
 - Current at 1.8 V, 27 C, tt, code 8: IREF 2 + DAC 2.5 + VCM 1 + replica 1 + Na 0.5 + VQ sink
-  0.5 + Z sink 0.07, about 7.6 nA with FSET low.
+  0.5 + Z sink 0.07, about 7.6 nA with FSET low by hand; the power bench reads bias_na 7.58 nA
+  (whole sign-off at 1e0fc67).
 
 ## in_switch (netlist/in_switch.sp)
 

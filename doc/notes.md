@@ -597,3 +597,16 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   leakage and its chain, a few fF, so it settles in ms), buffered and switched onto the wells and
   gates during FSET; that needs new switches on each well, a new port of mibd_ota and a redraw
   of the core, and was not tried. The rows stay pending with these records (out_of_reach is the lead's to add).
+
+## mibd_ota: the pseudo-resistor corners at 70 C, attempts on the schematic core
+- Failed: gate_corner_hot and bulk_corner_hot stay over their rows (0.136 and 2.21 Hz at ff_hot,
+  whole sign-off at 1e0fc67). Six scratch attempts at commit 92d3cbd (qfg, ff_hot, 70 C,
+  schematic core; as built 0.148 and 2.245 Hz there): bulk units 2x 1.17 Hz, three bulk chain
+  devices 1.56 Hz, both 0.82 Hz; a fourth gate chain device 0.152 Hz, the fast-settle switch
+  stacked 0.162 Hz, and at L 1 0.449 Hz.
+- Cause: each network conducts in proportion to the leakage it carries (the chains are forward
+  biased by it); the off fast-settle switch's channel acts on the gate as a conductance, so a
+  weaker channel leaves more of the leakage to the chain and a stronger one adds its own.
+- Fix: none adopted; records in doc/attempts/bulk_corner_hot_*.md and gate_corner_hot_*.md. The
+  rows need less leakage into each well and out of each gate, or units 1.5x (gate) to 5.6x
+  (bulk) larger, which the attenuation row does not leave room for (R3).
