@@ -610,3 +610,16 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix: none adopted; records in doc/attempts/bulk_corner_hot_*.md and gate_corner_hot_*.md. The
   rows need less leakage into each well and out of each gate, or units 1.5x (gate) to 5.6x
   (bulk) larger, which the attenuation row does not leave room for (R3).
+
+## sign-off: CI's CPU time, most of it in failed first Newton attempts
+- Failed: `.ci/run` took 241 minutes of CPU (37 wall on 8 cores) against 180 wanted (the issue on
+  the alias band); a psrr mismatch sample took 107 s of CPU for an operating point and two ac
+  points (ss_cold and tt samples of a whole sign-off at c0626c5, rerun alone).
+- Cause: each operating point began with a plain Newton iteration from the all-zero guess, which
+  never converges on the pA nodes of the pseudo-resistor networks and so spent its whole itl1 of
+  10000 iterations before dynamic gmin stepping took over: 38.8 s of a 43 s `op` at tt, sample 1
+  (40.9 s at ss_cold, sample 7), and each ac analysis repeats the operating point.
+- Fix: `noopiter` in [spice] options of both configurations: straight to gmin stepping. The same
+  op runs took 7.1 s (tt) and 8.1 s (ss_cold) with every node voltage identical (the two raw
+  files compared, largest difference 0); the psrr row's two samples at ss_cold and the core bench's
+  rho (1.00013, tt) came out the same to the last printed digit.
