@@ -27,7 +27,7 @@ XADCN vdd outn sn clk clkb rst rstb vref adc_side
 * the well check (benches/inc/core_wells.sp) at the operating point
 op
 write wells.raw $wells
-ac dec 50 1 10k
+ac dec 50 1 100k
 write ac.raw v(outp) v(outn) v(psp) v(psn)
 .endc
 .end

@@ -15,6 +15,7 @@ import numpy as np
 
 __all__ = [
     "MeasureError", "gain_db_at", "f3db", "peak_db", "atten_db", "alias_db",
+    "butterworth_db", "shortfall_db", "least_atten_db",
     "resample_uniform", "tone", "thd_pct", "held_samples",
     "correlation_gain_db", "ripple_shift_uv", "settle_time",
     "shot_noise_vrms", "integrate_noise_vrms",
@@ -204,6 +205,80 @@ def alias_db(freq, h, f_lo: float = 750.0, f_hi: float = 10e3, ref: float = 10.0
             f"alias_db: {np.count_nonzero(inner)} sweep points inside {f_lo:.9g} .. "
             f"{f_hi:.9g} Hz, need {min_per_decade:g} a decade ({math.ceil(need) - 1})"
         )
+    worst = max(d_lo, d_hi, float(np.max(db[inner])) if np.any(inner) else -math.inf)
+    return d_ref - worst
+
+
+def butterworth_db(f, fc: float, order: int = 5):
+    """20 log10 |B(f)| of the ideal Butterworth low-pass of that order, f-3dB = fc:
+    -10 log10(1 + (f/fc)^(2 order))."""
+    x = np.asarray(f, dtype=float) / fc
+    return -10.0 * np.log10(1.0 + x ** (2 * order))
+
+
+def _band_points(lf, x_lo: float, x_hi: float, min_per_decade: float, what: str) -> np.ndarray:
+    """The sweep points strictly inside [10^x_lo, 10^x_hi]; fewer than min_per_decade a decade
+    is an error (a peak or a notch could fall between two points)."""
+    inner = (lf > x_lo) & (lf < x_hi)
+    need = min_per_decade * (x_hi - x_lo)
+    if np.count_nonzero(inner) + 1 < need:
+        raise MeasureError(
+            f"{what}: {np.count_nonzero(inner)} sweep points inside {10 ** x_lo:.9g} .. "
+            f"{10 ** x_hi:.9g} Hz, need {min_per_decade:g} a decade ({math.ceil(need) - 1})"
+        )
+    return inner
+
+
+def shortfall_db(freq, h, lo: float = 2.0, hi: float = 4.0, ref: float = 10.0,
+                 order: int = 5, min_per_decade: float = 20.0) -> float:
+    """Largest shortfall of a low-pass response below the ideal Butterworth of that order at the
+    response's own f-3dB and gain (design review R28), over lo to hi times its f-3dB:
+
+        S = max over lo fc <= f <= hi fc of [20 log10(|H(f)|/|H(ref)|) - (B(f) - B(ref))]
+
+    fc = f3db(freq, h, ref), B = butterworth_db(., fc, order). S > 0 where |H| stands above the
+    ideal (attenuation missing), S < 0 where the response falls faster. |H| in dB is linear in log
+    f between sweep points, so S is taken at the points inside the band and at its two edges.
+    """
+    if not (math.isfinite(lo) and math.isfinite(hi) and 1.0 < lo < hi):
+        raise MeasureError(f"shortfall_db: band {lo!r} to {hi!r} times f-3dB must be above 1 "
+                           "and not empty")
+    if int(order) != order or order < 1:
+        raise MeasureError(f"shortfall_db: order {order!r} must be a positive integer")
+    fc = f3db(freq, h, ref)
+    lf, db = _mag_db(freq, h)
+    d_ref = _db_at(lf, db, ref, "shortfall_db ref")
+    b_ref = float(butterworth_db(ref, fc, order))
+    f_lo, f_hi = lo * fc, hi * fc
+    d_lo = _db_at(lf, db, f_lo, "shortfall_db band")
+    d_hi = _db_at(lf, db, f_hi, "shortfall_db band")
+    inner = _band_points(lf, math.log10(f_lo), math.log10(f_hi), min_per_decade, "shortfall_db")
+    f_in = 10 ** lf[inner]
+    short = np.concatenate((
+        [d_lo - d_ref - (float(butterworth_db(f_lo, fc, order)) - b_ref),
+         d_hi - d_ref - (float(butterworth_db(f_hi, fc, order)) - b_ref)],
+        db[inner] - d_ref - (butterworth_db(f_in, fc, order) - b_ref)))
+    return float(np.max(short))
+
+
+def least_atten_db(freq, h, f_lo: float = 2500.0, f_hi: float = 100e3, ref: float = 10.0,
+                   min_per_decade: float = 10.0) -> float:
+    """Least attenuation over a band of the stopband, relative to the gain at ref:
+
+        A = min over f_lo <= f <= f_hi of 20 log10(|H(ref)|/|H(f)|)
+
+    (design review R28: 2.5 kHz to 100 kHz, where a flat floor or a feedthrough would show).
+    |H| in dB is linear in log f between points: A lies at a point inside the band or at an edge.
+    """
+    if not (f_lo > 0 and math.isfinite(f_lo) and math.isfinite(f_hi) and f_hi > f_lo):
+        raise MeasureError(f"least_atten_db: band [{f_lo!r}, {f_hi!r}] Hz must be positive and "
+                           "not empty")
+    lf, db = _mag_db(freq, h)
+    d_ref = _db_at(lf, db, ref, "least_atten_db ref")
+    d_lo = _db_at(lf, db, f_lo, "least_atten_db band")
+    d_hi = _db_at(lf, db, f_hi, "least_atten_db band")
+    inner = _band_points(lf, math.log10(f_lo), math.log10(f_hi), min_per_decade,
+                         "least_atten_db")
     worst = max(d_lo, d_hi, float(np.max(db[inner])) if np.any(inner) else -math.inf)
     return d_ref - worst
 

@@ -48,6 +48,10 @@ def test_ac_butterworth(tmp_path):
     assert fig["atten_db"] == pytest.approx(10 * math.log10(1 + 1e10), abs=0.01)
     assert fig["peak_db"] == pytest.approx(0.0, abs=1e-9)      # Butterworth: no peaking
     assert fig["alias_db"] == pytest.approx(10 * math.log10(1 + 3.0 ** 10), abs=0.01)  # 750 Hz
+    # the ideal itself: no shortfall from 2 to 4 times f-3dB (its f-3dB found within 0.05 %),
+    # and its least attenuation from 2.5 kHz to 100 kHz is at 2.5 kHz
+    assert fig["shortfall_db"] == pytest.approx(0.0, abs=0.05)
+    assert fig["atten_deep_db"] == pytest.approx(10 * math.log10(1 + 1e10), abs=0.01)
 
 
 def test_thd_tone(tmp_path):

@@ -62,8 +62,9 @@ def jittered(t0: float, t1: float, step: float, seed: int) -> list[float]:
 
 
 def ac_case() -> dict:
-    """ac.py's vectors: source 1 V differential, output H split about 0 V, 1 Hz to 10 kHz."""
-    freq = [10.0 ** (k / 50) for k in range(201)]
+    """ac.py's vectors: source 1 V differential, output H split about 0 V, 1 Hz to 100 kHz (the
+    ac bench's sweep, 50 points a decade)."""
+    freq = [10.0 ** (k / 50) for k in range(251)]
     rows = []
     for f in freq:
         h = butter5(f)
