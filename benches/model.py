@@ -14,7 +14,8 @@ same corner and code, in this same command (benches share no results): f3db_ac_h
 Prints: f3db_hz, f3db_ac_hz, f3db_err_pct (|f3db_hz / f3db_ac_hz - 1| in %), gain_db (10 Hz),
 peak_db, thd_pct (100 mVpp at 10 Hz), a_thd1_mvpp (input amplitude of 1 % THD at 10 Hz),
 vn_uvrms (output noise, 1 to 250 Hz), dr_db = 20 log10(output rms at 1 % THD / vn_rms).
-Writes model_params.json (the fitted parameters) in the run folder, for tools/thd_sweep.py.
+Writes model_params.json (the fitted parameters) in the run folder, for tools/thd_sweep.py and
+tools/size_ladder.py, and habgmc_top.sp, the copy of netlist/habgmc.sp that it simulated.
 Exits non-zero when a simulation, a check or a fit fails.
 """
 import math
@@ -119,10 +120,9 @@ def main():
     tran = tran[0]
     run = Path(env("SIGNOFF_DIR"))
     T, C, f_ac, Y, err = fit.admittance(ac)
-    # the buffer's gain: the pins over d5, excitation 5, over the fit band
+    # the buffer's gain and pole: the pins over d5 (excitation 5, 1 V), over the fit band
     p5 = ac[N]
-    sel = (f_ac >= fit.BAND_HZ[0]) & (f_ac <= fit.BAND_HZ[1])
-    b = float(np.mean(((p5.vec("v(outp)") - p5.vec("v(outn)")).real)[sel]))
+    b, fb = fit.buffer(f_ac, p5.vec("v(outp)") - p5.vec("v(outn)"))
 
     t = tran.vec("time").real
     sweeps = [None] * N
@@ -149,8 +149,10 @@ def main():
     nf = nplots[0].vec("frequency").real
     dens = [p.vec("onoise_spectrum").real ** 2 for p in nplots]
 
-    lad = fit.ladder(n, n0, T, C, b, sweeps, outputs, nf, np.array(dens[:N]), dens[N])
+    lad = fit.ladder(n, n0, T, C, b, sweeps, outputs, nf, np.array(dens[:N]), dens[N], fb)
     (run / "model_params.json").write_text(lad.to_json())
+    # the top level that this run simulated, beside its parameters (tools/size_ladder.py)
+    (run / "habgmc_top.sp").write_text((ROOT / "netlist" / "habgmc.sp").read_text())
 
     # ---- the transistors' ac at the same corner and code ----
     acp, _ = simulate("model", "ac", circuit("ac.sp"),
@@ -183,7 +185,7 @@ def main():
               f"{1e9 * math.sqrt(np.interp(10.0, nf, dens[k])) / c.G:.1f} nV/rtHz at the loop error",
               file=log)
     print("model: note: W = " + np.array2string(lad.W, precision=4).replace("\n", ""), file=log)
-    print(f"model: note: buffer gain {b:.5f}; C (pF) = "
+    print(f"model: note: buffer gain {b:.5f}, pole {fb:.4g} Hz; C (pF) = "
           + np.array2string(1e12 * lad.C, precision=4).replace("\n", ""), file=log)
     for k, v in figures.items():
         if not math.isfinite(v):

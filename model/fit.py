@@ -3,6 +3,7 @@
 topology(): the signed unit counts n_kj of each OTA from the netlist that the run simulates.
 admittance(): the held ladder's ac, one excitation at a time, fitted as Y(f) = T - jwC.
 sweep_curve(): one OTA's swept curve from the slow triangle, its two ramps averaged.
+buffer(): the buffer's gain and pole, the pins over the held node 5.
 ladder(): every parameter of model/ladder.py's equations, with the checks that tie the bench to
 the netlist (a weight where the netlist has no unit, or a unit with no weight, is an error).
 """
@@ -112,6 +113,32 @@ def admittance(plots, band=BAND_HZ):
     return T, C, f, Y, err
 
 
+# Largest misfit of the buffer's b / (1 + j f / f_b) over the band, relative to b.
+BUFFER_FIT_TOL = 0.01
+
+
+def buffer(f, h, band=BAND_HZ) -> tuple[float, float]:
+    """(b, f_b): the buffer's gain and pole from its response h(f) (the pins' differential
+    voltage over the held node 5's) over the band, fitted as b / (1 + j f / f_b): 1/h is
+    (1 + j f / f_b) / b, its real part 1/b and its imaginary part f / (f_b b), least squares.
+    A pole that the band cannot see (no lag) is f_b = inf; a misfit over BUFFER_FIT_TOL is an
+    error."""
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    sel = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(sel) < 5 or not np.all(np.isfinite(h[sel])) or np.any(h[sel] == 0):
+        raise FitError(f"buffer: need at least 5 finite, non-zero points in {band} Hz")
+    fs, y = f[sel], 1.0 / h[sel]
+    b = 1.0 / float(np.mean(y.real))
+    slope = float(np.sum(fs * y.imag * b) / np.sum(fs * fs))      # 1 / f_b
+    fb = 1.0 / slope if slope > 0 else math.inf
+    err = float(np.max(np.abs(b / (1 + 1j * fs / fb) - h[sel]))) / abs(b)
+    if not b > 0 or err > BUFFER_FIT_TOL:
+        raise FitError(f"buffer: b {b:.5g}, f_b {fb:.5g} Hz misfit {100 * err:.2f} % of b "
+                       f"(limit {100 * BUFFER_FIT_TOL:g} %)")
+    return b, fb
+
+
 def forward_source(n: np.ndarray, n0: np.ndarray, k: int) -> int:
     """The excitation that sweeps OTA k's curve: the input or the node with its most units
     (positive first), never its own node. Returns 0 for the input, j + 1 for V_{j+1}."""
@@ -150,9 +177,10 @@ def _sorted(x, y):
     return x[o], y[o]
 
 
-def ladder(n, n0, T, C, b, sweeps, outputs, noise_f=None, noise_i=None, noise_out=None):
+def ladder(n, n0, T, C, b, sweeps, outputs, noise_f=None, noise_i=None, noise_out=None,
+           fb=math.inf):
     """The Ladder of model/ladder.py from the netlist's unit counts (n, n0), the fitted held
-    ac (T, C: (5, 6), column 0 the input), the buffer's gain b, each OTA's swept curve
+    ac (T, C: (5, 6), column 0 the input), the buffer's gain b and pole fb, each OTA's swept curve
     sweeps[k] = (x, i, j): swept voltage, its current at node k, the excitation j; each node's
     own sweep outputs[k] = (V_k, i_k); and the noise densities."""
     T = np.asarray(T, dtype=float)
@@ -198,4 +226,4 @@ def ladder(n, n0, T, C, b, sweeps, outputs, noise_f=None, noise_i=None, noise_ou
     kw = {}
     if noise_f is not None:
         kw = dict(noise_f=noise_f, noise_i=noise_i, noise_out=noise_out)
-    return Ladder(C[:, 1:], C[:, 0], W, w0, g, curves, b, outs=outs, **kw)
+    return Ladder(C[:, 1:], C[:, 0], W, w0, g, curves, b, outs=outs, fb=fb, **kw)

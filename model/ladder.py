@@ -1,7 +1,8 @@
 """The state-space model of habgmc's ladder: five OTA integrators with their fitted unit curves.
 
 State: the differential voltages V_1..V_5 of the ladder nodes; input: the preamplifier's
-differential source voltage u; output: y = b V_5 at the pins (b, the buffer's gain). Node k:
+differential source voltage u; output: y = b V_5 at the pins (b, the buffer's gain, with its
+pole f_b in the linear response). Node k:
 
     sum_j C_kj dV_j/dt + c_k0 du/dt = F_k(e_k) - g_k V_k - D_k(V_k) + i_n,k               (1)
     e_k = sum_j w_kj V_j + w_k0 u                                                           (2)
@@ -24,7 +25,11 @@ Linearised (F_k(e) -> G_k e), with J = diag(G) W - diag(g) and j_0 = diag(G) w_0
 and with the state x = V + C^-1 c_0 u (which takes the input's derivative out):
 
     dx/dt = A x + B u,  y = Cy x + D u,
-    A = C^-1 J,  B = C^-1 (j_0 - J C^-1 c_0),  Cy = b e_5^T,  D = -b (C^-1 c_0)_5.
+    A = C^-1 J,  B = C^-1 (j_0 - J C^-1 c_0),  Cy = b e_5^T,  D = -b (C^-1 c_0)_5,
+
+and the buffer's pole f_b (the followers into the ADC's sampling capacitors) multiplies the
+response at the pins by 1 / (1 + j f / f_b); the time-domain solution, for tones far below f_b,
+takes the buffer as its gain b alone.
 
 Every parameter comes from the block bench of the held ladder (benches/model.sp, through
 benches/model.py); none is typed in. doc/model.md describes the equations and the benches.
@@ -240,6 +245,7 @@ class Ladder:
     noise_i: np.ndarray = field(default_factory=lambda: np.zeros((N, 0)))  # A^2/Hz at each node
     noise_out: np.ndarray = field(default_factory=lambda: np.zeros(0))  # V^2/Hz, buffer and load
     outs: list = None        # D_1 .. D_5 (OutputCurve); None: none (an ideal ladder)
+    fb: float = math.inf     # Hz: the buffer's pole (inf: none)
 
     def __post_init__(self):
         self.C = np.asarray(self.C, dtype=float)
@@ -265,6 +271,9 @@ class Ladder:
             self.outs = [OutputCurve(math.inf) for _ in range(N)]
         if len(self.outs) != N:
             raise FitError(f"ladder: {len(self.outs)} output curves, expected {N}")
+        self.fb = float(self.fb)
+        if not self.fb > 0:
+            raise FitError(f"ladder: the buffer's pole {self.fb!r} Hz is not positive")
         self.G = np.array([c.G for c in self.curves])
         self.Cinv = np.linalg.inv(self.C)
 
@@ -288,12 +297,17 @@ class Ladder:
         D = -self.b * k0[-1]
         return A, B, Cy, D
 
+    def buffer(self, f) -> np.ndarray:
+        """The buffer's pole: 1 / (1 + j f / f_b) (its gain b is in Cy and D)."""
+        return 1.0 / (1.0 + 1j * np.atleast_1d(np.asarray(f, dtype=float)) / self.fb)
+
     def response(self, f) -> np.ndarray:
-        """H(f) = y/u of the linearised model: Cy (jw - A)^-1 B + D."""
+        """H(f) = y/u of the linearised model: (Cy (jw - A)^-1 B + D) / (1 + j f / f_b)."""
         A, B, Cy, D = self.abcd()
         f = np.atleast_1d(np.asarray(f, dtype=float))
         eye = np.eye(N)
-        return np.array([Cy @ np.linalg.solve(2j * math.pi * fk * eye - A, B) + D for fk in f])
+        return self.buffer(f) * np.array([Cy @ np.linalg.solve(2j * math.pi * fk * eye - A, B) + D
+                                          for fk in f])
 
     def transimpedance(self, f) -> np.ndarray:
         """Z (len(f), N): output voltage per unit current injected at node k (V/A)."""
@@ -302,7 +316,7 @@ class Ladder:
         for i, fk in enumerate(f):
             # (jw C - J) V = i_n  ->  V = (jw C - J)^-1 i_n
             Zm = np.linalg.inv(2j * math.pi * fk * self.C - self.J)
-            out[i] = self.b * Zm[-1]
+            out[i] = self.b * Zm[-1] * self.buffer(fk)[0]
         return out
 
     def sweep(self, f_lo=1.0, f_hi=10e3, per_decade=200):
@@ -420,7 +434,8 @@ class Ladder:
              "curves": [{k: v for k, v in asdict(c).items()} for c in self.curves],
              "noise_f": self.noise_f.tolist(), "noise_i": self.noise_i.tolist(),
              "noise_out": self.noise_out.tolist(),
-             "outs": [asdict(d) for d in self.outs]}
+             "outs": [asdict(d) for d in self.outs],
+             "fb": None if math.isinf(self.fb) else self.fb}
         return json.dumps(d, indent=1)
 
     @classmethod
@@ -429,8 +444,10 @@ class Ladder:
             d = json.loads(text)
             curves = [Curve(**c) for c in d["curves"]]
             outs = [OutputCurve(**o) for o in d["outs"]]
+            fb = d.get("fb")   # absent or null: no pole (a file written before it was fitted)
             return cls(d["C"], d["c0"], d["W"], d["w0"], d["g"], curves, d["b"],
-                       d["noise_f"], d["noise_i"], d["noise_out"], outs)
+                       d["noise_f"], d["noise_i"], d["noise_out"], outs,
+                       math.inf if fb is None else fb)
         except (KeyError, TypeError, ValueError) as e:
             raise FitError(f"ladder parameters: {e}") from None
 
