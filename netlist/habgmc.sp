@@ -29,21 +29,63 @@ XCM4 VDD VSS V4P V4N VCM VBP CMO4 cmfb
 XCM5 VDD VSS V5P V5N VCM VBP CMO5 cmfb
 
 * ---- floating integrating capacitors, C_k less the node's own load, two anti-parallel halves ----
-* C1: 2.017 pF node, 0.90 pF of loads -> 1.114 pF: 2 x 0.557 pF, 16.54 um square
-XC1A V1P V1N sky130_fd_pr__cap_mim_m3_1 w=16.54 l=16.54
-XC1B V1N V1P sky130_fd_pr__cap_mim_m3_1 w=16.54 l=16.54
-* C2: 9.142 pF node, 0.90 pF of loads -> 8.239 pF: 2 x 4.120 pF, 45.24 um square
-XC2A V2P V2N sky130_fd_pr__cap_mim_m3_1 w=45.24 l=45.24
-XC2B V2N V2P sky130_fd_pr__cap_mim_m3_1 w=45.24 l=45.24
-* C3: 11.338 pF node, 1.19 pF of loads -> 10.145 pF: 2 x 5.073 pF, 50.21 um square
-XC3A V3P V3N sky130_fd_pr__cap_mim_m3_1 w=50.21 l=50.21
-XC3B V3N V3P sky130_fd_pr__cap_mim_m3_1 w=50.21 l=50.21
-* C4: 9.247 pF node, 1.19 pF of loads -> 8.054 pF: 2 x 4.027 pF, 44.72 um square
-XC4A V4P V4N sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-XC4B V4N V4P sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-* C5: 3.814 pF node, 1.22 pF of loads -> 2.590 pF: 2 x 1.295 pF, 25.29 um square
-XC5A V5P V5N sky130_fd_pr__cap_mim_m3_1 w=25.29 l=25.29
-XC5B V5N V5P sky130_fd_pr__cap_mim_m3_1 w=25.29 l=25.29
+* sized on the model for a Butterworth at 250 Hz (tools/size_ladder.py, doc/model.md):
+* C_k is the node's whole capacitance; its load is every other capacitance that the model
+* measures at the node (unit inputs, cancellation pairs, OTA output, cmfb, buffer, wires)
+* C1: 2.050 pF node, 1.744 pF of loads -> 0.306 pF: 2 x 0.153 pF, 8.60 um square
+XC1A V1P V1N sky130_fd_pr__cap_mim_m3_1 w=8.60 l=8.60
+XC1B V1N V1P sky130_fd_pr__cap_mim_m3_1 w=8.60 l=8.60
+* C2: 7.375 pF node, 1.771 pF of loads -> 5.604 pF: 2 x 2.802 pF, 37.28 um square
+XC2A V2P V2N sky130_fd_pr__cap_mim_m3_1 w=37.28 l=37.28
+XC2B V2N V2P sky130_fd_pr__cap_mim_m3_1 w=37.28 l=37.28
+* C3: 11.972 pF node, 2.029 pF of loads -> 9.943 pF: 2 x 4.972 pF, 49.71 um square
+XC3A V3P V3N sky130_fd_pr__cap_mim_m3_1 w=49.71 l=49.71
+XC3B V3N V3P sky130_fd_pr__cap_mim_m3_1 w=49.71 l=49.71
+* C4: 6.947 pF node, 2.029 pF of loads -> 4.919 pF: 2 x 2.459 pF, 34.92 um square
+XC4A V4P V4N sky130_fd_pr__cap_mim_m3_1 w=34.92 l=34.92
+XC4B V4N V4P sky130_fd_pr__cap_mim_m3_1 w=34.92 l=34.92
+* C5: 2.336 pF node, 1.936 pF of loads -> 0.400 pF: 2 x 0.200 pF, 9.85 um square
+XC5A V5P V5N sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XC5B V5N V5P sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* ---- bridge cancellation (design review R28): each OTA's summing gate and well join the
+*      nets its units read; the same capacitance the other way round takes the bridge back
+*      in the differential mode; each side two anti-parallel halves ----
+* SP/SN-V1 through OTA1: bridge 0.262 pF (P to N) -> SP-V1P and SN-V1N, 0.524 pF each: 2 x 0.262 pF, 11.30 um square
+XKS1PA SP V1P sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30
+XKS1PB V1P SP sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30
+XKS1NA SN V1N sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30
+XKS1NB V1N SN sky130_fd_pr__cap_mim_m3_1 w=11.30 l=11.30
+* SP/SN-V2 through OTA1: bridge 0.246 pF (P to N) -> SP-V2P and SN-V2N, 0.492 pF each: 2 x 0.246 pF, 10.94 um square
+XKS2PA SP V2P sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+XKS2PB V2P SP sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+XKS2NA SN V2N sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+XKS2NB V2N SN sky130_fd_pr__cap_mim_m3_1 w=10.94 l=10.94
+* V1-V2 through OTA1: bridge 0.123 pF (P to P) -> V1P-V2N and V1N-V2P, 0.246 pF each: 2 x 0.123 pF, 7.69 um square
+XK12PA V1P V2N sky130_fd_pr__cap_mim_m3_1 w=7.69 l=7.69
+XK12PB V2N V1P sky130_fd_pr__cap_mim_m3_1 w=7.69 l=7.69
+XK12NA V1N V2P sky130_fd_pr__cap_mim_m3_1 w=7.69 l=7.69
+XK12NB V2P V1N sky130_fd_pr__cap_mim_m3_1 w=7.69 l=7.69
+* V1-V3 through OTA2: bridge 0.491 pF (P to N) -> V1P-V3P and V1N-V3N, 0.983 pF each: 2 x 0.491 pF, 15.53 um square
+XK13PA V1P V3P sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK13PB V3P V1P sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK13NA V1N V3N sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK13NB V3N V1N sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+* V2-V4 through OTA3: bridge 0.491 pF (P to N) -> V2P-V4P and V2N-V4N, 0.983 pF each: 2 x 0.491 pF, 15.53 um square
+XK24PA V2P V4P sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK24PB V4P V2P sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK24NA V2N V4N sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK24NB V4N V2N sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+* V3-V5 through OTA4: bridge 0.491 pF (P to N) -> V3P-V5P and V3N-V5N, 0.983 pF each: 2 x 0.491 pF, 15.53 um square
+XK35PA V3P V5P sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK35PB V5P V3P sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK35NA V3N V5N sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK35NB V5N V3N sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+* V4-V5 through OTA5: bridge 0.491 pF (P to N) -> V4P-V5P and V4N-V5N, 0.983 pF each: 2 x 0.491 pF, 15.53 um square
+XK45PA V4P V5P sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK45PB V5P V4P sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK45NA V4N V5N sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
+XK45NB V5N V4N sky130_fd_pr__cap_mim_m3_1 w=15.53 l=15.53
 
 * ---- output buffer to the ADC ----
 XBUF VDDF VSS V5P V5N OUTP OUTN VBN sf_buffer
