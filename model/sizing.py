@@ -212,7 +212,7 @@ class Sizing:
 F_FIT = (10.0, 3.0)
 # Largest departure of the fitted |H| from the Butterworth at fc, 10 Hz to 0.8 fc, that the
 # search along the valley (see size()) may spend, dB.
-PASS_TOL_DB = 0.02
+PASS_TOL_DB = 0.03
 # Ranges of C_1 and C_5 over their prototype values (g_k G_k / wc, 2 g_k G_k / wc) that the
 # search covers.
 C1_RANGE = (0.7, 2.0)

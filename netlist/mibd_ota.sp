@@ -3,22 +3,22 @@
 .subckt mibd_ota VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS
 
 * ---- input units, cap_mim_m3_1, top plate on the summing node ----
-XCG1P GP I1P sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4  $ C_G 0.55 pF: junction noise reaches the input as i_n/(w C_G) (R21), gate corner 1/C_SigmaG (R6)
-XCG2P GP I2P sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-XCG3P GP I3P sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-XCG4P GP I4P sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-XCG1N GN I1N sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-XCG2N GN I2N sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-XCG3N GN I3N sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-XCG4N GN I4N sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-XCB1P WP I1P sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ C_B 0.46 pF: as C_G for the wells; bridges cancelled in the top level (R28), nodes 1 and 5 bound the units
-XCB2P WP I2P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCB3P WP I3P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCB4P WP I4P sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCB1N WN I1N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCB2N WN I2N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCB3N WN I3N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCB4N WN I4N sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCG1P GP I1P sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7  $ C_G 0.57 pF: junction noise reaches the input as i_n/(w C_G) (R21), gate corner 1/C_SigmaG (R6)
+XCG2P GP I2P sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+XCG3P GP I3P sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+XCG4P GP I4P sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+XCG1N GN I1N sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+XCG2N GN I2N sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+XCG3N GN I3N sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+XCG4N GN I4N sky130_fd_pr__cap_mim_m3_1 w=16.7 l=16.7
+XCB1P WP I1P sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2  $ C_B 0.47 pF: as C_G for the wells; bridges cancelled in the top level (R28), nodes 1 and 5 bound the units
+XCB2P WP I2P sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+XCB3P WP I3P sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+XCB4P WP I4P sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+XCB1N WN I1N sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+XCB2N WN I2N sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+XCB3N WN I3N sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
+XCB4N WN I4N sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
 
 * ---- input pair: pfet_01v8, drawn ABBA (halves 1A 2A 2B 1B), each half alone in its n-well ----
 * junctions: 0.29 um diffusion, full perimeters (permod = 1): drains 2, sources 3 strips of 1.25 um
