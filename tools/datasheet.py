@@ -455,6 +455,14 @@ def git_commit() -> str:
 
 # ---------------------------------------------------------------- writing
 
+def plot_ideal(ax, f, g: float, f3: float, label: bool = True) -> None:
+    """The ideal fifth-order Butterworth at the run's own f-3dB and 10 Hz gain, beside the
+    measured curve (design review R28: the stopband against the ideal)."""
+    ideal = g + m.butterworth_db(f, f3) - float(m.butterworth_db(F_REF, f3))
+    ax.semilogx(f, ideal, color="0.35", ls=(0, (4, 3)), lw=1.0, zorder=1,
+                label=f"ideal 5th-order Butterworth, {f3:.1f} Hz" if label else None)
+
+
 def plot_response(f, db, ac: Run, code: int, out: Path) -> None:
     import matplotlib
     matplotlib.use("Agg")
@@ -465,6 +473,7 @@ def plot_response(f, db, ac: Run, code: int, out: Path) -> None:
     keep = (f >= F_LO * (1 - 1e-9)) & (f <= F_HI * (1 + 1e-9))
     fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
     ax.semilogx(f[keep], db[keep], color="C0", lw=1.6, label="|H|")
+    plot_ideal(ax, f[keep], g, f3)
     try:
         at_edge = m.gain_db_at(f, 10 ** (db / 20), F_EDGE)
     except m.MeasureError as e:
@@ -482,6 +491,7 @@ def plot_response(f, db, ac: Run, code: int, out: Path) -> None:
     band = (f >= F_REF * (1 - 1e-9)) & (f <= 2 * F_EDGE)
     ins = ax.inset_axes([0.08, 0.38, 0.42, 0.4])
     ins.semilogx(f[band], db[band], color="C0", lw=1.4)
+    plot_ideal(ins, f[band], g, f3, label=False)
     ins.plot([f3], [g - m.HALF_POWER_DB], "D", mfc="none", mec="C1", mew=1.4, ms=7)
     ins.plot([F_EDGE], [at_edge], "o", color="C2", ms=4, zorder=5)
     ins.axhline(g - m.HALF_POWER_DB, color="C1", ls=":", lw=0.9)
