@@ -51,37 +51,37 @@ XC5B V5N V5P sky130_fd_pr__cap_mim_m3_1 w=8.71 l=8.71
 * ---- bridge cancellation (design review R28): each OTA's summing gate and well join the
 *      nets its units read; the same capacitance the other way round takes the bridge back
 *      in the differential mode; each side two anti-parallel halves ----
-* SP/SN-V1 through OTA1: bridge 0.271 pF (P to N) -> SP-V1P and SN-V1N, 0.542 pF each: 2 x 0.271 pF, 11.49 um square
+* SP/SN-V1 through OTA1: bridge 0.542 pF a side (P to N) -> SP-V1P and SN-V1N, 0.542 pF each: 2 x 0.271 pF, 11.49 um square
 XKS1PA SP V1P sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
 XKS1PB V1P SP sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
 XKS1NA SN V1N sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
 XKS1NB V1N SN sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
-* SP/SN-V2 through OTA1: bridge 0.254 pF (P to N) -> SP-V2P and SN-V2N, 0.508 pF each: 2 x 0.254 pF, 11.12 um square
+* SP/SN-V2 through OTA1: bridge 0.508 pF a side (P to N) -> SP-V2P and SN-V2N, 0.508 pF each: 2 x 0.254 pF, 11.12 um square
 XKS2PA SP V2P sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
 XKS2PB V2P SP sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
 XKS2NA SN V2N sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
 XKS2NB V2N SN sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
-* V1-V2 through OTA1: bridge 0.127 pF (P to P) -> V1P-V2N and V1N-V2P, 0.254 pF each: 2 x 0.127 pF, 7.82 um square
+* V1-V2 through OTA1: bridge 0.254 pF a side (P to P) -> V1P-V2N and V1N-V2P, 0.254 pF each: 2 x 0.127 pF, 7.82 um square
 XK12PA V1P V2N sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
 XK12PB V2N V1P sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
 XK12NA V1N V2P sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
 XK12NB V2P V1N sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
-* V1-V3 through OTA2: bridge 0.508 pF (P to N) -> V1P-V3P and V1N-V3N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
+* V1-V3 through OTA2: bridge 1.015 pF a side (P to N) -> V1P-V3P and V1N-V3N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
 XK13PA V1P V3P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK13PB V3P V1P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK13NA V1N V3N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK13NB V3N V1N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-* V2-V4 through OTA3: bridge 0.508 pF (P to N) -> V2P-V4P and V2N-V4N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
+* V2-V4 through OTA3: bridge 1.015 pF a side (P to N) -> V2P-V4P and V2N-V4N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
 XK24PA V2P V4P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK24PB V4P V2P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK24NA V2N V4N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK24NB V4N V2N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-* V3-V5 through OTA4: bridge 0.508 pF (P to N) -> V3P-V5P and V3N-V5N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
+* V3-V5 through OTA4: bridge 1.015 pF a side (P to N) -> V3P-V5P and V3N-V5N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
 XK35PA V3P V5P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK35PB V5P V3P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK35NA V3N V5N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK35NB V5N V3N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-* V4-V5 through OTA5: bridge 0.508 pF (P to N) -> V4P-V5P and V4N-V5N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
+* V4-V5 through OTA5: bridge 1.015 pF a side (P to N) -> V4P-V5P and V4N-V5N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
 XK45PA V4P V5P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK45PB V5P V4P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XK45NA V4N V5N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78

@@ -94,8 +94,9 @@ def block(s: sizing.Sizing, law: sizing.MimLaw, n, n0, fc: float):
         # the bridge joins the nets that the pair does not: P of one node to N of the other
         # (a direct pair takes it back), or P to P (a cross-coupled pair)
         joins = "P to N" if kind == "direct" else "P to P"
+        # a bridge of B in the differential matrix is 2 |B| a side, as its pair
         lines.append(f"* {NODE[j]}-{NODE[k]} through {readers(n, n0, j, k)}: bridge "
-                     f"{_pf(abs(s.bridges[(j, k)]))} ({joins}) -> {a1.upper()}-{b1.upper()} and "
+                     f"{_pf(c)} a side ({joins}) -> {a1.upper()}-{b1.upper()} and "
                      f"{a2.upper()}-{b2.upper()}, {_pf(c)} each: 2 x {_pf(half)}, {w:.2f} um square")
         for side, (a, b) in zip("PN", ((a1, b1), (a2, b2))):
             lines.append(f"XK{tag}{side}A {a.upper()} {b.upper()} {sizing.MIM} w={w:.2f} l={w:.2f}")
