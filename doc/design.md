@@ -27,14 +27,32 @@ A negative unit swaps P and N at the OTA's input. Two Vin units on OTA1 give the
 transconductance, about 3.9 nS at tt and code 8, so C_k = g_k G / wc on node 1 and 2 g_k G / wc
 on nodes 2 to 5, wc = 2 pi 250 Hz (design review R1).
 
+Each OTA's summing gate and well join the nets that its units read, a capacitive division that
+bridges them (R3, R16, R28): V1 to V3 through OTA2, V2 to V4 through OTA3, V3 to V5 through OTA4,
+V4 to V5 through OTA5, and SP/SN, V1 and V2 through OTA1. A bridge skips integrators: with the
+bridges the stopband fell at 20 dB a decade above 2 kHz, 36.6 dB of least attenuation from
+750 Hz where a Butterworth gives 47.7 (whole sign-off at 1e0fc67). A summing node joins P of one
+net to N of the other, so the same capacitance P to P and N to N takes the bridge back in the
+differential mode; in the common mode the two add, and the cmfb loops hold that (their margin
+rose, 93.6 degrees at ff_hot against 76.9, the crossover lower at 786 Hz: stb, ff_hot, schematic
+core, commit b5565fd). OTA1's feedback units are both negative, so its V1-V2 bridge joins V1N to
+V2N and its pair is cross-coupled. Each pair (XK.. in netlist/habgmc.sp) is two anti-parallel
+halves a side, 1.02 pF a side for the bridges through OTAs 2 to 5, 0.25 to 0.54 pF for OTA1's.
+
 Each floating cap_mim_m3_1 is the node's capacitance less what the node already carries (R2):
-about 0.29 pF of differential load for each unit input that it drives (C_G and C_B against
-summing nodes that move by about a quarter of the input), 0.01 pF of cmfb gates and wire, and
-0.02 pF of the buffer on node 5. Each capacitor is two anti-parallel halves (top plate on P, then
-on N) so that both sides carry the same parasitics. The capacitors were scaled three times
-against the whole filter's f-3dB (doc/notes.md): the first cut gave 284 Hz at code 8; the
-extracted core then gave 234.5 Hz; the larger unit inputs of the noise repair and the extracted
-core put it at 249.7 Hz at tt, code 8 (ac bench, whole sign-off at 1e0fc67).
+the unit inputs that it drives, the cancellation pairs at the node, the OTA's output, the cmfb's
+gates, wire and on node 5 the buffer, 1.8 to 2.1 pF a node as the model measures it. Each
+capacitor is two anti-parallel halves (top plate on P, then on N) so that both sides carry the
+same parasitics. Pairs and node capacitors are sized on the model (doc/model.md, "Sizing the
+ladder"; tools/size_ladder.py prints them from a model run at tt and rewrites both sections).
+The ladder is symmetric, and its |H| does not move to first order when C_1 grows and C_5 falls
+(C_2, C_4 fitted): the tool takes C_1 and C_5 along that valley where the smaller of their MIMs
+is largest, within 0.03 dB of the Butterworth to 0.8 f-3dB. At tt, code 8, schematic core
+(model bench, commit b5565fd): nodes 2.10, 7.43, 12.07, 6.77, 2.31 pF against the prototype's
+1.52, 7.98, 9.86, 7.98, 3.05 pF, leaving 0.305 pF of MIM on node 1 and 0.314 pF on node 5. The
+ac bench then gives f-3dB 250.1 Hz, 100.8 dB at 2.5 kHz, alias_db 47.8 and 0.007 dB under the
+Butterworth from 2 to 4 f-3dB (tt, schematic core, b5565fd). Before this the capacitors were
+scaled three times against the whole filter's f-3dB (doc/notes.md).
 
 habgmc_core brings the cmfb outputs (CMO1-5) and the OTAs' common-mode inputs (CMI1-5) out as
 separate ports, so that the stability bench can break each common-mode loop in place, and the
@@ -52,11 +70,17 @@ floating wells' diodes to the substrate and the schematic's wire loads are place
 wells), S (pair source), D1 D2 (pair drains), RB1P..RB4N (bulk chain middles) and RG1P..RG2N
 (gate chain middles).
 
-- Input units: C_G 13.4 um square (0.37 pF), C_B 12.2 um square (0.31 pF). A pseudo-resistor's
+- Input units: C_G 16.7 um square (0.568 pF), C_B 15.2 um square (0.471 pF). A pseudo-resistor's
   junction noise reaches a unit's input as i_n / (w C_B) at a well and i_n / (w C_G) at a gate,
-  so the units were grown from 0.30 / 0.15 pF to hold the noise row at ff_hot (R12, R21; three
-  attempts in doc/attempts/pr_noise_*.md); larger units cost attenuation through the
-  summing-node bridge (R3).
+  and each network's corner is its junctions' conductance over the node's capacitance, about
+  4 C_G or 4 C_B (R6, R12, R21). With the bridges cancelled, attenuation no longer bounds the
+  units (R3); node 1's load does, and node 5's: each unit input and each cancellation pair loads
+  its nodes, and the MIM of nodes 1 and 5 is what is left (0.305 and 0.314 pF of 2.10 and
+  2.31 pF). The units are 1.55 times those of 1e0fc67 (13.4 and 12.2 um): at 1.5 times the
+  pseudo-resistors' noise at ff_hot was 60.6 uVrms against its row's 60 (doc/notes.md). At
+  ff_hot, schematic core, b5565fd: noise 118.9 uVrms (of it vn_pr 58.9), f_gate 0.0965 Hz,
+  f_bulk 1.49 Hz (noise and qfg benches). The core is still drawn with the old units (layout
+  /mibd_ota.tcl): until it is redrawn the benches run on the schematic view.
 - Input pair: pfet_01v8, drawn ABBA (halves 1A 2A 2B 1B), each half alone in its n-well. A half
   is W/L 5/2 as four 1.25 um fingers: 20 um2 per device for flicker noise, the finger width inside
   the 1 to 3 um model bin (R19), and both drains inside the fingers, which leaves the least p+

@@ -31,16 +31,24 @@ with the ADC's sampling capacitors in track. For node k:
   is the current it saturates at.
 - C is the capacitance of the held nodes (5 x 5): its diagonal is each node's whole differential
   capacitance (the floating MIM capacitors of netlist/habgmc.sp, the unit inputs that load the
-  node, the OTA's output, the cmfb, the buffer on node 5, wiring); the rest are the bridges from
-  one node to another through the OTAs' summing gates and wells (V1 to V3 through OTA2, for
-  instance), and c_0 the bridges from the input. The bridges are 0.09 to 0.42 pF against node
-  capacitances of 1.7 to 10.9 pF, and node 1's is a fifth of its own: with the diagonal alone the
-  model at tt gives 218.0 Hz against 249.6 Hz with the whole matrix (the transistors: 249.7).
+  node, the cancellation pairs, the OTA's output, the cmfb, the buffer on node 5, wiring); off
+  the diagonal, C_kj = tau_k T_kj + B_kj: tau_k T_kj is OTA k's excess phase on its unit from
+  node j (about 12 us at tt: its internal poles), B_kj the bridge from node j to node k through
+  the summing gate and well of an OTA that reads both (V1 to V3 through OTA2, for instance); c_0
+  holds the bridges from the input. Before the bridges were cancelled (design review R28) they
+  were 0.08 to 0.32 pF against node capacitances of 1.7 to 10.9 pF, and they set a stopband
+  that fell at 20 dB a decade above 2 kHz. Each is now taken back by a capacitor pair in the top
+  level (below, "Sizing the ladder"): what the model bench finds between the nodes at tt is the
+  excess phase and under 0.0001 pF of bridge.
 - g_k is the output conductance of node k with all its loads; D_k the knee of its output
   characteristic at large swings: sgn(V) I_k [ln(1 + e^((|V| - V_k)/V_s)) - ln(1 + e^(-V_k/V_s))],
   exponential below V_k (a side nearing its rail: the output sources leave saturation) and
   straight above.
 - i_n,k is node k's noise current.
+- b and f_b: the buffer's gain and pole (the followers into the ADC's sampling capacitors in
+  track), fitted from the pins' voltage over the held node 5 as b / (1 + j f / f_b) (11.6 kHz at
+  tt); the linear response and the noise at the pins carry the pole, the time-domain solution
+  (tones of 10 to 100 Hz) the gain alone.
 
 Linearised (F_k(e) = G_k e, D_k = 0), with J = diag(G) W - diag(g) and j_0 = diag(G) w_0:
 
@@ -54,6 +62,48 @@ and in the state x = V + C^-1 c_0 u, which takes the input's derivative out:
 With exact weights, no bridges, g = 0 and C_1 = g_1 G/wc, C_k = 2 g_k G/wc (k = 2..5, g the
 Butterworth values 0.618, 1.618, 2, 1.618, 0.618), this is the fifth-order Butterworth response
 (tests/test_model.py checks it against the analytic magnitude to 1e-4 dB).
+
+## Sizing the ladder on the model (model/sizing.py, tools/size_ladder.py)
+
+The held ladder's capacitance is linear in every capacitor between its held nets, and such a
+capacitor changes nothing else that the bench measures. So one model run gives exactly the
+matrix of any other set of top-level capacitors: the tool takes the stamps of the MIMs that the
+run simulated (its copy of netlist/habgmc.sp, the kit's MIM law from the run's header) out of C
+and c_0, and puts the new ones in. A capacitance c between net (k, s) and net (j, t) (s, t = +1
+on P, -1 on N; node 0 the input) adds c/4 to C_kk and C_jj and -s t c/4 to C_kj and C_jk.
+
+1. Bridges: tau_k and B_kj by least squares over every entry off the diagonal, a bridge on every
+   pair of nets that one OTA's units read (from the netlist's topology): SP/SN-V1, SP/SN-V2 and
+   V1-V2 through OTA1, V1-V3 (OTA2), V2-V4 (OTA3), V3-V5 (OTA4), V4-V5 (OTA5). A summing node
+   joins P of one net to N of the other, B > 0, taken back by a P-to-P and N-to-N pair of 2 B a
+   side; OTA1's V1-V2 bridge joins V1N to V2N (both its feedback units are negative), B < 0, and
+   its pair is cross-coupled. Each pair adds B to both nodes' diagonals.
+2. Node capacitors: the doubly terminated ladder is symmetric (g_1 = g_5, g_2 = g_4, equal
+   terminations), and a reciprocal symmetric two-port's |H| does not change to first order when
+   its elements change antisymmetrically (reversing the network maps the change onto its
+   negative and leaves |H| as it was). The Jacobian of the prototype's |H| with respect to its
+   five capacitors has two singular values near 0: C_1 can move along a valley, C_5 against it,
+   while |H| stays within hundredths of a dB of the Butterworth (C_1 from 0.85 to 1.6 times
+   g_1 G/wc kept the passband within 0.04 dB: a scratch scan on the model bench's run at tt,
+   schematic core, c0626c5, bridges cancelled). A plain
+   least-squares fit of the five therefore lands anywhere along it (doc/notes.md). The tool
+   chooses C_1 and C_5 and fits C_2, C_3, C_4 to the Butterworth at 250 Hz from 10 Hz to 750 Hz:
+   for each C_1 the C_5 that fits best, and of those the C_1 whose least node MIM is largest
+   with the passband within 0.03 dB of the Butterworth to 0.8 f-3dB (PASS_TOL_DB). Nodes 1 and 5
+   are the small ones; the unit inputs and the pairs load both.
+3. Sizes: each node's MIM is two anti-parallel halves, each pair two anti-parallel halves a
+   side, squares on a 0.01 um grid; the tool prints the model's figures with the drawn sizes,
+   and `--write` rewrites both capacitor sections of netlist/habgmc.sp and the planted fault
+   tests/faults/bridge_cancel_cross.patch (its lines carry the pair's sizes). A second model run
+   after `--write` is the check: its bridges are what the pairs leave, and the tool then moves
+   no size by more than 0.01 um.
+
+The bridges follow the unit inputs: the model bench at tt (schematic core) with the units of
+b5565fd and the pairs of 4e8db77, sized for units 3 % smaller (3 % of each bridge left), gave
+1.83 dB of shortfall from 2 to 4 f-3dB and 90.4 dB at 2.5 kHz, against 0.03 dB and 99.5 dB with
+the pairs re-sized (the model's figures). Whenever the units,
+the core's drawing (its extracted summing-node capacitance) or the buffer change, run the model
+bench at tt and `tools/size_ladder.py RUN --write`, then the model bench again.
 
 ## The block bench: the held ladder
 
@@ -153,6 +203,11 @@ commits):
 | tt | 249.61 | 249.67 | 0.025 % | -0.081 | 0.00099 | 2231 | 101.9 | 77.7 |
 | ss_cold | 208.22 | 208.43 | 0.10 % | -0.085 | 0.0017 | 1446 | 101.3 | 74.0 |
 | ff_hot | 304.43 | 303.93 | 0.16 % | -0.108 | 0.00049 | 3142 | 111.9 | 79.8 |
+
+With the bridges cancelled and the ladder re-sized (commit b5565fd, schematic core, code 8, tt):
+f3db_hz 249.99 against 250.07 (0.032 %), gain_db -0.069, thd_pct 0.00072, a_thd1_mvpp 2262,
+vn_uvrms 98.4, dr_db 78.1; the buffer's pole 11.6 kHz, its gain 0.9932. The other corners were
+not run on the model at that commit.
 
 Checks against the transistors' THD (scratch copies of the thd bench at tt, extracted core):
 0.181 % at 1.4 Vpp and 0.699 % at 2.2 Vpp, 10 Hz (model 0.227 and 0.894 %); 0.756 % at 100 mVpp,

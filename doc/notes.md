@@ -235,7 +235,8 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   through OTA4's (around L4): two flat capacitive divisions in series that skip four
   integrators and leave OTA1's alone, hence about 20 dB a decade. Either bridge alone leaves
   about 79 dB. The gate capacitors carry more of it than the wells (C_G is twice C_B).
-- Fix: open. alias_db is printed by the ac bench and has no row.
+- Fix: open here; since b5565fd each bridge is cancelled by a capacitor pair (below, "habgmc: the
+  summing-node bridges cancelled (R28)").
 
 ## habgmc: output offset after fast settle with mismatch, up to 17 mV at tt
 - Seen: offset bench (benches/offset.sp), tt, schematic core (-D view=schematic), 20 fixed-seed
@@ -610,3 +611,58 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix: none adopted; records in doc/attempts/bulk_corner_hot_*.md and gate_corner_hot_*.md. The
   rows need less leakage into each well and out of each gate, or units 1.5x (gate) to 5.6x
   (bulk) larger, which the attenuation row does not leave room for (R3).
+
+## habgmc: the summing-node bridges cancelled (R28, R16, R3)
+- Seen (design review R28): the stopband was not a fifth order: alias_db 36.6 dB at tt against
+  47.7 for a Butterworth at the same f-3dB, 20 dB a decade above 2 kHz. The new ac figures at
+  c0626c5 (ac, tt, schematic core, the deck to 100 kHz): shortfall_db 17.36 dB under the
+  Butterworth from 2 to 4 f-3dB, atten_deep_db 56.88 dB (at 2.5 kHz), f-3dB 254.5 Hz.
+- Cause: the bridges of the R16 entry above. The model bench at tt (schematic core, c0626c5)
+  holds them in its fitted matrix: 0.324 pF V1-V3, V2-V4, V3-V5 and V4-V5 (a side, 0.649 pF),
+  0.173 and 0.162 pF from the input to V1 and V2, -0.081 pF V1-V2 (OTA1 joins V1N to V2N), once
+  each OTA's excess phase (12 us, C_kj = tau_k T_kj + B_kj) is taken out.
+- Fix: a capacitor pair against each bridge, sized from the model (tools/size_ladder.py,
+  doc/model.md), the unit inputs 1.55 times, the ladder re-sized: commits 4e8db77 and b5565fd.
+  At b5565fd, schematic core, code 8: ac at tt f-3dB 250.1 Hz, atten_db 100.8, alias_db 47.8,
+  shortfall_db -0.007, atten_deep_db 100.8; ss_cold 207.2 Hz, 107.8, 55.8, 0.075, 107.8; ff_hot
+  306.6 Hz, 92.7, 38.8, 0.069, 92.7 (alias_db against 47.7 for a Butterworth at 250 Hz: it is
+  measured from 750 Hz whatever the untrimmed f-3dB). The model bench at tt then finds under
+  0.0001 pF between the nodes besides the excess phase.
+- Failed on the way: the five node capacitors fitted by least squares to the Butterworth at
+  250 Hz (10 Hz to 750 Hz) landed far from the prototype (C_1 0.79, C_3 1.19, C_5 1.27 times
+  g_k G/wc) with 0.009 dB of residual, and elsewhere from another start. Cause: the ladder is
+  symmetric, and a reciprocal symmetric two-port's |H| does not change to first order when its
+  elements change antisymmetrically; the ideal ladder's Jacobian (model/ladder.py ideal(), G
+  3.9 nS; |H| in dB from 10 to 750 Hz against the five capacitors) has singular values 113,
+  25.8, 5.9 and two of 2e-8. Along that valley C_1 went
+  from 0.85 to 1.6 times its prototype with the passband within 0.04 dB (a scratch scan on the
+  model run at c0626c5). Fix: the tool chooses C_1 and C_5 along the valley (C_2 to C_4 fitted)
+  where the smaller of nodes 1's and 5's MIM is largest, within 0.03 dB of the Butterworth to
+  0.8 f-3dB; at b5565fd that gives C_1 1.38 times its prototype (2.10 against 1.52 pF).
+- Node 1's budget (R3): with every bridge cancelled, node 1 carries one OTA1 unit, two OTA2
+  units and three pairs (V1-V3, V1-V2, SP-V1): 1.15 pF of loads at the units of c0626c5 (model,
+  tt), against 1.51 pF for the prototype's C_1, which left 0.36 pF of MIM and no room for larger
+  units. Along the valley (0.02 dB of passband spent) the same units left 0.88 and 1.06 pF on nodes 1
+  and 5. Units 1.5 times (C_G 16.4, C_B 15 um squares, commit 4e8db77): 0.306 and 0.400 pF
+  (model, tt); the sum of the two falls by about 0.24 pF for each tenth of growth.
+- Failed: with the units 1.5 times, pr_noise at ff_hot was 60.6 uVrms against its row's 60 and
+  f_gate 0.0999 Hz against 0.1 (noise and qfg, ff_hot, schematic core, 4e8db77). Cause: the
+  junction noise falls as 1/C_B and 1/C_G (82.9 uVrms at 1e0fc67 on the extracted core,
+  60.6 at 1.5 times on the schematic). Fix: 1.55 times
+  (C_G 16.7, C_B 15.2 um squares, b5565fd): vn_pr 58.9 uVrms, noise 118.9, f_gate 0.0965 Hz,
+  f_bulk 1.49 Hz (its row, 0.4 Hz, stays missed); nodes 1 and 5 keep 0.305 and 0.314 pF of MIM.
+- Seen: the pairs must follow the units. The model bench with the units of b5565fd and the pairs
+  and ladder of 4e8db77 (3 % of each bridge left) gave shortfall_db 1.83 and 90.4 dB at 2.5 kHz
+  (model, tt), against 0.03 and 99.5 once re-sized. The extracted core changes the summing
+  nodes' capacitance and so the bridges: rerun the model bench and the tool on the redrawn core.
+- Seen: once, `signoff sim ... ac` started while the model bench ran in another shell printed the
+  previous ac run's figures (its run folder kept the old time stamps); the same command rerun
+  alone ran the deck. Two benches at once ran right afterwards (noise and qfg); not reproduced,
+  cause not found. Check a run folder's time stamps when two simulations share a worktree.
+- Planted fault bridge_cancel_cross (tests/faults/bridge_cancel_cross.patch, the V1-V3 pair
+  cross-coupled, the bridge doubled; a scratch copy of b5565fd, schematic core): ac shortfall_db
+  14.15 (tt), 14.28 (ss_cold), 14.14 dB (ff_hot), stopband_shape missed at each; atten_db 70.2,
+  74.8, 64.9.
+- The post-script case tests/cases/post/ac_butter5.rawcase ran to 10 kHz: with the new figure
+  to 100 kHz the ac post failed it ("100000 Hz is outside the sweep"), as it must; the case now
+  runs to 100 kHz.
