@@ -663,6 +663,16 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   cross-coupled, the bridge doubled; a scratch copy of b5565fd, schematic core): ac shortfall_db
   14.15 (tt), 14.28 (ss_cold), 14.14 dB (ff_hot), stopband_shape missed at each; atten_db 70.2,
   74.8, 64.9.
+- Seen: with mismatch the deep stopband has a floor. ac_mc, 20 fixed-seed samples, schematic
+  core, b5565fd: atten_deep_db 84.4 to 109.3 dB at tt, 85.1 to 113.2 at ss_cold, 83.5 to 99.6
+  at ff_hot (row atten_deep, at least 80: met, worst sample 4 at each corner), against 100.8,
+  107.8 and 92.7 with no mismatch; shortfall_db -0.82 to 1.11 dB at tt. Sample 4 at tt: -84.5 dB
+  at 2.5 kHz, -85.1 at 5 kHz, -93.3 at 10 kHz, -129 at 100 kHz (nominal -101, -134, -174, -222).
+  Its output common mode over the differential input is -29 dB at 100 Hz and -42.6 dB at
+  2.5 kHz (nominal -124 dB): the differential floor lies about 42 dB under the common mode, a
+  conversion through mismatch, and the pairs, which take the bridges back in the differential
+  mode, double them in the common mode. Not compared with c0626c5 and not mended: the row holds
+  with 3.5 to 5 dB to spare.
 - The post-script case tests/cases/post/ac_butter5.rawcase ran to 10 kHz: with the new figure
   to 100 kHz the ac post failed it ("100000 Hz is outside the sweep"), as it must; the case now
   runs to 100 kHz.
