@@ -8,8 +8,8 @@
 # capacitor arrays' summing buses.
 
 # ---------------------------------------------------------------- device sizes (netlist/mibd_ota.sp)
-set CG_W   13.4   ;# C_G unit, cap_mim_m3_1 13.4 x 13.4 um (~0.38 pF)
-set CB_W   12.2   ;# C_B unit, 12.2 x 12.2 um (~0.31 pF)
+set CG_W   16.4   ;# C_G unit, cap_mim_m3_1 16.4 x 16.4 um (~0.55 pF)
+set CB_W   15.0   ;# C_B unit, 15 x 15 um (~0.46 pF)
 set PAIR_W 1.25   ;# pair half: four fingers of 1.25 um (w=5 nf=4), l 2
 set PAIR_L 2.0
 set PAIR_NF 4
@@ -28,11 +28,11 @@ set PB_W 2.0 ; set PB_L 5.0    ;# output source, upper pfet
 # Generator geometry of a W x W unit, from its origin: m3 plate W + 1.86 wide (x +-(W/2 + 0.93)),
 # W + 0.4 high; capm centred 0.73 um left of the origin; the bottom-plate contact an m4 strip at
 # W/2 + 0.43 .. W/2 + 0.91.
-set COL_PITCH 16.9   ;# capacitor columns: 15.26 um C_G plate and 1.64 um gap
-set COL0      12.2   ;# centre of the inner dummy column: its C_G plate 4.57 um from the centre line
+set COL_PITCH [expr {$CG_W + 1.86 + 1.64}]   ;# capacitor columns: the C_G unit's m3 plate (W + 1.86) and a 1.64 um gap
+set COL0      [expr {4.57 + $CG_W / 2.0 + 0.93}]   ;# centre of the inner dummy column: its C_G plate 4.57 um from the centre line
 set CAPM_DX  -0.73   ;# generator: capm centred 0.73 um left of the unit's origin
-set Y_CG      41.0   ;# C_G row centre: its plate 2 um above the C_B row's
-set Y_CB      25.8   ;# C_B row centre: its plate's lower edge at 19.5, clear of the input tracks
+set Y_CB      [expr {19.7 + $CB_W / 2.0}]   ;# C_B row centre: its plate's lower edge at 19.5, clear of the input tracks
+set Y_CG      [expr {$Y_CB + $CB_W / 2.0 + 2.4 + $CG_W / 2.0}]   ;# C_G row centre: its plate 2 um above the C_B row's
 set BUS_DY_CG 3.0    ;# m5 summing bus above the row centre (clear of the via3 row of each unit)
 set BUS_DY_CB 2.0
 set Y_A       8.9    ;# bulk pseudo-resistors, input side (A), each above its B device
@@ -63,7 +63,7 @@ set X_D2     6.415
 set X_VDD   -66.0
 set X_OUTP   66.0
 set X_OUTN   67.5
-set X_VSS   105.4    ;# VSS trunks at both outer edges, |x|: 0.82 um outside the outer C_G plate
+set X_VSS   [expr {$COL0 + 5 * $COL_PITCH + $CG_W / 2.0 + 0.93 + 0.82 + 0.25}]    ;# VSS trunks (0.5 um) at both outer edges, |x|: 0.82 um outside the outer C_G plate
 
 set OUT build/layout
 
