@@ -8,8 +8,8 @@
 # capacitor arrays' summing buses.
 
 # ---------------------------------------------------------------- device sizes (netlist/mibd_ota.sp)
-set CG_W   16.4   ;# C_G unit, cap_mim_m3_1 16.4 x 16.4 um (~0.55 pF)
-set CB_W   15.0   ;# C_B unit, 15 x 15 um (~0.46 pF)
+set CG_W   16.7   ;# C_G unit, cap_mim_m3_1 16.7 x 16.7 um (~0.57 pF)
+set CB_W   15.2   ;# C_B unit, 15.2 x 15.2 um (~0.47 pF)
 set PAIR_W 1.25   ;# pair half: four fingers of 1.25 um (w=5 nf=4), l 2
 set PAIR_L 2.0
 set PAIR_NF 4
