@@ -92,10 +92,6 @@ XMPC1L pc1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1
 XMPC1U VCM VBP pc1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC2L pc2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPC2U VCM VBP pc2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR1L pr1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2 PU: 1 nA x K into the replica, as one pair device
-XMPR1U srep VBP pr1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPR2L pr2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPR2U srep VBP pr2 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * --- PTAT levels VQ and Z from one dense diode
 XMNA x x VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ dense diode (W/L 0.025): VGS ~0.43 V, small tempco
@@ -111,13 +107,11 @@ XMKS VQ FSET kq VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 
 XMKD kq kq VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamp diode: W/L 2 gives ~1 uA at 0.6 V, 2 to 10 nA at 0.4 V, 13 pA (tt) to 0.3 nA (ff, 70 C) at VQ
 XMKG kq VPR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds kq at VSS while FSET is low: no node floats on pA (the 0 C operating point failed without it)
 
-* --- VCM follower and pair replica (each pfet in its own n-well at VCM)
-XMP1A p1a z VCM VCM sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ P1 = three in series (L=60 in all), 24x the replica's density: VCM = Z + VSG ~1.15 to 1.2 V
+* --- VCM follower (pfet in its own n-well at VCM)
+XMP1A p1a z VCM VCM sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ P1 = three in series (W/L 0.5/60), 600x the OTA pair's current density: VCM = Z + VSG ~1.15 to 1.2 V
 XMP1B p1b z p1a VCM sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP1C VSS z p1b VCM sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDW1 VSS VCM sky130_fd_pr__model__parasitic__diode_ps2nw area=62 perim=36  $ P1 n-well (2.5 x 25 um)
-XMREP VSS VQ srep VCM sky130_fd_pr__pfet_01v8 w=10 l=2 ad=1.45 as=2.9 pd=0.58 ps=11.16  $ replica of the pair device (W/L 10/2, two fingers): gate VQ, 1 nA x K, well VCM
-XDW2 VSS VCM sky130_fd_pr__model__parasitic__diode_ps2nw area=48 perim=28  $ replica n-well (4 x 12 um)
 
 * --- VPR: inverter of FSET
 XMIP VPR FSET VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ L=20: weak on purpose, VPR moves in ~1 us, not ns (doc/notes.md); drives gate load only
