@@ -487,3 +487,80 @@ def shot_noise_vrms(freq, currents, gains, f_lo: float | None = None,
         hk = _array(h, f"gains[{k}]", n=f.size, allow_complex=True)
         psd += 2.0 * Q_E * abs(cur[k]) * np.abs(hk) ** 2
     return integrate_noise_vrms(f, psd, f_lo, f_hi)
+
+
+# ---------------------------------------------------------------- sampled noise
+
+__all__ += ["folded_noise_vrms"]
+
+
+def folded_noise_vrms(freq, psd, fs: float = 1e3, f_lo: float = 1.0, f_hi: float = 250.0,
+                      f_max: float = 100e3, min_per_decade: float = 10.0) -> float:
+    """In-band rms of a noise density after sampling at fs: S(f) on [f_lo, f_max] folded onto
+    [0, fs/2] and integrated over [f_lo, f_hi] (V^2/Hz in, V rms out).
+
+    A sample taken at fs sees S(f) at every |f - m fs|, m = 0, 1, 2, ...; so
+      V^2 = int_{f_lo}^{f_max} S(f) [f_lo <= |f - m(f) fs| <= f_hi] df,  m(f) = round(f/fs),
+    the bands [m fs - f_hi, m fs - f_lo] and [m fs + f_lo, m fs + f_hi] of every image m >= 1
+    that lie below f_max, beside [f_lo, f_hi] itself (f_hi < fs/2: the bands do not overlap).
+    No hold (sinc) weighting: the converter's samples are the figure, not a held waveform.
+    Between points S is a power law (straight in log S against log f), integrated exactly, so a
+    white density or a single pole's 1/f^2 tail costs no error between points. The density must
+    be positive and finite, start at or below f_lo, reach f_max, and hold at least
+    min_per_decade points a decade from f_lo to f_max (a sweep with a gap, where the power law
+    between two far points would stand for what was not simulated, is an error).
+    """
+    f = _axis(freq, "freq")
+    s = _array(psd, "psd", n=f.size)
+    for name, v in (("fs", fs), ("f_lo", f_lo), ("f_hi", f_hi), ("f_max", f_max),
+                    ("min_per_decade", min_per_decade)):
+        if not (math.isfinite(v) and v > 0):
+            raise MeasureError(f"folded_noise_vrms: {name} = {v!r} must be positive and finite")
+    if not f_lo < f_hi < fs / 2:
+        raise MeasureError(f"folded_noise_vrms: need f_lo < f_hi < fs/2, got {f_lo:.9g}, "
+                           f"{f_hi:.9g}, fs {fs:.9g} Hz")
+    if not f_max > f_hi:
+        raise MeasureError(f"folded_noise_vrms: f_max {f_max:.9g} Hz must exceed f_hi {f_hi:.9g} Hz")
+    tol = 1e-9
+    if f[0] > f_lo * (1 + tol):
+        raise MeasureError(f"folded_noise_vrms: the density starts at {f[0]:.9g} Hz, above "
+                           f"f_lo {f_lo:.9g} Hz")
+    if f[-1] < f_max * (1 - tol):
+        raise MeasureError(f"folded_noise_vrms: the density ends at {f[-1]:.9g} Hz, below "
+                           f"f_max {f_max:.9g} Hz")
+    bad = np.flatnonzero(s <= 0)
+    if bad.size:
+        raise MeasureError(f"psd: not positive at {f[bad[0]]:.9g} Hz ({s[bad[0]]:.4g})")
+    lf, ls = np.log(f), np.log(s)
+    step = np.diff(lf) / math.log(10.0)
+    seg = (f[1:] > f_lo) & (f[:-1] < f_max)
+    wide = np.flatnonzero(seg & (step > 1.0 / min_per_decade * (1 + 1e-9)))
+    if wide.size:
+        i = wide[0]
+        raise MeasureError(f"folded_noise_vrms: a gap from {f[i]:.9g} to {f[i + 1]:.9g} Hz "
+                           f"(fewer than {min_per_decade:g} points a decade)")
+    # the exact integral of each power-law segment, and the running sum at each point
+    a = np.diff(ls) / np.diff(lf)
+
+    def part(k: np.ndarray, x: np.ndarray) -> np.ndarray:
+        """int from f[k] to x (f[k] <= x <= f[k+1]) of segment k's power law."""
+        p = a[k] + 1.0
+        r = np.log(x / f[k])
+        small = np.abs(p * r) < 1e-8
+        with np.errstate(over="ignore", invalid="ignore"):
+            body = np.where(small, r * (1 + 0.5 * p * r), np.expm1(p * r) / np.where(small, 1, p))
+        return s[k] * f[k] * body
+
+    cum = np.concatenate(([0.0], np.cumsum(part(np.arange(f.size - 1), f[1:]))))
+
+    def primitive(x: np.ndarray) -> np.ndarray:
+        k = np.clip(np.searchsorted(f, x, side="right") - 1, 0, f.size - 2)
+        return cum[k] + part(k, x)
+
+    m = np.arange(1, int(math.floor((f_max + f_hi) / fs)) + 1)
+    lo = np.concatenate(([f_lo], m * fs - f_hi, m * fs + f_lo))
+    hi = np.concatenate(([f_hi], m * fs - f_lo, m * fs + f_hi))
+    lo, hi = lo, np.minimum(hi, f_max)
+    keep = hi > lo
+    power = float(np.sum(primitive(hi[keep]) - primitive(lo[keep])))
+    return math.sqrt(power)
