@@ -1,4 +1,4 @@
-* noise: differential output noise, 1 to 250 Hz, with the junction noise BSIM4 omits (doc/benches.md).
+* noise: differential output noise, 1 to 250 Hz and as the ADC samples it, with the junction noise BSIM4 omits (doc/benches.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp
@@ -45,15 +45,17 @@ op
 write wells.raw $wells
 write noise_op.raw
 * .noise steps by exactly 20 points a decade from 1 Hz and stops at the last point below its end
-* frequency: 260 Hz puts one at 251 Hz, so that the band 1 to 250 Hz is all inside the sweep.
-noise v(outp,outn) vdiff dec 20 1 260
+* frequency: 115 kHz puts one at 251 Hz (the band 1 to 250 Hz is all inside the sweep, on the same
+* points as a sweep to 260 Hz) and the last at 112 kHz, beyond the 100 kHz that the ADC's sampling
+* at 1 kS/s folds onto 1 to 250 Hz (vn_sampled_uvrms)
+noise v(outp,outn) vdiff dec 20 1 115k
 setplot noise1
 write noise_spec.raw onoise_spectrum
 set appendwrite
 foreach k 1 2 3 4 5
   foreach n wp wn gp gn
     alter i{$n}{$k} ac = 1
-    ac dec 20 1 250
+    ac dec 20 1 100k
     let h = v(outp) - v(outn)
     write noise_h.raw h
     alter i{$n}{$k} ac = 0
