@@ -7,7 +7,7 @@ XMFP VDD INP OUTP OUTP sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 
 XDPW OUTP VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=77 perim=36  $ its p-well, 7 x 11 um (the follower and its tap), to the deep n-well at VDD
 XDPD VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56  $ that deep n-well, 12 x 16 um (the p-well plus its n-well ring), to the substrate
 XMSPC OUTP VBN nsp VSS sky130_fd_pr__nfet_01v8 w=58 l=2 ad=16.82 as=16.82 pd=116.58 ps=116.58  $ sink upper: W/L 10x the units', as the reference's W20 L2 over its 20
-XMSP1 nsp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sink unit: the reference's (W 1 L 20, 100 pA at 2 nA); 58 units, 5.8 nA at 27 C
+XMSP1 nsp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sink unit: the reference's (W 1 L 20, 100 pA at 2 nA); 58, not 60: IREF is PTAT, so both sinks run 12 nA +-11 % from 0 to 70 C
 XMSP2 nsp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP3 nsp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP4 nsp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,7 +71,7 @@ XMFN VDD INN OUTN OUTN sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 
 XDNW OUTN VDD sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=77 perim=36  $ its p-well, 7 x 11 um (the follower and its tap), to the deep n-well at VDD
 XDND VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=192 perim=56  $ that deep n-well, 12 x 16 um (the p-well plus its n-well ring), to the substrate
 XMSNC OUTN VBN nsn VSS sky130_fd_pr__nfet_01v8 w=58 l=2 ad=16.82 as=16.82 pd=116.58 ps=116.58  $ sink upper: W/L 10x the units', as the reference's W20 L2 over its 20
-XMSN1 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sink unit: the reference's (W 1 L 20, 100 pA at 2 nA); 58 units, 5.8 nA at 27 C
+XMSN1 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sink unit: the reference's (W 1 L 20, 100 pA at 2 nA); 58, not 60: IREF is PTAT, so both sinks run 12 nA +-11 % from 0 to 70 C
 XMSN2 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN3 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN4 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -129,5 +129,12 @@ XMSN55 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 XMSN56 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN57 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN58 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* --- output band limit (R25): the ADC samples at 1 kS/s, so the followers' and sinks' white noise up to
+*     the output pole folds into 0 to 250 Hz. 10 pF across the outputs (20 pF a side to the
+*     differential ground, beside the ADC's 2 pF) put the pole near 1.2 kHz (gm ~0.17 uS): -0.2 dB
+*     at 250 Hz, and the track's 9 % differential kick settles with tau ~0.13 ms to 0.2 % in 0.5 ms
+XCOA OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5.0 pF, top plate on OUTP
+XCOB OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5.0 pF, top plate on OUTN: both sides carry the same parasitics
 
 .ends sf_buffer
