@@ -495,9 +495,11 @@ __all__ += ["folded_noise_vrms"]
 
 
 def folded_noise_vrms(freq, psd, fs: float = 1e3, f_lo: float = 1.0, f_hi: float = 250.0,
-                      f_max: float = 100e3, min_per_decade: float = 10.0) -> float:
+                      f_max: float = 100e3, min_per_decade: float = 10.0,
+                      images_only: bool = False) -> float:
     """In-band rms of a noise density after sampling at fs: S(f) on [f_lo, f_max] folded onto
-    [0, fs/2] and integrated over [f_lo, f_hi] (V^2/Hz in, V rms out).
+    [0, fs/2] and integrated over [f_lo, f_hi] (V^2/Hz in, V rms out); with images_only, what
+    folds in from above fs/2 alone (the band [f_lo, f_hi] itself left out).
 
     A sample taken at fs sees S(f) at every |f - m fs|, m = 0, 1, 2, ...; so
       V^2 = int_{f_lo}^{f_max} S(f) [f_lo <= |f - m(f) fs| <= f_hi] df,  m(f) = round(f/fs),
@@ -558,9 +560,10 @@ def folded_noise_vrms(freq, psd, fs: float = 1e3, f_lo: float = 1.0, f_hi: float
         return cum[k] + part(k, x)
 
     m = np.arange(1, int(math.floor((f_max + f_hi) / fs)) + 1)
-    lo = np.concatenate(([f_lo], m * fs - f_hi, m * fs + f_lo))
-    hi = np.concatenate(([f_hi], m * fs - f_lo, m * fs + f_hi))
-    lo, hi = lo, np.minimum(hi, f_max)
+    base = [] if images_only else [f_lo]
+    lo = np.concatenate((base, m * fs - f_hi, m * fs + f_lo))
+    hi = np.minimum(np.concatenate(([] if images_only else [f_hi], m * fs - f_lo, m * fs + f_hi)),
+                    f_max)
     keep = hi > lo
     power = float(np.sum(primitive(hi[keep]) - primitive(lo[keep])))
     return math.sqrt(power)

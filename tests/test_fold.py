@@ -38,6 +38,14 @@ def test_white_to_100khz_folds_200_bands():
     assert folded_noise_vrms(GRID, np.full(GRID.size, S0)) == pytest.approx(want, rel=1e-12)
 
 
+def test_images_only_leaves_the_band_out():
+    s = np.full(GRID.size, S0)
+    assert folded_noise_vrms(GRID, s, images_only=True) == pytest.approx(
+        math.sqrt(S0 * 249 * 199), rel=1e-12)
+    f = np.logspace(0, math.log10(500), 40)
+    assert folded_noise_vrms(f, np.full(f.size, S0), f_max=500, images_only=True) == 0.0
+
+
 @pytest.mark.parametrize("f_max, bands", [(500.0, 1), (1e3, 2), (1.5e3, 3), (10e3, 20)])
 def test_white_to_a_known_bandwidth(f_max, bands):
     # up to fs/2 nothing folds; each further 500 Hz brings one more 249 Hz band into 1 to 250 Hz

@@ -13,9 +13,9 @@ It also writes noise_spectrum.csv in the run folder (frequency, .noise's density
 density, V/sqrt(Hz); 1 Hz to 112 kHz), which the datasheet plots.
 
 vn_sampled_uvrms: the in-band noise that the ADC sees. The ADC samples the outputs at 1 kS/s, so
-the density at every |f - m 1 kHz| lands on f; the figure folds both densities (.noise's and the
-junctions', each on its own sweep, 1 Hz to 100 kHz) onto 1 to 250 Hz (habgmc.measure.
-folded_noise_vrms) and adds them as powers. It is an estimate from .noise: ngspice has no
+the density at every |f - m 1 kHz| lands on f; the figure adds to vn_uvrms, as powers, what folds
+onto 1 to 250 Hz from 500 Hz to 100 kHz of both densities (.noise's and the junctions', each on
+its own sweep; habgmc.measure.folded_noise_vrms, images only). It is an estimate from .noise: ngspice has no
 periodic noise analysis, and the ADC's track and hold is in the deck only as its load in track
 (switch on, 2 pF a side), not simulated as a sampler; the densities above 100 kHz and the ADC's
 own sampled kT/C noise are not counted.
@@ -95,12 +95,15 @@ def run():
                                               for k, v2 in enumerate(per_ota)) + " uVrms", file=sys.stderr)
     for key, v2 in sorted(per_node.items(), key=lambda kv: -kv[1])[:12]:
         print(f"note: {key} junctions: {1e6 * np.sqrt(v2):.2f} uVrms", file=sys.stderr)
-    vs_bsim = m.folded_noise_vrms(f_bsim, d_bsim ** 2, fs=FS, f_lo=1.0, f_hi=250.0, f_max=F_MAX)
-    vs_pr = m.folded_noise_vrms(freq, s_pr, fs=FS, f_lo=1.0, f_hi=250.0, f_max=F_MAX)
-    print(f"note: vn_sampled: .noise {1e6 * vs_bsim:.1f} uVrms, junctions {1e6 * vs_pr:.1f} uVrms "
-          f"(folded from 1 Hz to {F_MAX / 1e3:g} kHz at {FS:g} S/s onto 1 to 250 Hz)", file=sys.stderr)
+    img_bsim = m.folded_noise_vrms(f_bsim, d_bsim ** 2, fs=FS, f_lo=1.0, f_hi=250.0, f_max=F_MAX,
+                                   images_only=True)
+    img_pr = m.folded_noise_vrms(freq, s_pr, fs=FS, f_lo=1.0, f_hi=250.0, f_max=F_MAX,
+                                 images_only=True)
+    print(f"note: vn_sampled: folded in from {FS / 2:g} Hz to {F_MAX / 1e3:g} kHz at {FS:g} S/s: "
+          f".noise {1e6 * img_bsim:.1f} uVrms, junctions {1e6 * img_pr:.2f} uVrms", file=sys.stderr)
+    vn_sampled = float(np.sqrt(vn_bsim ** 2 + vn_pr ** 2 + img_bsim ** 2 + img_pr ** 2))
     emit(vn_uvrms=1e6 * float(np.hypot(vn_bsim, vn_pr)), vn_bsim_uvrms=1e6 * vn_bsim,
-         vn_pr_uvrms=1e6 * vn_pr, vn_sampled_uvrms=1e6 * float(np.hypot(vs_bsim, vs_pr)),
+         vn_pr_uvrms=1e6 * vn_pr, vn_sampled_uvrms=1e6 * vn_sampled,
          **{f"vn_pr_{k}_uvrms": 1e6 * float(np.sqrt(parts[k])) for k in KINDS},
          vn_pr_wells_uvrms=1e6 * float(np.sqrt(nodes["w"])),
          vn_pr_gates_uvrms=1e6 * float(np.sqrt(nodes["g"])))
