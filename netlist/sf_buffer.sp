@@ -130,10 +130,8 @@ XMSN56 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 XMSN57 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSN58 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* --- output band limit (R25): the ADC samples at 1 kS/s, so the followers' and sinks' white noise up to
-*     the output pole folds into 0 to 250 Hz. 10 pF across the outputs (20 pF a side to the
-*     differential ground, beside the ADC's 2 pF) put the pole near 1.2 kHz (gm ~0.17 uS): -0.2 dB
-*     at 250 Hz, and the track's 9 % differential kick settles with tau ~0.13 ms to 0.2 % in 0.5 ms
+* --- output band limit (R25): less of the buffer's white noise folds into the band at 1 kS/s
+*     10 pF across the outputs is 20 pF a side beside the ADC's 2 pF: output pole ~1.05 kHz (ac, tt)
 XCOA OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5.0 pF, top plate on OUTP
 XCOB OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5.0 pF, top plate on OUTN: both sides carry the same parasitics
 

@@ -130,18 +130,31 @@ whole periods (0.1 to 0.3 s), harmonics 2 to 9, at the output pins.
 
 Default solver (KLU breaks .noise). Two parts, added as powers:
 1. .noise from the preamplifier's source: all that BSIM4 and the kit's diodes model. The sweep
-   runs to 260 Hz and the post integrates onoise_spectrum over exactly 1 to 250 Hz (.noise stops
-   at the last point below its end frequency: doc/notes.md).
+   runs 20 points a decade to 115 kHz, on the same points below 251 Hz as a sweep to 260 Hz; the
+   post integrates onoise_spectrum over exactly 1 to 250 Hz (.noise stops at the last point
+   below its end frequency: doc/notes.md).
 2. The MOS junctions on the quasi-floating nodes (R7, R21), which BSIM4 leaves silent: the
    pseudo-resistors', the pair's junctions on its wells and the fast-settle switches' drains on
    the gates. The deck writes the operating point and, for the two wells and two summing gates
    of each OTA, the transfer impedance to the differential output of a 1 A AC current injected
-   at the node. The post finds each junction by its nets in the cell's netlist that the run
-   simulates, takes its parameters from the kit's model files of the run's corner, and adds the
-   exact shot noise 2 q (I + 2 Is) at its bias, chains combined as series conductances, through
-   |H|^2.
+   at the node (1 Hz to 100 kHz, 20 points a decade). The post finds each junction by its nets
+   in the cell's netlist that the run simulates, takes its parameters from the kit's model files
+   of the run's corner, and adds the exact shot noise 2 q (I + 2 Is) at its bias, chains
+   combined as series conductances, through |H|^2.
 Prints vn_uvrms, vn_bsim_uvrms, vn_pr_uvrms and vn_pr's parts by kind of junction and by node;
-writes noise_spectrum.csv for the datasheet.
+writes noise_spectrum.csv (1 Hz to 100 kHz) for the datasheet.
+
+It also prints vn_sampled_uvrms (row noise_sampled, design review R25), the in-band noise that
+the ADC sees: it samples the outputs at 1 kS/s, so the output density at every |f - m x 1 kHz|
+lands on f in its band. The figure is vn_uvrms with, added as power, what both densities
+(.noise's and the junctions') put into 1 to 250 Hz from the images of 1 to 100 kHz: the bands
+m kHz - 250 Hz to m kHz - 1 Hz and m kHz + 1 Hz to m kHz + 250 Hz (habgmc.measure.
+folded_noise_vrms; between sweep points each density is taken as a power law, integrated
+exactly). It is an estimate from .noise: ngspice has no periodic noise analysis, and the ADC's
+track and hold is in the deck only as its load in track (switch on, 2 pF a side), not
+simulated as a sampler. Left out: the densities above 100 kHz (the output pole is near 1.2 kHz)
+and the ADC's own sampled kT/C noise. The post's log gives the folded parts of .noise and of the
+junctions.
 
 ## stb (benches/stb.sp, post stb.py)
 

@@ -114,7 +114,8 @@ Every bias line of the filter from the external 2 nA PTAT reference. Nothing is 
 IREF absent every line idles, and no start-up circuit is needed.
 
 - IREF sinks the reference through a self-cascode nfet diode of 20 unit devices (W 1, L 20,
-  100 pA each); its gate line is VBN, which biases the buffer's sinks.
+  100 pA each) under one upper device of 10 times their W/L (W 20, L 2); its gate line is VBN,
+  which biases the buffer's sinks, each built of the same units (sf_buffer below).
 - VBP is the gate line of the PU unit (pfet 0.5/16 under 2/4). A 5-PU diode takes the trim DAC's
   current, (17 + CODE) x 100 pA, so one PU carries 0.5 nA x K, K = 0.68 + 0.04 CODE, CODE =
   8 T3 + 4 T2 + 2 T1 + T0. The DAC is binary, 1, 2, 4 and 8 unit devices, each group switched at
@@ -128,17 +129,19 @@ IREF absent every line idles, and no start-up circuit is needed.
   (by hand: 10 nA at 0.4 V at 27 C, 2 nA at 0 C ss; 13 pA at VQ at 27 C and 0.3 nA at 70 C ff,
   where it puts VQ about 10 mV low while FSET is high). It draws nothing while FSET is
   low.
-- VCM = Z + VSG(P1), Z = VGS(Na) - VGS(Nc) with Nc the sparsest follower. A replica of the OTA's
-  pair device (well at VCM, 1 nA x K) follows VQ, so its source, where the OTA pairs' sources sit,
-  lands m = (Z - VQ)/n + UT ln(d_P1/d_rep) below VCM, P1 running at about 24 times the replica's
-  current density. Ratios only: m tracks process and is PTAT. The qfg bench measures every
-  OTA's well margin in place (R5 asks at least 0.10 V): 288.8 mV at the worst corner (whole
-  sign-off at 1e0fc67).
+- VCM = Z + VSG(P1), Z = VGS(Na) - VGS(Nc) with Nc the sparsest follower. The OTAs' pair
+  devices (gates at VQ, wells at their inputs' common mode VCM, 1 nA x K each) then put their
+  sources m = (Z - VQ)/n + UT ln(d_P1/d_pair) below VCM, P1 (W/L 0.5/60) running at 600 times the
+  current density of a pair device (W/L 10/2). Ratios only: m tracks process and is PTAT. The qfg
+  bench measures every OTA's well margin in place (R5 asks at least 0.10 V): 288.8 mV at the
+  worst corner (whole sign-off at 1e0fc67). An earlier cut also ran a replica of the pair device
+  here (1 nA x K from two PU units); nothing read its source, and it was removed (design review
+  R23).
 - VPR is a CMOS inverter of FSET: FSET low, VPR = VDD (pseudo-resistors off); FSET high,
   VPR = VSS (they conduct). Its devices are L 20, weak on purpose, so VPR moves in about 1 us.
-- Current at 1.8 V, 27 C, tt, code 8: IREF 2 + DAC 2.5 + VCM 1 + replica 1 + Na 0.5 + VQ sink
-  0.5 + Z sink 0.07, about 7.6 nA with FSET low by hand; the power bench reads bias_na 7.58 nA
-  (whole sign-off at 1e0fc67).
+- Current at 1.8 V, 27 C, tt, code 8: IREF 2 + DAC 2.5 + VCM 1 + Na 0.5 + VQ sink 0.5 + Z sink
+  0.07, about 6.6 nA with FSET low by hand; the power bench reads bias_na 6.57 nA (power, tt,
+  extracted core, commit 5b1b6b4; 7.58 nA with the replica, whole sign-off at 1e0fc67).
 
 ## in_switch (netlist/in_switch.sp)
 
@@ -161,12 +164,59 @@ a few uV across the preamplifier's 1 MOhm. The series gates' on-resistance (abou
 
 Two NMOS source followers, each in its own isolated p-well over a deep n-well at VDD, with its
 body tied to its source, so that its gain is gm / (gm + gds + gsink), about 1 over corners (no
-1/n body loss, R11). Inputs at VCM (1.1 to 1.2 V), outputs at VCM - VGS (0.75 to 0.85 V). Bias:
-6 nA a side from a self-cascode sink on VBN (untrimmed, PTAT). Load: the ADC's 2 pF a side through
-its switch at 1 kS/s; gm = 6 nA / (n UT), about 0.17 uS, puts the output pole near 14 kHz, and a
-25 mV kick settles with tau about 12 us (slew 3 V/ms) well inside the 500 us track phase. The
-follower's and the sink's noise reach the output directly, so both have large gates (40 um2
-followers, 68 um2 sink lower devices). Each p-well (7 x 11 um) to its deep n-well is the kit's
+1/n body loss, R11). Inputs at VCM (1.1 to 1.2 V), outputs at VCM - VGS (0.75 to 0.85 V).
+
+Bias: a self-cascode sink a side on VBN (untrimmed, PTAT with IREF), built of the reference's own
+units: 58 nfets W 1 L 20 (100 pA each at 2 nA) under one upper device of ten times their W/L
+(W 58, L 2), as the reference's 20 units sit under W 20 L 2 and the trim DAC's groups under theirs.
+The sink's current is then a count of identical devices: 5.8 nA a side at 27 C. 58, not 60: the
+PTAT reference moves both sinks from 0.91 to 1.14 times their 27 C current over 0 to 70 C, and
+11.6 nA at 27 C centres that on the plan's 12 nA. The power bench reads buffer_na 11.68 nA at tt
+and 10.63 to 13.38 nA over tt, ss_cold, ff_hot and the six crossings of tools/crossings.toml
+(-11.4 to +11.5 % of 12 nA; extracted core, commit d5bb92d). With 60 units ss_hot read 13.81 nA
+(+15.1 %); the earlier sinks, W 17 L 4 under W 17 L 1 against the reference's L 20 units, read
+9.2 to 16.6 nA (design review R24). The 116 units add about 2300 um2 of gate to VBN (a few pF in
+weak inversion, by hand); the func bench's power-up at tt still settles in 33.7 ms (t_settle_ms).
+
+Load: the ADC's 2 pF a side through its switch at 1 kS/s, and 10 pF across OUTP-OUTN, two
+anti-parallel 5 pF MIM halves (top plate on OUTP, then on OUTN) so that both sides carry the same
+parasitics. Differentially the floating capacitor counts twice a side, 22 pF a side with the
+ADC's; gm = 5.8 nA / (n UT), about 0.17 uS, puts the output pole near 1.05 kHz (from the ac
+bench's response against the same circuit without it, tt), where it was 10 to 14 kHz with the
+ADC alone. Why: the ADC samples at 1 kS/s, so the output density at every |f - m x 1 kHz|
+folds into 1 to 250 Hz, and with the pole above 10 kHz the followers' and sinks' white noise
+made the noise that the ADC sees 126.5 uVrms at tt against 103.1 in band (noise, tt, commit
+456d7af, no capacitor; design review R25). With it (noise bench, extracted core, commit
+564b01c):
+
+| corner | vn_uvrms (1 to 250 Hz) | vn_sampled_uvrms | folded in from above 500 Hz |
+|---|---|---|---|
+| tt | 102.42 | 106.28 | 28.4 |
+| ss_cold | 101.23 | 103.89 | 23.4 |
+| ff_hot | 138.99 | 143.51 | 35.8 |
+
+Of what still folds in at tt, half the power comes from 500 Hz to 1 kHz, the ladder's own
+transition band, and all but about 7 uVrms from below 5 kHz: a larger capacitor would gain little
+(a hand estimate from the tt spectrum gives 102.9 uVrms with the pole at 600 Hz), and the ladder's
+stopband (design review R28) is what sets the rest.
+
+What the pole costs (commit 564b01c against d5bb92d, the same circuit without the capacitor; ac,
+tt, extracted core): -0.14 dB at 200 Hz and -0.22 dB at 250 Hz against the 10 Hz gain, the
+peaking 0.040 dB instead of 0.122 dB, f-3dB 247.2 Hz instead of 249.7 Hz (-1.0 %); attenuation
+at 2.5 kHz 65.4 dB instead of 57.2, alias_db 38.5 instead of 36.6. The trim keeps code 8 at tt
+(f-3dB 232.2 to 265.4 Hz over its four points). The ladder will be re-sized (the summing-node
+bridges, design review R28) with this pole in place. In the ADC's track, the sampling
+capacitors, reset to 0.75 V, take about 2/22 of the differential output at each track start, and
+the follower restores it with tau = 22 pF / gm, about 0.13 ms, to about 0.2 % by the end of the
+0.5 ms track: a gain error that func's gain_db carries (held samples; func, tt, commit 247749e, the netlists
+of 564b01c: -0.081 dB against -0.040 dB at d5bb92d without the capacitor), while settle_err_pct,
+the residual against a 50 Hz fit, reads 0.120 % (0.137 % without). The capacitor is floating, so the ADC's common-mode kick settles as
+before: a 25 mV kick with tau about 12 us (slew 3 V/ms), well inside the 500 us track.
+The model bench takes the buffer as one real gain and fails its fit of node 5 with this pole
+(doc/notes.md, "model bench: the output pole breaks the fit of node 5"): open.
+
+The follower's and the sink's noise reach the output directly, so both have large gates (40 um2
+followers, 20 um2 a sink unit). Each p-well (7 x 11 um) to its deep n-well is the kit's
 p-well-to-deep-n-well diode in its form with no series resistance (netlist/parasitic_diodes.spice:
 the combined library's subcircuit with its resistor stopped the operating point); each deep
 n-well (12 x 16 um) to the substrate is the kit's ps2dn diode. Reverse biased by about 1 V, a

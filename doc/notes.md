@@ -610,3 +610,69 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix: none adopted; records in doc/attempts/bulk_corner_hot_*.md and gate_corner_hot_*.md. The
   rows need less leakage into each well and out of each gate, or units 1.5x (gate) to 5.6x
   (bulk) larger, which the attenuation row does not leave room for (R3).
+
+## bias_trim: the pair replica drove nothing (design review R23)
+- Seen: XMREP (a copy of the OTA's pair device, gate VQ, well VCM, 1 nA x K from two PU units)
+  and its well diode fed net srep, which no device read.
+- Fix: removed. power, tt, extracted core: bias_na 7.583 nA at c0626c5, 6.575 nA at
+  5b1b6b4; bias_na at every corner and crossing at d5bb92d: 5.95 (ff_cold) to 7.61 nA (ss_hot).
+  The qfg bench was not rerun: the replica drew nothing from VCM but its well's leakage.
+
+## sf_buffer: sinks as counts of the reference's units, the first count too high (R24)
+- Failed: each sink as 60 units (W 1 L 20, three times the reference's 20) under W 60 L 2: power
+  at the crossing ss_hot (signoff sim tools/crossings.toml power --corner ss_hot --samples 0,
+  extracted core, 5b1b6b4's bias_trim with that sf_buffer, uncommitted) read buffer_na 13.81 nA,
+  15.1 % over the plan's 12 nA (tt 12.09 nA).
+- Cause: IREF is PTAT, so an exact count gives 6 x 2.29 nA = 13.72 nA a pair at 70 C (+14.3 %)
+  and 10.9 nA at 0 C; the sinks' drains at the outputs add 0.6 to 0.9 % to the count.
+- Fix: 58 units a side (W 58 L 2 above): 11.6 nA at 27 C centres the 0 to 70 C range on 12 nA.
+  power at d5bb92d, extracted core: buffer_na 11.68 (tt), 10.63 (ss_cold), 13.38 (ff_hot), and at
+  the crossings 13.35 (ss_hot), 10.66 (ff_cold), 13.37 (ff_hot_low), 10.63 (ss_cold_high), 13.38
+  (ff_rc_high), 10.63 nA (ss_rc_low): -11.4 to +11.5 % of 12 nA. supply_na 46.04 nA at tt; 52.6
+  to 52.9 nA at the 70 C corners, over the budget row's 50 nA, which holds at tt only.
+
+## noise bench: the sweeps to 100 kHz ended on different points
+- Failed: noise at tt with the .noise and the AC sweeps both to 115 kHz: the post stopped with
+  "noise_spec.raw spans 1 to 1.122e+05 Hz, noise_h.raw 1 to 1.15e+05 Hz".
+- Cause: ngspice's ac spreads its points a decade so that the last falls on the stop frequency
+  (the old AC sweep to 250 Hz ended on 250 Hz); .noise steps 20 points a decade from 1 Hz and
+  stops below its end.
+- Fix: the AC sweeps end at 100 kHz (exactly 20 points a decade from 1 Hz), the .noise at 115 kHz
+  (last point 112.2 kHz, the same points below 251 Hz as before). The junctions' AC grid below
+  250 Hz moved with it: noise at tt on d5bb92d's circuit, the old deck (scratch copy) against the
+  new one (456d7af's deck): vn_uvrms 103.09 and 103.09, vn_bsim_uvrms 102.1 and 102.1,
+  vn_pr_uvrms 14.224 and 14.222.
+
+## noise bench: the first sampled figure counted the band its own way
+- Seen: vn_sampled_uvrms first folded the whole density, the band 1 to 250 Hz included, with the
+  fold's power-law rule between points: at ff_hot the junctions' part read 82.8 uVrms against
+  vn_pr_uvrms 83.0 (trapezoid rule), so the sampled figure could read under the noise row's.
+- Fix: vn_sampled_uvrms is vn_uvrms with only the images (500 Hz to 100 kHz) added as power.
+
+## sf_buffer: the band limit (R25) and what it leaves folding in
+- Runs (noise, extracted core): no capacitor, 456d7af: vn_sampled_uvrms 126.5 at tt (vn_uvrms
+  103.1). 10 pF across the outputs, 564b01c: 106.28 (tt), 103.89 (ss_cold), 143.51 (ff_hot)
+  against vn_uvrms 102.42, 101.23, 138.99; images 28.4, 23.4, 35.8 uVrms.
+- Seen: half the images' power at tt comes from 500 Hz to 1 kHz (19.6 of 28.4 uVrms), the
+  ladder's own transition band, and all but about 7 uVrms from below 5 kHz. A larger capacitor
+  gains little: a hand scaling of the tt spectrum with the pole at 600 Hz gives 102.9 uVrms.
+  What folds in now is set by the ladder's stopband (design review R28).
+- Cost (ac at tt, 564b01c against d5bb92d): f-3dB 247.2 against 249.7 Hz, -0.22 dB at 250 Hz,
+  peaking 0.040 against 0.122 dB, atten_db 65.4 against 57.2; the pole from the difference of
+  the two responses at 1 and 2.5 kHz is near 1.05 kHz.
+
+## model bench: the output pole breaks the fit of node 5 (open)
+- Failed: model at tt, 564b01c: "FitError: node 5 output: residual 2.19 % rms, 9.68 % worst of
+  1.01e-09 A (limits 1, 3 %)". At d5bb92d (no capacitor) it passes: f3db_err_pct 0.024,
+  gain_db -0.065.
+- Cause: the follower's gate capacitance goes to its source and body, which now lag its gate by
+  the 1.05 kHz pole, so the buffer loads node 5 with an admittance whose real part grows as f^2:
+  Re(i5) per volt of d5 at 631 Hz -7.386 nS against -7.497 nS without the capacitor (held ac, the
+  same two runs). The model's fit of T - jwC over 50 Hz to 1 kHz takes part of it into node 5's
+  conductance, which the slow triangle does not see. The model also takes the buffer as one real
+  gain b, the mean of the pins' response over that band, which the pole pulls low (the pins' real
+  part at 631 Hz 0.729 against 0.992).
+- Not mended here (model/fit.py and benches/model.py are the model's): a scratch copy of 564b01c
+  with the fit band 50 to 250 Hz passes: tt f3db_err_pct 0.99, gain_db -0.167, dr_db 77.7;
+  ff_hot 0.69 %, -0.167 dB, 79.8 dB (b 0.982 at tt, still the pole's mean). The model should carry
+  the buffer's pole and its input admittance.
