@@ -4,7 +4,8 @@ code, as a command bench.
 Every figure it prints is the model's, except f3db_ac_hz, the transistors'. The block bench is
 the whole filter with its five ladder nodes held (benches/model.sp, its cells from
 $SIGNOFF_NETLIST, so the extracted core where it is drawn, its models from $SIGNOFF_HEADER):
-  held.sp   ac of the held ladder, one excitation at a time (the input, then d1 .. d5), and a
+  held.sp   ac of the held ladder, one excitation at a time (the input, then d1 .. d5: the
+            weights, capacitances, and the buffer's gain, pole and input on node 5), and a
             slow triangle on the forward net of each OTA in turn (its large-signal curve);
   noise.sp  .noise of each held node's unit current and of the pins (default solver, no KLU).
 The ladder's topology (the signed unit counts of each OTA) is read from the netlist that the run
@@ -119,10 +120,11 @@ def main():
                              raws=("held_ac.raw", "held_tran.raw"))
     tran = tran[0]
     run = Path(env("SIGNOFF_DIR"))
-    T, C, f_ac, Y, err = fit.admittance(ac)
-    # the buffer's gain and pole: the pins over d5 (excitation 5, 1 V), over the fit band
+    # the buffer's gain and pole: the pins over d5 (excitation 5, 1 V), over the fit band; then
+    # the admittances, node 5's with the followers' gates that the pole bootstraps
     p5 = ac[N]
-    b, fb = fit.buffer(f_ac, p5.vec("v(outp)") - p5.vec("v(outn)"))
+    b, fb = fit.buffer(p5.vec("frequency").real, p5.vec("v(outp)") - p5.vec("v(outn)"))
+    T, C, cx, f_ac, Y, err = fit.admittance(ac, fb=fb)
 
     t = tran.vec("time").real
     sweeps = [None] * N
@@ -149,7 +151,7 @@ def main():
     nf = nplots[0].vec("frequency").real
     dens = [p.vec("onoise_spectrum").real ** 2 for p in nplots]
 
-    lad = fit.ladder(n, n0, T, C, b, sweeps, outputs, nf, np.array(dens[:N]), dens[N], fb)
+    lad = fit.ladder(n, n0, T, C, b, sweeps, outputs, nf, np.array(dens[:N]), dens[N], fb, cx / b)
     (run / "model_params.json").write_text(lad.to_json())
     # the top level that this run simulated, beside its parameters (tools/size_ladder.py)
     (run / "habgmc_top.sp").write_text((ROOT / "netlist" / "habgmc.sp").read_text())
@@ -185,7 +187,8 @@ def main():
               f"{1e9 * math.sqrt(np.interp(10.0, nf, dens[k])) / c.G:.1f} nV/rtHz at the loop error",
               file=log)
     print("model: note: W = " + np.array2string(lad.W, precision=4).replace("\n", ""), file=log)
-    print(f"model: note: buffer gain {b:.5f}, pole {fb:.4g} Hz; C (pF) = "
+    print(f"model: note: buffer gain {b:.5f}, pole {fb:.4g} Hz, followers' gates on node 5 "
+          f"{1e15 * lad.cf:.2f} fF; C (pF) = "
           + np.array2string(1e12 * lad.C, precision=4).replace("\n", ""), file=log)
     for k, v in figures.items():
         if not math.isfinite(v):

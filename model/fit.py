@@ -1,9 +1,10 @@
 """The model's parameters from the block bench of the held ladder (benches/model.sp).
 
 topology(): the signed unit counts n_kj of each OTA from the netlist that the run simulates.
-admittance(): the held ladder's ac, one excitation at a time, fitted as Y(f) = T - jwC.
-sweep_curve(): one OTA's swept curve from the slow triangle, its two ramps averaged.
 buffer(): the buffer's gain and pole, the pins over the held node 5.
+admittance(): the held ladder's ac, one excitation at a time, fitted as Y(f) = T - jwC, and on
+node 5 the followers' gates that the buffer's pole bootstraps.
+sweep_curve(): one OTA's swept curve from the slow triangle, its two ramps averaged.
 ladder(): every parameter of model/ladder.py's equations, with the checks that tie the bench to
 the netlist (a weight where the netlist has no unit, or a unit with no weight, is an error).
 """
@@ -29,6 +30,9 @@ Y_FIT_TOL = 0.02
 # its count, both relative to the OTA's mean unit weight.
 STRAY_TOL = 0.05
 UNIT_TOL = 0.05
+# A c_x (the followers' bootstrapped gate capacitance, admittance()) below 0 by more than this
+# share of node 5's capacitance is an error; less is the fit's rounding and is taken as 0.
+CX_TOL = 1e-3
 
 
 def topology(habgmc_lines: list[str], cell_lines: list[str]):
@@ -79,10 +83,16 @@ def topology(habgmc_lines: list[str], cell_lines: list[str]):
     return n, n0
 
 
-def admittance(plots, band=BAND_HZ):
+def admittance(plots, band=BAND_HZ, fb=math.inf):
     """Y[f, k, j]: current into held node k per volt of excitation j (0: the input, 1..5: d1..d5)
-    from the six ac plots (v(n1)..v(n5) are the unit currents, 1 V per A), and its fit
-    T - jwC over the band: (T, C) each (5, 6), and the frequency axis and Y for the log."""
+    from the six ac plots (v(n1)..v(n5) are the unit currents, 1 V per A), and its fit over the
+    band: Y = T - jwC, and on node 5's own entry, with the buffer's pole fb (buffer()),
+
+        Y_55 = T_55 - jw C_55 - jw c_x (jf/f_b) / (1 + jf/f_b),
+
+    the followers' gates (c_f, differential) drawing c_f d(V_5 - y)/dt with y = b V_5 / (1 + jf/f_b)
+    at the pins: c_x = b c_f, and C_55 holds c_f (1 - b). Returns (T, C) each (5, 6), c_x (F; 0
+    with no pole), and the frequency axis, Y and each row's misfit for the log."""
     if len(plots) != N + 1:
         raise FitError(f"admittance: {len(plots)} ac plots, expected {N + 1}")
     f = plots[0].vec("frequency").real
@@ -103,6 +113,16 @@ def admittance(plots, band=BAND_HZ):
     # -Im Y = w C: least squares through the origin
     C = -(np.tensordot(w, Ys.imag, axes=(0, 0))) / float(np.sum(w * w))
     fit = T[None] - 1j * w[:, None, None] * C[None]
+    cx = 0.0
+    if math.isfinite(fb):
+        # node 5's own entry: T, C and c_x together, real least squares on Re and Im
+        x = 1j * f[sel] / fb
+        basis = np.column_stack((np.ones(w.size), -1j * w, -1j * w * x / (1 + x)))
+        y55 = Ys[:, N - 1, N]
+        q, *_ = np.linalg.lstsq(np.vstack((basis.real, basis.imag)),
+                                np.concatenate((y55.real, y55.imag)), rcond=None)
+        T[N - 1, N], C[N - 1, N], cx = (float(v) for v in q)
+        fit[:, N - 1, N] = basis @ q
     scale = np.abs(Ys).max(axis=(0, 2))  # each row's largest |Y|
     err = np.abs(fit - Ys).max(axis=(0, 2)) / scale
     if np.any(err > Y_FIT_TOL):
@@ -110,7 +130,10 @@ def admittance(plots, band=BAND_HZ):
         raise FitError(f"admittance: node {k + 1}'s Y(f) departs from T - jwC by {100 * err[k]:.2f} % "
                        f"of its largest entry over {band[0]:g} to {band[1]:g} Hz "
                        f"(limit {100 * Y_FIT_TOL:g} %)")
-    return T, C, f, Y, err
+    if cx < -CX_TOL * C[N - 1, N]:
+        raise FitError(f"admittance: the buffer's input on node 5 fits as {1e15 * cx:.2f} fF, "
+                       "no capacitance")
+    return T, C, max(cx, 0.0), f, Y, err
 
 
 # Largest misfit of the buffer's b / (1 + j f / f_b) over the band, relative to b.
@@ -178,9 +201,10 @@ def _sorted(x, y):
 
 
 def ladder(n, n0, T, C, b, sweeps, outputs, noise_f=None, noise_i=None, noise_out=None,
-           fb=math.inf):
+           fb=math.inf, cf=0.0):
     """The Ladder of model/ladder.py from the netlist's unit counts (n, n0), the fitted held
-    ac (T, C: (5, 6), column 0 the input), the buffer's gain b and pole fb, each OTA's swept curve
+    ac (T, C: (5, 6), column 0 the input), the buffer's gain b and pole fb and its followers'
+    gate capacitance cf on node 5 (admittance()'s c_x over b), each OTA's swept curve
     sweeps[k] = (x, i, j): swept voltage, its current at node k, the excitation j; each node's
     own sweep outputs[k] = (V_k, i_k); and the noise densities."""
     T = np.asarray(T, dtype=float)
@@ -226,4 +250,4 @@ def ladder(n, n0, T, C, b, sweeps, outputs, noise_f=None, noise_i=None, noise_ou
     kw = {}
     if noise_f is not None:
         kw = dict(noise_f=noise_f, noise_i=noise_i, noise_out=noise_out)
-    return Ladder(C[:, 1:], C[:, 0], W, w0, g, curves, b, outs=outs, fb=fb, **kw)
+    return Ladder(C[:, 1:], C[:, 0], W, w0, g, curves, b, outs=outs, fb=fb, cf=cf, **kw)

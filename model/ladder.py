@@ -1,12 +1,14 @@
-"""The state-space model of habgmc's ladder: five OTA integrators with their fitted unit curves.
+"""The state-space model of habgmc's ladder: five OTA integrators with their fitted unit curves,
+and the buffer into the ADC with its pole.
 
-State: the differential voltages V_1..V_5 of the ladder nodes; input: the preamplifier's
-differential source voltage u; output: y = b V_5 at the pins (b, the buffer's gain, with its
-pole f_b in the linear response). Node k:
+State: the differential voltages V_1..V_5 of the ladder nodes and y, the buffer's output at the
+pins; input: the preamplifier's differential source voltage u. Node k, and the buffer:
 
-    sum_j C_kj dV_j/dt + c_k0 du/dt = F_k(e_k) - g_k V_k - D_k(V_k) + i_n,k               (1)
+    sum_j C_kj dV_j/dt + c_k0 du/dt + [k = 5] c_f d(b V_5 - y)/dt
+                                         = F_k(e_k) - g_k V_k - D_k(V_k) + i_n,k              (1)
     e_k = sum_j w_kj V_j + w_k0 u                                                           (2)
     F_k(e) = G_k v_k tanh(p_k(e / v_k)),   p_k(x) = x + a3_k x^3 + a5_k x^5                 (3)
+    dy/dt = 2 pi f_b (b V_5 - y)                                                            (4)
 
 C (5 x 5) is the capacitance of the held ladder nodes: the diagonal the whole differential
 capacitance of node k, the rest the bridges between nodes through the OTAs' summing gates and
@@ -18,18 +20,24 @@ g_k its output conductance with every load of node k, D_k(V) what node k's outpu
 adds to g_k V at large swings (a knee at V_k as a side of the node nears a rail, OutputCurve),
 i_n,k its current noise.
 
-Linearised (F_k(e) -> G_k e), with J = diag(G) W - diag(g) and j_0 = diag(G) w_0:
+The buffer (4): the two followers into the ADC's sampling capacitors and the capacitor across the
+pins, gain b and pole f_b. The followers' gates (c_f, differential) sit on node 5 and their
+sources and bodies on the pins, so they draw c_f d(V_5 - y)/dt; C_55 holds the part c_f (1 - b)
+that does not move with the pole, and the term in (1) the rest: at low frequency nothing, near
+and above f_b a conductance that grows as f^2 and c_f b more capacitance. With f_b infinite,
+y = b V_5 and the term is 0.
 
-    C dV/dt = J V + j_0 u - c_0 du/dt
+Linearised (F_k(e) -> G_k e), in z = (V, y) (z = V, y = b V_5 with no pole):
 
-and with the state x = V + C^-1 c_0 u (which takes the input's derivative out):
+    E dz/dt = J_z z + j_0 u - c_0 du/dt,   y = e_y^T z
+    E = [[C + b c_f e_5 e_5^T, -c_f e_5], [0, 1]],
+    J_z = [[diag(G) W - diag(g), 0], [2 pi f_b b e_5^T, -2 pi f_b]]
+
+(j_0 = diag(G) w_0 and c_0 padded with 0), and with x = z + E^-1 c_0 u, which takes the input's
+derivative out:
 
     dx/dt = A x + B u,  y = Cy x + D u,
-    A = C^-1 J,  B = C^-1 (j_0 - J C^-1 c_0),  Cy = b e_5^T,  D = -b (C^-1 c_0)_5,
-
-and the buffer's pole f_b (the followers into the ADC's sampling capacitors) multiplies the
-response at the pins by 1 / (1 + j f / f_b); the time-domain solution, for tones far below f_b,
-takes the buffer as its gain b alone.
+    A = E^-1 J_z,  B = E^-1 (j_0 - J_z E^-1 c_0),  Cy = e_y^T,  D = -e_y^T E^-1 c_0.
 
 Every parameter comes from the block bench of the held ladder (benches/model.sp, through
 benches/model.py); none is typed in. doc/model.md describes the equations and the benches.
@@ -246,6 +254,7 @@ class Ladder:
     noise_out: np.ndarray = field(default_factory=lambda: np.zeros(0))  # V^2/Hz, buffer and load
     outs: list = None        # D_1 .. D_5 (OutputCurve); None: none (an ideal ladder)
     fb: float = math.inf     # Hz: the buffer's pole (inf: none)
+    cf: float = 0.0          # F: the followers' gates to their sources, differential, on node 5
 
     def __post_init__(self):
         self.C = np.asarray(self.C, dtype=float)
@@ -274,8 +283,18 @@ class Ladder:
         self.fb = float(self.fb)
         if not self.fb > 0:
             raise FitError(f"ladder: the buffer's pole {self.fb!r} Hz is not positive")
+        self.cf = float(self.cf)
+        if not (math.isfinite(self.cf) and self.cf >= 0):
+            raise FitError(f"ladder: the followers' gate capacitance {self.cf!r} F is not a "
+                           "capacitance")
         self.G = np.array([c.G for c in self.curves])
-        self.Cinv = np.linalg.inv(self.C)
+        self.E, self.Jz, self.j0z, self.c0z, self.ey = self.system()
+        self.Einv = np.linalg.inv(self.E)
+
+    @property
+    def pole(self) -> bool:
+        """Whether the buffer carries a pole (a sixth state, y)."""
+        return math.isfinite(self.fb)
 
     # ---- linear ----
     @property
@@ -287,36 +306,53 @@ class Ladder:
     def j0(self) -> np.ndarray:
         return self.G * self.w0
 
-    def abcd(self):
-        """The linearised state space (A, B, Cy, D) in x = V + C^-1 c_0 u."""
-        k0 = self.Cinv @ self.c0
-        A = self.Cinv @ self.J
-        B = self.Cinv @ (self.j0 - self.J @ k0)
-        Cy = np.zeros(N)
-        Cy[-1] = self.b
-        D = -self.b * k0[-1]
-        return A, B, Cy, D
+    def system(self):
+        """(E, J_z, j_0, c_0, e_y) of the linearised ladder with its buffer in z = (V, y):
+        E dz/dt = J_z z + j_0 u - c_0 du/dt, y = e_y^T z. With no pole, z = V and e_y = b e_5."""
+        if not self.pole:
+            ey = np.zeros(N)
+            ey[-1] = self.b
+            return self.C, self.J, self.j0, self.c0, ey
+        wb = 2 * math.pi * self.fb
+        E = np.zeros((N + 1, N + 1))
+        E[:N, :N] = self.C
+        E[N - 1, N - 1] += self.b * self.cf
+        E[N - 1, N] = -self.cf
+        E[N, N] = 1.0
+        Jz = np.zeros((N + 1, N + 1))
+        Jz[:N, :N] = self.J
+        Jz[N, N - 1] = wb * self.b
+        Jz[N, N] = -wb
+        ey = np.zeros(N + 1)
+        ey[N] = 1.0
+        return E, Jz, np.append(self.j0, 0.0), np.append(self.c0, 0.0), ey
 
-    def buffer(self, f) -> np.ndarray:
-        """The buffer's pole: 1 / (1 + j f / f_b) (its gain b is in Cy and D)."""
-        return 1.0 / (1.0 + 1j * np.atleast_1d(np.asarray(f, dtype=float)) / self.fb)
+    def abcd(self):
+        """The linearised state space (A, B, Cy, D) in x = z + E^-1 c_0 u."""
+        k0 = self.Einv @ self.c0z
+        A = self.Einv @ self.Jz
+        B = self.Einv @ (self.j0z - self.Jz @ k0)
+        return A, B, self.ey.copy(), float(-self.ey @ k0)
+
+    def phasors(self, f) -> np.ndarray:
+        """z per volt of u at each f (len(f), 5 or 6): (jw E - J_z)^-1 (j_0 - jw c_0)."""
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        return np.array([np.linalg.solve(2j * math.pi * fk * self.E - self.Jz,
+                                         self.j0z - 2j * math.pi * fk * self.c0z) for fk in f])
 
     def response(self, f) -> np.ndarray:
-        """H(f) = y/u of the linearised model: (Cy (jw - A)^-1 B + D) / (1 + j f / f_b)."""
-        A, B, Cy, D = self.abcd()
-        f = np.atleast_1d(np.asarray(f, dtype=float))
-        eye = np.eye(N)
-        return self.buffer(f) * np.array([Cy @ np.linalg.solve(2j * math.pi * fk * eye - A, B) + D
-                                          for fk in f])
+        """H(f) = y/u of the linearised model, the buffer's pole and the followers' load on
+        node 5 included."""
+        return self.phasors(f) @ self.ey
 
     def transimpedance(self, f) -> np.ndarray:
         """Z (len(f), N): output voltage per unit current injected at node k (V/A)."""
         f = np.atleast_1d(np.asarray(f, dtype=float))
         out = np.empty((f.size, N), dtype=complex)
         for i, fk in enumerate(f):
-            # (jw C - J) V = i_n  ->  V = (jw C - J)^-1 i_n
-            Zm = np.linalg.inv(2j * math.pi * fk * self.C - self.J)
-            out[i] = self.b * Zm[-1] * self.buffer(fk)[0]
+            # (jw E - J_z) z = i_n at the nodes  ->  y = e_y^T (jw E - J_z)^-1 i_n
+            Zm = np.linalg.inv(2j * math.pi * fk * self.E - self.Jz)
+            out[i] = (self.ey @ Zm)[:N]
         return out
 
     def sweep(self, f_lo=1.0, f_hi=10e3, per_decade=200):
@@ -360,31 +396,33 @@ class Ladder:
         period, after PERIODS_SETTLE periods from the linear steady state; reach: the worst of
         |e_k| / e_max,k and |V_k| / V_max,k, the share of the swept ranges that it uses."""
         w = 2 * math.pi * f0
-        # start on the linear steady state: V(0) = Im(V_phasor) ... of the phasor solution
-        V_ph = np.linalg.solve(1j * w * self.C - self.J, self.j0 - 1j * w * self.c0) * amp
-        V0 = V_ph.imag  # u = amp sin(wt) = Im(amp e^{jwt}); V(0) = Im(V_ph)
+        # start on the linear steady state: u = amp sin(wt) = Im(amp e^{jwt}), z(0) = Im(z_ph)
+        z0 = (self.phasors(f0)[0] * amp).imag
         e_max = np.array([c.e_max for c in self.curves])
+        wb = 2 * math.pi * self.fb
 
-        def rhs(t, V):
+        def rhs(t, z):
             u = amp * math.sin(w * t)
             du = amp * w * math.cos(w * t)
-            i, _ = self.currents(V, u)
-            return self.Cinv @ (i - self.c0 * du)
+            i, _ = self.currents(z[:N], u)
+            if self.pole:
+                i = np.append(i, wb * (self.b * z[N - 1] - z[N]))
+            return self.Einv @ (i - self.c0z * du)
 
         T = 1.0 / f0
         t_end = (PERIODS_SETTLE + 1) * T
         t_eval = PERIODS_SETTLE * T + T * np.arange(points + 1) / points
-        sol = solve_ivp(rhs, (0.0, t_end), V0, method="DOP853", t_eval=t_eval,
+        sol = solve_ivp(rhs, (0.0, t_end), z0, method="DOP853", t_eval=t_eval,
                         rtol=1e-10, atol=1e-12 * max(amp, 1e-3))
         if not sol.success:
             raise ModelError(f"tone {amp:.4g} V at {f0:g} Hz: the solver failed ({sol.message})")
-        V = sol.y
+        V = sol.y[:N]
         u = amp * np.sin(w * sol.t)
         e = self.W @ V + np.outer(self.w0, u)
         v_max = np.array([d.v_max for d in self.outs])
         reach = float(max(np.max(np.abs(e).max(axis=1) / e_max),
                           np.max(np.abs(V).max(axis=1) / v_max)))
-        y = self.b * V[-1]
+        y = self.ey @ sol.y
         return sol.t, y, reach
 
     def thd_pct(self, amp: float, f0: float = 10.0) -> float:
@@ -420,8 +458,7 @@ class Ladder:
     def max_amplitude(self, f0: float = 10.0) -> float:
         """The largest input amplitude whose linear loop errors and node swings stay within
         every swept range (an upper bound for the THD search)."""
-        w = 2 * math.pi * f0
-        V_ph = np.linalg.solve(1j * w * self.C - self.J, self.j0 - 1j * w * self.c0)
+        V_ph = self.phasors(f0)[0][:N]
         e_ph = self.W @ V_ph + self.w0
         e_max = np.array([c.e_max for c in self.curves])
         v_max = np.array([d.v_max for d in self.outs])
@@ -435,7 +472,7 @@ class Ladder:
              "noise_f": self.noise_f.tolist(), "noise_i": self.noise_i.tolist(),
              "noise_out": self.noise_out.tolist(),
              "outs": [asdict(d) for d in self.outs],
-             "fb": None if math.isinf(self.fb) else self.fb}
+             "fb": None if math.isinf(self.fb) else self.fb, "cf": self.cf}
         return json.dumps(d, indent=1)
 
     @classmethod
@@ -447,7 +484,7 @@ class Ladder:
             fb = d.get("fb")   # absent or null: no pole (a file written before it was fitted)
             return cls(d["C"], d["c0"], d["W"], d["w0"], d["g"], curves, d["b"],
                        d["noise_f"], d["noise_i"], d["noise_out"], outs,
-                       math.inf if fb is None else fb)
+                       math.inf if fb is None else fb, d.get("cf", 0.0))
         except (KeyError, TypeError, ValueError) as e:
             raise FitError(f"ladder parameters: {e}") from None
 

@@ -249,7 +249,7 @@ def with_nodes(lad: Ladder, M: np.ndarray, x) -> Ladder:
     Mx = M.copy()
     Mx[np.arange(1, N + 1), np.arange(1, N + 1)] += x
     return Ladder(Mx[1:, 1:], Mx[1:, 0], lad.W, lad.w0, lad.g, lad.curves, lad.b, outs=lad.outs,
-                  fb=lad.fb)
+                  fb=lad.fb, cf=lad.cf)
 
 
 def size(lad: Ladder, run_mims: list[Mim], law: MimLaw, n, n0, fc: float = 250.0,

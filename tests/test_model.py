@@ -60,6 +60,50 @@ def test_state_space_matches_the_nodal_equations_with_bridges():
         assert lad2.response(f)[0] == pytest.approx(0.99 * V[-1], rel=1e-9)
 
 
+def buffered_ladder(b=0.994, fb=1050.0, cf=85e-15):
+    """The designed leapfrog with bridges, an input coupling, the buffer's pole and the
+    followers' gates on node 5."""
+    lad = linear_ladder()
+    C = lad.C.copy()
+    C[0, 2] = C[2, 0] = 0.2e-12
+    c0 = np.array([0.25e-12, -0.1e-12, 0, 0, 0])
+    return Ladder(C, c0, lad.W, lad.w0, lad.g + 3e-12, lad.curves, b, fb=fb, cf=cf)
+
+
+def test_buffer_and_followers_match_the_nodal_equations():
+    """The sixth state (the pins, y) gives the H of the nodal equations with the followers'
+    gates drawing jw c_f (V_5 - y) from node 5, of which C_55 already holds jw c_f (1 - b) V_5,
+    and y = b V_5 / (1 + jf/f_b); and the state space (A, B, Cy, D) the same."""
+    b, fb, cf = 0.994, 1050.0, 85e-15
+    lad = buffered_ladder(b, fb, cf)
+    A, B, Cy, D = lad.abcd()
+    for f in (10.0, 250.0, 1000.0, 3000.0):
+        w = 2 * math.pi * f
+        p = b / (1 + 1j * f / fb)
+        Yn = 1j * w * lad.C - lad.J
+        Yn[4, 4] += 1j * w * cf * ((1 - p) - (1 - b))
+        V = np.linalg.solve(Yn, lad.j0 - 1j * w * lad.c0)
+        assert lad.response(f)[0] == pytest.approx(p * V[-1], rel=1e-9)
+        x = np.linalg.solve(1j * w * np.eye(A.shape[0]) - A, B)
+        assert Cy @ x + D == pytest.approx(p * V[-1], rel=1e-9)
+    # with no gate capacitance the pole alone multiplies the response
+    plain = buffered_ladder(b, fb, 0.0)
+    bare = Ladder(plain.C, plain.c0, plain.W, plain.w0, plain.g, plain.curves, b)
+    f = np.array([10.0, 250.0, 2500.0])
+    assert plain.response(f) == pytest.approx(bare.response(f) / (1 + 1j * f / fb), rel=1e-9)
+
+
+def test_tone_carries_the_buffer():
+    """The time-domain solution of a linear ladder gives, at the tone, the linear response with
+    the buffer's pole and the followers' load (the pole at 300 Hz, so that it shows at 100 Hz)."""
+    lad = buffered_ladder(0.99, 300.0, 0.3e-12)
+    amp, f0 = 0.1, 100.0
+    t, y, _ = lad.tone(amp, f0)
+    t, y = t[:-1], y[:-1]                   # one whole period, its end left out
+    c = 2 * np.mean(y * np.exp(-2j * math.pi * f0 * t))   # A e^{j(phi - pi/2)} for A sin(wt + phi)
+    assert 1j * c / amp == pytest.approx(lad.response(f0)[0], rel=1e-6)
+
+
 def test_linear_model_has_no_distortion():
     lad = linear_ladder()
     assert lad.thd_pct(0.05, 10.0) < 1e-6
@@ -106,6 +150,16 @@ def test_json_round_trip():
     assert np.allclose(back.C, lad.C) and np.allclose(back.W, lad.W)
     assert back.outs[2].v_k == 1.1
     assert back.response(250.0)[0] == pytest.approx(lad.response(250.0)[0])
+    lad = buffered_ladder()
+    back = Ladder.from_json(lad.to_json())
+    assert (back.fb, back.cf) == (lad.fb, lad.cf)
+    assert back.response(700.0)[0] == pytest.approx(lad.response(700.0)[0])
+
+
+def test_ladder_refuses_a_negative_gate_capacitance():
+    lad = linear_ladder()
+    with pytest.raises(FitError, match="not a capacitance"):
+        Ladder(lad.C, lad.c0, lad.W, lad.w0, lad.g, lad.curves, 1.0, fb=1e3, cf=-1e-15)
 
 
 def test_ladder_refuses_a_capacitance_that_is_not_positive():
@@ -278,3 +332,31 @@ def test_admittance_fit_and_its_misfit():
                         for k in range(N)]) for j in range(N + 1)]
     with pytest.raises(FitError):
         fit.admittance(bad)
+
+
+def test_admittance_fits_the_followers_on_node_5():
+    """Node 5's own entry with the followers' gates that the buffer's pole bootstraps:
+    Y_55 = T_55 - jw C_55 - jw c_x (jf/f_b)/(1 + jf/f_b). With f_b the fit finds T_55, C_55 and
+    c_x; taken as T - jwC alone, the real part that grows as f^2 lands in T_55 (the node's
+    conductance, g_5 = G n_55 - T_55) by about as much as g_5 itself."""
+    n, n0, T, C = held_admittance()
+    fb, cx = 1050.0, 85e-15
+    f = np.logspace(1, 3, 21)
+    w = 2 * np.pi * f
+    x = 1j * f / fb
+    plots = []
+    for j in range(N + 1):
+        cols = [T[k, j] - 1j * w * C[k, j] for k in range(N)]
+        if j == N:
+            cols[N - 1] = cols[N - 1] - 1j * w * cx * x / (1 + x)
+        plots.append(FakePlot(f, cols))
+    T2, C2, cx2, *_ = fit.admittance(plots, fb=fb)
+    assert np.allclose(T2, T, atol=1e-16) and np.allclose(C2, C, atol=1e-19)
+    assert cx2 == pytest.approx(cx, rel=1e-6)
+    T3, _, cx3, *_ = fit.admittance(plots)
+    assert cx3 == 0.0
+    assert abs(T3[N - 1, N] - T[N - 1, N]) > 10e-12       # 4 pS of g_5 in the test's ladder
+    neg = [FakePlot(f, [p.vec(f"v(n{k + 1})") + (1j * w * 2 * cx * x / (1 + x) if (j, k) == (N, N - 1)
+                        else 0) for k in range(N)]) for j, p in enumerate(plots)]
+    with pytest.raises(FitError, match="no capacitance"):
+        fit.admittance(neg, fb=fb)

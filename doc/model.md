@@ -13,13 +13,15 @@ circuit), benches/model.py (the command bench), tools/thd_sweep.py (the sweep), 
 
 ## The equations
 
-State: the differential voltages V_1..V_5 of the ladder nodes (VkP - VkN). Input: u, the
-preamplifier's differential source voltage. Output: y = b V_5 at the pins, b the buffer's gain
-with the ADC's sampling capacitors in track. For node k:
+State: the differential voltages V_1..V_5 of the ladder nodes (VkP - VkN) and y, the buffer's
+differential output at the pins. Input: u, the preamplifier's differential source voltage. For
+node k, and for the buffer:
 
-    sum_j C_kj dV_j/dt + c_k0 du/dt = F_k(e_k) - g_k V_k - D_k(V_k) + i_n,k        (1)
+    sum_j C_kj dV_j/dt + c_k0 du/dt + [k = 5] c_f d(b V_5 - y)/dt
+                                   = F_k(e_k) - g_k V_k - D_k(V_k) + i_n,k           (1)
     e_k = sum_j w_kj V_j + w_k0 u                                                    (2)
     F_k(e) = G_k v_k tanh(p_k(e / v_k)),  p_k(x) = x + a3_k x^3 + a5_k x^5           (3)
+    dy/dt = 2 pi f_b (b V_5 - y)                                                     (4)
 
 - e_k is OTA k's loop error. Each mibd_ota sums its four unit inputs as charge on its summing
   gate and well before one input pair, so the pair sees only the weighted sum: the nonlinearity
@@ -45,20 +47,33 @@ with the ADC's sampling capacitors in track. For node k:
   exponential below V_k (a side nearing its rail: the output sources leave saturation) and
   straight above.
 - i_n,k is node k's noise current.
-- b and f_b: the buffer's gain and pole (the followers into the ADC's sampling capacitors in
-  track), fitted from the pins' voltage over the held node 5 as b / (1 + j f / f_b) (11.6 kHz at
-  tt); the linear response and the noise at the pins carry the pole, the time-domain solution
-  (tones of 10 to 100 Hz) the gain alone.
+- b and f_b (4): the buffer's gain and pole, the two followers into the ADC's sampling
+  capacitors in track and the 10 pF across the pins, fitted from the pins' voltage over the held
+  node 5 as b / (1 + j f / f_b) (0.9944 and 1047 Hz at tt, extracted core). The followers'
+  gates sit on node 5, their sources and bodies (tied) on the pins, so they draw
+  c_f d(V_5 - y)/dt from node 5: c_f is their gate capacitance to source and body (85 fF
+  differential at tt, 170 fF a side). The part c_f (1 - b) that does not move with the pole is
+  in C_55; the term in (1) is the rest, nothing at low frequency and, near and above f_b, a
+  conductance that grows as f^2 and c_f b more capacitance. With the pole near 1 kHz this is
+  what the fit of node 5 missed (doc/notes.md): taken as T - j w C, the held ac's real part on
+  node 5 (from -7.621 nS at 50 Hz to -7.347 nS at 1 kHz) put 0.066 nS too little into node 5's
+  conductance g_5, and its output characteristic D_5 then failed its fit. The linear response,
+  the noise at the pins and the time-domain solution all carry (4).
 
-Linearised (F_k(e) = G_k e, D_k = 0), with J = diag(G) W - diag(g) and j_0 = diag(G) w_0:
+Linearised (F_k(e) = G_k e, D_k = 0), with J = diag(G) W - diag(g) and j_0 = diag(G) w_0, in
+z = (V, y):
 
-    C dV/dt = J V + j_0 u - c_0 du/dt
+    E dz/dt = J_z z + j_0 u - c_0 du/dt,   y = e_y^T z
+    E   = [[C + b c_f e_5 e_5^T, -c_f e_5], [0, 1]]
+    J_z = [[J, 0], [2 pi f_b b e_5^T, -2 pi f_b]]
 
-and in the state x = V + C^-1 c_0 u, which takes the input's derivative out:
+(j_0 and c_0 with a 0 for y), and in the state x = z + E^-1 c_0 u, which takes the input's
+derivative out:
 
     dx/dt = A x + B u,   y = Cy x + D u
-    A = C^-1 J,   B = C^-1 (j_0 - J C^-1 c_0),   Cy = b e_5^T,   D = -b (C^-1 c_0)_5
+    A = E^-1 J_z,   B = E^-1 (j_0 - J_z E^-1 c_0),   Cy = e_y^T,   D = -e_y^T E^-1 c_0
 
+With no pole (f_b infinite) y = b V_5, z = V and e_y = b e_5.
 With exact weights, no bridges, g = 0 and C_1 = g_1 G/wc, C_k = 2 g_k G/wc (k = 2..5, g the
 Butterworth values 0.618, 1.618, 2, 1.618, 0.618), this is the fifth-order Butterworth response
 (tests/test_model.py checks it against the analytic magnitude to 1e-4 dB).
@@ -120,14 +135,19 @@ five at once. benches/model.py runs three decks on this circuit and one on bench
    to 1 kHz, ten points a decade. The currents give the admittance Y_kj(f) = T_kj - j w C_kj,
    fitted over 50 Hz to 1 kHz (above the pseudo-resistor corners, 0.1 to 2.2 Hz at 70 C; around
    the -3 dB frequency); a row that departs from that form by more than 2 % of its largest entry
-   is an error. The real part gives the weights: G_k is the mean |T_kj| per unit over OTA k's
+   is an error. Node 5's own entry (d5 on node 5) is fitted with the followers' term,
+   T_55 - j w C_55 - j w c_x (j f / f_b) / (1 + j f / f_b), c_x = b c_f, f_b from the buffer's
+   fit below (a c_x under 0 is an error). The real part gives the weights: G_k is the mean
+   |T_kj| per unit over OTA k's
    inputs other than its own node; an entry where the netlist has no unit must stay under 5 % of
    a unit, and every unit within 5 % of its count, or the bench fails (the bench is wired as the
    netlist says). A node's own units cannot be told from its output conductance in T_kk (OTA1
    and OTA5 read their own nodes): they are taken at the count, and g_k = G_k n_kk - T_kk
    carries the difference between forward and feedback units (rho, 1.0001 on the core bench),
-   +-0.4 pS; the linear model uses T_kk exactly either way. The buffer's gain b is the pins'
-   differential voltage over d5.
+   +-0.4 pS; the linear model uses T_kk exactly either way. The buffer's gain b and pole f_b:
+   the pins' differential voltage over d5, fitted as b / (1 + j f / f_b) over the same band
+   (1 / h is (1 + j f / f_b) / b: least squares on its real and imaginary parts; a misfit over
+   1 % of b is an error).
 2. **held.sp, slow triangles** (KLU, the same session): two periods of a 40 Hz triangle on each
    OTA's forward net in turn (u for OTA1, V1 for OTA2, ..., V4 for OTA5; 1 V differential, a
    loop error of +-2 V on two units), then on each node in turn (1.2 V differential, each side
@@ -191,7 +211,7 @@ whose loop errors or node swings leave the bench's swept ranges is an error, not
 - The weights' frequency dependence below 50 Hz (the pseudo-resistor networks) and above 1 kHz.
 - Interaction between the curves: F_k is swept with its node held at 0, D_k with the OTA's
   inputs at 0; large swings of both at once, and the wells that large swings shift, are not in
-  the model. The buffer is linear (its gain b).
+  the model. The buffer is linear (its gain, pole and the followers' gates, (4)).
 
 ## Runs
 

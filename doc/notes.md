@@ -740,7 +740,7 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   peaking 0.040 against 0.122 dB, atten_db 65.4 against 57.2; the pole from the difference of
   the two responses at 1 and 2.5 kHz is near 1.05 kHz.
 
-## model bench: the output pole breaks the fit of node 5 (open)
+## model bench: the output pole breaks the fit of node 5
 - Failed: model at tt, 564b01c: "FitError: node 5 output: residual 2.19 % rms, 9.68 % worst of
   1.01e-09 A (limits 1, 3 %)". At d5bb92d (no capacitor) it passes: f3db_err_pct 0.024,
   gain_db -0.065.
@@ -755,3 +755,18 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   with the fit band 50 to 250 Hz passes: tt f3db_err_pct 0.99, gain_db -0.167, dr_db 77.7;
   ff_hot 0.69 %, -0.167 dB, 79.8 dB (b 0.982 at tt, still the pole's mean). The model should carry
   the buffer's pole and its input admittance.
+- Seen again on the extracted core (model, tt, 67667b8): "residual 2.20 % rms, 9.79 % worst".
+  The held ac of node 5 (d5 on node 5, scratch look at that run) reads -7.621 nS at 50 Hz,
+  -7.595 at 251 Hz and -7.347 nS at 1 kHz; the fit's mean, -7.558 nS, put g_5 at -0.053 pS
+  where the low frequencies give +0.013 pS, and over the node's 1.2 V sweep that 0.066 nS is the
+  7.5 % of the OTA's saturation current that D_5's fit could not take. The buffer's own fit
+  held (b 0.99437, f_b 1047 Hz, misfit 0.19 % of b).
+- Fix (model/fit.py, model/ladder.py): the buffer is a state of the model, the pins' y with
+  dy/dt = 2 pi f_b (b V_5 - y), and the followers' gates draw c_f d(V_5 - y)/dt from node 5.
+  The held ac's node-5 entry is fitted as T - jwC - jw c_x (jf/f_b)/(1 + jf/f_b), c_x = b c_f:
+  misfit 0.09 % of the row's largest entry over 50 Hz to 1 kHz (1.29 % as T - jwC),
+  T_55 -7.623 nS, c_f 85.2 fF (scratch fit of the same run). The fit band and every tolerance
+  are as they were. model, extracted core, 67667b8's netlists with this model (uncommitted
+  then): tt f3db_err_pct 0.016, gain_db -0.071, g_5 13.06 pS, node 5's Y fit 0.23 %; ss_cold
+  0.031 %, -0.076 dB (f_b 941 Hz, c_f 85.7 fF); ff_hot 0.210 %, -0.091 dB (f_b 1168 Hz,
+  c_f 75.5 fF).
