@@ -336,9 +336,10 @@ class Ladder:
 
     def phasors(self, f) -> np.ndarray:
         """z per volt of u at each f (len(f), 5 or 6): (jw E - J_z)^-1 (j_0 - jw c_0)."""
-        f = np.atleast_1d(np.asarray(f, dtype=float))
-        return np.array([np.linalg.solve(2j * math.pi * fk * self.E - self.Jz,
-                                         self.j0z - 2j * math.pi * fk * self.c0z) for fk in f])
+        jw = 2j * math.pi * np.atleast_1d(np.asarray(f, dtype=float))
+        lhs = jw[:, None, None] * self.E - self.Jz
+        rhs = self.j0z - jw[:, None] * self.c0z
+        return np.linalg.solve(lhs, rhs[:, :, None])[:, :, 0]
 
     def response(self, f) -> np.ndarray:
         """H(f) = y/u of the linearised model, the buffer's pole and the followers' load on
@@ -347,13 +348,10 @@ class Ladder:
 
     def transimpedance(self, f) -> np.ndarray:
         """Z (len(f), N): output voltage per unit current injected at node k (V/A)."""
-        f = np.atleast_1d(np.asarray(f, dtype=float))
-        out = np.empty((f.size, N), dtype=complex)
-        for i, fk in enumerate(f):
-            # (jw E - J_z) z = i_n at the nodes  ->  y = e_y^T (jw E - J_z)^-1 i_n
-            Zm = np.linalg.inv(2j * math.pi * fk * self.E - self.Jz)
-            out[i] = (self.ey @ Zm)[:N]
-        return out
+        jw = 2j * math.pi * np.atleast_1d(np.asarray(f, dtype=float))
+        # (jw E - J_z) z = i_n at the nodes  ->  y = e_y^T (jw E - J_z)^-1 i_n
+        Zm = np.linalg.inv(jw[:, None, None] * self.E - self.Jz)
+        return (self.ey @ Zm)[:, :N]
 
     def sweep(self, f_lo=1.0, f_hi=10e3, per_decade=200):
         f = np.logspace(math.log10(f_lo), math.log10(f_hi),

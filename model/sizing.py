@@ -30,7 +30,9 @@ a summing node, P of one node meets N of the other) is cancelled by a P-to-P and
 2 B each; B < 0 by a cross-coupled pair of 2 |B| each.
 
 The node capacitors then take what the diagonal lacks: their five values are fitted so that the
-linear model's |H| is the fifth-order Butterworth at fc (f-3dB) from 10 Hz to 3 fc.
+linear model's |H|, the buffer's pole included, is the fifth-order Butterworth at fc (f-3dB) from
+10 Hz to fc, and nowhere above it from fc to 3 fc: the pole (about 4 fc) adds attenuation there
+that the ladder need not take back.
 """
 
 from __future__ import annotations
@@ -208,8 +210,13 @@ class Sizing:
     misfit: float
 
 
-# Fit of the node capacitors: |H| against the Butterworth from F_FIT[0] Hz to F_FIT[1] times fc.
+# Fit of the node capacitors: |H| against the Butterworth from F_FIT[0] Hz to F_FIT[1] times fc
+# (above fc only where |H| lies above it).
 F_FIT = (10.0, 3.0)
+# Starts of the fit of C_2, C_3, C_4 (times their prototypes): with the stopband free to fall
+# faster, the fit has a second basin with C_2 and C_4 traded against each other; the best of the
+# fits from these starts is taken.
+INNER_STARTS = ((1.0, 1.0, 1.0), (1.1, 1.0, 0.75), (0.75, 1.0, 1.1))
 # Largest departure of the fitted |H| from the Butterworth at fc, 10 Hz to 0.8 fc, that the
 # search along the valley (see size()) may spend, dB.
 PASS_TOL_DB = 0.03
@@ -261,11 +268,12 @@ def size(lad: Ladder, run_mims: list[Mim], law: MimLaw, n, n0, fc: float = 250.0
     reciprocal symmetric two-port's |H| does not change to first order when its elements change
     antisymmetrically (C_1 up and C_5 down, C_2 and C_4 the other way): the fit of |H| leaves a
     valley along which the passband moves by hundredths of a dB. So C_1 and C_5 are chosen, and
-    C_2, C_3, C_4 fitted to the Butterworth at fc (10 Hz to 3 fc): for each C_1 on a grid, the
-    C_5 that fits best (the valley's floor); of those, the C_1 whose least node MIM is largest
-    with the passband within PASS_TOL_DB of the Butterworth to 0.8 fc. C_1 and C_5 are the small
-    nodes that the unit inputs and the cancellation pairs load. c1 (F): C_1's whole capacitance
-    fixed instead of searched."""
+    C_2, C_3, C_4 fitted (from INNER_STARTS, the best) to the Butterworth at fc, the buffer's
+    pole included: |H| on it from 10 Hz to fc, and not above it from fc to 3 fc. For each C_1
+    on a grid, the C_5 that fits best (the valley's floor); of those, the C_1 whose least node
+    MIM is largest with the passband within PASS_TOL_DB of the Butterworth to 0.8 fc. C_1 and
+    C_5 are the small nodes that the unit inputs and the cancellation pairs load. c1 (F): C_1's
+    whole capacitance fixed instead of searched."""
     M, pairs, B, tau, misfit = cancelled(lad, run_mims, law, n, n0, cancel)
     loads = np.diag(M)[1:].copy()
     wc = 2 * math.pi * fc
@@ -274,19 +282,28 @@ def size(lad: Ladder, run_mims: list[Mim], law: MimLaw, n, n0, fc: float = 250.0
     f = np.geomspace(F_FIT[0], F_FIT[1] * fc, 120)
     ideal = m.butterworth_db(f, fc) - m.butterworth_db(F_FIT[0], fc)
 
+    above = f > fc
+
     def resid(total):
         try:
             h = with_nodes(lad, M, total - loads).response(f)
         except FitError:
             return np.full(f.size, 1e3)     # a node capacitance left no positive definite C
-        return 20 * np.log10(np.abs(h / h[0])) - ideal
+        r = 20 * np.log10(np.abs(h / h[0])) - ideal
+        # above fc the stopband may fall faster than the Butterworth's, never slower
+        return np.where(above, np.maximum(r, 0.0), r)
 
     def inner(r1, r5):
         """(cost, totals): C_2..C_4 fitted with C_1, C_5 at r1, r5 times their prototypes."""
         ends = (r1 * proto[0], r5 * proto[4])
-        sol = least_squares(lambda lx: resid(np.array([ends[0], *np.exp(lx), ends[1]])),
-                            np.log(proto[1:4]), ftol=1e-12, xtol=1e-12, gtol=1e-12)
-        return sol.cost, np.array([ends[0], *np.exp(sol.x), ends[1]])
+        best = None
+        for start in INNER_STARTS:
+            sol = least_squares(lambda lx: resid(np.array([ends[0], *np.exp(lx), ends[1]])),
+                                np.log(proto[1:4] * np.array(start)), ftol=1e-12, xtol=1e-12,
+                                gtol=1e-12)
+            if best is None or sol.cost < best.cost:
+                best = sol
+        return best.cost, np.array([ends[0], *np.exp(best.x), ends[1]])
 
     def floor(r1):
         """The valley's floor at r1: (least node MIM, passband departure, totals)."""

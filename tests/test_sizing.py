@@ -155,6 +155,28 @@ def test_cancelled_and_resized_the_ladder_is_the_butterworth_again():
     assert s.cancel[(1, 3)][1] == pytest.approx(2 * BRIDGES[(1, 3)])
 
 
+def test_with_the_buffers_pole_the_passband_is_the_butterworth_and_the_stopband_no_shallower():
+    """The buffer's pole near 4 fc: the sized ladder's |H|, pole included, keeps the passband on
+    the Butterworth and f-3dB at fc, and its stopband falls faster (the pole's share is not
+    taken back, which would cost node 5 its capacitor). With the OTAs' excess phase, as the
+    bench finds it (14 us at tt); without it the ladder cannot lift its passband against the
+    pole's droop, and the fit misses by 0.057 dB."""
+    lad, n, n0 = bridged(tau=14e-6, bridges=BRIDGES)
+    poled = Ladder(lad.C, lad.c0, lad.W, lad.w0, lad.g, lad.curves, 0.994, fb=1050.0, cf=85e-15)
+    c1 = 1.2 * 0.618034 * G / (2 * math.pi * 250)
+    s = sizing.size(poled, [], LAW, n, n0, c1=c1)
+    fig = sizing.figures(s.ladder)
+    assert fig["pass_dev_db"] <= sizing.PASS_TOL_DB
+    assert fig["f3db_hz"] == pytest.approx(250.0, rel=1e-2)
+    assert fig["shortfall_db"] < 0
+    assert s.ladder.fb == 1050.0 and s.ladder.cf == 85e-15
+    f = np.geomspace(250.0, 750.0, 40)
+    h = s.ladder.response(np.concatenate(([10.0], f)))
+    above = 20 * np.log10(np.abs(h[1:] / h[0])) - (m.butterworth_db(f, 250.0)
+                                                   - m.butterworth_db(10.0, 250.0))
+    assert np.max(above[1:]) < 0.05
+
+
 def test_the_runs_own_mims_are_taken_out_first():
     # a run that already had C1's MIM: the same result as one without it
     lad, n, n0 = bridged(bridges=BRIDGES)

@@ -102,10 +102,18 @@ on P, -1 on N; node 0 the input) adds c/4 to C_kk and C_jj and -s t c/4 to C_kj 
    g_1 G/wc kept the passband within 0.04 dB: a scratch scan on the model bench's run at tt,
    schematic core, c0626c5, bridges cancelled). A plain
    least-squares fit of the five therefore lands anywhere along it (doc/notes.md). The tool
-   chooses C_1 and C_5 and fits C_2, C_3, C_4 to the Butterworth at 250 Hz from 10 Hz to 750 Hz:
-   for each C_1 the C_5 that fits best, and of those the C_1 whose least node MIM is largest
-   with the passband within 0.03 dB of the Butterworth to 0.8 f-3dB (PASS_TOL_DB). Nodes 1 and 5
-   are the small ones; the unit inputs and the pairs load both.
+   chooses C_1 and C_5 and fits C_2, C_3, C_4 so that the model's |H|, the buffer's pole and
+   the followers' load included, lies on the Butterworth at 250 Hz from 10 Hz to 250 Hz and
+   nowhere above it from 250 Hz to 750 Hz: the pole (near 1.05 kHz at tt) deepens the stopband,
+   and the ladder is not asked to take that back (fitted to the Butterworth up to 750 Hz, it
+   needed node 5 smaller than its loads: doc/notes.md). For each C_1 the C_5 that fits best,
+   and of those the C_1 whose least node MIM is largest with the passband within 0.03 dB of the
+   Butterworth to 0.8 f-3dB (PASS_TOL_DB). Nodes 1 and 5 are the small ones; the unit inputs and
+   the pairs load both. With the stopband free to fall faster the fit of C_2 to C_4 has a
+   second basin (C_2 and C_4 traded); it starts from three points and keeps the best. A
+   doubly terminated passive ladder cannot rise above its DC gain to meet the pole's droop
+   (0.14 dB at 200 Hz); the OTAs' excess phase (14 us at tt) lets the simulated one, and the
+   passband then stays within hundredths of a dB (tests/test_sizing.py).
 3. Sizes: each node's MIM is two anti-parallel halves, each pair two anti-parallel halves a
    side, squares on a 0.01 um grid; the tool prints the model's figures with the drawn sizes,
    and `--write` rewrites both capacitor sections of netlist/habgmc.sp and the planted fault
