@@ -32,60 +32,60 @@ XCM5 VDD VSS V5P V5N VCM VBP CMO5 cmfb
 * sized on the model for a Butterworth at 250 Hz (tools/size_ladder.py, doc/model.md):
 * C_k is the node's whole capacitance; its load is every other capacitance that the model
 * measures at the node (unit inputs, cancellation pairs, OTA output, cmfb, buffer, wires)
-* C1: 2.103 pF node, 1.797 pF of loads -> 0.305 pF: 2 x 0.153 pF, 8.59 um square
-XC1A V1P V1N sky130_fd_pr__cap_mim_m3_1 w=8.59 l=8.59
-XC1B V1N V1P sky130_fd_pr__cap_mim_m3_1 w=8.59 l=8.59
-* C2: 7.430 pF node, 1.827 pF of loads -> 5.603 pF: 2 x 2.802 pF, 37.28 um square
-XC2A V2P V2N sky130_fd_pr__cap_mim_m3_1 w=37.28 l=37.28
-XC2B V2N V2P sky130_fd_pr__cap_mim_m3_1 w=37.28 l=37.28
-* C3: 12.066 pF node, 2.093 pF of loads -> 9.973 pF: 2 x 4.986 pF, 49.78 um square
-XC3A V3P V3N sky130_fd_pr__cap_mim_m3_1 w=49.78 l=49.78
-XC3B V3N V3P sky130_fd_pr__cap_mim_m3_1 w=49.78 l=49.78
-* C4: 6.772 pF node, 2.093 pF of loads -> 4.679 pF: 2 x 2.339 pF, 34.05 um square
-XC4A V4P V4N sky130_fd_pr__cap_mim_m3_1 w=34.05 l=34.05
-XC4B V4N V4P sky130_fd_pr__cap_mim_m3_1 w=34.05 l=34.05
-* C5: 2.314 pF node, 2.000 pF of loads -> 0.314 pF: 2 x 0.157 pF, 8.71 um square
-XC5A V5P V5N sky130_fd_pr__cap_mim_m3_1 w=8.71 l=8.71
-XC5B V5N V5P sky130_fd_pr__cap_mim_m3_1 w=8.71 l=8.71
+* C1: 2.370 pF node, 1.927 pF of loads -> 0.443 pF: 2 x 0.222 pF, 10.37 um square
+XC1A V1P V1N sky130_fd_pr__cap_mim_m3_1 w=10.37 l=10.37
+XC1B V1N V1P sky130_fd_pr__cap_mim_m3_1 w=10.37 l=10.37
+* C2: 9.043 pF node, 1.966 pF of loads -> 7.076 pF: 2 x 3.538 pF, 41.91 um square
+XC2A V2P V2N sky130_fd_pr__cap_mim_m3_1 w=41.91 l=41.91
+XC2B V2N V2P sky130_fd_pr__cap_mim_m3_1 w=41.91 l=41.91
+* C3: 11.295 pF node, 2.256 pF of loads -> 9.039 pF: 2 x 4.520 pF, 47.39 um square
+XC3A V3P V3N sky130_fd_pr__cap_mim_m3_1 w=47.39 l=47.39
+XC3B V3N V3P sky130_fd_pr__cap_mim_m3_1 w=47.39 l=47.39
+* C4: 6.094 pF node, 2.256 pF of loads -> 3.837 pF: 2 x 1.919 pF, 30.82 um square
+XC4A V4P V4N sky130_fd_pr__cap_mim_m3_1 w=30.82 l=30.82
+XC4B V4N V4P sky130_fd_pr__cap_mim_m3_1 w=30.82 l=30.82
+* C5: 3.953 pF node, 2.143 pF of loads -> 1.810 pF: 2 x 0.905 pF, 21.12 um square
+XC5A V5P V5N sky130_fd_pr__cap_mim_m3_1 w=21.12 l=21.12
+XC5B V5N V5P sky130_fd_pr__cap_mim_m3_1 w=21.12 l=21.12
 
 * ---- bridge cancellation (design review R28): each OTA's summing gate and well join the
 *      nets its units read; the same capacitance the other way round takes the bridge back
 *      in the differential mode; each side two anti-parallel halves ----
-* SP/SN-V1 through OTA1: bridge 0.542 pF a side (P to N) -> SP-V1P and SN-V1N, 0.542 pF each: 2 x 0.271 pF, 11.49 um square
-XKS1PA SP V1P sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
-XKS1PB V1P SP sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
-XKS1NA SN V1N sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
-XKS1NB V1N SN sky130_fd_pr__cap_mim_m3_1 w=11.49 l=11.49
-* SP/SN-V2 through OTA1: bridge 0.508 pF a side (P to N) -> SP-V2P and SN-V2N, 0.508 pF each: 2 x 0.254 pF, 11.12 um square
-XKS2PA SP V2P sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
-XKS2PB V2P SP sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
-XKS2NA SN V2N sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
-XKS2NB V2N SN sky130_fd_pr__cap_mim_m3_1 w=11.12 l=11.12
-* V1-V2 through OTA1: bridge 0.254 pF a side (P to P) -> V1P-V2N and V1N-V2P, 0.254 pF each: 2 x 0.127 pF, 7.82 um square
-XK12PA V1P V2N sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
-XK12PB V2N V1P sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
-XK12NA V1N V2P sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
-XK12NB V2P V1N sky130_fd_pr__cap_mim_m3_1 w=7.82 l=7.82
-* V1-V3 through OTA2: bridge 1.015 pF a side (P to N) -> V1P-V3P and V1N-V3N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
-XK13PA V1P V3P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK13PB V3P V1P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK13NA V1N V3N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK13NB V3N V1N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-* V2-V4 through OTA3: bridge 1.015 pF a side (P to N) -> V2P-V4P and V2N-V4N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
-XK24PA V2P V4P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK24PB V4P V2P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK24NA V2N V4N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK24NB V4N V2N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-* V3-V5 through OTA4: bridge 1.015 pF a side (P to N) -> V3P-V5P and V3N-V5N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
-XK35PA V3P V5P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK35PB V5P V3P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK35NA V3N V5N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK35NB V5N V3N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-* V4-V5 through OTA5: bridge 1.015 pF a side (P to N) -> V4P-V5P and V4N-V5N, 1.015 pF each: 2 x 0.508 pF, 15.78 um square
-XK45PA V4P V5P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK45PB V5P V4P sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK45NA V4N V5N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-XK45NB V5N V4N sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
+* SP/SN-V1 through OTA1: bridge 0.562 pF a side (P to N) -> SP-V1P and SN-V1N, 0.562 pF each: 2 x 0.281 pF, 11.70 um square
+XKS1PA SP V1P sky130_fd_pr__cap_mim_m3_1 w=11.70 l=11.70
+XKS1PB V1P SP sky130_fd_pr__cap_mim_m3_1 w=11.70 l=11.70
+XKS1NA SN V1N sky130_fd_pr__cap_mim_m3_1 w=11.70 l=11.70
+XKS1NB V1N SN sky130_fd_pr__cap_mim_m3_1 w=11.70 l=11.70
+* SP/SN-V2 through OTA1: bridge 0.526 pF a side (P to N) -> SP-V2P and SN-V2N, 0.526 pF each: 2 x 0.263 pF, 11.31 um square
+XKS2PA SP V2P sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XKS2PB V2P SP sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XKS2NA SN V2N sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+XKS2NB V2N SN sky130_fd_pr__cap_mim_m3_1 w=11.31 l=11.31
+* V1-V2 through OTA1: bridge 0.265 pF a side (P to P) -> V1P-V2N and V1N-V2P, 0.265 pF each: 2 x 0.132 pF, 7.98 um square
+XK12PA V1P V2N sky130_fd_pr__cap_mim_m3_1 w=7.98 l=7.98
+XK12PB V2N V1P sky130_fd_pr__cap_mim_m3_1 w=7.98 l=7.98
+XK12NA V1N V2P sky130_fd_pr__cap_mim_m3_1 w=7.98 l=7.98
+XK12NB V2P V1N sky130_fd_pr__cap_mim_m3_1 w=7.98 l=7.98
+* V1-V3 through OTA2: bridge 1.051 pF a side (P to N) -> V1P-V3P and V1N-V3N, 1.051 pF each: 2 x 0.526 pF, 16.06 um square
+XK13PA V1P V3P sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK13PB V3P V1P sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK13NA V1N V3N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK13NB V3N V1N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+* V2-V4 through OTA3: bridge 1.051 pF a side (P to N) -> V2P-V4P and V2N-V4N, 1.051 pF each: 2 x 0.526 pF, 16.06 um square
+XK24PA V2P V4P sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK24PB V4P V2P sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK24NA V2N V4N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK24NB V4N V2N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+* V3-V5 through OTA4: bridge 1.051 pF a side (P to N) -> V3P-V5P and V3N-V5N, 1.051 pF each: 2 x 0.526 pF, 16.06 um square
+XK35PA V3P V5P sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK35PB V5P V3P sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK35NA V3N V5N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK35NB V5N V3N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+* V4-V5 through OTA5: bridge 1.051 pF a side (P to N) -> V4P-V5P and V4N-V5N, 1.051 pF each: 2 x 0.526 pF, 16.06 um square
+XK45PA V4P V5P sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK45PB V5P V4P sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK45NA V4N V5N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
+XK45NB V5N V4N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
 
 * ---- output buffer to the ADC ----
 XBUF VDDF VSS V5P V5N OUTP OUTN VBN sf_buffer
