@@ -24,8 +24,9 @@ node's loop equation:
 
 A negative unit swaps P and N at the OTA's input. Two Vin units on OTA1 give the passband 0 dB
 (the doubly terminated ladder's 6 dB loss taken back by input weighting). G is one unit's
-transconductance, about 3.9 nS at tt and code 8, so C_k = g_k G / wc on node 1 and 2 g_k G / wc
-on nodes 2 to 5, wc = 2 pi 250 Hz (design review R1).
+transconductance, about 3.8 nS at tt and code 8 (3.805 nS: model, tt, extracted core, commit
+51a85ea), so C_k = g_k G / wc on node 1 and 2 g_k G / wc on nodes 2 to 5, wc = 2 pi 250 Hz
+(design review R1).
 
 Each OTA's summing gate and well join the nets that its units read, a capacitive division that
 bridges them (R3, R16, R28): V1 to V3 through OTA2, V2 to V4 through OTA3, V3 to V5 through OTA4,
@@ -37,22 +38,48 @@ differential mode; in the common mode the two add, and the cmfb loops hold that 
 rose, 93.6 degrees at ff_hot against 76.9, the crossover lower at 786 Hz: stb, ff_hot, schematic
 core, commit b5565fd). OTA1's feedback units are both negative, so its V1-V2 bridge joins V1N to
 V2N and its pair is cross-coupled. Each pair (XK.. in netlist/habgmc.sp) is two anti-parallel
-halves a side, 1.02 pF a side for the bridges through OTAs 2 to 5, 0.25 to 0.54 pF for OTA1's.
+halves a side, 1.05 pF a side for the bridges through OTAs 2 to 5, 0.26 to 0.56 pF for OTA1's
+(sized on the extracted core: model, tt, commit 5463386 with the netlists of 67667b8). With
+them the cmfb loops keep 91.5 to 92.9 degrees of margin, crossover 554 to 720 Hz (stb,
+extracted core, commit 51a85ea, tt, ss_cold, ff_hot).
 
 Each floating cap_mim_m3_1 is the node's capacitance less what the node already carries (R2):
 the unit inputs that it drives, the cancellation pairs at the node, the OTA's output, the cmfb's
-gates, wire and on node 5 the buffer, 1.8 to 2.1 pF a node as the model measures it. Each
-capacitor is two anti-parallel halves (top plate on P, then on N) so that both sides carry the
-same parasitics. Pairs and node capacitors are sized on the model (doc/model.md, "Sizing the
-ladder"; tools/size_ladder.py prints them from a model run at tt and rewrites both sections).
-The ladder is symmetric, and its |H| does not move to first order when C_1 grows and C_5 falls
-(C_2, C_4 fitted): the tool takes C_1 and C_5 along that valley where the smaller of their MIMs
-is largest, within 0.03 dB of the Butterworth to 0.8 f-3dB. At tt, code 8, schematic core
-(model bench, commit b5565fd): nodes 2.10, 7.43, 12.07, 6.77, 2.31 pF against the prototype's
-1.52, 7.98, 9.86, 7.98, 3.05 pF, leaving 0.305 pF of MIM on node 1 and 0.314 pF on node 5. The
-ac bench then gives f-3dB 250.1 Hz, 100.8 dB at 2.5 kHz, alias_db 47.8 and 0.007 dB under the
-Butterworth from 2 to 4 f-3dB (tt, schematic core, b5565fd). Before this the capacitors were
-scaled three times against the whole filter's f-3dB (doc/notes.md).
+gates, wire and on node 5 the buffer, 1.93 to 2.26 pF a node as the model measures it (tt,
+extracted core). Each capacitor is two anti-parallel halves (top plate on P, then on N) so that
+both sides carry the same parasitics. Pairs and node capacitors are sized on the model
+(doc/model.md, "Sizing the ladder"; tools/size_ladder.py prints them from a model run at tt and
+rewrites both sections), with the buffer's output pole (near 1.05 kHz at tt, sf_buffer below)
+and the followers' gates on node 5 in the model: the response at the pins, pole included, is
+fitted to the Butterworth at 250 Hz up to 250 Hz and kept from rising above it from 250 to
+750 Hz. Asked to follow the Butterworth to 750 Hz, the ladder had to take back the pole's
+1.8 dB there with a node 5 smaller than its own loads (doc/notes.md). The ladder is symmetric,
+and its |H| does not move to first order when C_1 grows and C_5 falls (C_2, C_4 fitted): the tool
+takes C_1 along that valley where the smaller of nodes 1's and 5's MIM is largest, within
+0.03 dB of the Butterworth to 0.8 f-3dB. At tt, code 8, extracted core (model bench, commit
+5463386 with the netlists of 67667b8; the check run at 51a85ea moves no size by more than
+0.01 um): nodes 2.370, 9.043, 11.295, 6.094, 3.953 pF against the prototype's 1.497, 7.839,
+9.690, 7.839, 2.994 pF (g_k G/wc and 2 g_k G/wc at G 3.805 nS), leaving 0.443 pF of MIM on node
+1 and 1.810 pF on node 5 (C_1 1.58 and C_5 1.32 times their prototypes).
+
+The ac bench on the extracted core at commit 51a85ea, code 8:
+
+| corner | f-3dB (Hz) | gain_db | peak_db | atten_db (2.5 kHz) | alias_db | shortfall_db |
+|---|---|---|---|---|---|---|
+| tt | 249.03 | -0.055 | 0.017 | 116.7 | 55.5 | -5.45 |
+| ss_cold | 207.06 | -0.060 | 0.001 | 125.7 | 64.1 | -5.21 |
+| ff_hot | 304.49 | -0.079 | 0.031 | 106.3 | 46.0 | -5.66 |
+
+shortfall_db is |H| against the ideal fifth-order Butterworth at the run's own f-3dB from 2 to 4
+times it (row stopband_shape, at most 2 dB): negative, the stopband falls faster, the output
+pole's share. Before this sizing the same extracted core gave f-3dB 243.7 Hz at tt with the
+sizes of the schematic core and the pole (model bench's ac, tt, 5463386, netlists of 67667b8).
+With mismatch (ac_mc, 20 fixed-seed
+samples, tt, 51a85ea): atten_deep_db 99.1 to 118.4 dB (row atten_deep, at least 80), f-3dB 236.8
+to 256.1 Hz, peaking at most 0.069 dB, shortfall_db -6.57 to -4.64. The trim keeps code 8 at tt
+(f-3dB 248.99 Hz at 27 C and 1.8 V), 233.7 to 267.5 Hz over 0 and 70 C and 1.62 and 1.98 V
+(trim, tt, 51a85ea). Before the bridges were cancelled the capacitors were scaled three times
+against the whole filter's f-3dB (doc/notes.md).
 
 habgmc_core brings the cmfb outputs (CMO1-5) and the OTAs' common-mode inputs (CMI1-5) out as
 separate ports, so that the stability bench can break each common-mode loop in place, and the

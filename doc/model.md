@@ -53,12 +53,12 @@ node k, and for the buffer:
   gates sit on node 5, their sources and bodies (tied) on the pins, so they draw
   c_f d(V_5 - y)/dt from node 5: c_f is their gate capacitance to source and body (85 fF
   differential at tt, 170 fF a side). The part c_f (1 - b) that does not move with the pole is
-  in C_55; the term in (1) is the rest, nothing at low frequency and, near and above f_b, a
-  conductance that grows as f^2 and c_f b more capacitance. With the pole near 1 kHz this is
-  what the fit of node 5 missed (doc/notes.md): taken as T - j w C, the held ac's real part on
-  node 5 (from -7.621 nS at 50 Hz to -7.347 nS at 1 kHz) put 0.066 nS too little into node 5's
-  conductance g_5, and its output characteristic D_5 then failed its fit. The linear response,
-  the noise at the pins and the time-domain solution all carry (4).
+  in C_55; the term in (1) is the rest: nothing at low frequency, a conductance that grows as
+  f^2 below f_b, and above it c_f b more capacitance. With the pole near 1 kHz this is what the
+  fit of node 5 missed (doc/notes.md): taken as T - j w C, the held ac's real part on node 5
+  (from -7.621 nS at 50 Hz to -7.347 nS at 1 kHz; model, tt, extracted core, 67667b8) put
+  66 pS too little into node 5's conductance g_5, and its output characteristic D_5 then failed
+  its fit. The linear response, the noise at the pins and the time-domain solution all carry (4).
 
 Linearised (F_k(e) = G_k e, D_k = 0), with J = diag(G) W - diag(g) and j_0 = diag(G) w_0, in
 z = (V, y):
@@ -211,9 +211,10 @@ whose loop errors or node swings leave the bench's swept ranges is an error, not
 
 - Offsets and even-order distortion: the curves are odd, their offsets are dropped.
 - Junction shot noise of the pseudo-resistors, the pair's junctions on its wells and the FSET
-  switches, which BSIM4 does not model (the noise bench adds it as vn_pr_uvrms: 14 uVrms at tt,
-  83 at ff_hot). The model's noise is BSIM4's .noise only, so its dr_db at ff_hot is optimistic
-  by about 1.8 dB (136 against 108 uVrms).
+  switches, which BSIM4 does not model (the noise bench adds it as vn_pr_uvrms: 9.1 uVrms at tt,
+  56.9 at ff_hot; noise, extracted core, commit 51a85ea). The model's noise is BSIM4's .noise
+  only, so its dr_db at ff_hot is optimistic by about 1.1 dB (119.2 against 104.5 uVrms, the
+  noise bench's and the model's, same commit).
 - Correlation between the nodes' noise currents (a summing node's noise reaches its neighbours'
   nodes through the bridges, a few per cent of its share).
 - The weights' frequency dependence below 50 Hz (the pseudo-resistor networks) and above 1 kHz.
@@ -223,19 +224,24 @@ whose loop errors or node swings leave the bench's swept ranges is an error, not
 
 ## Runs
 
-The model bench at code 8, extracted core (doc/notes.md, "The model of the ladder", names the
-commits):
+The model bench at code 8, extracted core, commit 51a85ea (the ladder re-sized with the buffer in
+the model):
 
-| corner | f3db_hz (model) | f3db_ac_hz | error | gain_db | thd_pct, 100 mVpp | a_thd1_mvpp | vn_uvrms | dr_db |
-|---|---|---|---|---|---|---|---|---|
-| tt | 249.61 | 249.67 | 0.025 % | -0.081 | 0.00099 | 2231 | 101.9 | 77.7 |
-| ss_cold | 208.22 | 208.43 | 0.10 % | -0.085 | 0.0017 | 1446 | 101.3 | 74.0 |
-| ff_hot | 304.43 | 303.93 | 0.16 % | -0.108 | 0.00049 | 3142 | 111.9 | 79.8 |
+| corner | f3db_hz (model) | f3db_ac_hz | error | gain_db | peak_db | thd_pct, 100 mVpp | a_thd1_mvpp | vn_uvrms | dr_db |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 249.04 | 248.99 | 0.019 % | -0.071 | 0.023 | 0.00073 | 2274 | 101.4 | 77.9 |
+| ss_cold | 206.97 | 207.03 | 0.026 % | -0.076 | 0.005 | 0.0013 | 1459 | 103.0 | 73.9 |
+| ff_hot | 305.09 | 304.53 | 0.18 % | -0.091 | 0.045 | 0.00036 | 3208 | 104.5 | 80.6 |
 
-With the bridges cancelled and the ladder re-sized (commit b5565fd, schematic core, code 8, tt):
-f3db_hz 249.99 against 250.07 (0.032 %), gain_db -0.069, thd_pct 0.00072, a_thd1_mvpp 2262,
-vn_uvrms 98.4, dr_db 78.1; the buffer's pole 11.6 kHz, its gain 0.9932. The other corners were
-not run on the model at that commit.
+The buffer in the same runs: b 0.99437, f_b 1047 Hz, c_f 85.2 fF (tt); 0.99420, 941 Hz, 85.7 fF
+(ss_cold); 0.99452, 1168 Hz, 75.5 fF (ff_hot). Node 5's admittance fits within 0.13 to 0.15 % of
+its row's largest entry (2 % allowed).
+
+Earlier runs, before the output pole (sf_buffer's 10 pF across the pins): extracted core at
+692ebc3 and c189bf7 (doc/notes.md, "The model of the ladder"): f3db_err_pct 0.025 (tt), 0.10
+(ss_cold), 0.16 % (ff_hot), gain_db -0.081, -0.085, -0.108; schematic core with the bridges
+cancelled, b5565fd, tt: f3db_hz 249.99 against 250.07 (0.032 %), the buffer's pole 11.6 kHz, its
+gain 0.9932.
 
 Checks against the transistors' THD (scratch copies of the thd bench at tt, extracted core):
 0.181 % at 1.4 Vpp and 0.699 % at 2.2 Vpp, 10 Hz (model 0.227 and 0.894 %); 0.756 % at 100 mVpp,

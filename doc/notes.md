@@ -757,9 +757,9 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   the buffer's pole and its input admittance.
 - Seen again on the extracted core (model, tt, 67667b8): "residual 2.20 % rms, 9.79 % worst".
   The held ac of node 5 (d5 on node 5, scratch look at that run) reads -7.621 nS at 50 Hz,
-  -7.595 at 251 Hz and -7.347 nS at 1 kHz; the fit's mean, -7.558 nS, put g_5 at -0.053 pS
-  where the low frequencies give +0.013 pS, and over the node's 1.2 V sweep that 0.066 nS is the
-  7.5 % of the OTA's saturation current that D_5's fit could not take. The buffer's own fit
+  -7.595 at 251 Hz and -7.347 nS at 1 kHz; the fit's mean, -7.558 nS, put g_5 at -52 pS
+  where the low frequencies give +13 pS, and at the node sweep's 1.2 V those 66 pS are about 8 %
+  of the OTA's saturation current (1.01 nA), which D_5's fit (3 % worst) could not take. The buffer's own fit
   held (b 0.99437, f_b 1047 Hz, misfit 0.19 % of b).
 - Fix (model/fit.py, model/ladder.py): the buffer is a state of the model, the pins' y with
   dy/dt = 2 pi f_b (b V_5 - y), and the followers' gates draw c_f d(V_5 - y)/dt from node 5.
@@ -770,3 +770,55 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   then): tt f3db_err_pct 0.016, gain_db -0.071, g_5 13.06 pS, node 5's Y fit 0.23 %; ss_cold
   0.031 %, -0.076 dB (f_b 941 Hz, c_f 85.7 fF); ff_hot 0.210 %, -0.091 dB (f_b 1168 Hz,
   c_f 75.5 fF).
+
+## Ladder sizing with the output pole: node 5 smaller than its loads
+- Failed: `tools/size_ladder.py` on the model run at tt, extracted core (model, tt, commit 5463386's
+  model with the netlists of 67667b8; the same figures as the uncommitted run before 391f2d3):
+  "FitError: a capacitor of -0.4339 pF cannot be drawn". A scratch scan of that run along the
+  valley: with C_1 at 0.7 times its prototype the passband kept its 0.03 dB but node 1's MIM was
+  -0.88 pF; from 0.8 to 2.0 times it missed by 0.038 to 0.355 dB. Node 1's MIM is positive
+  from 1.29 times, and there node 5's was negative (-0.41 to -0.43 pF from 1.4 to 1.6 times);
+  with 0.1 dB of tolerance (C_1 up to 1.5 times) node 5 stayed at -0.43 pF.
+- Cause: the fit asked |H|, the buffer's pole included, to follow the Butterworth up to 750 Hz,
+  where the pole (1047 Hz) takes 1.8 dB. The ladder took that back with a smaller C_5 (0.57 to
+  0.71 times its prototype, 1.7 to 2.1 pF) against 2.14 pF of loads on node 5 on the extracted
+  core (unit inputs, two 1.05 pF pairs, the followers).
+- Fix (model/sizing.py): from fc to 3 fc the fit only keeps |H| from rising above the
+  Butterworth (a stopband that falls faster is not an error); from 10 Hz to fc it follows it as
+  before, and PASS_TOL_DB stays 0.03 dB. With the stopband free the fit of C_2 to C_4 has a second
+  basin (C_2 near 7.0 and C_4 near 8.1 pF, against 8.4 and 5.8 pF at neighbouring C_5 in a scratch
+  grid), so it starts from three points and keeps the best. The tool then chose C_1 1.58 and C_5
+  1.32 times their prototypes: MIM 0.443 and 1.810 pF, passband 0.0297 dB from the Butterworth,
+  f-3dB 248.8 Hz on the tool's grid (the model bench on the result, 51a85ea: 249.04 Hz). These
+  sizes are commit 51a85ea. The check run (model, tt, 51a85ea) moved C1 and C5 by
+  one 0.01 um step each (10.37 to 10.38 and 21.12 to 21.13 um), which was not written.
+- Seen: a passive doubly terminated ladder cannot rise above its DC gain to meet the pole's
+  droop; the simulated one can through the OTAs' excess phase (tau 14 us at tt). On the ideal
+  ladder with bridges and the pole (tests/test_sizing.py) the fit misses by 0.057 dB without
+  excess phase and stays within 0.03 dB with 14 us.
+
+## The ladder re-sized on the extracted core with the buffer's pole: the runs
+All on the extracted core, code 8, commit 51a85ea, `signoff sim signoff/habgmc.toml BENCH
+--corner C` (the model at tt and the ac at tt run on the working tree of 51a85ea before it was
+committed, and again after: the same figures):
+- ac: f3db_hz 249.03 / 207.06 / 304.49 Hz (tt / ss_cold / ff_hot), gain_db -0.055 / -0.060 /
+  -0.079, atten_db 116.7 / 125.7 / 106.3, peak_db 0.017 / 0.001 / 0.031, shortfall_db -5.45 /
+  -5.21 / -5.66, alias_db 55.5 / 64.1 / 46.0.
+- model: f3db_err_pct 0.019 / 0.026 / 0.18, gain_db -0.071 / -0.076 / -0.091.
+- noise: vn_uvrms 102.2 / 103.6 / 119.2, vn_sampled_uvrms 105.5 / 105.8 / 123.7, vn_pr_uvrms
+  9.1 / 5.2 / 56.9 (row pr_noise, at most 60).
+- qfg: f_gate_hz at 70 C 0.078 / 0.069 / 0.090 (gate_corner_hot, at most 0.1: met at each
+  corner), f_bulk_hz 1.31 / 1.17 / 1.47 (bulk_corner_hot, at most 0.4: missed as before), well
+  margin 316.3 / 243.1 / 288.8 mV, at 70 C 294.9 / 301.1 / 288.1 mV, eta 0.990.
+- stb: pm_deg 92.1 / 92.9 / 91.5, ugf 634 / 554 / 720 Hz.
+- trim, tt: code 8 (248.99 Hz at 27 C, 1.8 V), 233.7 to 267.5 Hz at its four points.
+- ac_mc, tt, 20 samples: atten_deep_db 99.1 to 118.4 dB, peak_db at most 0.069, gain_db -0.059
+  to -0.052, f3db_hz 236.8 to 256.1, shortfall_db -6.57 to -4.64.
+- func, tt: gain_db -0.099, settle_err_pct 0.083, t_settle_ms 33.6, offset_mv -0.21.
+- Planted fault bridge_cancel_cross (its patch as `--write` regenerated it, applied to a scratch
+  copy of 51a85ea): ac shortfall_db 5.47 (tt), 5.93 (ss_cold), 5.02 dB (ff_hot), stopband_shape
+  missed at each; f-3dB 274.9 Hz at tt. The fault moves the shortfall at tt by 10.9 dB, from
+  the circuit's -5.45 dB (by 14.2 dB at b5565fd, from -0.007 dB).
+- Seen: qfg at ff_hot, started by a queue while func ran in the same worktree, printed nothing
+  and exited 0 after 17 s, leaving run folders; run again alone it gave the figures above in
+  107 s. Not reproduced, cause not found (as the entry on two simulations in one worktree above).
