@@ -1,11 +1,16 @@
 # habgmc: how the circuit works
 
 A description for a designer new to habgmc: what each block does and why its devices are sized
-as they are. A figure with a run named is that run's; "whole sign-off at 1e0fc67" is `.ci/run` on a
-clean clone at that commit, extracted core in all five OTAs. Figures with no run named are hand
-estimates made while sizing, from the device equations and the kit's parameters. The netlists (netlist/) carry only short reasons beside the devices; the failures
-met on the way and their fixes are in doc/notes.md, the review's findings in
-doc/design_review.rst, the benches in doc/benches.md and the model in doc/model.md.
+as they are. A figure with a run named is that run's: "BENCH, CORNER, extracted core, commit
+X" is `signoff sim signoff/habgmc.toml BENCH --corner CORNER` at commit X with the drawn core of
+that commit (`make layout`) extracted in all five OTAs, "schematic core" the same with
+`--schematic -D view=schematic`; "whole sign-off at 1e0fc67" is `.ci/run` on a clean clone at
+that commit, extracted core in all five OTAs (an earlier design: its figures stand where they
+explain a change). Figures with no run named are hand estimates made while sizing, from the
+device equations and the kit's parameters. The netlists (netlist/) carry only short reasons
+beside the devices; the failures met on the way and their fixes are in doc/notes.md, the
+review's findings in doc/design_review.rst, the benches in doc/benches.md and the model in
+doc/model.md.
 
 ## The ladder (netlist/habgmc.sp)
 
@@ -45,9 +50,10 @@ extracted core, commit 51a85ea, tt, ss_cold, ff_hot).
 
 Each floating cap_mim_m3_1 is the node's capacitance less what the node already carries (R2):
 the unit inputs that it drives, the cancellation pairs at the node, the OTA's output, the cmfb's
-gates, wire and on node 5 the buffer, 1.93 to 2.26 pF a node as the model measures it (tt,
-extracted core). Each capacitor is two anti-parallel halves (top plate on P, then on N) so that
-both sides carry the same parasitics. Pairs and node capacitors are sized on the model
+gates, wire and on node 5 the buffer, 1.93 to 2.26 pF a node as the model measures it (model,
+tt, extracted core, commit 5463386 with the netlists of 67667b8). Each capacitor is two
+anti-parallel halves (top plate on P, then on N) so that both sides carry the same parasitics.
+Pairs and node capacitors are sized on the model
 (doc/model.md, "Sizing the ladder"; tools/size_ladder.py prints them from a model run at tt and
 rewrites both sections), with the buffer's output pole (near 1.05 kHz at tt, sf_buffer below)
 and the followers' gates on node 5 in the model: the response at the pins, pole included, is
@@ -71,15 +77,14 @@ The ac bench on the extracted core at commit 51a85ea, code 8:
 | ff_hot | 304.49 | -0.079 | 0.031 | 106.3 | 46.0 | -5.66 |
 
 shortfall_db is |H| against the ideal fifth-order Butterworth at the run's own f-3dB from 2 to 4
-times it (row stopband_shape, at most 2 dB): negative, the stopband falls faster, the output
-pole's share. Before this sizing the same extracted core gave f-3dB 243.7 Hz at tt with the
-sizes of the schematic core and the pole (model bench's ac, tt, 5463386, netlists of 67667b8).
-With mismatch (ac_mc, 20 fixed-seed
-samples, tt, 51a85ea): atten_deep_db 99.1 to 118.4 dB (row atten_deep, at least 80), f-3dB 236.8
-to 256.1 Hz, peaking at most 0.069 dB, shortfall_db -6.57 to -4.64. The trim keeps code 8 at tt
-(f-3dB 248.99 Hz at 27 C and 1.8 V), 233.7 to 267.5 Hz over 0 and 70 C and 1.62 and 1.98 V
-(trim, tt, 51a85ea). Before the bridges were cancelled the capacitors were scaled three times
-against the whole filter's f-3dB (doc/notes.md).
+times it (row stopband_shape, at most 2 dB): negative, the stopband falls faster, the output pole's
+share. Before this sizing the same extracted core gave f-3dB 243.7 Hz at tt with the sizes of the
+schematic core and the pole (model bench's ac, tt, 5463386, netlists of 67667b8). With mismatch
+(ac_mc, 20 fixed-seed samples, tt, extracted core, 51a85ea): atten_deep_db 99.1 to 118.4 dB (row
+atten_deep, at least 80), f-3dB 236.8 to 256.1 Hz, peaking at most 0.069 dB, shortfall_db -6.57 to
+-4.64. The trim keeps code 8 at tt (f-3dB 248.99 Hz at 27 C and 1.8 V), 233.7 to 267.5 Hz over 0
+and 70 C and 1.62 and 1.98 V (trim, tt, 51a85ea). Before the bridges were cancelled the capacitors
+were scaled three times against the whole filter's f-3dB (doc/notes.md).
 
 habgmc_core brings the cmfb outputs (CMO1-5) and the OTAs' common-mode inputs (CMI1-5) out as
 separate ports, so that the stability bench can break each common-mode loop in place, and the
@@ -97,17 +102,28 @@ floating wells' diodes to the substrate and the schematic's wire loads are place
 wells), S (pair source), D1 D2 (pair drains), RB1P..RB4N (bulk chain middles) and RG1P..RG2N
 (gate chain middles).
 
-- Input units: C_G 16.7 um square (0.568 pF), C_B 15.2 um square (0.471 pF). A pseudo-resistor's
-  junction noise reaches a unit's input as i_n / (w C_B) at a well and i_n / (w C_G) at a gate,
-  and each network's corner is its junctions' conductance over the node's capacitance, about
-  4 C_G or 4 C_B (R6, R12, R21). With the bridges cancelled, attenuation no longer bounds the
-  units (R3); node 1's load does, and node 5's: each unit input and each cancellation pair loads
-  its nodes, and the MIM of nodes 1 and 5 is what is left (0.305 and 0.314 pF of 2.10 and
-  2.31 pF). The units are 1.55 times those of 1e0fc67 (13.4 and 12.2 um): at 1.5 times the
-  pseudo-resistors' noise at ff_hot was 60.6 uVrms against its row's 60 (doc/notes.md). At
-  ff_hot, schematic core, b5565fd: noise 118.9 uVrms (of it vn_pr 58.9), f_gate 0.0965 Hz,
-  f_bulk 1.49 Hz (noise and qfg benches). The core is still drawn with the old units (layout
-  /mibd_ota.tcl): until it is redrawn the benches run on the schematic view.
+- Input units: C_G 16.7 um square (0.568 pF), C_B 15.2 um square (0.471 pF), 1.55 times the
+  area of the units of 1e0fc67 (13.4 and 12.2 um). A pseudo-resistor's junction noise reaches a
+  unit's input as i_n / (w C_B) at a well and i_n / (w C_G) at a gate, and each network's corner
+  is its junctions' conductance over the node's capacitance, about 4 C_G or 4 C_B (R6, R12,
+  R21): larger units lower both. While the summing-node bridges stood, the attenuation row
+  bounded the units (R3): a bridge grows with them. With the bridges cancelled (the ladder,
+  above), nodes 1 and 5 bound them instead: each unit input and each cancellation pair loads the
+  nodes it reads, and a node's MIM is its capacitance less those loads. Node 1 carries one OTA1
+  unit, two OTA2 units and three pairs (SP-V1, V1-V2, V1-V3); node 5 four units (OTA4's and
+  OTA5's feedback units), two pairs (V3-V5, V4-V5) and the followers. With the ladder sized
+  along its valley (the ladder, above) they keep 0.443 pF of MIM of 2.370 pF on node 1 and
+  1.810 pF of 3.953 pF on node 5 (model, tt, extracted core, commit 5463386 with the netlists of
+  67667b8); the two MIMs together lose about 0.24 pF for each tenth of growth of the units
+  (doc/notes.md, "the summing-node bridges cancelled"). Why 1.55: at 1.5 times the
+  pseudo-resistors' noise at ff_hot was 60.6 uVrms against its row's 60 (noise, ff_hot,
+  schematic core, commit 4e8db77). With 1.55 times, on the redrawn core with the ladder
+  re-sized (commit 51a85ea, extracted core; noise at tt, ss_cold, ff_hot; qfg with its rows at
+  70 C): vn_pr_uvrms 9.1, 5.2, 56.9 (row pr_noise, at most 60), f_gate_hz 0.078, 0.069, 0.090
+  (gate_corner_hot, at most 0.1), f_bulk_hz 1.31, 1.17, 1.47 (bulk_corner_hot, at most 0.4: not
+  met); noise 102.2, 103.6, 119.2 uVrms. The attempts on the three rows are in doc/attempts/
+  (the fourth of each: these units). The first cut with these units, schematic core, commit
+  b5565fd, at ff_hot: noise 118.9 uVrms (of it vn_pr 58.9), f_gate 0.0965 Hz, f_bulk 1.49 Hz.
 - Input pair: pfet_01v8, drawn ABBA (halves 1A 2A 2B 1B), each half alone in its n-well. A half
   is W/L 5/2 as four 1.25 um fingers: 20 um2 per device for flicker noise, the finger width inside
   the 1 to 3 um model bin (R19), and both drains inside the fingers, which leaves the least p+
@@ -128,14 +144,22 @@ wells), S (pair source), D1 D2 (pair drains), RB1P..RB4N (bulk chain middles) an
 - Fast-settle switches: nfet_g5v0d10v5 (thick oxide) from each gate to VQ, on while FS is high.
   Its drain junction at the gate leaks about 6 times less at 70 C than nfet_01v8's, and that
   leakage is what the gate chain must carry. W 0.42, L 4: off, its channel feeds part of the
-  gate's leakage once the gate sags below VQ at 70 C; on, VGS >= 1.45 V settles the ~1 pF gate in
-  microseconds.
+  gate's leakage once the gate sags below VQ at 70 C; on, VGS >= 1.45 V settles the gate's
+  ~2.3 pF (four C_G) in microseconds.
 - Tail: four PU units (self-cascode pfet, gate VBP), 0.5 nA x K each; the lower device 0.5/16 in
   triode under an upper 2/4 (16 times the W/L) gives the output resistance that PSRR needs.
 - Mirrors: self-cascode nfet 1:1, lower 1/20 (20 um2 for flicker), upper 4/5.
 - Output sources: two CU units per output (self-cascode pfet, gate CMC), 0.5 nA each, the same
   unit as the cmfb's CMC diode (a 1:2 mirror); 20 um2 per output in the lower devices keeps their
   flicker noise within the budget.
+
+The drawing (layout/mibd_ota.tcl, placed and wired by coordinates with the kit's device
+generators; `make layout`) carries these units since commit b834fb4: the capacitor arrays' pitch,
+rows and VSS trunks follow the unit sizes. signoff/mibd_ota.toml at b834fb4: DRC no violation,
+LVS 68 devices and 17 ports match, the cell 24146 um2 (19005 um2 with the units of 1e0fc67);
+the core bench on the extracted cell in OTA3's place gives rho 1.00009 (tt), 1.00008 (ss_cold),
+1.0001 (ff_hot), row core_rho 0.995 to 1.005, and g_ns 3.807, 3.566, 4.108 nS per unit. Every
+bench of the whole filter runs this extracted cell in all five OTAs.
 
 ## cmfb (netlist/cmfb.sp)
 
@@ -153,11 +177,14 @@ whole tail goes to CMC; an output far above takes its tail from CMC. Bulk-driven
 on the outputs) lost its sign below about 0.3 V, where the source and drain junctions forward
 into the wells, and the filter then held a second stable state with every ladder node near
 20 mV (doc/notes.md). Gate drive gives about 1/(n - 1), 2.5 times, the bulk-driven gain: the
-common-mode loop of the worst of the five OTAs crosses over at 1.47 to 1.85 kHz with 76.9 to
-79.5 degrees of margin over the three corners (stb bench, whole sign-off at 1e0fc67). It is
-linear over about +-n UT (40 mV) of common mode. The tail node sits at VCM - VGS and the VCM-side
-drains at CMC, which leaves them 0.08 V (3.6 UT) of drain voltage at ss, 1.62 V, 0 C (hand
-estimate at sizing). Current: 1.5 nA at code 8 (3 x 0.5 nA x K).
+common-mode loop of the worst of the five OTAs keeps 92.1, 92.9 and 91.5 degrees of margin
+(tt, ss_cold, ff_hot) and crosses over at 554 to 720 Hz (stb, extracted core, commit 51a85ea).
+In the common mode each cancellation pair adds to its bridge (the ladder, above) and the units
+are 1.55 times larger, so each node carries more common-mode capacitance and the loops cross over
+lower; before the pairs it crossed over at 1.47 to 1.85 kHz with 76.9 to 79.5 degrees (whole
+sign-off at 1e0fc67). It is linear over about +-n UT (40 mV) of common mode. The tail node sits
+at VCM - VGS and the VCM-side drains at CMC, which leaves them 0.08 V (3.6 UT) of drain voltage
+at ss, 1.62 V, 0 C (hand estimate at sizing). Current: 1.5 nA at code 8 (3 x 0.5 nA x K).
 
 ## bias_trim (netlist/bias_trim.sp)
 
@@ -173,26 +200,28 @@ IREF absent every line idles, and no start-up circuit is needed.
   its sources, so every weight is an exact count of identical units and the code is monotonic.
 - VQ, the summing gates' level, is PTAT: VQ = VGS(Na, dense diode) - VGS(Nb, sparse follower),
   about 0.15 V. Nb sinks no more than its sink (about 0.5 nA). While FSET is high VQ must take
-  back the ten summing gates (about 12 pF with their C_G) that the ladder's common mode lifted at
-  power-up: with the sink alone the gates were still 0.2 to 0.4 V above VQ when FSET fell (func,
-  tt and ff_hot; doc/notes.md, "func: the summing gates were still 0.2 to 0.4 V above VQ"). So
-  while FSET is high a diode-connected nfet on VQ takes the charge while VQ is far above its level
-  (by hand: 10 nA at 0.4 V at 27 C, 2 nA at 0 C ss; 13 pA at VQ at 27 C and 0.3 nA at 70 C ff,
-  where it puts VQ about 10 mV low while FSET is high). It draws nothing while FSET is
-  low.
+  back the ten summing gates (about 23 pF with their C_G; 12 pF with the units of the cut it was
+  sized on) that the ladder's common mode lifted at power-up: with the sink alone the gates were
+  still 0.2 to 0.4 V above VQ when FSET fell (func, tt and ff_hot; doc/notes.md, "func: the
+  summing gates were still 0.2 to 0.4 V above VQ"). So while FSET is high a diode-connected nfet
+  on VQ takes the charge while VQ is far above its level (by hand: 10 nA at 0.4 V at 27 C, 2 nA
+  at 0 C ss; 13 pA at VQ at 27 C and 0.3 nA at 70 C ff, where it puts VQ about 10 mV low while
+  FSET is high). It draws nothing while FSET is low. With the present gates the func bench's
+  power-up settles in 33.6 ms at tt (t_settle_ms; func, tt, extracted core, commit 51a85ea).
 - VCM = Z + VSG(P1), Z = VGS(Na) - VGS(Nc) with Nc the sparsest follower. The OTAs' pair
   devices (gates at VQ, wells at their inputs' common mode VCM, 1 nA x K each) then put their
   sources m = (Z - VQ)/n + UT ln(d_P1/d_pair) below VCM, P1 (W/L 0.5/60) running at 600 times the
   current density of a pair device (W/L 10/2). Ratios only: m tracks process and is PTAT. The qfg
-  bench measures every OTA's well margin in place (R5 asks at least 0.10 V): 288.8 mV at the
-  worst corner (whole sign-off at 1e0fc67). An earlier cut also ran a replica of the pair device
-  here (1 nA x K from two PU units); nothing read its source, and it was removed (design review
-  R23).
+  bench measures every OTA's well margin in place (R5 asks at least 0.10 V): 316.3, 243.1 and
+  288.8 mV at tt, ss_cold and ff_hot, and 294.9, 301.1 and 288.1 mV with the same processes at
+  70 C (qfg, extracted core, commit 51a85ea). An earlier cut also ran a replica of the pair
+  device here (1 nA x K from two PU units); nothing read its source, and it was removed (design
+  review R23).
 - VPR is a CMOS inverter of FSET: FSET low, VPR = VDD (pseudo-resistors off); FSET high,
   VPR = VSS (they conduct). Its devices are L 20, weak on purpose, so VPR moves in about 1 us.
 - Current at 1.8 V, 27 C, tt, code 8: IREF 2 + DAC 2.5 + VCM 1 + Na 0.5 + VQ sink 0.5 + Z sink
   0.07, about 6.6 nA with FSET low by hand; the power bench reads bias_na 6.57 nA (power, tt,
-  extracted core, commit 5b1b6b4; 7.58 nA with the replica, whole sign-off at 1e0fc67).
+  extracted core, commit 5b1b6b4; 7.583 nA with the replica at c0626c5).
 
 ## in_switch (netlist/in_switch.sp)
 
@@ -209,7 +238,9 @@ reference and the OTAs' common-mode current would load VCM (in the func bench VC
 for the whole of FSET). Joined, SP and SN take the ladder's common mode and VCM carries no
 current. Transmission gates of kit devices; L 0.5 um keeps the open switches' leakage near a pA,
 a few uV across the preamplifier's 1 MOhm. The series gates' on-resistance (about 100 kOhm at
-1.62 V) adds to the source's 1 MOhm, a pole far above 10 kHz with OTA1's 0.9 pF of unit inputs.
+1.62 V) adds to the source's 1 MOhm: with what SP carries, about 3 pF a side (OTA1's two unit
+inputs, 2.1 pF of C_G and C_B, and the pairs of its input bridges, 1.1 pF), a pole near 50 kHz
+by hand, far above the output pole; the ac bench's response carries it.
 
 ## sf_buffer (netlist/sf_buffer.sp)
 
@@ -227,44 +258,61 @@ and 10.63 to 13.38 nA over tt, ss_cold, ff_hot and the six crossings of tools/cr
 (-11.4 to +11.5 % of 12 nA; extracted core, commit d5bb92d). With 60 units ss_hot read 13.81 nA
 (+15.1 %); the earlier sinks, W 17 L 4 under W 17 L 1 against the reference's L 20 units, read
 9.2 to 16.6 nA (design review R24). The 116 units add about 2300 um2 of gate to VBN (a few pF in
-weak inversion, by hand); the func bench's power-up at tt still settles in 33.7 ms (t_settle_ms).
+weak inversion, by hand); the func bench's power-up at tt still settles in 33.6 ms (t_settle_ms;
+func, tt, extracted core, commit 51a85ea).
 
 Load: the ADC's 2 pF a side through its switch at 1 kS/s, and 10 pF across OUTP-OUTN, two
 anti-parallel 5 pF MIM halves (top plate on OUTP, then on OUTN) so that both sides carry the same
-parasitics. Differentially the floating capacitor counts twice a side, 22 pF a side with the
-ADC's; gm = 5.8 nA / (n UT), about 0.17 uS, puts the output pole near 1.05 kHz (from the ac
-bench's response against the same circuit without it, tt), where it was 10 to 14 kHz with the
-ADC alone. Why: the ADC samples at 1 kS/s, so the output density at every |f - m x 1 kHz|
-folds into 1 to 250 Hz, and with the pole above 10 kHz the followers' and sinks' white noise
-made the noise that the ADC sees 126.5 uVrms at tt against 103.1 in band (noise, tt, commit
-456d7af, no capacitor; design review R25). With it (noise bench, extracted core, commit
-564b01c):
+parasitics. Differentially the floating capacitor counts twice a side, 22 pF a side with the ADC's;
+gm = 5.8 nA / (n UT), about 0.17 uS, puts the output pole near 1.05 kHz (from the ac bench's
+response against the same circuit without it, tt), where it was 10 to 14 kHz with the ADC alone.
+The model bench fits it from the held ladder at each corner (b / (1 + j f / f_b) from node 5 to the
+pins): f_b 1047, 941 and 1168 Hz, b 0.99437, 0.99420 and 0.99452 at tt, ss_cold and ff_hot (model,
+extracted core, commit 51a85ea). Why: the ADC samples at 1 kS/s, so the output density at every |f
+- m x 1 kHz| folds into 1 to 250 Hz, and with the pole above 10 kHz the followers' and sinks' white
+noise made the noise that the ADC sees 126.5 uVrms at tt against 103.1 in band (noise, tt, commit
+456d7af, no capacitor; design review R25). With it, on the merged design (noise, extracted core,
+commit 51a85ea; row noise_sampled at most 150 uVrms; the folded parts are the post's log, .noise's
+and the junctions', added as power):
 
-| corner | vn_uvrms (1 to 250 Hz) | vn_sampled_uvrms | folded in from above 500 Hz |
+| corner | vn_uvrms (1 to 250 Hz) | vn_sampled_uvrms | folded in from 500 Hz to 100 kHz |
 |---|---|---|---|
-| tt | 102.42 | 106.28 | 28.4 |
-| ss_cold | 101.23 | 103.89 | 23.4 |
-| ff_hot | 138.99 | 143.51 | 35.8 |
+| tt | 102.19 | 105.46 | 26.1 (.noise) and 0.07 (junctions) |
+| ss_cold | 103.63 | 105.84 | 21.5 and 0.04 |
+| ff_hot | 119.22 | 123.69 | 32.9 and 0.56 |
 
-Of what still folds in at tt, half the power comes from 500 Hz to 1 kHz, the ladder's own
-transition band, and all but about 7 uVrms from below 5 kHz: a larger capacitor would gain little
-(a hand estimate from the tt spectrum gives 102.9 uVrms with the pole at 600 Hz), and the ladder's
-stopband (design review R28) is what sets the rest.
+(tt and ss_cold rerun on the working tree of 098eda7, whose netlists, benches and layout are
+51a85ea's: the same figures.) The capacitor's first cut, before the bridges were cancelled and
+the units grown (noise, extracted core, commit 564b01c), gave 106.28, 103.89 and 143.51 uVrms
+sampled against 102.42, 101.23 and 138.99 in band, 28.4, 23.4 and 35.8 uVrms folded in. Of what
+folded in at tt there, half the power came from 500 Hz to 1 kHz, the ladder's own transition
+band, and all but about 7 uVrms from below 5 kHz: a larger capacitor would gain little (a hand
+estimate from that tt spectrum gives 102.9 uVrms with the pole at 600 Hz). What folds in at tt
+now is 26.1 uVrms against 28.4 there: the stopband that the cancelled bridges deepened took
+little of it, as of a part that came mostly from below 1 kHz.
 
 What the pole costs (commit 564b01c against d5bb92d, the same circuit without the capacitor; ac,
-tt, extracted core): -0.14 dB at 200 Hz and -0.22 dB at 250 Hz against the 10 Hz gain, the
-peaking 0.040 dB instead of 0.122 dB, f-3dB 247.2 Hz instead of 249.7 Hz (-1.0 %); attenuation
-at 2.5 kHz 65.4 dB instead of 57.2, alias_db 38.5 instead of 36.6. The trim keeps code 8 at tt
-(f-3dB 232.2 to 265.4 Hz over its four points). The ladder will be re-sized (the summing-node
-bridges, design review R28) with this pole in place. In the ADC's track, the sampling
+tt, extracted core): -0.14 dB at 200 Hz and -0.22 dB at 250 Hz against the 10 Hz gain, the peaking
+0.040 dB instead of 0.122 dB, f-3dB 247.2 Hz instead of 249.7 Hz (-1.0 %); attenuation at 2.5 kHz
+65.4 dB instead of 57.2, alias_db 38.5 instead of 36.6. The ladder has since been re-sized with the
+pole and the followers' gates in the model (the ladder, above): f-3dB 249.03 Hz, peaking 0.017 dB,
+116.7 dB at 2.5 kHz at tt (ac, extracted core, commit 51a85ea), and the trim keeps code 8 at tt
+(233.7 to 267.5 Hz over its four points; trim, tt, 51a85ea). In the ADC's track, the sampling
 capacitors, reset to 0.75 V, take about 2/22 of the differential output at each track start, and
-the follower restores it with tau = 22 pF / gm, about 0.13 ms, to about 0.2 % by the end of the
-0.5 ms track: a gain error that func's gain_db carries (held samples; func, tt, commit 247749e, the netlists
-of 564b01c: -0.081 dB against -0.040 dB at d5bb92d without the capacitor), while settle_err_pct,
-the residual against a 50 Hz fit, reads 0.120 % (0.137 % without). The capacitor is floating, so the ADC's common-mode kick settles as
-before: a 25 mV kick with tau about 12 us (slew 3 V/ms), well inside the 500 us track.
-The model bench takes the buffer as one real gain and fails its fit of node 5 with this pole
-(doc/notes.md, "model bench: the output pole breaks the fit of node 5"): open.
+the follower restores it with tau = 22 pF / gm, about 0.13 ms, to about 0.2 % by the end of the 0.5
+ms track: a gain error that func's gain_db carries (held samples; func, tt, commit 247749e, the
+netlists of 564b01c: -0.081 dB against -0.040 dB at d5bb92d without the capacitor), while
+settle_err_pct, the residual against a 50 Hz fit, reads 0.120 % (0.137 % without); on the merged
+design gain_db reads -0.099 dB and settle_err_pct 0.083 % (func, tt, extracted core, commit
+51a85ea). The capacitor is floating, so the ADC's common-mode kick settles as before: a 25 mV kick
+with tau about 12 us (slew 3 V/ms), well inside the 500 us track.
+
+The model carries the buffer (doc/model.md): the pins' voltage as a state with the gain b and
+pole f_b above, and the followers' gates on node 5, whose sources and bodies follow the pins with
+the pole, as a capacitance c_f that draws c_f d(V_5 - y)/dt: 85.2, 85.7 and 75.5 fF at tt,
+ss_cold and ff_hot (model, extracted core, commit 51a85ea). Taken as one real gain, the buffer
+had failed the model's fit of node 5 once the pole was near 1 kHz (doc/notes.md, "model bench:
+the output pole breaks the fit of node 5").
 
 The follower's and the sink's noise reach the output directly, so both have large gates (40 um2
 followers, 20 um2 a sink unit). Each p-well (7 x 11 um) to its deep n-well is the kit's
