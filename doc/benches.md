@@ -63,11 +63,15 @@ samples) and out_cm_v (mean common mode at the output pins).
 
 The quasi-floating nodes of the five OTAs in place (R5, R6, R15, R20).
 
+- The order of the analyses: the power-up transient at gmin 1e-17 S first, from a fresh
+  circuit (func's power-up: VDD ramp, IREF at 5 ms, FSET from 6 to 20 ms, no input; 40 ms,
+  saving only the wells, gates and pair sources of the five OTAs), then gmin back to 1e-14 S
+  for the operating point and the ac sweeps (the sources at their DC values: FSET low, IREF on).
 - Well margin, V_well - V_S on the labelled nets wp, wn, s (at least 0.1 V), read twice: at the
-  operating point, and at the end of a power-up transient (func's sequence, read at 40 ms) run
-  with gmin 1e-17 S, below the kit's junction currents at 0 C. No operating point is found below
-  gmin 1e-15 S at 0 C, and at 0 and 27 C the configuration's gmin across every junction carries
-  more than the junctions and sets the wells' level (doc/notes.md): the post counts the operating
+  operating point, and at the end of the power-up transient (read at 40 ms), whose gmin of
+  1e-17 S lies below the kit's junction currents at 0 C. No operating point is found below gmin
+  1e-15 S at 0 C, and at 0 and 27 C the configuration's gmin across every junction carries more
+  than the junctions and sets the wells' level (doc/notes.md): the post counts the operating
   point's margin only where the junctions outweigh gmin at every well (70 C: gmin_ratio), and the
   transient's always. vws_min_mv is the least of ten; vws_ramp_mv and vws_op_mv are printed too.
 - eta, the DC input weight of a well: the share of its DC conductance that leads to its inputs,
@@ -92,12 +96,44 @@ track. shift_uv is the mean difference of the differential output at the pins ov
 
 ## ac (benches/ac.sp, post ac.py)
 
-Small-signal response of the whole filter at the trim code (default 8), the ADC in track.
+Small-signal response of the whole filter at the trim code (default 8), the ADC in track, from
+1 Hz to 100 kHz at 50 points a decade, after the well check at the operating point.
 H = (v(outp) - v(outn)) / (v(psp) - v(psn)): the differential output at the pins over the
 preamplifier's differential source voltage. Prints gain_db (10 Hz), atten_db (2.5 kHz below the
-10 Hz gain), peak_db (above it), f3db_hz, and alias_db, the least attenuation from 750 Hz to
-10 kHz, the band that folds onto 0 to 250 Hz at the ADC's 1 kS/s (R16). The same deck runs as
-ac_mc, with 20 fixed-seed mismatch samples a corner.
+10 Hz gain), peak_db (above it), f3db_hz, alias_db, the least attenuation from 750 Hz to
+10 kHz, the band that folds onto 0 to 250 Hz at the ADC's 1 kS/s (R16), and the stopband's shape
+(design review R28):
+- shortfall_db (row stopband_shape, at most 2 dB): the largest excess of |H| over the ideal
+  fifth-order Butterworth at the run's own f-3dB and 10 Hz gain, from 2 to 4 times f-3dB (every
+  sweep point in the band and its two edges). Above 0 the stopband falls short of a fifth order
+  (the summing-node bridges did that: 17.36 dB; ac, tt, schematic core, c0626c5); below 0 it
+  falls faster (the output pole: -5.45, -5.21, -5.66 dB; ac, tt, ss_cold, ff_hot, extracted
+  core, 51a85ea).
+- atten_deep_db: the least attenuation from 2.5 kHz to 100 kHz, where a floor or a feedthrough
+  would show.
+The same deck runs as ac_mc, with 20 fixed-seed mismatch samples a corner: the rows on the
+samples (gain_mismatch, peak_mismatch, and atten_deep on atten_deep_db, at least 80 dB at every
+corner) judge the worst of the 20, and `signoff sim signoff/habgmc.toml ac_mc --corner tt`
+prints every figure, atten_deep_db among them, for each sample.
+
+## model (benches/model.py, a command bench)
+
+The state-space model of the ladder (doc/model.md has its equations, fits and figures), fitted at
+the run's corner and code on the transistors in place. benches/model.sp is the whole filter with
+its five ladder nodes held by ideal sources (cells from $SIGNOFF_NETLIST, so the extracted core,
+models from $SIGNOFF_HEADER); on it the command runs the held ladder's ac (the input, then each
+node, 50 Hz to 1 kHz: each OTA's weights and the capacitance matrix), slow triangles on each
+OTA's forward net and on each node (the large-signal curves), .noise of each node's unit current
+and of the pins, and benches/ac.sp's circuit for the transistors' f-3dB. The buffer is in the
+model as its gain b and pole f_b, fitted from the pins over the held node 5 as
+b / (1 + j f / f_b), and the followers' gates as a capacitance c_f on node 5 that draws
+c_f d(V_5 - y)/dt (their sources and bodies follow the pins, y, with the pole), fitted with
+node 5's own admittance. Prints f3db_hz (model), f3db_ac_hz (transistors), f3db_err_pct (row
+model_agree), gain_db (row model_gain), peak_db, thd_pct, a_thd1_mvpp, vn_uvrms and dr_db; the
+log gives b, f_b and c_f. It writes model_params.json (the fitted model, read by
+tools/thd_sweep.py and tools/size_ladder.py) and habgmc_top.sp, the copy of netlist/habgmc.sp
+that it simulated, so that tools/size_ladder.py takes out the stamps of the capacitors that the
+run really had. A failed simulation, check or fit exits non-zero.
 
 ## trim (benches/trim.py, a command bench)
 
@@ -152,8 +188,9 @@ m kHz - 250 Hz to m kHz - 1 Hz and m kHz + 1 Hz to m kHz + 250 Hz (habgmc.measur
 folded_noise_vrms; between sweep points each density is taken as a power law, integrated
 exactly). It is an estimate from .noise: ngspice has no periodic noise analysis, and the ADC's
 track and hold is in the deck only as its load in track (switch on, 2 pF a side), not
-simulated as a sampler. Left out: the densities above 100 kHz (the output pole is near 1.2 kHz)
-and the ADC's own sampled kT/C noise. The post's log gives the folded parts of .noise and of the
+simulated as a sampler. Left out: the densities above 100 kHz (the output pole is near 1 kHz:
+941 to 1168 Hz over the three corners in the model bench's fit at 51a85ea) and the ADC's own
+sampled kT/C noise. The post's log gives the folded parts of .noise and of the
 junctions.
 
 ## stb (benches/stb.sp, post stb.py)
