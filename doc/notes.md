@@ -822,3 +822,24 @@ committed, and again after: the same figures):
 - Seen: qfg at ff_hot, started by a queue while func ran in the same worktree, printed nothing
   and exited 0 after 17 s, leaving run folders; run again alone it gave the figures above in
   107 s. Not reproduced, cause not found (as the entry on two simulations in one worktree above).
+
+## tools/offset_split.py: stopped on the renamed follower sinks
+- Failed: `python3 tools/offset_split.py --run DIR/spec/offset/tt` on an offset run at tt
+  (`signoff sim signoff/habgmc.toml offset --corner tt --samples 0 --schematic -D
+  view=schematic`, working tree of 098eda7): "cells.spice: no device XMSPL in sf_buffer"; on the
+  same run without `--schematic`: "no device XM1A in mibd_ota".
+- Cause: each follower sink is now 58 unit instances (XMSP1 to XMSP58) under an upper (XMSPC),
+  not one lower device XMSPL (design review R24); the extracted core's devices carry Magic's
+  names (X0 and on) and its pair halves are single fingers, so only the schematic view can be
+  split by name.
+- Fix (tools/offset_split.py, 8324cfb): an entry may name a group of identical devices in
+  parallel, by a pattern of the subckt's own names; the group's gates are shifted together and one
+  device's sensitivity is the group's over their number, each counting as alike. The sink upper
+  is split too. An extracted core is a clear error that names the schematic view. Two
+  simulations at once by default.
+- Run (the same schematic offset run at tt, 34 runs in 70 s): threshold terms together sigma
+  6.03 mV (6.1 at c510b49); pair halves 4.32 mV (51.4 % of the variance), the mirrors' lower
+  devices 28.7 %, the output units' lower devices 17.8 %, the followers 1.5 % (0.75 mV), the
+  sinks' 116 units 0.131 mV and their uppers 0.030 mV (each 0.0 %); OTA1 0.826 mV at the pins
+  per mV on a pair half, OTAs 2 to 5 0.408 to 0.418. The larger units of b5565fd moved none of
+  the shares.
