@@ -841,5 +841,5 @@ committed, and again after: the same figures):
   6.03 mV (6.1 at c510b49); pair halves 4.32 mV (51.4 % of the variance), the mirrors' lower
   devices 28.7 %, the output units' lower devices 17.8 %, the followers 1.5 % (0.75 mV), the
   sinks' 116 units 0.131 mV and their uppers 0.030 mV (each 0.0 %); OTA1 0.826 mV at the pins
-  per mV on a pair half, OTAs 2 to 5 0.408 to 0.418. The larger units of b5565fd moved none of
-  the shares.
+  per mV on a pair half, OTAs 2 to 5 0.408 to 0.418. The larger units of b5565fd hardly moved
+  the shares (51, 28, 18 and 2 % at c510b49).
