@@ -76,15 +76,15 @@ The ac bench on the extracted core at commit 51a85ea, code 8:
 | ss_cold | 207.06 | -0.060 | 0.001 | 125.7 | 64.1 | -5.21 |
 | ff_hot | 304.49 | -0.079 | 0.031 | 106.3 | 46.0 | -5.66 |
 
-shortfall_db is |H| against the ideal fifth-order Butterworth at the run's own f-3dB from 2 to 4
-times it (row stopband_shape, at most 2 dB): negative, the stopband falls faster, the output pole's
-share. Before this sizing the same extracted core gave f-3dB 243.7 Hz at tt with the sizes of the
-schematic core and the pole (model bench's ac, tt, 5463386, netlists of 67667b8). With mismatch
-(ac_mc, 20 fixed-seed samples, tt, extracted core, 51a85ea): atten_deep_db 99.1 to 118.4 dB (row
-atten_deep, at least 80), f-3dB 236.8 to 256.1 Hz, peaking at most 0.069 dB, shortfall_db -6.57 to
--4.64. The trim keeps code 8 at tt (f-3dB 248.99 Hz at 27 C and 1.8 V), 233.7 to 267.5 Hz over 0
-and 70 C and 1.62 and 1.98 V (trim, tt, 51a85ea). Before the bridges were cancelled the capacitors
-were scaled three times against the whole filter's f-3dB (doc/notes.md).
+shortfall_db is |H| against the ideal fifth-order Butterworth at the run's own f-3dB from 2 to
+4 times it (row stopband_shape, at most 2 dB): negative, the stopband falls faster, the output
+pole's share. Before this sizing the same extracted core gave f-3dB 243.7 Hz at tt with the sizes
+of the schematic core and the pole (model bench's ac, tt, 5463386, netlists of 67667b8). With
+mismatch (ac_mc, 20 fixed-seed samples, tt, extracted core, 51a85ea): atten_deep_db 99.1 to
+118.4 dB (row atten_deep, at least 80), f-3dB 236.8 to 256.1 Hz, peaking at most 0.069 dB,
+shortfall_db -6.57 to -4.64. The trim keeps code 8 at tt (f-3dB 248.99 Hz at 27 C and 1.8 V), 233.7
+to 267.5 Hz over 0 and 70 C and 1.62 and 1.98 V (trim, tt, 51a85ea). Before the bridges were
+cancelled the capacitors were scaled three times against the whole filter's f-3dB (doc/notes.md).
 
 habgmc_core brings the cmfb outputs (CMO1-5) and the OTAs' common-mode inputs (CMI1-5) out as
 separate ports, so that the stability bench can break each common-mode loop in place, and the
@@ -268,12 +268,12 @@ gm = 5.8 nA / (n UT), about 0.17 uS, puts the output pole near 1.05 kHz (from th
 response against the same circuit without it, tt), where it was 10 to 14 kHz with the ADC alone.
 The model bench fits it from the held ladder at each corner (b / (1 + j f / f_b) from node 5 to the
 pins): f_b 1047, 941 and 1168 Hz, b 0.99437, 0.99420 and 0.99452 at tt, ss_cold and ff_hot (model,
-extracted core, commit 51a85ea). Why: the ADC samples at 1 kS/s, so the output density at every |f
-- m x 1 kHz| folds into 1 to 250 Hz, and with the pole above 10 kHz the followers' and sinks' white
-noise made the noise that the ADC sees 126.5 uVrms at tt against 103.1 in band (noise, tt, commit
-456d7af, no capacitor; design review R25). With it, on the merged design (noise, extracted core,
-commit 51a85ea; row noise_sampled at most 150 uVrms; the folded parts are the post's log, .noise's
-and the junctions', added as power):
+extracted core, commit 51a85ea). Why: the ADC samples at 1 kS/s, so the output density at every
+|f - m x 1 kHz| folds into 1 to 250 Hz, and with the pole above 10 kHz the followers' and sinks'
+white noise made the noise that the ADC sees 126.5 uVrms at tt against 103.1 in band (noise, tt,
+commit 456d7af, no capacitor; design review R25). With it, on the merged design (noise, extracted
+core, commit 51a85ea; row noise_sampled at most 150 uVrms; the folded parts are the post's log,
+.noise's and the junctions', added as power):
 
 | corner | vn_uvrms (1 to 250 Hz) | vn_sampled_uvrms | folded in from 500 Hz to 100 kHz |
 |---|---|---|---|
@@ -288,8 +288,8 @@ sampled against 102.42, 101.23 and 138.99 in band, 28.4, 23.4 and 35.8 uVrms fol
 folded in at tt there, half the power came from 500 Hz to 1 kHz, the ladder's own transition
 band, and all but about 7 uVrms from below 5 kHz: a larger capacitor would gain little (a hand
 estimate from that tt spectrum gives 102.9 uVrms with the pole at 600 Hz). What folds in at tt
-now is 26.1 uVrms against 28.4 there: the stopband that the cancelled bridges deepened took
-little of it, as of a part that came mostly from below 1 kHz.
+now is 26.1 uVrms against 28.4 there: the deeper stopband of the cancelled bridges took little
+of it, which came mostly from the transition band.
 
 What the pole costs (commit 564b01c against d5bb92d, the same circuit without the capacitor; ac,
 tt, extracted core): -0.14 dB at 200 Hz and -0.22 dB at 250 Hz against the 10 Hz gain, the peaking
@@ -299,8 +299,8 @@ pole and the followers' gates in the model (the ladder, above): f-3dB 249.03 Hz,
 116.7 dB at 2.5 kHz at tt (ac, extracted core, commit 51a85ea), and the trim keeps code 8 at tt
 (233.7 to 267.5 Hz over its four points; trim, tt, 51a85ea). In the ADC's track, the sampling
 capacitors, reset to 0.75 V, take about 2/22 of the differential output at each track start, and
-the follower restores it with tau = 22 pF / gm, about 0.13 ms, to about 0.2 % by the end of the 0.5
-ms track: a gain error that func's gain_db carries (held samples; func, tt, commit 247749e, the
+the follower restores it with tau = 22 pF / gm, about 0.13 ms, to about 0.2 % by the end of the
+0.5 ms track: a gain error that func's gain_db carries (held samples; func, tt, commit 247749e, the
 netlists of 564b01c: -0.081 dB against -0.040 dB at d5bb92d without the capacitor), while
 settle_err_pct, the residual against a 50 Hz fit, reads 0.120 % (0.137 % without); on the merged
 design gain_db reads -0.099 dB and settle_err_pct 0.083 % (func, tt, extracted core, commit
