@@ -44,6 +44,22 @@ Iwn5 0 x1.xcore.xota5.wn dc 0 ac 0
 Igp5 0 x1.xcore.xota5.gp dc 0 ac 0
 Ign5 0 x1.xcore.xota5.gn dc 0 ac 0
 .control
+* the power-up transient first, wells, gates and pair sources only, at gmin 1e-17 S, integrated
+* by Gear: with the trapezoidal rule (and the sign-off's start-up settings) the same transient ran
+* past 30 minutes at some 70 C points where Gear takes under two (doc/notes.md)
+set rampsave = ( v(vdd) )
+foreach k 1 2 3 4 5
+  foreach n wp wn s gp gn
+    set rampsave = ( $rampsave v(x1.xcore.xota{$k}.{$n}) )
+  end
+end
+save $rampsave
+option gmin=1e-17 method=gear
+tran 5u 40m 0 5u
+write qfg_ramp.raw
+* back to the sign-off's gmin for the operating point and the ac sweeps (the DC values)
+delete all
+option gmin=1e-14
 op
 write wells.raw $wells
 write qfg_op.raw
@@ -60,17 +76,5 @@ foreach k 1 2 3 4 5
     alter i{$n}n{$k} ac = 0
   end
 end
-* the power-up transient, wells, gates and pair sources only
-set rampsave = ( v(vdd) )
-foreach k 1 2 3 4 5
-  foreach n wp wn s gp gn
-    set rampsave = ( $rampsave v(x1.xcore.xota{$k}.{$n}) )
-  end
-end
-delete all
-save $rampsave
-option gmin=1e-17
-tran 5u 40m 0 5u
-write qfg_ramp.raw
 .endc
 .end

@@ -64,8 +64,9 @@ samples) and out_cm_v (mean common mode at the output pins).
 The quasi-floating nodes of the five OTAs in place (R5, R6, R15, R20).
 
 - The order of the analyses: the power-up transient at gmin 1e-17 S first, from a fresh
-  circuit (func's power-up: VDD ramp, IREF at 5 ms, FSET from 6 to 20 ms, no input; 40 ms,
-  saving only the wells, gates and pair sources of the five OTAs), then gmin back to 1e-14 S
+  circuit and integrated by Gear (func's power-up: VDD ramp, IREF at 5 ms, FSET from 6 to 20 ms,
+  no input; 40 ms, saving only the wells, gates and pair sources of the five OTAs), then gmin
+  back to 1e-14 S
   for the operating point and the ac sweeps (the sources at their DC values: FSET low, IREF on).
 - Well margin, V_well - V_S on the labelled nets wp, wn, s (at least 0.1 V), read twice: at the
   operating point, and at the end of the power-up transient (read at 40 ms), whose gmin of

@@ -843,3 +843,21 @@ committed, and again after: the same figures):
   sinks' 116 units 0.131 mV and their uppers 0.030 mV (each 0.0 %); OTA1 0.826 mV at the pins
   per mV on a pair half, OTAs 2 to 5 0.408 to 0.418. The larger units of b5565fd hardly moved
   the shares (51, 28, 18 and 2 % at c510b49).
+
+## qfg: the power-up transient ran past its 30 minutes at some 70 C points
+- Failed: a whole `signoff run` at 4ef7875 (bridges cancelled, core redrawn) lost three of the
+  twelve qfg runs (ss_cold at 70 C and 1.62 V, twice, and ff_hot at 70 C, 1.62 V): "ngspice had not
+  finished after 30 minutes", so gate_corner_hot, bulk_corner_hot, well_margin_hot and
+  well_weight_hot had no figure there. The other nine took one to two minutes.
+- Cause: the 40 ms power-up transient at gmin 1e-17 S, with the trapezoidal rule and the
+  sign-off's start-up settings (ngbehavior=hsa). The same deck of ss_cold at 70 C, 1.98 V, run
+  alone: 100 s of CPU without the start-up file, 42 s with it but without hsa, still running after
+  470 s with it; with it and Gear, 99 s, and with a 20 us largest step, 89 s (trapezoidal). Moving
+  the transient ahead of the operating point and the ac sweeps, or a `reset` before it, did not
+  mend it at every point.
+- Fix: the transient runs first, from a fresh circuit, and by Gear (`option method=gear`); then
+  gmin goes back to 1e-14 S for the operating point and the ac sweeps. All twelve points took
+  3.5 minutes of wall time and 14 of CPU (`signoff sim ... qfg --corner tt,ss_cold,ff_hot -j 6`,
+  extracted core, 7e736ba with this deck); figures as before: well margin 243.0 mV at ss_cold
+  (243.1 with the trapezoidal rule at 51a85ea), 288.1 to 301.7 mV at 70 C, f_gate 0.0895 Hz at
+  ff_hot 70 C.
