@@ -3,7 +3,7 @@ habgmc: design review table
 
 One table for every finding of the reviews of habgmc: the design review of the plan (R1 to R11),
 the second review of the plan (cases 1 to 3, written out below the table) and the review of the
-first circuit (R12 to R22). Each row gives the failing case, its severity (high: a binding row
+first circuit (R12 to R22) and the review of the finished filter (R23 to R28). Each row gives the failing case, its severity (high: a binding row
 of the specification fails or a run is void; medium: a figure is wrong or a margin is gone; low:
 reading), the fix or the reason for none, and the run or test that covers it, with what it
 showed. Unless a row says otherwise, figures come from the whole ``signoff run`` named in the
@@ -38,8 +38,11 @@ runs that answered them, until the next whole run.
    * - R3
      - the summing nodes bridge two ladder nodes round L2 and L4: ~52 dB at 2.5 kHz
      - high
-     - unit sizes bounded; larger units for the noise repair (R21) were weighed against this row
-     - row atten at every corner on the extracted core (README); ``ac.alias_db`` (R16)
+     - unit sizes bounded; larger units for the noise repair (R21) were weighed against this row;
+       since R28 each bridge is cancelled, and the units are bounded by the loads of nodes 1 and 5
+       instead (1.55 times those of R21)
+     - row atten at every corner on the extracted core (README); ``ac.alias_db`` (R16); rows
+       stopband_shape and atten_deep (R28)
    * - R4
      - passband gain is rho^-3; the first plan's +-3 % allows +-0.8 dB
      - high
@@ -141,7 +144,7 @@ runs that answered them, until the next whole run.
      - medium
      - ac prints ``alias_db`` (least attenuation from 750 Hz to 10 kHz); the bridge that sets
        the floor named from a run with it broken (doc/notes.md)
-     - ``ac.alias_db`` at every corner (printed, no row)
+     - ``ac.alias_db`` at every corner (printed, no row); the floor itself removed by R28
    * - R17
      - two review tables and two documents folders
      - low
@@ -180,6 +183,56 @@ runs that answered them, until the next whole run.
        (habgmc/wells.py)
      - every bench of the whole filter prints ``wells_min_v`` and ``wells_min_ratio``;
        tests/test_wells.py
+   * - R23
+     - the pair replica in bias_trim (net srep) drives no node and burns 1 nA x K
+     - low
+     - removed with its two PU units and its well diode (netlist/bias_trim.sp)
+     - ``power.bias_na`` at tt: 7.58 nA at c0626c5, 6.58 nA without the replica (power, tt,
+       extracted, 5b1b6b4, scratch run); 5.95 to 7.61 nA over every corner and crossing
+       (doc/corners.md); row power, README
+   * - R24
+     - the follower sinks (W17 L4 under W17 L1) mirror a reference of W1/L20 units: buffer_na
+       9.2 to 16.6 nA against 12 planned
+     - medium
+     - each sink is 58 of the reference's own W1/L20 units under an upper of the reference's
+       ratio (netlist/sf_buffer.sp), so the ratio is a count of identical devices; 58, not 60,
+       centres the PTAT reference's 0 to 70 C range on 12 nA (doc/notes.md)
+     - ``power.buffer_na`` 10.63 to 13.38 nA (-11.4 to +11.5 % of 12) over tt, ss_cold, ff_hot and
+       the six crossings (power, extracted, d5bb92d, scratch runs; doc/corners.md)
+   * - R25
+     - the ADC samples the buffer's wideband noise: about 127 uVrms in band at tt and 162 at
+       ff_hot after sampling, where the noise row counts 103 and 139
+     - high
+     - a 10 pF floating MIM across OUTP-OUTN in sf_buffer (output pole near 1.05 kHz); the noise
+       bench sweeps .noise to 100 kHz and prints ``vn_sampled_uvrms``, the in-band noise with
+       what 1 kS/s sampling folds in from 500 Hz to 100 kHz (an estimate from .noise)
+     - project row noise_sampled (at most 150 uVrms) at every corner; ``func.settle_err_pct``
+       (the ADC's track still settles); README
+   * - R26
+     - a 2.5 kHz tone of 500 mVpp costs 0.23 dB of the 50 Hz gain while the ADC cannot see it
+     - medium
+     - a short bench: the 50 Hz gain from held samples with the tone beside it, and without it,
+       from one operating point (benches/blocker.sp); the tone of 0.1 dB loss from a sweep at tt
+       (``make blocker-sweep``, doc/blocker_sweep.md, in the datasheet)
+     - project row blocker (within +-0.5 dB) at every corner; ``blocker.loss_db``; README
+   * - R27
+     - FSET of "a few ms" leaves VQ high and the well margin near 155 mV at ss_cold
+     - high
+     - not in this issue: the issue on power-down and one FSET length answers it
+     - open (signoff/pending, ladder_dip_fset and the FSET length)
+   * - R28
+     - the stopband is not a fifth order: alias_db 36.6 dB at tt against 47.7 for a Butterworth;
+       a floor near 64 dB from the summing-node bridges
+     - high
+     - each bridge cancelled by the same capacitance cross-coupled (a MIM pair, P to P and N to
+       N, against a bridge from P to N), sized from the model's bridge matrix; the ladder
+       re-sized on the model with the output pole (tools/size_ladder.py, model/sizing.py); the
+       ac bench runs to 100 kHz; planted fault bridge_cancel_cross (one pair cross-coupled the
+       wrong way) caught by stopband_shape
+     - project rows stopband_shape (largest shortfall below the ideal fifth order at the bench's
+       own f-3dB, 2 to 4 times f-3dB, at most 2 dB) at every corner and atten_deep (least
+       attenuation 2.5 to 100 kHz, at least 80 dB, 20 mismatch samples a corner); the fault in
+       the sign-off's faults check; README
 
 Second review of the plan: the three cases
 -------------------------------------------
