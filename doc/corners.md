@@ -10,7 +10,7 @@ ladder and buffer), stb (the cmfbs), power (bias and currents), qfg (the pseudo-
 networks), offset_nominal (the input switches and fast settle). A row whose specification
 holds at fewer corners is judged here all the same, and marked.
 
-Run at commit c510b49.
+Run at commit 751a682.
 
 | Corner | Process, supply, temperature, passives |
 |---|---|
@@ -23,24 +23,15 @@ Run at commit c510b49.
 
 ## What misses
 
-- ss_hot: budget (row holds at tt only) (stretch), missed on the schematic: 57.046 nA (at most 50) at ss_hot
-- ss_hot: gate_corner_hot, missed on the schematic: 0.105323 Hz (at most 0.1) at ss_hot temp=70
-- ss_hot: bulk_corner_hot, missed on the schematic: 1.76765 Hz (at most 0.4) at ss_hot temp=70
-- ff_cold: well_margin, missed on the schematic: 42.6227 mV (at least 100) at ff_cold
-- ff_cold: gate_corner_hot, missed on the schematic: 0.136299 Hz (at most 0.1) at ff_cold temp=70
-- ff_cold: bulk_corner_hot, missed on the schematic: 2.20604 Hz (at most 0.4) at ff_cold temp=70
-- ff_hot_low: budget (row holds at tt only) (stretch), missed on the schematic: 53.5418 nA (at most 50) at ff_hot_low
-- ff_hot_low: gate_corner_hot, missed on the schematic: 0.136893 Hz (at most 0.1) at ff_hot_low temp=70
-- ff_hot_low: bulk_corner_hot, missed on the schematic: 2.2086 Hz (at most 0.4) at ff_hot_low temp=70
-- ss_cold_high: well_margin, missed on the schematic: 37.4429 mV (at least 100) at ss_cold_high
-- ss_cold_high: gate_corner_hot, missed on the schematic: 0.105074 Hz (at most 0.1) at ss_cold_high temp=70
-- ss_cold_high: bulk_corner_hot, missed on the schematic: 1.76646 Hz (at most 0.4) at ss_cold_high temp=70
-- ff_rc_high: budget (row holds at tt only) (stretch), missed on the schematic: 53.7001 nA (at most 50) at ff_rc_high
-- ff_rc_high: gate_corner_hot, missed on the schematic: 0.108478 Hz (at most 0.1) at ff_rc_high temp=70
-- ff_rc_high: bulk_corner_hot, missed on the schematic: 1.76347 Hz (at most 0.4) at ff_rc_high temp=70
-- ss_rc_low: well_margin, missed on the schematic: 35.6548 mV (at least 100) at ss_rc_low
-- ss_rc_low: gate_corner_hot, missed on the schematic: 0.132342 Hz (at most 0.1) at ss_rc_low temp=70
-- ss_rc_low: bulk_corner_hot, missed on the schematic: 2.21159 Hz (at most 0.4) at ss_rc_low temp=70
+- ss_hot: budget (row holds at tt only) (stretch), missed on the schematic: 52.6451 nA (at most 50) at ss_hot
+- ss_hot: bulk_corner_hot, missed on the schematic: 1.17456 Hz (at most 0.4) at ss_hot temp=70
+- ff_cold: bulk_corner_hot, missed on the schematic: 1.467 Hz (at most 0.4) at ff_cold temp=70
+- ff_hot_low: budget (row holds at tt only) (stretch), missed on the schematic: 52.7172 nA (at most 50) at ff_hot_low
+- ff_hot_low: bulk_corner_hot, missed on the schematic: 1.46785 Hz (at most 0.4) at ff_hot_low temp=70
+- ss_cold_high: bulk_corner_hot, missed on the schematic: 1.17416 Hz (at most 0.4) at ss_cold_high temp=70
+- ff_rc_high: budget (row holds at tt only) (stretch), missed on the schematic: 52.8683 nA (at most 50) at ff_rc_high
+- ff_rc_high: bulk_corner_hot, missed on the schematic: 1.17206 Hz (at most 0.4) at ff_rc_high temp=70
+- ss_rc_low: bulk_corner_hot, missed on the schematic: 1.47028 Hz (at most 0.4) at ss_rc_low temp=70
 
 ## ss_hot: ss, 1.62 V, 70 C, res/cap high
 
@@ -48,31 +39,32 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_hot | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, gain_db = -0.100654, atten_db = 57.3309, peak_db = 0.0893216, f3db_hz = 238.387, alias_db = 37.5989 |
-| offset_nominal | ss_hot | wells_min_v = 0.161926, wells_min_ratio = 0.908027, offset_mv = -0.34753, drift_mv = -0.00703325, inj_mv = -0.278215 |
-| power | ss_hot | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, supply_na = 57.046, power_nw = 92.4146, bias_na = 8.75698, buffer_na = 16.5996, ota_cmfb_na = 31.6894, ota_cmfb_each_na = 6.33788 |
-| qfg | ss_hot | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 1.76765, f_gate_hz = 0.105323, f_bulk_hz = 1.76765, vws_min_mv = 301.072, eta = 0.989705 |
-| qfg | ss_hot_temp_70 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 1.76765, f_gate_hz = 0.105323, f_bulk_hz = 1.76765, vws_min_mv = 301.072, eta = 0.989705 |
-| qfg | ss_hot_temp_70_vdd_1.62 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 1.76765, f_gate_hz = 0.105323, f_bulk_hz = 1.76765, vws_min_mv = 301.072, eta = 0.989705 |
-| qfg | ss_hot_temp_70_vdd_1.98 | wells_min_v = 0.0939314, wells_min_ratio = 0.522282, f_low_hz = 1.76646, f_gate_hz = 0.105074, f_bulk_hz = 1.76646, vws_min_mv = 301.726, eta = 0.989694 |
-| stb | ss_hot | wells_min_v = 0.0923909, wells_min_ratio = 0.518664, pm_deg = 81.0655, pm1_deg = 81.0655, pm2_deg = 81.1052, pm3_deg = 91.3075, pm4_deg = 91.3477, pm5_deg = 89.7477, ugf_hz = 1516.64 |
+| ac | ss_hot | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, gain_db = -0.0805262, atten_db = 120.15, peak_db = 0, f3db_hz = 236.448, alias_db = 57.9861, shortfall_db = -5.32874, atten_deep_db = 120.15 |
+| offset_nominal | ss_hot | wells_min_v = 0.160523, wells_min_ratio = 0.90199, offset_mv = -0.225908, drift_mv = -0.00486438, inj_mv = -0.299538 |
+| power | ss_hot | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, supply_na = 52.6451, power_nw = 85.285, bias_na = 7.60686, buffer_na = 13.3488, ota_cmfb_na = 31.6894, ota_cmfb_each_na = 6.33788 |
+| qfg | ss_hot | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.17456, f_gate_hz = 0.0692635, f_bulk_hz = 1.17456, vws_ramp_mv = 345.097, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
+| qfg | ss_hot_temp_70 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.17456, f_gate_hz = 0.0692635, f_bulk_hz = 1.17456, vws_ramp_mv = 345.097, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
+| qfg | ss_hot_temp_70_vdd_1.62 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.17456, f_gate_hz = 0.0692635, f_bulk_hz = 1.17456, vws_ramp_mv = 345.097, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
+| qfg | ss_hot_temp_70_vdd_1.98 | wells_min_v = 0.093932, wells_min_ratio = 0.522286, f_low_hz = 1.17416, f_gate_hz = 0.069101, f_bulk_hz = 1.17416, vws_ramp_mv = 349.696, vws_op_mv = 301.736, gmin_ratio = 0.135539, vws_min_mv = 301.736, eta = 0.989705 |
+| stb | ss_hot | wells_min_v = 0.0923911, wells_min_ratio = 0.518665, pm_deg = 93.6074, pm1_deg = 93.6074, pm2_deg = 93.6885, pm3_deg = 103.328, pm4_deg = 103.438, pm5_deg = 102.695, ugf_hz = 565.593 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 92.4146 nW (at most 180) at ss_hot |
-| gain | ac.gain_db | met on the schematic | -0.100654 dB (at least -0.5, at most 0.5) at ss_hot |
-| atten | ac.atten_db | met on the schematic | 57.3309 dB (at least 50) at ss_hot |
-| cm_stability | stb.pm_deg | met on the schematic | 81.0655 deg (at least 45) at ss_hot |
-| dm_stability | ac.peak_db | met on the schematic | 0.0893216 dB (at most 1) at ss_hot |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 238.387 Hz (no limit) at ss_hot |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.76765 Hz (no limit) at ss_hot temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 57.046 nA (at most 50) at ss_hot |
-| well_margin | qfg.vws_min_mv | met on the schematic | 301.072 mV (at least 100) at ss_hot |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.072 mV (at least 100) at ss_hot temp=70 vdd=1.62; 2 values from 301.07 to 301.73 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.989694 (at least 0.9) at ss_hot temp=70 vdd=1.98; 2 values from 0.98969 to 0.9897 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.105323 Hz (at most 0.1) at ss_hot temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.76765 Hz (at most 0.4) at ss_hot temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.34753 mV (at least -5, at most 5) at ss_hot |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 85.285 nW (at most 180) at ss_hot |
+| gain | ac.gain_db | met on the schematic | -0.0805262 dB (at least -0.5, at most 0.5) at ss_hot |
+| atten | ac.atten_db | met on the schematic | 120.15 dB (at least 50) at ss_hot |
+| cm_stability | stb.pm_deg | met on the schematic | 93.6074 deg (at least 45) at ss_hot |
+| dm_stability | ac.peak_db | met on the schematic | 0 dB (at most 1) at ss_hot |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 236.448 Hz (no limit) at ss_hot |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.17456 Hz (no limit) at ss_hot temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 52.6451 nA (at most 50) at ss_hot |
+| well_margin | qfg.vws_min_mv | met on the schematic | 301.081 mV (at least 100) at ss_hot |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.081 mV (at least 100) at ss_hot temp=70 vdd=1.62; 2 values from 301.08 to 301.74 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.9897 (at least 0.9) at ss_hot temp=70 vdd=1.62; 2 values from 0.9897 to 0.9897 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0692635 Hz (at most 0.1) at ss_hot temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.17456 Hz (at most 0.4) at ss_hot temp=70 |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.32874 dB (at most 2) at ss_hot |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.225908 mV (at least -5, at most 5) at ss_hot |
 
 ## ff_cold: ff, 1.98 V, 0 C, res/cap low
 
@@ -80,31 +72,32 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, gain_db = -0.0704452, atten_db = 56.6815, peak_db = 0.152146, f3db_hz = 266.858, alias_db = 35.0787 |
-| offset_nominal | ff_cold | wells_min_v = 0.143974, wells_min_ratio = 1.02263, offset_mv = -0.235428, drift_mv = -0.0194902, inj_mv = -0.365966 |
-| power | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, supply_na = 41.5948, power_nw = 82.3578, bias_na = 6.87877, buffer_na = 9.24742, ota_cmfb_na = 25.4686, ota_cmfb_each_na = 5.09373 |
-| qfg | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, f_low_hz = 0.117688, f_gate_hz = 0.00337396, f_bulk_hz = 0.117688, vws_min_mv = 42.6227, eta = 0.816274 |
-| qfg | ff_cold_temp_70 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 2.20604, f_gate_hz = 0.136299, f_bulk_hz = 2.20604, vws_min_mv = 288.766, eta = 0.989583 |
-| qfg | ff_cold_temp_70_vdd_1.62 | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 2.2086, f_gate_hz = 0.136893, f_bulk_hz = 2.2086, vws_min_mv = 288.123, eta = 0.989558 |
-| qfg | ff_cold_temp_70_vdd_1.98 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 2.20604, f_gate_hz = 0.136299, f_bulk_hz = 2.20604, vws_min_mv = 288.766, eta = 0.989583 |
-| stb | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, pm_deg = 75.319, pm1_deg = 75.319, pm2_deg = 75.3779, pm3_deg = 85.9589, pm4_deg = 86.0061, pm5_deg = 83.6178, ugf_hz = 1821.01 |
+| ac | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, gain_db = -0.0556607, atten_db = 112.206, peak_db = 0.0412482, f3db_hz = 267.59, alias_db = 51.9507, shortfall_db = -5.4908, atten_deep_db = 112.206 |
+| offset_nominal | ff_cold | wells_min_v = 0.140931, wells_min_ratio = 1.01424, offset_mv = -0.152417, drift_mv = -0.0136896, inj_mv = -0.456434 |
+| power | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, supply_na = 42.0848, power_nw = 83.3279, bias_na = 5.95442, buffer_na = 10.6617, ota_cmfb_na = 25.4687, ota_cmfb_each_na = 5.09373 |
+| qfg | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, f_low_hz = 0.0784317, f_gate_hz = 0.0022158, f_bulk_hz = 0.0784317, vws_ramp_mv = 291.958, vws_op_mv = 42.6321, gmin_ratio = 433.414, vws_min_mv = 291.958, eta = 0.815361 |
+| qfg | ff_cold_temp_70 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.467, f_gate_hz = 0.0895226, f_bulk_hz = 1.467, vws_ramp_mv = 343.136, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
+| qfg | ff_cold_temp_70_vdd_1.62 | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.46785, f_gate_hz = 0.0899102, f_bulk_hz = 1.46785, vws_ramp_mv = 337.524, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
+| qfg | ff_cold_temp_70_vdd_1.98 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.467, f_gate_hz = 0.0895226, f_bulk_hz = 1.467, vws_ramp_mv = 343.136, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
+| stb | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, pm_deg = 90.6497, pm1_deg = 90.6497, pm2_deg = 90.7065, pm3_deg = 100.552, pm4_deg = 100.664, pm5_deg = 99.8163, ugf_hz = 715.7 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 82.3578 nW (at most 180) at ff_cold |
-| gain | ac.gain_db | met on the schematic | -0.0704452 dB (at least -0.5, at most 0.5) at ff_cold |
-| atten | ac.atten_db | met on the schematic | 56.6815 dB (at least 50) at ff_cold |
-| cm_stability | stb.pm_deg | met on the schematic | 75.319 deg (at least 45) at ff_cold |
-| dm_stability | ac.peak_db | met on the schematic | 0.152146 dB (at most 1) at ff_cold |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 266.858 Hz (no limit) at ff_cold |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.20604 Hz (no limit) at ff_cold temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.5948 nA (at most 50) at ff_cold |
-| well_margin | qfg.vws_min_mv | missed on the schematic | 42.6227 mV (at least 100) at ff_cold |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.123 mV (at least 100) at ff_cold temp=70 vdd=1.62; 2 values from 288.12 to 288.77 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.989558 (at least 0.9) at ff_cold temp=70 vdd=1.62; 2 values from 0.98956 to 0.98958 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.136299 Hz (at most 0.1) at ff_cold temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.20604 Hz (at most 0.4) at ff_cold temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.235428 mV (at least -5, at most 5) at ff_cold |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 83.3279 nW (at most 180) at ff_cold |
+| gain | ac.gain_db | met on the schematic | -0.0556607 dB (at least -0.5, at most 0.5) at ff_cold |
+| atten | ac.atten_db | met on the schematic | 112.206 dB (at least 50) at ff_cold |
+| cm_stability | stb.pm_deg | met on the schematic | 90.6497 deg (at least 45) at ff_cold |
+| dm_stability | ac.peak_db | met on the schematic | 0.0412482 dB (at most 1) at ff_cold |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 267.59 Hz (no limit) at ff_cold |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.467 Hz (no limit) at ff_cold temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 42.0848 nA (at most 50) at ff_cold |
+| well_margin | qfg.vws_min_mv | met on the schematic | 291.958 mV (at least 100) at ff_cold |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.143 mV (at least 100) at ff_cold temp=70 vdd=1.62; 2 values from 288.14 to 288.78 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989567 (at least 0.9) at ff_cold temp=70 vdd=1.98; 2 values from 0.98957 to 0.98958 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0895226 Hz (at most 0.1) at ff_cold temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.467 Hz (at most 0.4) at ff_cold temp=70 |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.4908 dB (at most 2) at ff_cold |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.152417 mV (at least -5, at most 5) at ff_cold |
 
 ## ff_hot_low: ff, 1.62 V, 70 C, res/cap low
 
@@ -112,31 +105,32 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_hot_low | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, gain_db = -0.100365, atten_db = 55.0991, peak_db = 0.158886, f3db_hz = 302.98, alias_db = 31.677 |
-| offset_nominal | ff_hot_low | wells_min_v = 0.154886, wells_min_ratio = 0.892132, offset_mv = -0.441946, drift_mv = -0.00866406, inj_mv = -0.3926 |
-| power | ff_hot_low | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, supply_na = 53.5418, power_nw = 86.7377, bias_na = 8.66983, buffer_na = 13.0427, ota_cmfb_na = 31.8293, ota_cmfb_each_na = 6.36585 |
-| qfg | ff_hot_low | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 2.2086, f_gate_hz = 0.136893, f_bulk_hz = 2.2086, vws_min_mv = 288.123, eta = 0.989558 |
-| qfg | ff_hot_low_temp_70 | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 2.2086, f_gate_hz = 0.136893, f_bulk_hz = 2.2086, vws_min_mv = 288.123, eta = 0.989558 |
-| qfg | ff_hot_low_temp_70_vdd_1.62 | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 2.2086, f_gate_hz = 0.136893, f_bulk_hz = 2.2086, vws_min_mv = 288.123, eta = 0.989558 |
-| qfg | ff_hot_low_temp_70_vdd_1.98 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 2.20604, f_gate_hz = 0.136299, f_bulk_hz = 2.20604, vws_min_mv = 288.766, eta = 0.989583 |
-| stb | ff_hot_low | wells_min_v = 0.089207, wells_min_ratio = 0.513661, pm_deg = 77.0346, pm1_deg = 77.0346, pm2_deg = 77.0959, pm3_deg = 87.3731, pm4_deg = 87.4228, pm5_deg = 85.2571, ugf_hz = 1840.55 |
+| ac | ff_hot_low | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, gain_db = -0.081594, atten_db = 106.295, peak_db = 0.0327642, f3db_hz = 303.582, alias_db = 46.1334, shortfall_db = -5.67343, atten_deep_db = 106.295 |
+| offset_nominal | ff_hot_low | wells_min_v = 0.153452, wells_min_ratio = 0.882742, offset_mv = -0.284941, drift_mv = -0.00521909, inj_mv = -0.428676 |
+| power | ff_hot_low | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, supply_na = 52.7172, power_nw = 85.4018, bias_na = 7.515, buffer_na = 13.3729, ota_cmfb_na = 31.8293, ota_cmfb_each_na = 6.36585 |
+| qfg | ff_hot_low | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.46785, f_gate_hz = 0.0899102, f_bulk_hz = 1.46785, vws_ramp_mv = 337.524, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
+| qfg | ff_hot_low_temp_70 | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.46785, f_gate_hz = 0.0899102, f_bulk_hz = 1.46785, vws_ramp_mv = 337.524, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
+| qfg | ff_hot_low_temp_70_vdd_1.62 | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.46785, f_gate_hz = 0.0899102, f_bulk_hz = 1.46785, vws_ramp_mv = 337.524, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
+| qfg | ff_hot_low_temp_70_vdd_1.98 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.467, f_gate_hz = 0.0895226, f_bulk_hz = 1.467, vws_ramp_mv = 343.136, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
+| stb | ff_hot_low | wells_min_v = 0.089208, wells_min_ratio = 0.513667, pm_deg = 91.5373, pm1_deg = 91.5373, pm2_deg = 91.602, pm3_deg = 101.286, pm4_deg = 101.397, pm5_deg = 100.566, ugf_hz = 715.635 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 86.7377 nW (at most 180) at ff_hot_low |
-| gain | ac.gain_db | met on the schematic | -0.100365 dB (at least -0.5, at most 0.5) at ff_hot_low |
-| atten | ac.atten_db | met on the schematic | 55.0991 dB (at least 50) at ff_hot_low |
-| cm_stability | stb.pm_deg | met on the schematic | 77.0346 deg (at least 45) at ff_hot_low |
-| dm_stability | ac.peak_db | met on the schematic | 0.158886 dB (at most 1) at ff_hot_low |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 302.98 Hz (no limit) at ff_hot_low |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.2086 Hz (no limit) at ff_hot_low temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.5418 nA (at most 50) at ff_hot_low |
-| well_margin | qfg.vws_min_mv | met on the schematic | 288.123 mV (at least 100) at ff_hot_low |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.123 mV (at least 100) at ff_hot_low temp=70 vdd=1.62; 2 values from 288.12 to 288.77 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.989558 (at least 0.9) at ff_hot_low temp=70 vdd=1.62; 2 values from 0.98956 to 0.98958 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.136893 Hz (at most 0.1) at ff_hot_low temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.2086 Hz (at most 0.4) at ff_hot_low temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.441946 mV (at least -5, at most 5) at ff_hot_low |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 85.4018 nW (at most 180) at ff_hot_low |
+| gain | ac.gain_db | met on the schematic | -0.081594 dB (at least -0.5, at most 0.5) at ff_hot_low |
+| atten | ac.atten_db | met on the schematic | 106.295 dB (at least 50) at ff_hot_low |
+| cm_stability | stb.pm_deg | met on the schematic | 91.5373 deg (at least 45) at ff_hot_low |
+| dm_stability | ac.peak_db | met on the schematic | 0.0327642 dB (at most 1) at ff_hot_low |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 303.582 Hz (no limit) at ff_hot_low |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.46785 Hz (no limit) at ff_hot_low temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 52.7172 nA (at most 50) at ff_hot_low |
+| well_margin | qfg.vws_min_mv | met on the schematic | 288.143 mV (at least 100) at ff_hot_low |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.143 mV (at least 100) at ff_hot_low temp=70 vdd=1.62; 2 values from 288.14 to 288.78 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989567 (at least 0.9) at ff_hot_low temp=70 vdd=1.98; 2 values from 0.98957 to 0.98958 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0899102 Hz (at most 0.1) at ff_hot_low temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.46785 Hz (at most 0.4) at ff_hot_low temp=70 |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.67343 dB (at most 2) at ff_hot_low |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.284941 mV (at least -5, at most 5) at ff_hot_low |
 
 ## ss_cold_high: ss, 1.98 V, 0 C, res/cap high
 
@@ -144,31 +138,32 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_cold_high | wells_min_v = 0.00810497, wells_min_ratio = 0.0581303, gain_db = -0.0726508, atten_db = 58.6626, peak_db = 0.0816886, f3db_hz = 209.473, alias_db = 40.6143 |
-| offset_nominal | ss_cold_high | wells_min_v = 0.146202, wells_min_ratio = 1.01782, offset_mv = -0.192814, drift_mv = -0.0141539, inj_mv = -0.262701 |
-| power | ss_cold_high | wells_min_v = 0.00810497, wells_min_ratio = 0.0581303, supply_na = 44.1839, power_nw = 87.484, bias_na = 6.93731, buffer_na = 11.9151, ota_cmfb_na = 25.3315, ota_cmfb_each_na = 5.06629 |
-| qfg | ss_cold_high | wells_min_v = 0.00810497, wells_min_ratio = 0.0581303, f_low_hz = 0.0910472, f_gate_hz = 0.00237196, f_bulk_hz = 0.0910472, vws_min_mv = 37.4429, eta = 0.809343 |
-| qfg | ss_cold_high_temp_70 | wells_min_v = 0.0939314, wells_min_ratio = 0.522282, f_low_hz = 1.76646, f_gate_hz = 0.105074, f_bulk_hz = 1.76646, vws_min_mv = 301.726, eta = 0.989694 |
-| qfg | ss_cold_high_temp_70_vdd_1.62 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 1.76765, f_gate_hz = 0.105323, f_bulk_hz = 1.76765, vws_min_mv = 301.072, eta = 0.989705 |
-| qfg | ss_cold_high_temp_70_vdd_1.98 | wells_min_v = 0.0939314, wells_min_ratio = 0.522282, f_low_hz = 1.76646, f_gate_hz = 0.105074, f_bulk_hz = 1.76646, vws_min_mv = 301.726, eta = 0.989694 |
-| stb | ss_cold_high | wells_min_v = 0.00810497, wells_min_ratio = 0.0581303, pm_deg = 79.0869, pm1_deg = 79.0869, pm2_deg = 79.1288, pm3_deg = 89.6931, pm4_deg = 89.7281, pm5_deg = 87.9478, ugf_hz = 1495.2 |
+| ac | ss_cold_high | wells_min_v = 0.00810485, wells_min_ratio = 0.0581294, gain_db = -0.0564067, atten_db = 125.785, peak_db = 0.000714498, f3db_hz = 208.198, alias_db = 63.8673, shortfall_db = -5.24495, atten_deep_db = 125.785 |
+| offset_nominal | ss_cold_high | wells_min_v = 0.143656, wells_min_ratio = 1.01091, offset_mv = -0.125796, drift_mv = -0.00750383, inj_mv = -0.321584 |
+| power | ss_cold_high | wells_min_v = 0.00810485, wells_min_ratio = 0.0581294, supply_na = 41.9798, power_nw = 83.12, bias_na = 6.0181, buffer_na = 10.6302, ota_cmfb_na = 25.3315, ota_cmfb_each_na = 5.06629 |
+| qfg | ss_cold_high | wells_min_v = 0.00810485, wells_min_ratio = 0.0581294, f_low_hz = 0.0605782, f_gate_hz = 0.00156004, f_bulk_hz = 0.0605782, vws_ramp_mv = 250.041, vws_op_mv = 37.4615, gmin_ratio = 433.727, vws_min_mv = 250.041, eta = 0.808886 |
+| qfg | ss_cold_high_temp_70 | wells_min_v = 0.093932, wells_min_ratio = 0.522286, f_low_hz = 1.17416, f_gate_hz = 0.069101, f_bulk_hz = 1.17416, vws_ramp_mv = 349.696, vws_op_mv = 301.736, gmin_ratio = 0.135539, vws_min_mv = 301.736, eta = 0.989705 |
+| qfg | ss_cold_high_temp_70_vdd_1.62 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.17456, f_gate_hz = 0.0692635, f_bulk_hz = 1.17456, vws_ramp_mv = 345.097, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
+| qfg | ss_cold_high_temp_70_vdd_1.98 | wells_min_v = 0.093932, wells_min_ratio = 0.522286, f_low_hz = 1.17416, f_gate_hz = 0.069101, f_bulk_hz = 1.17416, vws_ramp_mv = 349.696, vws_op_mv = 301.736, gmin_ratio = 0.135539, vws_min_mv = 301.736, eta = 0.989705 |
+| stb | ss_cold_high | wells_min_v = 0.00810485, wells_min_ratio = 0.0581294, pm_deg = 92.6783, pm1_deg = 92.6783, pm2_deg = 92.7535, pm3_deg = 102.565, pm4_deg = 102.673, pm5_deg = 101.905, ugf_hz = 564.422 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 87.484 nW (at most 180) at ss_cold_high |
-| gain | ac.gain_db | met on the schematic | -0.0726508 dB (at least -0.5, at most 0.5) at ss_cold_high |
-| atten | ac.atten_db | met on the schematic | 58.6626 dB (at least 50) at ss_cold_high |
-| cm_stability | stb.pm_deg | met on the schematic | 79.0869 deg (at least 45) at ss_cold_high |
-| dm_stability | ac.peak_db | met on the schematic | 0.0816886 dB (at most 1) at ss_cold_high |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 209.473 Hz (no limit) at ss_cold_high |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.76646 Hz (no limit) at ss_cold_high temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 44.1839 nA (at most 50) at ss_cold_high |
-| well_margin | qfg.vws_min_mv | missed on the schematic | 37.4429 mV (at least 100) at ss_cold_high |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.072 mV (at least 100) at ss_cold_high temp=70 vdd=1.62; 2 values from 301.07 to 301.73 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.989694 (at least 0.9) at ss_cold_high temp=70 vdd=1.98; 2 values from 0.98969 to 0.9897 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.105074 Hz (at most 0.1) at ss_cold_high temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.76646 Hz (at most 0.4) at ss_cold_high temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.192814 mV (at least -5, at most 5) at ss_cold_high |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 83.12 nW (at most 180) at ss_cold_high |
+| gain | ac.gain_db | met on the schematic | -0.0564067 dB (at least -0.5, at most 0.5) at ss_cold_high |
+| atten | ac.atten_db | met on the schematic | 125.785 dB (at least 50) at ss_cold_high |
+| cm_stability | stb.pm_deg | met on the schematic | 92.6783 deg (at least 45) at ss_cold_high |
+| dm_stability | ac.peak_db | met on the schematic | 0.000714498 dB (at most 1) at ss_cold_high |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 208.198 Hz (no limit) at ss_cold_high |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.17416 Hz (no limit) at ss_cold_high temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.9798 nA (at most 50) at ss_cold_high |
+| well_margin | qfg.vws_min_mv | met on the schematic | 250.041 mV (at least 100) at ss_cold_high |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.081 mV (at least 100) at ss_cold_high temp=70 vdd=1.62; 2 values from 301.08 to 301.74 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.9897 (at least 0.9) at ss_cold_high temp=70 vdd=1.62; 2 values from 0.9897 to 0.9897 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.069101 Hz (at most 0.1) at ss_cold_high temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.17416 Hz (at most 0.4) at ss_cold_high temp=70 |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.24495 dB (at most 2) at ss_cold_high |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.125796 mV (at least -5, at most 5) at ss_cold_high |
 
 ## ff_rc_high: ff, 1.98 V, 70 C, res/cap high
 
@@ -176,31 +171,32 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_rc_high | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, gain_db = -0.09949, atten_db = 57.2427, peak_db = 0.0887029, f3db_hz = 242.259, alias_db = 37.2054 |
-| offset_nominal | ff_rc_high | wells_min_v = 0.156574, wells_min_ratio = 0.892205, offset_mv = -0.409785, drift_mv = -0.00865832, inj_mv = -0.342319 |
-| power | ff_rc_high | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, supply_na = 53.7001, power_nw = 106.326, bias_na = 8.6922, buffer_na = 13.0477, ota_cmfb_na = 31.9602, ota_cmfb_each_na = 6.39205 |
-| qfg | ff_rc_high | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 1.76347, f_gate_hz = 0.108478, f_bulk_hz = 1.76347, vws_min_mv = 288.766, eta = 0.989583 |
-| qfg | ff_rc_high_temp_70 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 1.76347, f_gate_hz = 0.108478, f_bulk_hz = 1.76347, vws_min_mv = 288.766, eta = 0.989583 |
-| qfg | ff_rc_high_temp_70_vdd_1.62 | wells_min_v = 0.0892056, wells_min_ratio = 0.513653, f_low_hz = 1.76504, f_gate_hz = 0.10895, f_bulk_hz = 1.76504, vws_min_mv = 288.123, eta = 0.989558 |
-| qfg | ff_rc_high_temp_70_vdd_1.98 | wells_min_v = 0.0907167, wells_min_ratio = 0.517129, f_low_hz = 1.76347, f_gate_hz = 0.108478, f_bulk_hz = 1.76347, vws_min_mv = 288.766, eta = 0.989583 |
-| stb | ff_rc_high | wells_min_v = 0.0907178, wells_min_ratio = 0.517135, pm_deg = 80.9107, pm1_deg = 80.9107, pm2_deg = 80.9505, pm3_deg = 91.1936, pm4_deg = 91.2333, pm5_deg = 89.4907, ugf_hz = 1538.08 |
+| ac | ff_rc_high | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, gain_db = -0.080103, atten_db = 119.348, peak_db = 0, f3db_hz = 240.547, alias_db = 57.2176, shortfall_db = -5.38483, atten_deep_db = 119.348 |
+| offset_nominal | ff_rc_high | wells_min_v = 0.155023, wells_min_ratio = 0.883672, offset_mv = -0.26344, drift_mv = -0.00539196, inj_mv = -0.373962 |
+| power | ff_rc_high | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, supply_na = 52.8683, power_nw = 104.679, bias_na = 7.53256, buffer_na = 13.3755, ota_cmfb_na = 31.9602, ota_cmfb_each_na = 6.39205 |
+| qfg | ff_rc_high | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.17206, f_gate_hz = 0.0713407, f_bulk_hz = 1.17206, vws_ramp_mv = 342.181, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
+| qfg | ff_rc_high_temp_70 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.17206, f_gate_hz = 0.0713407, f_bulk_hz = 1.17206, vws_ramp_mv = 342.181, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
+| qfg | ff_rc_high_temp_70_vdd_1.62 | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.17252, f_gate_hz = 0.0716492, f_bulk_hz = 1.17252, vws_ramp_mv = 337.525, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
+| qfg | ff_rc_high_temp_70_vdd_1.98 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.17206, f_gate_hz = 0.0713407, f_bulk_hz = 1.17206, vws_ramp_mv = 342.181, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
+| stb | ff_rc_high | wells_min_v = 0.090718, wells_min_ratio = 0.517136, pm_deg = 93.5287, pm1_deg = 93.5287, pm2_deg = 93.6093, pm3_deg = 103.26, pm4_deg = 103.37, pm5_deg = 102.625, ugf_hz = 574.317 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 106.326 nW (at most 180) at ff_rc_high |
-| gain | ac.gain_db | met on the schematic | -0.09949 dB (at least -0.5, at most 0.5) at ff_rc_high |
-| atten | ac.atten_db | met on the schematic | 57.2427 dB (at least 50) at ff_rc_high |
-| cm_stability | stb.pm_deg | met on the schematic | 80.9107 deg (at least 45) at ff_rc_high |
-| dm_stability | ac.peak_db | met on the schematic | 0.0887029 dB (at most 1) at ff_rc_high |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 242.259 Hz (no limit) at ff_rc_high |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.76347 Hz (no limit) at ff_rc_high temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 53.7001 nA (at most 50) at ff_rc_high |
-| well_margin | qfg.vws_min_mv | met on the schematic | 288.766 mV (at least 100) at ff_rc_high |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.123 mV (at least 100) at ff_rc_high temp=70 vdd=1.62; 2 values from 288.12 to 288.77 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.989558 (at least 0.9) at ff_rc_high temp=70 vdd=1.62; 2 values from 0.98956 to 0.98958 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.108478 Hz (at most 0.1) at ff_rc_high temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.76347 Hz (at most 0.4) at ff_rc_high temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.409785 mV (at least -5, at most 5) at ff_rc_high |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 104.679 nW (at most 180) at ff_rc_high |
+| gain | ac.gain_db | met on the schematic | -0.080103 dB (at least -0.5, at most 0.5) at ff_rc_high |
+| atten | ac.atten_db | met on the schematic | 119.348 dB (at least 50) at ff_rc_high |
+| cm_stability | stb.pm_deg | met on the schematic | 93.5287 deg (at least 45) at ff_rc_high |
+| dm_stability | ac.peak_db | met on the schematic | 0 dB (at most 1) at ff_rc_high |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 240.547 Hz (no limit) at ff_rc_high |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.17206 Hz (no limit) at ff_rc_high temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 52.8683 nA (at most 50) at ff_rc_high |
+| well_margin | qfg.vws_min_mv | met on the schematic | 288.781 mV (at least 100) at ff_rc_high |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.143 mV (at least 100) at ff_rc_high temp=70 vdd=1.62; 2 values from 288.14 to 288.78 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989567 (at least 0.9) at ff_rc_high temp=70 vdd=1.98; 2 values from 0.98957 to 0.98958 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0713407 Hz (at most 0.1) at ff_rc_high temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.17206 Hz (at most 0.4) at ff_rc_high temp=70 |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.38483 dB (at most 2) at ff_rc_high |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.26344 mV (at least -5, at most 5) at ff_rc_high |
 
 ## ss_rc_low: ss, 1.62 V, 0 C, res/cap low
 
@@ -208,28 +204,29 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, gain_db = -0.0769247, atten_db = 56.8113, peak_db = 0.151481, f3db_hz = 261.38, alias_db = 35.6102 |
-| offset_nominal | ss_rc_low | wells_min_v = 0.144568, wells_min_ratio = 1.01274, offset_mv = -0.174144, drift_mv = -0.0193986, inj_mv = -0.299177 |
-| power | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, supply_na = 44.0047, power_nw = 71.2877, bias_na = 6.91222, buffer_na = 11.9089, ota_cmfb_na = 25.1836, ota_cmfb_each_na = 5.03672 |
-| qfg | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, f_low_hz = 0.113044, f_gate_hz = 0.00297856, f_bulk_hz = 0.113044, vws_min_mv = 35.6548, eta = 0.807446 |
-| qfg | ss_rc_low_temp_70 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 2.21159, f_gate_hz = 0.132342, f_bulk_hz = 2.21159, vws_min_mv = 301.072, eta = 0.989705 |
-| qfg | ss_rc_low_temp_70_vdd_1.62 | wells_min_v = 0.0923908, wells_min_ratio = 0.518664, f_low_hz = 2.21159, f_gate_hz = 0.132342, f_bulk_hz = 2.21159, vws_min_mv = 301.072, eta = 0.989705 |
-| qfg | ss_rc_low_temp_70_vdd_1.98 | wells_min_v = 0.0939314, wells_min_ratio = 0.522282, f_low_hz = 2.20959, f_gate_hz = 0.132029, f_bulk_hz = 2.20959, vws_min_mv = 301.726, eta = 0.989694 |
-| stb | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, pm_deg = 75.4269, pm1_deg = 75.4269, pm2_deg = 75.4888, pm3_deg = 86.0298, pm4_deg = 86.0742, pm5_deg = 83.9228, ugf_hz = 1769.26 |
+| ac | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, gain_db = -0.0597064, atten_db = 113.266, peak_db = 0.0421795, f3db_hz = 262.4, alias_db = 52.927, shortfall_db = -5.53796, atten_deep_db = 113.266 |
+| offset_nominal | ss_rc_low | wells_min_v = 0.142042, wells_min_ratio = 1.00735, offset_mv = -0.111834, drift_mv = -0.0129857, inj_mv = -0.371078 |
+| power | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, supply_na = 41.8096, power_nw = 67.7316, bias_na = 5.99847, buffer_na = 10.6275, ota_cmfb_na = 25.1836, ota_cmfb_each_na = 5.03672 |
+| qfg | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, f_low_hz = 0.0752628, f_gate_hz = 0.00195636, f_bulk_hz = 0.0752628, vws_ramp_mv = 273.309, vws_op_mv = 35.6678, gmin_ratio = 438.282, vws_min_mv = 273.309, eta = 0.806839 |
+| qfg | ss_rc_low_temp_70 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.47028, f_gate_hz = 0.0869199, f_bulk_hz = 1.47028, vws_ramp_mv = 345.049, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
+| qfg | ss_rc_low_temp_70_vdd_1.62 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.47028, f_gate_hz = 0.0869199, f_bulk_hz = 1.47028, vws_ramp_mv = 345.049, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
+| qfg | ss_rc_low_temp_70_vdd_1.98 | wells_min_v = 0.093932, wells_min_ratio = 0.522286, f_low_hz = 1.46955, f_gate_hz = 0.0867155, f_bulk_hz = 1.46955, vws_ramp_mv = 350.599, vws_op_mv = 301.736, gmin_ratio = 0.135539, vws_min_mv = 301.736, eta = 0.989705 |
+| stb | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, pm_deg = 90.7191, pm1_deg = 90.7191, pm2_deg = 90.7787, pm3_deg = 100.615, pm4_deg = 100.724, pm5_deg = 99.8679, ugf_hz = 694.848 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 71.2877 nW (at most 180) at ss_rc_low |
-| gain | ac.gain_db | met on the schematic | -0.0769247 dB (at least -0.5, at most 0.5) at ss_rc_low |
-| atten | ac.atten_db | met on the schematic | 56.8113 dB (at least 50) at ss_rc_low |
-| cm_stability | stb.pm_deg | met on the schematic | 75.4269 deg (at least 45) at ss_rc_low |
-| dm_stability | ac.peak_db | met on the schematic | 0.151481 dB (at most 1) at ss_rc_low |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 261.38 Hz (no limit) at ss_rc_low |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 2.21159 Hz (no limit) at ss_rc_low temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 44.0047 nA (at most 50) at ss_rc_low |
-| well_margin | qfg.vws_min_mv | missed on the schematic | 35.6548 mV (at least 100) at ss_rc_low |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.072 mV (at least 100) at ss_rc_low temp=70 vdd=1.62; 2 values from 301.07 to 301.73 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.989694 (at least 0.9) at ss_rc_low temp=70 vdd=1.98; 2 values from 0.98969 to 0.9897 |
-| gate_corner_hot | qfg.f_gate_hz | missed on the schematic | 0.132342 Hz (at most 0.1) at ss_rc_low temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 2.21159 Hz (at most 0.4) at ss_rc_low temp=70 |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.174144 mV (at least -5, at most 5) at ss_rc_low |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 67.7316 nW (at most 180) at ss_rc_low |
+| gain | ac.gain_db | met on the schematic | -0.0597064 dB (at least -0.5, at most 0.5) at ss_rc_low |
+| atten | ac.atten_db | met on the schematic | 113.266 dB (at least 50) at ss_rc_low |
+| cm_stability | stb.pm_deg | met on the schematic | 90.7191 deg (at least 45) at ss_rc_low |
+| dm_stability | ac.peak_db | met on the schematic | 0.0421795 dB (at most 1) at ss_rc_low |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 262.4 Hz (no limit) at ss_rc_low |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.47028 Hz (no limit) at ss_rc_low temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.8096 nA (at most 50) at ss_rc_low |
+| well_margin | qfg.vws_min_mv | met on the schematic | 273.309 mV (at least 100) at ss_rc_low |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.081 mV (at least 100) at ss_rc_low temp=70 vdd=1.62; 2 values from 301.08 to 301.74 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.9897 (at least 0.9) at ss_rc_low temp=70 vdd=1.62; 2 values from 0.9897 to 0.9897 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0869199 Hz (at most 0.1) at ss_rc_low temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.47028 Hz (at most 0.4) at ss_rc_low temp=70 |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.53796 dB (at most 2) at ss_rc_low |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.111834 mV (at least -5, at most 5) at ss_rc_low |
