@@ -7,6 +7,8 @@
 #                                 doc/thd_sweep.png; the result appended to doc/notes.md)
 #   make results COMMIT=abc1234   README's table of results from the last whole sign-off run,
 #                                 made at that commit
+#   make blocker-sweep CODE=8 JOBS=4   the blocker bench at a handful of tone amplitudes at tt, the
+#                                 tone of 0.1 dB loss (doc/blocker_sweep.md, for the datasheet)
 
 CODE ?= 8
 BENCH ?= ac
@@ -57,6 +59,13 @@ sim: layout
 # the model bench at CORNER, then the long sweep on the model it fitted
 sweep: deps layout
 	$(PYTHON) tools/thd_sweep.py --corner $(CORNER)
+
+# the blocker bench at tt at each tone amplitude of tools/blocker_sweep.py, each in its own run
+# folder (build/blocker-sweep/), at most JOBS (1 to 4) side by side; writes doc/blocker_sweep.md
+JOBS ?= 4
+.PHONY: blocker-sweep
+blocker-sweep: deps layout
+	$(PYTHON) tools/blocker_sweep.py --code $(CODE) --jobs $(JOBS)
 
 results:
 	@test -n "$(COMMIT)" || { echo "make results: name the commit of the run, COMMIT=..." >&2; exit 1; }

@@ -19,6 +19,9 @@ runs every code at 27 C, 1.8 V):
     DIR/trim/<run>/trim_search.csv       f-3dB of every code (for the trim table)
     DIR/model/<run>/model_params.json    the fitted ladder model (THD against amplitude)
 
+and doc/blocker_sweep.md (--blocker), which `make blocker-sweep` writes: the 2.5 kHz tone that
+costs 0.1 dB of 50 Hz gain.
+
 The pin table is checked against the port list of `.subckt habgmc` in netlist/habgmc.sp.
 Every figure in the datasheet is read from these files. A missing folder, file, figure or
 vector, a line that is not `name = number`, a run at another code or corner: a message on
@@ -453,6 +456,45 @@ def git_commit() -> str:
     return commit + ("+changes" if changed else "")
 
 
+# ---------------------------------------------------------------- a large tone out of band
+
+BLOCKER_SWEEP = ROOT / "doc" / "blocker_sweep.md"
+
+
+def blocker_section(path: Path, code: int) -> list[str]:
+    """The datasheet's section on a large tone out of band: the 2.5 kHz tone that costs 0.1 dB
+    of 50 Hz gain, read from the blocker sweep's document (tools/blocker_sweep.py, which reads
+    it back and interpolates its table again). A missing or malformed file, or a sweep at
+    another code, is an error."""
+    sys.path.insert(0, str(ROOT / "tools"))
+    import blocker_sweep as bs
+    try:
+        points, a01, sweep_code, commit, netlist = bs.read_doc(path)
+    except bs.SweepError as e:
+        raise DatasheetError(str(e)) from None
+    if sweep_code != code:
+        raise DatasheetError(f"{path}: the sweep ran at code {sweep_code}, the datasheet is at "
+                             f"code {code} (make blocker-sweep CODE={code})")
+    name = path.name if path.parent == ROOT / "doc" else str(path)
+    lines = [
+        "",
+        "## A large tone out of band",
+        "",
+        f"A differential 2.5 kHz tone of **{1e3 * a01:.0f} mVpp** at the input costs "
+        f"{bs.TARGET_DB:g} dB of the 50 Hz gain, while the ADC sees the tone itself only as far "
+        "down as the attenuation at 2.5 kHz above: out of band OTA1's loop error is the input "
+        "itself, and its subthreshold pair compresses. Run: blocker sweep "
+        f"(tools/blocker_sweep.py, `make blocker-sweep`, [{path.name}]({name})), blocker bench at "
+        f"{bs.CORNER} (1.8 V, 27 C), code {sweep_code}, {netlist}, commit {commit}; the 50 Hz "
+        "gain from the ADC's held samples with the tone and without it.",
+        "",
+        "| Tone (mVpp) | Loss of 50 Hz gain (dB) |",
+        "|---:|---:|",
+    ]
+    lines += [f"| {1e3 * v:g} | {d:.3f} |" for v, d in points]
+    return lines + [""]
+
+
 # ---------------------------------------------------------------- writing
 
 def plot_response(f, db, ac: Run, code: int, out: Path) -> None:
@@ -643,9 +685,11 @@ def datasheet_md(code: int, runs: dict[str, Run], commit: str, plots: dict[str, 
     return "\n".join(lines)
 
 
-def build(code: int, dirs: dict[str, Path], out: Path) -> tuple[Path, ...]:
+def build(code: int, dirs: dict[str, Path], out: Path,
+          blocker: Path = BLOCKER_SWEEP) -> tuple[Path, ...]:
     if not 0 <= code <= CODE_MAX:
         raise DatasheetError(f"code {code} is outside 0..{CODE_MAX} (four trim pins)")
+    blocker_lines = blocker_section(blocker, code)
     runs = {bench: read_run(dirs[bench], bench, code) for bench in FIGURES}
     f, db = read_response(runs["ac"])
     fn, a, b = read_spectrum(runs["noise"])
@@ -658,7 +702,7 @@ def build(code: int, dirs: dict[str, Path], out: Path) -> tuple[Path, ...]:
         raise DatasheetError(f"{out}: no such folder for the datasheet")
     plots = {"response": f"response_code{code}.png", "noise": f"noise_code{code}.png",
              "thd": f"thd_code{code}.png"}
-    text = datasheet_md(code, runs, commit, plots, trim, pins, thd)
+    text = datasheet_md(code, runs, commit, plots, trim, pins, thd) + "\n".join(blocker_lines)
     md = out / "datasheet.md"
     plot_response(f, db, runs["ac"], code, out / plots["response"])
     plot_noise(fn, a, b, runs["noise"], code, out / plots["noise"])
@@ -681,10 +725,12 @@ def main(argv=None) -> int:
     ap.add_argument("--trim", type=Path, required=True, help="spec folder of the trim run")
     ap.add_argument("--model", type=Path, required=True, help="spec folder of the model run")
     ap.add_argument("--out", type=Path, required=True, help="folder for datasheet.md and plots")
+    ap.add_argument("--blocker", type=Path, default=BLOCKER_SWEEP,
+                    help="the blocker sweep's document (make blocker-sweep)")
     a = ap.parse_args(argv)
     try:
         written = build(a.code, {"ac": a.ac, "power": a.power, "noise": a.noise,
-                                 "trim": a.trim, "model": a.model}, a.out)
+                                 "trim": a.trim, "model": a.model}, a.out, a.blocker)
     except DatasheetError as e:
         print(f"datasheet: error: {e}", file=sys.stderr)
         return 1
