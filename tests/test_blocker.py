@@ -231,3 +231,15 @@ def test_datasheet_fails_on_missing_or_other_code(tmp_path):
     path.write_text(path.read_text().replace("loss: 500.0", "loss: 5.0"))
     with pytest.raises(ds.DatasheetError, match="the table gives"):
         ds.blocker_section(path, 8)
+
+
+def test_datasheet_main_fails_without_sweep(tmp_path, capsys):
+    out = tmp_path / "doc"
+    out.mkdir()
+    rc = ds.main(["--code", "8", "--ac", str(tmp_path / "a"), "--power", str(tmp_path / "p"),
+                  "--noise", str(tmp_path / "n"), "--trim", str(tmp_path / "t"),
+                  "--model", str(tmp_path / "m"), "--out", str(out),
+                  "--blocker", str(tmp_path / bs.DOC_NAME)])
+    assert rc == 1
+    assert "no blocker sweep" in capsys.readouterr().err
+    assert list(out.iterdir()) == []
