@@ -197,14 +197,7 @@ def alias_db(freq, h, f_lo: float = 750.0, f_hi: float = 10e3, ref: float = 10.0
     d_ref = _db_at(lf, db, ref, "alias_db ref")
     d_lo = _db_at(lf, db, f_lo, "alias_db band")
     d_hi = _db_at(lf, db, f_hi, "alias_db band")
-    x_lo, x_hi = math.log10(f_lo), math.log10(f_hi)
-    inner = (lf > x_lo) & (lf < x_hi)
-    need = min_per_decade * (x_hi - x_lo)
-    if np.count_nonzero(inner) + 1 < need:
-        raise MeasureError(
-            f"alias_db: {np.count_nonzero(inner)} sweep points inside {f_lo:.9g} .. "
-            f"{f_hi:.9g} Hz, need {min_per_decade:g} a decade ({math.ceil(need) - 1})"
-        )
+    inner = _band_points(lf, math.log10(f_lo), math.log10(f_hi), min_per_decade, "alias_db")
     worst = max(d_lo, d_hi, float(np.max(db[inner])) if np.any(inner) else -math.inf)
     return d_ref - worst
 
