@@ -176,3 +176,34 @@ The filter after two input overloads through the preamplifier's 1 MOhm (both out
 P at VDD and N at VSS), each followed by 5 ms of FSET; offset_mv and gain_db in one 50 Hz period
 from 10 ms after FSET falls, the worse of the two events, and t_rec_ms. doc/overload.md has the
 timing, the terms the SoC gives and the figures.
+
+## blocker (benches/blocker.sp, post blocker.py)
+
+A large tone out of band (design review R26): out of band OTA1's loop error is the input itself,
+and a large tone there compresses its subthreshold pair and with it the in-band gain, while the
+ADC sees the tone itself only as far down as the stopband puts it. The whole filter, the ADC
+sampling at 1 kS/s on the func bench's edges (benches/inc/adc_clock.sp, whose clocks start at
+their DC values so that the transient starts from the operating point it is given: doc/notes.md).
+
+```
+0 to 1 ms     FSET high from the operating point, as the offset and overload benches start: the
+              gates and wells at the levels that the SoC's FSET leaves (at 0 and 27 C the
+              operating point with FSET low is gmin's, doc/notes.md); the inputs rejoin the pins
+              when it falls
+from 2 ms     100 mVpp differential at 50 Hz and blocker_vpp differential at 2.5 kHz (.param,
+              0.5 V; --at blocker_vpp=0.3 runs another), both sines from 0 V, from the
+              preamplifier's 1 MOhm per side (benches/inc/source.sp)
+22 to 42 ms   the judged window: one whole 50 Hz period, 20 held samples
+```
+
+Two transients from the one operating point (both tones are 0 V at t = 0, as the ripple bench
+runs its two), with the tone and then without it (alter). Prints gain_db (row blocker, 0 +- 0.5 dB
+at every corner): the held samples over the source at the same instants, correlated at 50 Hz, as
+func's gain_db (habgmc/measure.py); gain_clean_db, the same without the tone; loss_db =
+gain_clean_db - gain_db; blocker_mvpp, the 2.5 kHz tone measured at the source over the window
+(the amplitude that ran). At 1 kS/s the tone folds onto 500 Hz, which whole 50 Hz periods of held
+samples do not see. The post fails when the second transient's source still carries the tone.
+About 2 minutes a corner on one core. Settling: in a scratch copy run to 162 ms at tt the window's
+gain is within 0.004 dB, its loss within 0.001 dB, of the last period's (doc/notes.md).
+`make blocker-sweep` runs the bench at six amplitudes at tt and writes doc/blocker_sweep.md, the
+tone that costs 0.1 dB, which the datasheet shows.

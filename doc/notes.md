@@ -610,3 +610,48 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - Fix: none adopted; records in doc/attempts/bulk_corner_hot_*.md and gate_corner_hot_*.md. The
   rows need less leakage into each well and out of each gate, or units 1.5x (gate) to 5.6x
   (bulk) larger, which the attenuation row does not leave room for (R3).
+
+## blocker: a large tone out of band (R26)
+- Failed: the blocker bench (benches/blocker.sp) timed out at 30 minutes at tt and at ss_cold
+  before its first 42 ms transient ended. Scratch copies of the run's deck (tt, extracted core,
+  ngspice alone with the sign-off's .spiceinit) reached 47 us in 2 minutes, at steps of 0.1 to
+  0.2 us, and 0.9 ms did not end in 10 minutes; with the ADC's clocks held static the same deck
+  reached 0.72 ms in one minute, and with tmax 50 us instead of 5 us it still crawled.
+- Cause: the func bench's clocks (DC VDD, PULSE from 0 V) are 0 V at t = 0 while the operating
+  point takes their DC value: the sampling switches are closed at the operating point and open at
+  t = 0, so this bench, which starts from an operating point, started its transient from a state
+  that its sources do not hold (func starts from 0 V with the supply ramp, where it does not
+  matter). Why the steps then stay short was not looked into.
+- Fix: benches/inc/adc_clock.sp writes the clocks so that each starts at its DC value (CLK as
+  PULSE(VDD 0 0.5m ...)), on func's edges to within 10 ns: 3 ms in under 100 s in the scratch
+  copy, and the bench in about 2 minutes a corner.
+- Failed: the post's first known-answer case (tests/test_blocker.py) read the gain 0.0009 dB off
+  and the clean run's 2.5 kHz as 1.05 uV against a limit of 1 uV. Cause: a 2.5 kHz tone on a
+  jittered 10 us axis, read between points by linear interpolation, and a least-squares fit's
+  leak of the 50 Hz tone. Fix: the case puts the read instants on its axis, as ngspice's short
+  steps after each sampling edge do; the clean run may carry at most 0.1 mV of the tone (a
+  tone left on is 50 mV or more).
+- Settling (scratch copy of the deck run to 162 ms, tt, extracted core, commit 09ea1fa, eight
+  whole periods from the tones' start at 2 ms): the gain over 22 to 42 ms, the bench's window,
+  -0.22911 dB, then -0.2263, -0.22553, -0.22504, -0.22503, -0.2253, -0.22546 dB; without the
+  tone -0.05451, then -0.05211 to -0.05143 dB; the loss 0.17460, then 0.17398 to 0.17423 dB. The
+  window is within 0.004 dB (gain) and 0.001 dB (loss) of the last period; the period before it
+  (2 to 22 ms) is 0.64 dB off; windows read from the same run starting at 12 and 17 ms are 0.022
+  and 0.0088 dB off in gain (loss 0.013 and 0.0000 dB). 17 ms would meet 0.01 dB at tt by 0.001
+  dB, too thin to hold at the other corners unrun: the bench judges 22 to 42 ms.
+- Runs (signoff sim signoff/habgmc.toml blocker, extracted core, code 8, commit 2c9877b; the
+  bench's files as committed in aebfba1): gain_db -0.2291 (tt), -0.3241 (ss_cold), -0.1786 dB
+  (ff_hot), row blocker (+-0.5 dB) met at each; gain_clean_db -0.0545, -0.0603, -0.0619; loss_db
+  0.1746, 0.2638, 0.1167 dB. The loss is largest cold, where n UT, the pair's linear range, is
+  smallest.
+- make blocker-sweep JOBS=2 at 09ea1fa (tt, extracted core, doc/blocker_sweep.md): loss 0.0187,
+  0.0483, 0.1005, 0.1746, 0.3902, 0.8569 dB at 200, 300, 400, 500, 700, 1000 mVpp; 0.1 dB at
+  399.2 mVpp. The loss grows faster than the amplitude squared (2.58 times from 200 to 300 mVpp
+  against 2.25); the 400 mVpp run lies 0.0005 dB from the target, so the interpolation's law
+  hardly matters there.
+- Against the review's figures (R26: 0.23 dB at 500 mVpp, 0.90 dB at 1 Vpp, func copies at tt): a
+  scratch copy of the func bench with its 2.5 kHz interferer at 500 mVpp (tt, extracted core,
+  commit 2c9877b) gives gain_db -0.22976, against this bench's -0.22911 at 500 mVpp and
+  -0.9114 at 1 Vpp. The review's figures are the gain with the tone; what the tone costs against
+  the gain without it is 0.175 and 0.857 dB (func's own gain at tt, with its 100 mVpp
+  interferer: -0.058 dB, whole sign-off at 1e0fc67).
