@@ -107,7 +107,8 @@ def parse_post_log(path: Path) -> dict[str, float]:
         try:
             value = float(hit.group(2))
         except ValueError:
-            raise SweepError(f"{path}:{n}: {hit.group(1)}: {hit.group(2)!r} is not a number") from None
+            raise SweepError(f"{path}:{n}: {hit.group(1)}: {hit.group(2)!r} is not a number"
+                             ) from None
         if not math.isfinite(value):
             raise SweepError(f"{path}:{n}: {hit.group(1)} is not finite")
         figures[hit.group(1)] = value
@@ -126,7 +127,8 @@ def run_one(config: str, vpp: float, code: int, out: Path) -> Point:
     spec = out / "spec"
     values = spec / "values.csv"
     if not values.is_file():
-        raise SweepError(f"blocker at {1e3 * vpp:g} mVpp: no {values} (exit {r.returncode}): {tail}")
+        raise SweepError(f"blocker at {1e3 * vpp:g} mVpp: no {values} (exit {r.returncode}): "
+                         + tail)
     with values.open(newline="") as fh:
         wheres = {(row.get("where") or "").strip() for row in csv.DictReader(fh)}
     if len(wheres) != 1:
@@ -226,7 +228,8 @@ def read_doc(path: Path) -> tuple[list[tuple[float, float]], float, int, str, st
             if stated is not None:
                 raise SweepError(f"{path}:{n}: the figure is stated twice")
             if float(hit.group(1)) != TARGET_DB:
-                raise SweepError(f"{path}:{n}: the figure is at {hit.group(1)} dB, not {TARGET_DB:g}")
+                raise SweepError(f"{path}:{n}: the figure is at {hit.group(1)} dB, "
+                                 f"not {TARGET_DB:g}")
             try:
                 stated = float(hit.group(2)) * 1e-3
             except ValueError:

@@ -631,8 +631,8 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   leak of the 50 Hz tone. Fix: the case puts the read instants on its axis, as ngspice's short
   steps after each sampling edge do; the clean run may carry at most 0.1 mV of the tone (a
   tone left on is 50 mV or more).
-- Settling (scratch copy of the deck run to 162 ms, tt, extracted core, commit 09ea1fa, eight
-  whole periods from the tones' start at 2 ms): the gain over 22 to 42 ms, the bench's window,
+- Settling (scratch copy of the deck run to 162 ms, tt, extracted core, the bench's files as
+  committed in aebfba1, eight whole periods from the tones' start at 2 ms): the gain over 22 to 42 ms, the bench's window,
   -0.22911 dB, then -0.2263, -0.22553, -0.22504, -0.22503, -0.2253, -0.22546 dB; without the
   tone -0.05451, then -0.05211 to -0.05143 dB; the loss 0.17460, then 0.17398 to 0.17423 dB. The
   window is within 0.004 dB (gain) and 0.001 dB (loss) of the last period; the period before it
