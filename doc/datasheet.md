@@ -6,22 +6,22 @@ Fully differential fifth-order Butterworth anti-alias low-pass filter, 250 Hz, o
 
 | Figure | Value | Unit | Bench | Corner | Netlist | Code | Commit |
 |---|---|---|---|---|---|---|---|
-| Passband gain at 10 Hz | -0.07197 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| -3 dB frequency (3.01 dB below the 10 Hz gain) | 249.7 | Hz | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| Attenuation at 2.5 kHz, relative to the 10 Hz gain | 57.14 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| Peaking above the 10 Hz gain | 0.1216 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| Supply current (mean over 10-20 ms of a transient) | 47.44 | nA | power | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| Power | 85.39 | nW | power | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| Differential output noise, 1-250 Hz | 103.2 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| of which BSIM4 devices (.noise) | 102.2 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| of which pseudo-resistor junctions | 14.19 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| -3 dB frequency (model) | 249.6 | Hz | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| against the transistors' ac in the same run (model_agree) | 0.02525 | % | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| Passband gain at 10 Hz (model) | -0.08133 | dB | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| THD at 100 mVpp, 10 Hz (model) | 0.0009853 | % | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| Input amplitude of 1 % THD at 10 Hz (model) | 2231 | mVpp | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| Output noise, 1-250 Hz, BSIM4 devices only (model) | 101.9 | uVrms | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
-| Dynamic range: 1 %-THD output over that noise (model) | 77.69 | dB | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | 1e0fc67 |
+| Passband gain at 10 Hz | -0.05515 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| -3 dB frequency (3.01 dB below the 10 Hz gain) | 249 | Hz | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| Attenuation at 2.5 kHz, relative to the 10 Hz gain | 116.7 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| Peaking above the 10 Hz gain | 0.01688 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| Supply current (mean over 10-20 ms of a transient) | 46.04 | nA | power | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| Power | 82.88 | nW | power | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| Differential output noise, 1-250 Hz | 102.2 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| of which BSIM4 devices (.noise) | 101.8 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| of which pseudo-resistor junctions | 9.13 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| -3 dB frequency (model) | 249 | Hz | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| against the transistors' ac in the same run (model_agree) | 0.01929 | % | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| Passband gain at 10 Hz (model) | -0.07059 | dB | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| THD at 100 mVpp, 10 Hz (model) | 0.0007267 | % | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| Input amplitude of 1 % THD at 10 Hz (model) | 2274 | mVpp | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| Output noise, 1-250 Hz, BSIM4 devices only (model) | 101.4 | uVrms | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
+| Dynamic range: 1 %-THD output over that noise (model) | 77.91 | dB | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | a8e5db4 |
 
 The output noise is sqrt(BSIM4^2 + pseudo-resistor^2): .noise leaves out the junction noise of the pseudo-resistors, which the noise bench adds (habgmc design review, R7).
 
@@ -29,50 +29,50 @@ The output noise is sqrt(BSIM4^2 + pseudo-resistor^2): .noise leaves out the jun
 
 ![Differential response at code 8](response_code8.png)
 
-`H = (v(outp) - v(outn)) / (v(psp) - v(psn))`, 1 Hz to 10 kHz: the 250 Hz band edge, the 2.5 kHz attenuation mark and the -3 dB point; the inset is the pass band. Run: ac, tt, code 8, extracted mibd_ota, other blocks schematic, commit 1e0fc67.
+`H = (v(outp) - v(outn)) / (v(psp) - v(psn))`, 1 Hz to 10 kHz: the 250 Hz band edge, the 2.5 kHz attenuation mark and the -3 dB point; the inset is the pass band. Run: ac, tt, code 8, extracted mibd_ota, other blocks schematic, commit a8e5db4.
 
 ## Noise spectrum
 
 ![Output noise density at code 8](noise_code8.png)
 
-Differential output noise density from .noise (BSIM4 devices and the kit's diodes) and the pseudo-resistors' junction shot noise that the noise bench adds, 1 to 250 Hz. Run: noise, tt, code 8, extracted mibd_ota, other blocks schematic, commit 1e0fc67.
+Differential output noise density from .noise (BSIM4 devices and the kit's diodes) and the pseudo-resistors' junction shot noise that the noise bench adds, 1 to 250 Hz. Run: noise, tt, code 8, extracted mibd_ota, other blocks schematic, commit a8e5db4.
 
 ## THD against amplitude (model)
 
 ![THD against input amplitude at code 8](thd_code8.png)
 
-The ladder model (doc/model.md) fitted by the model bench at tt, code 8, on the extracted mibd_ota, other blocks schematic (commit 1e0fc67); not the transistors. Input: the preamplifier's differential source voltage, a sine; THD of the differential output, harmonics 2 to 9. Each curve ends where a node's swing or an OTA's loop error would leave the range that the block bench swept.
+The ladder model (doc/model.md) fitted by the model bench at tt, code 8, on the extracted mibd_ota, other blocks schematic (commit a8e5db4); not the transistors. Input: the preamplifier's differential source voltage, a sine; THD of the differential output, harmonics 2 to 9. Each curve ends where a node's swing or an OTA's loop error would leave the range that the block bench swept.
 
 | Tone | THD at 100 mVpp (%) | Amplitude of 1 % THD (mVpp) |
 |---|---|---|
-| 10 Hz | 0.000985 | 2231 |
-| 50 Hz | 0.141 | 251 |
-| 100 Hz | 0.746 | 117 |
+| 10 Hz | 0.000727 | 2274 |
+| 50 Hz | 0.109 | 281 |
+| 100 Hz | 0.605 | 131 |
 
 In the pass band each OTA's loop error grows with frequency (it drives the integrating capacitor: e = w C V / G), so THD rises from 10 Hz to the band edge; the thd row is taken at 10 Hz. The model's noise is the BSIM4 devices' only (no junction noise), so dr_db reads a little high where the junctions count (ff_hot).
 
 ## Trim
 
-f-3dB at each code, tt, 27 C, 1.8 V (run: trim, extracted mibd_ota, other blocks schematic, commit 1e0fc67). The trim search picks the code nearest 250 Hz: code 8 at this corner.
+f-3dB at each code, tt, 27 C, 1.8 V (run: trim, extracted mibd_ota, other blocks schematic, commit a8e5db4). The trim search picks the code nearest 250 Hz: code 8 at this corner.
 
 | Code | T3 T2 T1 T0 | f-3dB (Hz) | Step (%) |
 |---|---|---|---|
-| 0 | 0 0 0 0 | 175.8 |  |
-| 1 | 0 0 0 1 | 184.9 | +5.19 |
-| 2 | 0 0 1 0 | 194.2 | +5.03 |
-| 3 | 0 0 1 1 | 203.3 | +4.66 |
-| 4 | 0 1 0 0 | 212.8 | +4.67 |
-| 5 | 0 1 0 1 | 221.7 | +4.22 |
-| 6 | 0 1 1 0 | 230.9 | +4.14 |
-| 7 | 0 1 1 1 | 239.9 | +3.87 |
-| 8 (chosen) | 1 0 0 0 | 249.7 | +4.09 |
-| 9 | 1 0 0 1 | 258.3 | +3.46 |
-| 10 | 1 0 1 0 | 267.3 | +3.47 |
-| 11 | 1 0 1 1 | 276.1 | +3.33 |
-| 12 | 1 1 0 0 | 285.0 | +3.21 |
-| 13 | 1 1 0 1 | 293.6 | +3.00 |
-| 14 | 1 1 1 0 | 302.6 | +3.08 |
-| 15 | 1 1 1 1 | 310.8 | +2.71 |
+| 0 | 0 0 0 0 | 176.1 |  |
+| 1 | 0 0 0 1 | 185.1 | +5.14 |
+| 2 | 0 0 1 0 | 194.3 | +4.98 |
+| 3 | 0 0 1 1 | 203.3 | +4.61 |
+| 4 | 0 1 0 0 | 212.7 | +4.61 |
+| 5 | 0 1 0 1 | 221.6 | +4.18 |
+| 6 | 0 1 1 0 | 230.7 | +4.11 |
+| 7 | 0 1 1 1 | 239.4 | +3.80 |
+| 8 (chosen) | 1 0 0 0 | 249.0 | +3.99 |
+| 9 | 1 0 0 1 | 257.4 | +3.38 |
+| 10 | 1 0 1 0 | 266.2 | +3.43 |
+| 11 | 1 0 1 1 | 274.9 | +3.26 |
+| 12 | 1 1 0 0 | 283.4 | +3.10 |
+| 13 | 1 1 0 1 | 291.9 | +2.98 |
+| 14 | 1 1 1 0 | 300.5 | +2.95 |
+| 15 | 1 1 1 1 | 308.4 | +2.64 |
 
 ## Pins
 
@@ -93,3 +93,16 @@ Ports of `.subckt habgmc` (netlist/habgmc.sp), in order.
 | T2 | digital in | trim code bit 2 |
 | T3 | digital in | trim code bit 3 |
 | FSET | digital in | fast settle: high for a few ms after power-up, after IREF is valid and after an input overload; inputs parted from the pins while high |
+
+## A large tone out of band
+
+A differential 2.5 kHz tone of **426 mVpp** at the input costs 0.1 dB of the 50 Hz gain, while the ADC sees the tone itself only as far down as the attenuation at 2.5 kHz above: out of band OTA1's loop error is the input itself, and its subthreshold pair compresses. Run: blocker sweep (tools/blocker_sweep.py, `make blocker-sweep`, [blocker_sweep.md](blocker_sweep.md)), blocker bench at tt (1.8 V, 27 C), code 8, extracted mibd_ota, other blocks schematic, commit 0c939c0; the 50 Hz gain from the ADC's held samples with the tone and without it.
+
+| Tone (mVpp) | Loss of 50 Hz gain (dB) |
+|---:|---:|
+| 200 | 0.014 |
+| 300 | 0.037 |
+| 400 | 0.083 |
+| 500 | 0.154 |
+| 700 | 0.398 |
+| 1000 | 0.911 |
