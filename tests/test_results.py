@@ -86,3 +86,16 @@ def test_readme_without_markers_fails(tmp_path, monkeypatch, capsys):
     assert res.main() == 1
     assert "needs one" in capsys.readouterr().err
     assert readme.read_text() == "# no markers here\n"
+
+
+def test_read_table_escaped_pipe(tmp_path):
+    """A row whose text holds an escaped pipe (|H|, as the sign-off writes it) is one cell."""
+    t = tmp_path / "table.md"
+    t.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                 "|---|---|---|---|---|---|---|---|\n"
+                 "| Shortfall of \\|H\\| below the ideal | at most 2 | -5.2 | dB | tt | -5.6 | -5.2 "
+                 "| met on the schematic |\n")
+    assert res.read_table(t) == {"Shortfall of |H| below the ideal": ("at most 2", "met on the schematic")}
+    t.write_text(t.read_text().replace("| dB |", "| dB | extra |"))
+    with pytest.raises(res.ResultsError, match="cells"):
+        res.read_table(t)

@@ -13,6 +13,7 @@ A row missing from either file, an unreadable line, or a README without the mark
 """
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -67,7 +68,9 @@ def read_table(path: Path) -> dict[str, tuple[str, str]]:
     for n, line in enumerate(lines[2:], 3):
         if not line.startswith("|"):
             continue
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        # a cell may hold an escaped pipe (\|, as in |H|): split on the others only
+        cells = [c.strip().replace("\\|", "|")
+                 for c in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
         if len(cells) != len(head):
             raise ResultsError(f"{path}:{n}: {len(cells)} cells, the header has {len(head)}")
         rec = dict(zip(head, cells))

@@ -906,3 +906,10 @@ committed, and again after: the same figures):
   -0.9114 at 1 Vpp. The review's figures are the gain with the tone; what the tone costs against
   the gain without it is 0.175 and 0.857 dB (func's own gain at tt, with its 100 mVpp
   interferer: -0.058 dB, whole sign-off at 1e0fc67).
+
+## tools/results.py: the README table stopped at the new stopband row
+- Failed: `make results` on the whole run at a8e5db4 stopped: "table.md:36: 10 cells, the header
+  has 8".
+- Cause: the row stopband_shape's description holds |H|, which the sign-off's table.md writes
+  with escaped pipes (\|H\|); the reader split on every pipe.
+- Fix: it splits on unescaped pipes only and unescapes the cell (tests/test_results.py).
