@@ -18,11 +18,14 @@ Virefen irefen 0 1
 * wells at the levels that the SoC's FSET leaves, not at gmin's (0 and 27 C, doc/notes.md)
 Vfset fsetd 0 PWL(0 {vdd} 1m {vdd} 1.00001m 0)
 Rfset fsetd fset 1k
+* PD low: the filter on
+Vpd pdd 0 0
+Rpd pdd pd 1k
 * Both tones start at 2 ms as sines from 0 (no step), 1 ms after the inputs rejoin the pins:
 * 100 mVpp at 50 Hz and blocker_vpp at 2.5 kHz, differential, through the preamplifier's 1 MOhm
 Vtone pdiff pblk DC 0 SIN(0 0.05 50 2m)
 Vblk pblk 0 DC 0 SIN(0 {blocker_vpp/2} 2500 2m)
-X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset pd habgmc
 .control
 * the well check (benches/inc/core_wells.sp) at the operating point (FSET high), then the deck's
 * own saves; v(vdd) first: ngspice writes a plot's first vector as its scale

@@ -9,7 +9,8 @@
 Vdd vdd 0 {vdd}
 Virefen irefen 0 1
 Vfset fset 0 0
-XBIAS vdd 0 iref t0 t1 t2 t3 fset vbp vq vcm vbn vpr bias_trim
+Vpd pd 0 0
+XBIAS vdd 0 iref t0 t1 t2 t3 fset pd vbp vq vcm vbn vpr fsi pdb bias_trim
 
 * unit inputs: VCM, plus the AC source of each input (0 until the run that drives it)
 Ecm vin 0 vcm 0 1
@@ -23,8 +24,8 @@ Vi3n i3n vin dc 0 ac 0
 Vi4n i4n vin dc 0 ac 0
 
 *    VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS
-XDUT vdd 0 i1p i1n i2p i2n i3p i3n i4p i4n outp outn vbp vq vpr cmc fset mibd_ota
-XCM vdd 0 outp outn vcm vbp cmc cmfb
+XDUT vdd 0 i1p i1n i2p i2n i3p i3n i4p i4n outp outn vbp vq vpr cmc fsi mibd_ota
+XCM vdd 0 outp outn vcm vbp cmc pd pdb cmfb
 * C3 (netlist/habgmc.sp): two anti-parallel halves
 XC3A outp outn sky130_fd_pr__cap_mim_m3_1 w=50.21 l=50.21
 XC3B outn outp sky130_fd_pr__cap_mim_m3_1 w=50.21 l=50.21

@@ -5,6 +5,7 @@
 .include benches/inc/source.sp
 .include benches/inc/adc.sp
 .include benches/inc/core_wells.sp
+.include benches/inc/fset.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
@@ -12,11 +13,15 @@
 Vdds vdds 0 DC {vdd} PWL(0 0 1m {vdd})
 Rdd vdds vdd 1
 Virefen irefen 0 DC 1 PWL(0 0 5m 0 5.01m 1)
-Vfset fsetd 0 DC 0 PWL(0 0 6m 0 6.00001m {vdd} 20m {vdd} 20.00001m 0)
+* FSET from 6 ms, 1 ms after IREF, for its one length (benches/inc/fset.sp)
+Vfset fsetd 0 DC 0 PWL(0 0 6m 0 6.00001m {vdd} {6m + t_fset} {vdd} {6.00001m + t_fset} 0)
 Rfset fsetd fset 1k
+* PD low: the filter on
+Vpd pdd 0 0
+Rpd pdd pd 1k
 Vtone pdiff pint DC 0 SIN(0 0.05 50 0 0 90)
 Vint pint 0 DC 0 SIN(0 0.05 2500)
-X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset pd habgmc
 Vclk clk 0 DC {vdd} PULSE(0 {vdd} 0 10n 10n 0.49999m 1m)
 Vclkb clkb 0 DC 0 PULSE({vdd} 0 0 10n 10n 0.49999m 1m)
 Vrst rst 0 DC 0 PULSE(0 {vdd} 0.9m 10n 10n 0.08999m 1m)
@@ -24,7 +29,7 @@ Vrstb rstb 0 DC {vdd} PULSE({vdd} 0 0.9m 10n 10n 0.08999m 1m)
 Vref vref 0 0.75
 XADCP vdd outp sp clk clkb rst rstb vref adc_side
 XADCN vdd outn sn clk clkb rst rstb vref adc_side
-.save v(outp) v(outn) v(sp) v(sn) v(pdiff) v(vcm) v(fset)
+.save v(outp) v(outn) v(sp) v(sn) v(pdiff) v(vcm) v(fset) v(x1.xcore.vq) v(x1.xcore.fsi)
 + v(x1.xcore.xota1.gp) v(x1.xcore.xota1.gn) v(x1.xcore.xota1.wp) v(x1.xcore.xota1.wn)
 + v(x1.xcore.xota2.gp) v(x1.xcore.xota2.gn) v(x1.xcore.xota2.wp) v(x1.xcore.xota2.wn)
 + v(x1.xcore.xota3.gp) v(x1.xcore.xota3.gn) v(x1.xcore.xota3.wp) v(x1.xcore.xota3.wn)

@@ -10,8 +10,11 @@ Vdd vdd 0 {vdd}
 Virefen irefen 0 1
 Vfset fsetd 0 0
 Rfset fsetd fset 1k
+* PD low: the filter on
+Vpd pdd 0 0
+Rpd pdd pd 1k
 Vdiff pdiff 0 dc 0 ac 0
-X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset pd habgmc
 * ADC in track: sampling switches closed, reset open
 Vclk clk 0 {vdd}
 Vclkb clkb 0 0

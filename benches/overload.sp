@@ -1,20 +1,26 @@
-* overload: the filter after two input overloads, each followed by 5 ms of FSET (doc/overload.md).
+* overload: the filter after two input overloads, each followed by FSET for its one length
+* (benches/inc/fset.sp, doc/overload.md).
 .include netlist/habgmc.sp
 .include benches/inc/pins.sp
 .include benches/inc/ref.sp
 .include benches/inc/adc.sp
 .include benches/inc/core_wells.sp
+.include benches/inc/fset.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md).
 .options klu
 Vdd vdd 0 {vdd}
 Virefen irefen 0 1
-Vfset fsetd 0 PWL(0 {vdd} 1m {vdd} 1.00001m 0 22m 0 22.00001m {vdd} 27m {vdd} 27.00001m 0
-+ 88m 0 88.00001m {vdd} 93m {vdd} 93.00001m 0)
+* the times below hold t_fset up to 10 ms: window A (10 to 30 ms after A's FSET) ends before B
+Vfset fsetd 0 PWL(0 {vdd} 1m {vdd} 1.00001m 0 22m 0 22.00001m {vdd} {22m + t_fset} {vdd}
++ {22.00001m + t_fset} 0 93m 0 93.00001m {vdd} {93m + t_fset} {vdd} {93.00001m + t_fset} 0)
 Rfset fsetd fset 1k
+* PD low: the filter on
+Vpd pdd 0 0
+Rpd pdd pd 1k
 Vovla ovla 0 PWL(0 0 11m 0 11.01m 1 21m 1 21.01m 0)
-Vovlb ovlb 0 PWL(0 0 58m 0 58.01m 1 68m 1 68.01m 0)
+Vovlb ovlb 0 PWL(0 0 63m 0 63.01m 1 73m 1 73.01m 0)
 * The preamplifier as benches/inc/source.sp, its outputs at the rails while ovla or ovlb is 1.
 Vtone ptone 0 SIN(0 0.05 50 0 0 90)
 Btone pdiff 0 V = v(ptone)*(1 - v(ovla) - v(ovlb)) + v(ovlb)*v(vdd)
@@ -23,7 +29,7 @@ Esp psp pcm pdiff 0 0.5
 Esn psn pcm pdiff 0 -0.5
 Rsp psp inp 1Meg
 Rsn psn inn 1Meg
-X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset pd habgmc
 * ADC in track: sampling switches closed, reset open
 Vclk clk 0 {vdd}
 Vclkb clkb 0 0
@@ -42,7 +48,7 @@ XADCN vdd outn sn clk clkb rst rstb vref adc_side
 .control
 * the well check (benches/inc/core_wells.sp) at the end of the run, FSET low, as func does
 save $wells
-tran 10u 123m 0 50u
+tran 10u 134m 0 50u
 write overload.raw
 write wells.raw $wells
 .endc

@@ -18,8 +18,11 @@ Biref vddb iref I = 2n*(temper + 273.15)/300.15
 Riref vddb iref 1T
 Vfset fsetd 0 0
 Rfset fsetd fset 1k
+* PD low: the filter on
+Vpd pdd 0 0
+Rpd pdd pd 1k
 Vdiff pdiff 0 0
-X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset cm1 cm2 cm3 cm4 cm5 cm1 cm2 cm3 cm4 cm5
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset pd cm1 cm2 cm3 cm4 cm5 cm1 cm2 cm3 cm4 cm5
 + vddb vddf habgmc_core
 Vclk clk 0 {vdd}
 Vclkb clkb 0 0

@@ -5,6 +5,7 @@
 .include benches/inc/source.sp
 .include benches/inc/adc.sp
 .include benches/inc/core_wells.sp
+.include benches/inc/fset.sp
 .param code=8
 * KLU: with the pA nodes of the pseudo-resistor networks the default sparse solver lost the
 * operating point at some corners and codes (doc/notes.md); .noise keeps the default solver.
@@ -12,10 +13,14 @@
 * DC values for the operating point and the AC sweeps; the waveforms for the power-up transient
 Vdd vdd 0 DC {vdd} PWL(0 0 1m {vdd})
 Virefen irefen 0 DC 1 PWL(0 0 5m 0 5.01m 1)
-Vfset fsetd 0 DC 0 PWL(0 0 6m 0 6.00001m {vdd} 20m {vdd} 20.00001m 0)
+* FSET from 6 ms, 1 ms after IREF, for its one length (benches/inc/fset.sp)
+Vfset fsetd 0 DC 0 PWL(0 0 6m 0 6.00001m {vdd} {6m + t_fset} {vdd} {6.00001m + t_fset} 0)
 Rfset fsetd fset 1k
+* PD low: the filter on
+Vpd pdd 0 0
+Rpd pdd pd 1k
 Vdiff pdiff 0 dc 0 ac 0
-X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset pd habgmc
 Vclk clk 0 {vdd}
 Vclkb clkb 0 0
 Vrst rst 0 0

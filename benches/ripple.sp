@@ -20,8 +20,11 @@ Vripb vrip vdd0 PULSE(0 -0.01 15.625u 5n 5n 15.62u 31.25u)
 Virefen irefen 0 1
 Vfset fsetd 0 0
 Rfset fsetd fset 1k
+* PD low: the filter on
+Vpd pdd 0 0
+Rpd pdd pd 1k
 Vdiff pdiff 0 0
-X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset habgmc
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset pd habgmc
 Vclk clk 0 {vdd}
 Vclkb clkb 0 0
 Vrst rst 0 0

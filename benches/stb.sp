@@ -13,8 +13,11 @@ Vdd vdd 0 {vdd}
 Virefen irefen 0 1
 Vfset fsetd 0 0
 Rfset fsetd fset 1k
+* PD low: the filter on
+Vpd pdd 0 0
+Rpd pdd pd 1k
 Vdiff pdiff 0 dc 0
-X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset
+X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset pd
 + cmo1 cmo2 cmo3 cmo4 cmo5 cmi1 cmi2 cmi3 cmi4 cmi5 vdd vdd habgmc_core
 * ---- the five breaks ----
 Vinj1 x1 cmo1 dc 0 ac 0

@@ -635,3 +635,28 @@ def folded_noise_vrms(freq, psd, fs: float = 1e3, f_lo: float = 1.0, f_hi: float
     keep = hi > lo
     power = float(np.sum(primitive(hi[keep]) - primitive(lo[keep])))
     return math.sqrt(power)
+
+
+def falling_edges(t, x, level: float) -> np.ndarray:
+    """Times at which x falls through `level` (linear interpolation between samples)."""
+    ta = _axis(t, "t")
+    xa = _array(x, "x", n=ta.size)
+    k = np.flatnonzero((xa[:-1] >= level) & (xa[1:] < level))
+    if not k.size:
+        return np.empty(0)
+    x0, x1 = xa[k], xa[k + 1]
+    return ta[k] + (x0 - level) / (x0 - x1) * (ta[k + 1] - ta[k])
+
+
+def release_distance_v(t, gates, vq, t_release: float, level_window) -> float:
+    """Largest |gate(t_release) - VQ's level| over the traces in `gates` (a dict of arrays on t),
+    VQ's level being its mean over level_window = (t0, t1), a stretch with FSET low."""
+    ta = _axis(t, "t")
+    t0, t1 = level_window
+    _in_window(ta, t0, t1, "release_distance_v: VQ level window")
+    _in_window(ta, t_release, t_release, "release_distance_v: release")
+    level = float(np.mean(resample_uniform(ta, vq, t0, t1, 2000)[1]))
+    if not gates:
+        raise MeasureError("release_distance_v: no gate traces")
+    return max(abs(float(np.interp(t_release, ta, _array(g, name, n=ta.size))) - level)
+               for name, g in gates.items())

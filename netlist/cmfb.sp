@@ -1,6 +1,6 @@
 * cmfb: common-mode feedback amplifier of one mibd_ota (doc/design.md).
 
-.subckt cmfb VDD VSS OUTP OUTN VCM VBP CMC
+.subckt cmfb VDD VSS OUTP OUTN VCM VBP CMC PD PDB
 
 * ---- bias leg: one PU unit, 0.5 nA x K, into a self-cascode nfet diode ----
 XPBA VDD VBP PB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ PU lower, as the OTA tail's
@@ -21,8 +21,13 @@ XMB1 VDD OUTN SB VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XMB2 CMC VCM SB VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- CMC: one CU unit as a diode, mirrored 1:2 into each output ----
-XPDA VDD CMC PD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ CU lower, as the OTA's output sources
-XPDB PD CMC CMC VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ CU upper: 16x the lower's W/L
+XPDA VDD CMC PCU VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ CU lower, as the OTA's output sources
+XPDB PCU CMC CMC VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ CU upper: 16x the lower's W/L
+
+* ---- power-down (PD high): the OTA's outputs, a ladder node, to VSS; its output sources off ----
+XZP OUTP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ ladder node to VSS: the followers' gates (node 5) and every well's chain at a level; L=2: < 1 pA off at 70 C, the same on P and N
+XZN OUTN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XZC CMC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ CMC to VDD: the OTA's four CU sources off at VSG = 0, not at a leakage-set VSG
 
 CWNB NB VSS 3f  $ estimated wire loads
 CWCMC CMC VSS 3f

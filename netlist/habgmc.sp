@@ -1,32 +1,32 @@
 * habgmc: fifth-order Butterworth ladder low-pass, 250 Hz, fully differential (doc/design.md).
 
-.subckt habgmc VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET
-XCORE VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET CM1 CM2 CM3 CM4 CM5 CM1 CM2 CM3 CM4 CM5
+.subckt habgmc VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET PD
+XCORE VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET PD CM1 CM2 CM3 CM4 CM5 CM1 CM2 CM3 CM4 CM5
 + VDD VDD habgmc_core
 .ends habgmc
 
 * the filter with each cmfb loop and the bias and buffer supplies on ports of their own (stb, power)
-.subckt habgmc_core VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET
+.subckt habgmc_core VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET PD
 + CMO1 CMO2 CMO3 CMO4 CMO5 CMI1 CMI2 CMI3 CMI4 CMI5 VDDB VDDF
 
-* ---- bias ----
-XBIAS VDDB VSS IREF T0 T1 T2 T3 FSET VBP VQ VCM VBN VPR bias_trim
+* ---- bias, and the FSET and PD logic: FSI = FSET or PD, VPR = not FSI, PDB = not PD ----
+XBIAS VDDB VSS IREF T0 T1 T2 T3 FSET PD VBP VQ VCM VBN VPR FSI PDB bias_trim
 
-* ---- input switches: OTA1's signal inputs SP, SN follow the pins, or are joined while FSET is high ----
-XSW VDD VSS INP INN SP SN FSET VPR in_switch
+* ---- input switches: OTA1's signal inputs SP, SN follow the pins, or are joined while FSI is high ----
+XSW VDD VSS INP INN SP SN FSI VPR in_switch
 
 * ---- the five integrators: OTA k sums its four units onto C_k; a negative unit swaps P and N ----
-*     VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS
-XOTA1 VDD VSS SP SN SP SN V1N V1P V2N V2P V1P V1N VBP VQ VPR CMI1 FSET mibd_ota
-XOTA2 VDD VSS V1P V1N V1P V1N V3N V3P V3N V3P V2P V2N VBP VQ VPR CMI2 FSET mibd_ota
-XOTA3 VDD VSS V2P V2N V2P V2N V4N V4P V4N V4P V3P V3N VBP VQ VPR CMI3 FSET mibd_ota
-XOTA4 VDD VSS V3P V3N V3P V3N V5N V5P V5N V5P V4P V4N VBP VQ VPR CMI4 FSET mibd_ota
-XOTA5 VDD VSS V4P V4N V4P V4N V5N V5P V5N V5P V5P V5N VBP VQ VPR CMI5 FSET mibd_ota
-XCM1 VDD VSS V1P V1N VCM VBP CMO1 cmfb
-XCM2 VDD VSS V2P V2N VCM VBP CMO2 cmfb
-XCM3 VDD VSS V3P V3N VCM VBP CMO3 cmfb
-XCM4 VDD VSS V4P V4N VCM VBP CMO4 cmfb
-XCM5 VDD VSS V5P V5N VCM VBP CMO5 cmfb
+*     VDD VSS I1P I1N I2P I2N I3P I3N I4P I4N OUTP OUTN VBP VQ VPR CMC FS (FS: FSI)
+XOTA1 VDD VSS SP SN SP SN V1N V1P V2N V2P V1P V1N VBP VQ VPR CMI1 FSI mibd_ota
+XOTA2 VDD VSS V1P V1N V1P V1N V3N V3P V3N V3P V2P V2N VBP VQ VPR CMI2 FSI mibd_ota
+XOTA3 VDD VSS V2P V2N V2P V2N V4N V4P V4N V4P V3P V3N VBP VQ VPR CMI3 FSI mibd_ota
+XOTA4 VDD VSS V3P V3N V3P V3N V5N V5P V5N V5P V4P V4N VBP VQ VPR CMI4 FSI mibd_ota
+XOTA5 VDD VSS V4P V4N V4P V4N V5N V5P V5N V5P V5P V5N VBP VQ VPR CMI5 FSI mibd_ota
+XCM1 VDD VSS V1P V1N VCM VBP CMO1 PD PDB cmfb
+XCM2 VDD VSS V2P V2N VCM VBP CMO2 PD PDB cmfb
+XCM3 VDD VSS V3P V3N VCM VBP CMO3 PD PDB cmfb
+XCM4 VDD VSS V4P V4N VCM VBP CMO4 PD PDB cmfb
+XCM5 VDD VSS V5P V5N VCM VBP CMO5 PD PDB cmfb
 
 * ---- floating integrating capacitors, C_k less the node's own load, two anti-parallel halves ----
 * sized on the model for a Butterworth at 250 Hz (tools/size_ladder.py, doc/model.md):
@@ -88,7 +88,7 @@ XK45NA V4N V5N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
 XK45NB V5N V4N sky130_fd_pr__cap_mim_m3_1 w=16.06 l=16.06
 
 * ---- output buffer to the ADC ----
-XBUF VDDF VSS V5P V5N OUTP OUTN VBN sf_buffer
+XBUF VDDF VSS V5P V5N OUTP OUTN VBN PD sf_buffer
 
 * ---- estimated wire loads between blocks: 10 fF per ladder node side, 20 fF per pin net ----
 CWV1P V1P VSS 10f

@@ -1,6 +1,6 @@
 * sf_buffer: the output buffer of habgmc, two NMOS source followers (doc/design.md).
 
-.subckt sf_buffer VDD VSS INP INN OUTP OUTN VBN
+.subckt sf_buffer VDD VSS INP INN OUTP OUTN VBN PD
 
 * --- P side
 XMFP VDD INP OUTP OUTP sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ follower: 40 um2 for 1/f, W/L 0.6 -> VGS ~0.38 V at 6 nA
@@ -134,5 +134,10 @@ XMSN58 nsn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 *     10 pF across the outputs is 20 pF a side beside the ADC's 2 pF: output pole ~1.05 kHz (ac, tt)
 XCOA OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5.0 pF, top plate on OUTP
 XCOB OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5.0 pF, top plate on OUTN: both sides carry the same parasitics
+
+* --- power-down (PD high): both outputs to VSS, the level the pin table states; the followers'
+*     gates (ladder node 5) are at VSS too (cmfb), and their sinks off (VBN at VSS in bias_trim)
+XZOP OUTP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ discharges 22 pF a side in ~us; L=2: < 1 pA off at 70 C
+XZON OUTN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends sf_buffer

@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "post" / "overload.py"
 VDD, VCM = 1.8, 1.18
 STEP = 50e-6
-T_END = 123e-3
-FSET_HIGH = ((0.0, 1e-3), (22e-3, 27e-3), (88e-3, 93e-3))
-OVL_A, OVL_B = (11e-3, 21e-3), (58e-3, 68e-3)
+T_END = 134e-3
+FSET_HIGH = ((0.0, 1e-3), (22e-3, 32e-3), (93e-3, 103e-3))
+OVL_A, OVL_B = (11e-3, 21e-3), (63e-3, 73e-3)
 
 
 def inside(t, span):
@@ -87,7 +87,7 @@ def test_not_back_in_band_fails(tmp_path):
 
 
 def test_run_cut_short_fails(tmp_path):
-    write_run(tmp_path, t_end=120e-3)
+    write_run(tmp_path, t_end=131e-3)
     rc, figs, err = run_post(tmp_path)
     assert rc == 1 and "before the last window's end" in err and not figs
 
@@ -99,9 +99,15 @@ def test_pins_not_at_the_rails_fails(tmp_path):
 
 
 def test_fset_missing_fails(tmp_path):
-    write_run(tmp_path, fset_high=FSET_HIGH[:2] + ((88e-3, 88.5e-3),))
+    write_run(tmp_path, fset_high=FSET_HIGH[:2])
     rc, figs, err = run_post(tmp_path)
-    assert rc == 1 and "FSET is" in err and not figs
+    assert rc == 1 and "FSET rises 1 and falls 2 times" in err and not figs
+
+
+def test_fset_short_fails(tmp_path):
+    write_run(tmp_path, fset_high=FSET_HIGH[:2] + ((93e-3, 98e-3),))
+    rc, figs, err = run_post(tmp_path)
+    assert rc == 1 and "not the stated 10 ms" in err and not figs
 
 
 def test_garbled_raw_fails(tmp_path):
