@@ -913,3 +913,40 @@ committed, and again after: the same figures):
 - Cause: the row stopband_shape's description holds |H|, which the sign-off's table.md writes
   with escaped pipes (\|H\|); the reader split on every pipe.
 - Fix: it splits on unescaped pipes only and unescapes the cell (tests/test_results.py).
+
+## Power-down (PD) and VQ driven both ways while FSET is high (R27): failures met on the way
+Runs: `signoff sim signoff/habgmc.toml BENCH --corner ...`, extracted core, other blocks
+schematic, code 8, the circuit of 2b576b4 unless a line says otherwise.
+- Failed: the power bench's OTA-and-cmfb current rose from 27.79 to 30.75 nA at tt and the ladder's
+  common mode sat at 1.549 V against VCM 1.181 V (a scratch operating point against the whole
+  run at a8e5db4). Cause: the cmfb's new port PD took the name of its CU diode's inner node
+  (PD), so that node sat at the PD pin's 0 V. Fix: the inner node is PCU; the operating point then
+  matched the old one to 0.1 mV (supply 46.043 nA against 46.042).
+- Failed: the wake bench stopped at 3.1 ms at tt, "Timestep too small" on a bulk chain's middle
+  of OTA1 (trapezoidal rule, the sign-off's start-up settings). Fix: Gear for its transient, as
+  the qfg bench's power-up.
+- Failed: with VQ's FSET drive the sinks alone (Nb's follower and sink ten times over, 5.5 nA),
+  VQ rose to 0.89 V at tt during the wake-up: as the ladder's common mode rises from VSS to VCM,
+  each summing gate is pushed up through its four C_G (about 27 pC in all), faster than 5.5 nA
+  takes it. Fix: the switched diode clamp stays beside the drive (XMKS/XMKD), for the bulk of
+  that charge; the matched sinks and Nf take VQ the last 0.2 V to its own level. VQ then peaks
+  at 0.37 V (tt) and 0.40 V (ss_cold) and is at its level about 8 ms after PD falls at ss_cold.
+- Failed: the func bench at ss_cold ran past its 30 minutes, and the wake bench at ss_cold ran
+  past 20 minutes (both had taken about 2 minutes); scratch runs of the wake deck to 6 ms: 99 s
+  with Nf's drain switch an nfet W 0.5 L 2 on vqd, 6.9 s without Nf and its sinks, 8.6 s with a
+  pfet switch W 1 L 0.5 on VPR; with that pfet at L 2 the tt run crawled instead (22 minutes of
+  CPU, killed). Cause: with the switch off, Nf's drain nf floats between two off devices and
+  Nf, which conducts at VQ's VGS, holds it near VQ on fA: a node that Newton settles only in tiny
+  steps. Fix: the pfet W 1 L 0.5: its off leakage sets nf near VDD. That leakage reaches VQ
+  through Nf: VQ at ff_hot is 0.1729 V while FSET is high and 0.1730 V after (wake bench).
+- The wake bench's sampling window first ran 10 ns past 30 ms after FSET falls (FSET fell 5 ns
+  after the ADC's hold edge): PD now falls at 0.4 ms, not 0.5 ms.
+- FSET's length: 10 ms. At wake-up (wake bench, ss_cold) the bias needs about 2.6 ms after IREF
+  turns on (2 nA charge some 40 pF of mirror gates: the reference's, the DAC's, the sinks'), the
+  ladder's common mode about 5.5 ms, and VQ with the gates reach their level about 8 ms after PD
+  falls; at 5 ms (the first choice, the overload bench's length) the gates were released 0.2 to
+  0.45 V above VQ's level at tt. Gates against VQ's level as FSET falls (gate_vq_mv): wake 2.35
+  (tt), 3.18 (ss_cold), 0.085 mV (ff_hot); func 2.35, 3.19, 0.048 mV (row fset_release, at most
+  10 mV). The rest is the follower pair's own level against Nb's alone (about 3 mV at ss_cold).
+- pd bench (PD high, code 15, IREF on, FSET low then high): pd_na 0.0141 nA (tt) and 0.145 nA
+  (ff_hot), the pins' leakage 1.1 and 6.0 pA, outputs and VCM at VSS within 0.3 uV.
