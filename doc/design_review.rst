@@ -218,8 +218,15 @@ runs that answered them, until the next whole run.
    * - R27
      - FSET of "a few ms" leaves VQ high and the well margin near 155 mV at ss_cold
      - high
-     - not in this issue: the issue on power-down and one FSET length answers it
-     - open (signoff/pending, ladder_dip_fset and the FSET length)
+     - VQ driven both ways while FSET is high (bias_trim: a copy of VQ's follower and its sink
+       ten times over, at the same current density, beside the switched diode clamp); one FSET
+       length, 10 ms (benches/inc/fset.sp, the pin table), in func, qfg, overload and the wake
+       bench, each post checking its pulses against it
+     - project row fset_release (gates within 10 mV of VQ's level as FSET falls, func, every
+       corner): 2.35 (tt), 3.19 (ss_cold), 0.048 mV (ff_hot); qfg at 10 ms: well margin
+       (func and qfg, extracted, commit of the run named in README); the ladder-wide dip
+       (scratch deck, ss_cold): gates 0.79 V high after the dip, 3.19 mV from VQ's level as
+       FSET falls (doc/notes.md)
    * - R28
      - the stopband is not a fifth order: alias_db 36.6 dB at tt against 47.7 for a Butterworth;
        a floor near 64 dB from the summing-node bridges

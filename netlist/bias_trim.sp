@@ -118,7 +118,7 @@ XMQFS sqf vqd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.5
 *     and a diode clamp that takes the bulk of the charge that the ladder's rise pushes onto the
 *     gates through C_G (~27 pC at wake-up, VQ up to 0.9 V at tt with the sinks alone: wake bench)
 XMKS VQ vqd kq VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamp switch, on while vqd is high; L=2 for < 1 pA off at 70 C
-XMKD kq kq VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ clamp diode: W/L 2 gives ~1 uA at 0.6 V, 2 to 10 nA at 0.4 V, 13 pA (tt) to 0.3 nA (ff, 70 C) at VQ, under a tenth of the sinks' 5.5 nA
+XMKD kq kq VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clamp diode, W/L 0.5: takes the bulk above ~0.45 V; at W 4 beside Nf the qfg power-up stopped on a time step too small (ss_cold) or ran past 30 minutes (tt, 70 C) (doc/notes.md)
 XMKG kq VPR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds kq at VSS while FSET is low: no node floats on pA (the 0 C operating point failed without it)
 XMKP kq PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ and in power-down, where VPR is low
 

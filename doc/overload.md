@@ -11,7 +11,8 @@ switched to VQ.
 
 ## What the SoC gives, and what the filter promises
 
-- FSET high for 5 ms (the plan's "a few ms"), once the overload is over. It may rise soon after
+- FSET high for its one stated length, 10 ms (the pin table; benches/inc/fset.sp), once the
+  overload is over. It may rise soon after
   (on the preamplifier's saturation flag) or late (when the ADC's codes have come back).
 - 10 ms after FSET falls the filter is back to its offset and its gain: the output offset is
   within the offset row's +-5 mV and the 50 Hz gain within the gain row's 0 +- 0.5 dB.
@@ -25,13 +26,14 @@ The whole filter, every block as transistors and the core extracted, starts from
 point with FSET high, as the offset bench does, and runs with 100 mVpp of 50 Hz from the
 preamplifier's 1 MOhm per side, the ADC's 2 pF sampling capacitors in track. Two events follow:
 
-| event | the preamplifier's outputs, 10 ms | FSET (5 ms) rises | what it does to the filter |
+| event | the preamplifier's outputs, 10 ms | FSET (10 ms) rises | what it does to the filter |
 |---|---|---|---|
 | A, common mode | both at VSS (the larger swing from VCM: 1.13 to 1.2 V) | 1 ms after | OTA1's gates dip to 0.45 to 0.6 V below ground and its wells to ~0.45 V, past their junctions; when the pins come back the gates sit 0.21 to 0.28 V above VQ |
 | B, differential | P at VDD, N at VSS (electrode pop, defibrillation) | 20 ms after | the ladder's nodes go to the rails and its common mode falls to 0.73 to 0.96 V; by the time FSET rises the ladder has come back and left gates up to 0.24 V above VQ (some 0.09 V below) and OTA1's P well up to VDD |
 
 Event B's late FSET is the hard case for the gates: their charge then leaves through VQ, whose
-follower only sources (a switched diode clamp sinks while FSET is high, bias_trim). Both rails
+follower, Nb, sinks only 0.5 nA; while FSET is high VQ is driven both ways (design review R27:
+a copy of Nb and its sink ten times over, and a switched diode clamp, bias_trim). Both rails
 were tried for the common-mode event (scratch, ss_cold): the VDD side moves the nodes less
 (VDD - VCM is 0.4 to 0.85 V) and recovered as well; so did a 50 ms differential overload.
 
@@ -42,14 +44,15 @@ The deck's timing (benches/overload.sp):
                  with 100 mVpp differential at 50 Hz (cosine) centred on VCM
    11 to 21 ms   event A, a common-mode overload: both of the preamplifier's outputs at VSS
                  (a full-rail common-mode event, the larger swing from VCM), 10 us edges
-   22 to 27 ms   FSET for 5 ms, 1 ms after the overload ends (the SoC on its saturation flag)
-   37 to 57 ms   window A: one 50 Hz period from 10 ms after FSET falls
-   58 to 68 ms   event B, a differential overload: the P output at VDD, the N output at VSS
+   22 to 32 ms   FSET for t_fset (10 ms), 1 ms after the overload ends (the SoC on its
+                 saturation flag)
+   42 to 62 ms   window A: one 50 Hz period from 10 ms after FSET falls
+   63 to 73 ms   event B, a differential overload: the P output at VDD, the N output at VSS
                  (electrode pop or defibrillation recovery); the ladder's nodes go to the rails
-   88 to 93 ms   FSET for 5 ms, 20 ms after the overload ends (the SoC waiting for the ADC's
+   93 to 103 ms  FSET for t_fset, 20 ms after the overload ends (the SoC waiting for the ADC's
                  codes): the ladder has come back by itself and lifted the summing gates above
                  VQ, so the gates' charge goes out through VQ
-   103 to 123 ms window B
+   113 to 133 ms window B (the run ends at 134 ms)
  The tone is off while an overload holds the outputs at the rails.
 ```
 
