@@ -599,6 +599,30 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   gates during FSET; that needs new switches on each well, a new port of mibd_ota and a redraw
   of the core, and was not tried. The rows stay pending with these records (out_of_reach is the lead's to add).
 
+## func: FSET targets at the leakage-set levels, the fourth attempt (R8, R15)
+- Tried: drive each gate and well while FSET is high to its level with FSET low, from a replica
+  gate and well (doc/attempts/fast_settle_4.md; scratch copies at 98e087e, func, extracted core).
+- Failed: ideal targets (a scratch bound) released with FSET's fall gave 73.4 ms and 137.6 mV at
+  ff_hot, no better than now (73.5 ms, 125.6 mV). Cause: VPR's rise, over about 1 ms while the
+  chains still conduct, kicks VQ to 0.54 V and the chain middles to 1.6 V through the chains' gate
+  overlap, and the chains put the wells and gates back at their inputs and VQ. Held 5 ms longer,
+  the same targets give 25.9 ms and 1.65 mV, but only with the release ordered (chains off, then
+  targets, then the input) and OTA1's inputs at the pins' common mode during FSET; released after
+  the input is connected they store the input (-46.7 mV of offset at a crest).
+- Failed: the replica gate and buffer on transistors (scratch bias_trim) left the gates 172 to
+  210 mV from their levels at ff_hot and released them 250 mV above VQ at tt. Cause: the
+  replica's own junctions give it a time constant of about 10 ms at ff 70 C (seconds at 27 C)
+  whatever the number of copies, and its switches, the buffer's turn-on and the supply ramp
+  kick it by 0.2 to 0.5 V; the 4 nA buffer loses to VQ's FSET clamp. Also a scratch wiring error (the clamp's hold device on VPR, its switch on the
+  late FSET) shorted VQ to VSS in two runs; mended.
+- At 70 C the drops are 133.5 to 133.7 mV (wells) and 84.4 to 85.8 mV (gates) at every corner
+  and supply, the ten wells within 0.1 mV; gates released within 10 mV of VQ (the lead's
+  requirement) are 75 mV from their level at 70 C, so that requirement and settle_dc cannot both
+  hold there.
+- Fix: none. The wells need ten averaging level shifters (about 200 um2 a device for 3 sigma
+  within 2 mV from the kit's mismatch), a switch and port per well (a redraw of the core) and a
+  three-phase FSET; the rows stay pending with four records.
+
 ## mibd_ota: the pseudo-resistor corners at 70 C, attempts on the schematic core
 - Failed: gate_corner_hot and bulk_corner_hot stay over their rows (0.136 and 2.21 Hz at ff_hot,
   whole sign-off at 1e0fc67). Six scratch attempts at commit 92d3cbd (qfg, ff_hot, 70 C,
