@@ -616,7 +616,7 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   kick it by 0.2 to 0.5 V; the 4 nA buffer loses to VQ's FSET clamp. Also a scratch wiring error (the clamp's hold device on VPR, its switch on the
   late FSET) shorted VQ to VSS in two runs; mended.
 - At 70 C the drops are 133.5 to 133.7 mV (wells) and 84.4 to 85.8 mV (gates) at every corner
-  and supply, the ten wells within 0.1 mV; gates released within 10 mV of VQ (the lead's
+  and supply, the ten wells within 0.1 mV; gates released within 10 mV of VQ (the issue's
   requirement) are 75 mV from their level at 70 C, so that requirement and settle_dc cannot both
   hold there.
 - Fix: none. The wells need ten averaging level shifters (about 200 um2 a device for 3 sigma

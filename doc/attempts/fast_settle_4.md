@@ -6,7 +6,7 @@ fourth after fast_settle_1.md to _3.md; doc/notes.md, "func: fast settle against
 and each well to the level that leakage sets on it with FSET low (from a replica of a gate and of a
 well, each with its leakage and chain but no C_G or C_B, so it reaches that level fast), rather than
 to VQ and to the well's inputs. Not built into the product: the product's netlists and benches are
-being changed by the lead (bias_trim: VQ driven both ways while FSET is high; a PD pin; one FSET
+changing in the same issue (bias_trim: VQ driven both ways while FSET is high; a PD pin; one FSET
 length), so every change below lives in scratch copies only.
 
 ## Runs
@@ -113,7 +113,7 @@ the figures show the gates):
   stage in subthreshold has sigma^2 = 2 (5.856^2 + 3.356^2) / A = 91.1 / A mV^2 with devices of
   A um2; with this buffer's 16 um2, 2.4 mV (3 sigma 7.2 mV, over the whole row alone).
 
-The lead's requirement (the gates within 10 mV of VQ's own level when FSET falls at every corner)
+The issue's requirement (the gates within 10 mV of VQ's own level when FSET falls at every corner)
 and this design cannot both hold at 70 C: the gates' level with FSET low is 84.4 to 85.8 mV below
 VQ at every corner at 70 C (table below), so gates released within 10 mV of VQ are 75 mV or more
 from it, and settle_dc (5 mV at ff_hot) is missed by the 1.8 s walk that follows, whatever the
@@ -159,7 +159,7 @@ What a well target needs, and why it is out of reach now:
   edge, and its precision is that of the junctions' matching, which the kit does not model.
 - Each well needs its own switch to its target and a new port on mibd_ota (ten switches, five
   OTAs with two ports more each): a redraw of the drawn core, and a release sequence that the
-  product does not have (bound d), in bias_trim and in_switch, which the lead is changing now.
+  product does not have (bound d), in bias_trim and in_switch, which the same issue changes.
 
 ## What was learned
 
@@ -173,7 +173,7 @@ What a well target needs, and why it is out of reach now:
   hundreds of mV. On transistors the gates ended 172 to 210 mV from their levels at ff_hot, and at tt
   were released 250 mV above VQ: far worse than the circuit as it stands.
 - At 70 C the drops are set by the ratio of junction currents: 133.5 to 133.7 mV (wells) and 84.4
-  to 85.8 mV (gates) at every corner and supply. The gates' drop conflicts with the lead's
+  to 85.8 mV (gates) at every corner and supply. The gates' drop conflicts with the issue's
   requirement of gates within 10 mV of VQ when FSET falls.
 - Not adopted. The rows fast_settle and settle_dc stay as they are, with four records; the three
   before changed the chains and lost the noise row and the corners, and this one shows that the
