@@ -21,8 +21,9 @@ Rpd pdd pd 1k
 Vfset fsetd 0 DC 0 PWL(0 0 {t_wake} 0 {t_wake + 10n} {vdd} {t_wake + t_fset} {vdd}
 + {t_wake + t_fset + 10n} 0)
 Rfset fsetd fset 1k
-* the preamplifier's 100 mVpp 50 Hz tone through its 1 MOhm a side, centred on the VCM pin
-Vtone pdiff 0 DC 0 SIN(0 0.05 50 0 0 90)
+* the preamplifier's 100 mVpp 50 Hz tone through its 1 MOhm a side, centred on the VCM pin, at a
+* crest as FSET falls (the worst instant for a frozen offset, as in func)
+Vtone pdiff 0 DC 0 SIN(0 0.05 50 0 0 {90 - 360*50*(t_wake + t_fset)})
 X1 vdd 0 inp inn outp outn vcm iref t0 t1 t2 t3 fset pd habgmc
 * the ADC at 1 kS/s: track 0.5 ms, hold from k ms + 0.5 ms, reset from k ms + 0.9 ms (as func)
 Vclk clk 0 DC {vdd} PULSE(0 {vdd} 0 10n 10n 0.49999m 1m)

@@ -13,6 +13,13 @@ Each bench is a [[bench]] of signoff/habgmc.toml; one bench at one corner runs w
   through 1 kOhm each.
 - ref.sp: IREF, the SoC's 2 nA PTAT reference (2 nA x T / 300.15 K), sourced from VDD into the
   pin with 1 TOhm of output resistance; node irefen (0 to 1) switches it on.
+- fset.sp: FSET's one length, `.param t_fset` (10 ms), which the pin table states: func, qfg,
+  overload and wake raise FSET for it, and their posts fail a run whose FSET pulse is not that long
+  (habgmc/fset.py). The offset and blocker benches start from the operating point with FSET high,
+  where every gate and well already sits at its FSET level, and release it at 1 ms: a start from
+  a DC state, not a pulse of the SoC's sequence.
+- ref.sp also holds the SoC source's compliance: a diode from the pin to VDD, so that in
+  power-down, where the filter parts the pin from its reference, the current returns to VDD.
 - source.sp: the ECG preamplifier as the filter sees it, a differential source on node pdiff
   centred on the filter's own VCM, 1 MOhm a side. Its common mode is clamped within its supplies,
   as any amplifier output's is: before the bias is valid VCM is undefined, and an unclamped copy
@@ -39,7 +46,8 @@ ADC's sampled 2 pF load per side.
 ```
 0 to 1 ms    VDD ramps from 0 to its corner value (1 Ohm source)
 5 ms         IREF (2 nA PTAT) arrives, 10 us edge
-6 to 20 ms   FSET high (pseudo-resistors and gate switches conduct); it falls at a crest of the
+10 to 20 ms  FSET high for its one length, t_fset = 10 ms (benches/inc/fset.sp: pseudo-resistors
+             and gate switches conduct, VQ driven both ways); it falls at a crest of the
              50 Hz tone, the worst instant for a frozen offset
 from 0       100 mVpp differential at 50 Hz (cosine) plus a 100 mVpp 2.5 kHz interferer from the
              preamplifier's 1 MOhm per side, centred on the filter's VCM
@@ -57,7 +65,8 @@ well's mean over the last 20 ms from its level at the DC operating point with FS
 only where the kit's junctions, not gmin, hold that operating point: at 70 C; R15), gmin_ratio,
 settle_err_pct (rms residual of the held samples against the 50 Hz fit, over its amplitude: an
 upper bound on the track-phase settling error), offset_mv (mean of the held differential
-samples) and out_cm_v (mean common mode at the output pins).
+samples), out_cm_v (mean common mode at the output pins) and gate_vq_mv (the largest distance
+of a summing gate from VQ's level, FSET low, as FSI falls: row fset_release, R27).
 
 ## qfg (benches/qfg.sp, post qfg.py)
 
@@ -258,3 +267,35 @@ About 2 minutes a corner on one core. Settling: in a scratch copy run to 162 ms 
 gain is within 0.004 dB, its loss within 0.001 dB, of the last period's (doc/notes.md).
 `make blocker-sweep` runs the bench at six amplitudes at tt and writes doc/blocker_sweep.md, the
 tone that costs 0.1 dB, which the datasheet shows.
+
+## pd (benches/pd.sp, post pd.py)
+
+Power-down: the whole filter with PD high from its operating point, every trim bit high
+(code 15), IREF on (from the bias supply, with the SoC source's compliance to that supply), FSET
+low for 2 ms and then high, the preamplifier's 50 Hz tone on, the ADC tracking. The supplies are
+split as in the power bench (habgmc_core: VDD for the OTAs, cmfbs and input switch, VDDB for the
+bias, VDDF for the buffer). pd_na is the larger mean supply current of the two windows, 1 to 2 ms
+(FSET low) and 3 to 4 ms (FSET high), as the power bench takes its figure; with pd_bias_na,
+pd_buffer_na and pd_ota_cmfb_na, pin_leak_pa (the current through the preamplifier's 1 MOhm,
+the larger side), out_mv and vcm_mv (the output pins and VCM, which power-down takes to VSS).
+Row pd_current; the planted fault pd_reference_on (the reference's input switch on VDD) aims
+here.
+
+## wake (benches/wake.sp, post wake.py)
+
+The wake sequence of the pin table, from the operating point with PD high (where a long
+power-down leaves every node: the ladder, VQ, VCM and the outputs at VSS, the gates at VQ):
+
+```
+0.4 ms               PD falls; IREF turns on (10 us edge); FSET rises
+0.4 to 10.4 ms       FSET high for t_fset: the bias starts (about 2.6 ms at ss_cold), the
+                     ladder's common mode rises to VCM, VQ takes the gates to its level
+10.4 ms              FSET falls, at a crest of the 50 Hz tone
+20.4 to 40.4 ms      the judged window: the ADC's held samples (1 kS/s, as func), one whole
+                     period of 50 Hz from 10 ms after FSET falls
+```
+
+Gear integrates the transient (the trapezoidal rule stopped on a bulk chain of OTA1). Prints
+wake_gain_db (held samples over the source's, correlated at 50 Hz), wake_offset_mv (their mean),
+gate_vq_mv (the largest distance of a summing gate from VQ's level as FSET falls) and t_fset_ms.
+Rows wake_gain and wake_offset.
