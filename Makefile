@@ -1,5 +1,6 @@
 # habgmc: make targets. The sign-off itself is the installed `signoff` command.
-#   make datasheet CODE=8   the filter's response and figures at that trim code, typical corner
+#   make datasheet CODE=8   the filter's response and figures at that trim code, typical corner:
+#                           its seven benches side by side (DATASHEET_JOBS=7), then doc/datasheet.md
 #   make test               the project's tests, the drawn core and the whole sign-off runs
 #   make layout             the drawn core (build/layout/mibd_ota.gds)
 #   make sim BENCH=ac CORNER=tt   one bench at one corner while designing
@@ -15,7 +16,6 @@ BENCH ?= ac
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/habgmc.toml
-SIM := build/signoff/habgmc.sim
 
 .PHONY: deps datasheet test pytest signoff sim sweep results clean layout
 
@@ -25,22 +25,30 @@ deps:
 	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
+# The datasheet's benches side by side, each one `signoff sim` (one ngspice thread) with a run
+# folder of its own, build/datasheet/BENCH (a run empties its --out folder first: two runs never
+# share one), at most DATASHEET_JOBS at once, each bench's output printed whole when it ends;
+# then tools/datasheet.py reads their spec folders.
+DATASHEET_BENCHES := ac power noise trim model pd wake
+DATASHEET_RUNS := $(addprefix datasheet-,$(DATASHEET_BENCHES))
+DATASHEET_JOBS ?= 7
+DS := build/datasheet
+.PHONY: $(DATASHEET_RUNS)
+
 datasheet: deps layout
-	rm -rf build/datasheet-ac build/datasheet-power build/datasheet-noise build/datasheet-trim \
-	  build/datasheet-model
-	signoff sim $(CONFIG) ac --corner tt --at code=$(CODE)
-	cp -r $(SIM).ac/spec build/datasheet-ac
-	signoff sim $(CONFIG) power --corner tt --at code=$(CODE)
-	cp -r $(SIM).power/spec build/datasheet-power
-	signoff sim $(CONFIG) noise --corner tt --at code=$(CODE)
-	cp -r $(SIM).noise/spec build/datasheet-noise
-	signoff sim $(CONFIG) trim --corner tt --at temp=27 --at vdd=1.8
-	cp -r $(SIM).trim/spec build/datasheet-trim
-	signoff sim $(CONFIG) model --corner tt --at code=$(CODE)
-	cp -r $(SIM).model/spec build/datasheet-model
-	$(PYTHON) tools/datasheet.py --code $(CODE) --ac build/datasheet-ac --power build/datasheet-power \
-	  --noise build/datasheet-noise --trim build/datasheet-trim --model build/datasheet-model \
-	  --out doc
+	rm -rf $(DS)
+	$(MAKE) --no-print-directory --output-sync=target -j $(DATASHEET_JOBS) $(DATASHEET_RUNS) \
+	  CODE=$(CODE)
+	$(PYTHON) tools/datasheet.py --code $(CODE) --ac $(DS)/ac/spec --power $(DS)/power/spec \
+	  --noise $(DS)/noise/spec --trim $(DS)/trim/spec --model $(DS)/model/spec \
+	  --pd $(DS)/pd/spec --wake $(DS)/wake/spec --out doc
+
+# one bench of the datasheet at tt and CODE; the trim search runs every code at 27 C, 1.8 V
+$(filter-out datasheet-trim,$(DATASHEET_RUNS)): datasheet-%:
+	signoff sim $(CONFIG) $* --corner tt --at code=$(CODE) --out $(DS)/$*
+
+datasheet-trim:
+	signoff sim $(CONFIG) trim --corner tt --at temp=27 --at vdd=1.8 --out $(DS)/trim
 
 test: pytest layout signoff
 

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """The datasheet of habgmc at one trim code, typical corner: doc/datasheet.md and its plots.
 
-Usage (what `make datasheet CODE=N` runs, after the ac, power, noise, trim and model benches):
+Usage (what `make datasheet CODE=N` runs, after the ac, power, noise, trim, model, pd and wake
+benches, each in its own run folder build/datasheet/BENCH):
 
     python3 tools/datasheet.py --code N --ac DIR --power DIR --noise DIR --trim DIR --model DIR \
-        --out doc
+        --pd DIR --wake DIR --out doc
 
-Each DIR is a copy of a `signoff sim ... --corner tt` spec folder (at code=N; the trim search
-runs every code at 27 C, 1.8 V):
+Each DIR is the spec folder of a `signoff sim ... --corner tt --out build/datasheet/BENCH` run
+(at code=N; the trim search runs every code at 27 C, 1.8 V):
 
     DIR/values.csv                 row, where, value, unit, netlist of the run's spec rows
     DIR/<bench>/<run>/post.log     the post script's `name = value` lines (a command bench's
@@ -22,7 +23,9 @@ runs every code at 27 C, 1.8 V):
 and doc/blocker_sweep.md (--blocker), which `make blocker-sweep` writes: the 2.5 kHz tone that
 costs 0.1 dB of 50 Hz gain.
 
-The pin table is checked against the port list of `.subckt habgmc` in netlist/habgmc.sp.
+The pin table is checked against the port list of `.subckt habgmc` in netlist/habgmc.sp; FSET's
+length in the pin and timing tables is the one that benches/inc/fset.sp states (.param t_fset,
+read by habgmc/fset.py), and the wake run must have held FSET for that length.
 Every figure in the datasheet is read from these files. A missing folder, file, figure or
 vector, a line that is not `name = number`, a run at another code or corner: a message on
 stderr, exit status 1, and nothing is written.
@@ -84,6 +87,37 @@ MODEL_FIGURES = [
     ("vn_uvrms", "Output noise, 1-250 Hz, BSIM4 devices only (model)", "uVrms"),
     ("dr_db", "Dynamic range: 1 %-THD output over that noise (model)", "dB"),
 ]
+# The power-down and wake-up section: the pd bench (PD high from the operating point) and the
+# wake bench (PD falls, FSET for its stated length, recording from 10 ms after FSET falls).
+PD_WAKE_FIGURES = {
+    "pd": [
+        ("pd_na", "Supply current, PD high: the larger of 1 ms with FSET low and 1 ms with FSET "
+         "high, IREF on", "nA"),
+        ("pin_leak_pa", "Current that INP or INN draws from the preamplifier's 1 MOhm, PD high "
+         "(the larger)", "pA"),
+        ("out_mv", "OUTP, OUTN from VSS, PD high (the larger)", "mV"),
+        ("vcm_mv", "VCM from VSS, PD high", "mV"),
+    ],
+    "wake": [
+        ("wake_gain_db", "50 Hz gain at wake, from the ADC's held samples 10 to 30 ms after FSET "
+         "falls", "dB"),
+        ("wake_offset_mv", "Output offset at wake, the same samples", "mV"),
+        ("gate_vq_mv", "Summing gates at FSET's end: the largest distance from VQ's settled level",
+         "mV"),
+    ],
+}
+# Each bench's figures that read_run requires: the datasheet's, and for wake the FSET length that
+# the run held (checked against the stated one).
+REQUIRED = {**{b: [k for k, _, _ in rows] for b, rows in FIGURES.items()},
+            "pd": [k for k, _, _ in PD_WAKE_FIGURES["pd"]],
+            "wake": [k for k, _, _ in PD_WAKE_FIGURES["wake"]] + ["t_fset_ms"]}
+FSET_DECK = ROOT / "benches" / "inc" / "fset.sp"
+WAKE_RECORD_MS = 10.0            # the wake and overload benches record from 10 ms after FSET falls
+# Entering power-down, from a scratch run (doc/notes.md, "Entering power-down"): not a bench of
+# this datasheet, so its words are fixed here with the run that made them.
+PD_ENTRY = ("OUTP, OUTN and VCM at VSS within 1 us; the supply current below 1 nA within 20 us "
+            "and below 0.1 nA within 0.2 ms (a scratch run of the pd bench's deck with PD rising "
+            "at 1 ms, tt, code 8, extracted mibd_ota, commit 2b576b4: doc/notes.md)")
 GENERATED = ("doc/datasheet.md", "doc/response_code*.png", "doc/noise_code*.png",
              "doc/thd_code*.png")
 NOISE_AGREE_REL = 2e-2           # noise_spectrum.csv integrated against post.log (20 points a decade)
@@ -91,6 +125,7 @@ TRIM_CODES = 16
 TRIM_TARGET_HZ = 250.0
 
 # The pins of habgmc, in the order of `.subckt habgmc`: name, kind, what the SoC connects.
+# FSET's row is written by pins() with the stated length.
 PINS = [
     ("VDD", "supply", "1.62 to 1.98 V, shared with the radio and the microcontroller"),
     ("VSS", "supply", "ground"),
@@ -104,9 +139,39 @@ PINS = [
     ("T1", "digital in", "trim code bit 1"),
     ("T2", "digital in", "trim code bit 2"),
     ("T3", "digital in", "trim code bit 3"),
-    ("FSET", "digital in", "fast settle: high for a few ms after power-up, after IREF is valid "
-     "and after an input overload; inputs parted from the pins while high"),
+    ("FSET", "digital in", None),
+    ("PD", "digital in", "power-down, high = off: every branch of the bias, the OTAs, the cmfbs "
+     "and the followers off; OUTP, OUTN and VCM at VSS; OTA1's inputs parted from INP, INN, which "
+     "then draw only leakage; static CMOS level"),
 ]
+
+
+def fset_length_s(deck: Path = FSET_DECK) -> float:
+    """FSET's stated length (s), .param t_fset of benches/inc/fset.sp, through habgmc/fset.py.
+    A missing or unreadable value is an error: the datasheet states no default."""
+    from habgmc import fset
+    from habgmc.spice import SpiceError
+    try:
+        return fset.stated_s(deck)
+    except m.MeasureError as e:
+        raise DatasheetError(str(e)) from None
+    except SpiceError as e:   # a value that does not evaluate escapes stated_s as SpiceError
+        raise DatasheetError(f"FSET length: cannot read .param t_fset in {deck}: {e}") from None
+
+
+def ms(t_s: float) -> str:
+    """A length in seconds as the datasheet writes it: '10 ms'."""
+    return f"{1e3 * t_s:g} ms"
+
+
+def pins(t_fset: float) -> list[tuple[str, str, str]]:
+    """The pin table with FSET's stated length."""
+    fset = ("fast settle, static CMOS level: high for " + ms(t_fset) + " (benches/inc/fset.sp) "
+            "after power-up once IREF is valid, at wake-up and after an input overload (Timing "
+            "below); while high, OTA1's inputs are parted from the pins and joined, every "
+            "pseudo-resistor conducts and the summing gates are held at VQ")
+    return [(n, k, fset if n == "FSET" else w) for n, k, w in PINS]
+
 
 _LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$")
 _TITLE = re.compile(r"^\*\s*run at (\S+), ([0-9.]+) V, (-?[0-9.]+) C\s*$", re.IGNORECASE)
@@ -262,7 +327,9 @@ def read_run(spec_dir: Path, bench: str, code: int) -> Run:
     t_corner, vdd, temp = read_title(folder / "run.sp")
     if t_corner != corner:
         raise DatasheetError(f"{folder}/run.sp: ran at {t_corner}, values.csv says {corner}")
-    figures = parse_post_log(folder / "post.log", [k for k, _, _ in FIGURES[bench]], notes=True)
+    if bench not in REQUIRED:
+        raise DatasheetError(f"{bench}: not a bench of the datasheet")
+    figures = parse_post_log(folder / "post.log", REQUIRED[bench], notes=True)
     return Run(bench, folder, corner, run_code, netlist_label(folder), vdd, temp, figures)
 
 
@@ -495,6 +562,88 @@ def blocker_section(path: Path, code: int) -> list[str]:
     return lines + [""]
 
 
+# ---------------------------------------------------------------- power-down and wake-up
+
+def check_wake_fset(wake: Run, t_fset: float) -> None:
+    """The wake run held FSET for the stated length (its post reads it from the waveform)."""
+    from habgmc.fset import TOL
+    held = wake.figures["t_fset_ms"]
+    if abs(held - 1e3 * t_fset) > 1e3 * TOL:
+        raise DatasheetError(f"{wake.folder / 'post.log'}: the wake run held FSET for {held:g} ms, "
+                             f"benches/inc/fset.sp states {ms(t_fset)}: not a run of this FSET "
+                             "length")
+
+
+def figure_rows(runs: dict[str, Run], table: dict, commit: str) -> list[str]:
+    """The rows of a figure table: each figure with the run that made it."""
+    lines = []
+    for bench, rows in table.items():
+        r = runs[bench]
+        for key, label, unit in rows:
+            lines.append(f"| {label} | {fmt(r.figures[key])} | {unit} | {bench} | "
+                         f"{r.corner} ({r.vdd:g} V, {r.temp:g} C) | {r.netlist} | "
+                         f"{r.code:g} | {commit} |")
+    return lines
+
+
+TABLE_HEAD = ["| Figure | Value | Unit | Bench | Corner | Netlist | Code | Commit |",
+              "|---|---|---|---|---|---|---|---|"]
+
+
+def timing_section(t_fset: float, wake: Run, commit: str) -> list[str]:
+    """What the SoC does on FSET and PD at each event, and what the filter gives then."""
+    L = ms(t_fset)
+    g, o = fmt(wake.figures["wake_gain_db"]), fmt(wake.figures["wake_offset_mv"])
+    return [
+        "",
+        "## Timing",
+        "",
+        f"FSET's length, {L}, is the pin table's (benches/inc/fset.sp); every bench that raises "
+        "FSET holds it that long. PD and FSET are static CMOS levels from the SoC.",
+        "",
+        "| Event | What the SoC does | What the filter gives | As run by |",
+        "|---|---|---|---|",
+        "| Power-up | VDD ramps (1 ms in the bench); IREF valid 5 ms after the ramp starts; FSET "
+        f"high from 1 ms after IREF is valid, for {L}; PD low | the gain and offset rows from the "
+        "ADC's held samples after FSET falls (rows func, offset, fast_settle) | func bench "
+        "(benches/func.sp), not a run of this datasheet |",
+        f"| Wake | PD falls with IREF valid; FSET high for {L} from PD's fall | recording from "
+        f"{WAKE_RECORD_MS:g} ms after FSET falls: 50 Hz gain {g} dB, offset {o} mV "
+        f"(Power-down and wake-up below) | wake bench, {wake.corner}, code {wake.code:g}, "
+        f"{wake.netlist}, commit {commit} |",
+        f"| After an input overload | FSET high for {L} once the overload is over "
+        "(doc/overload.md) | back within the offset row's +-5 mV and the gain row's 0 +- 0.5 dB "
+        f"from {WAKE_RECORD_MS:g} ms after FSET falls (rows overload_offset, overload_gain) | "
+        "overload bench (benches/overload.sp), not a run of this datasheet |",
+        f"| Entering power-down | PD high, at any time | {PD_ENTRY}; the filter's state (the "
+        "charge of its quasi-floating gates, wells and pseudo-resistor nodes) is lost: leave "
+        "power-down by the wake sequence | pd bench for the level (below); the step in a scratch "
+        "run |",
+        "",
+    ]
+
+
+def pd_wake_section(runs: dict[str, Run], commit: str) -> list[str]:
+    """The figures of the pd and wake runs, each with its run."""
+    pd, wake = runs["pd"], runs["wake"]
+    return [
+        "",
+        "## Power-down and wake-up",
+        "",
+        f"pd: the filter from its operating point with PD high, IREF on and every trim pin at "
+        f"code {pd.code:g}, FSET low for 2 ms then high for 2 ms; the ADC's 2 pF in track, the "
+        "preamplifier's 100 mVpp 50 Hz tone through its 1 MOhm a side (benches/pd.sp). wake: from "
+        "the operating point with PD high, PD falls and IREF turns on at 0.4 ms, FSET high for "
+        f"{fmt(wake.figures['t_fset_ms'])} ms from then; gain and offset from the ADC's held "
+        f"samples, one whole 50 Hz period from {WAKE_RECORD_MS:g} ms after FSET falls "
+        "(benches/wake.sp). The same columns as the table above.",
+        "",
+        *TABLE_HEAD,
+        *figure_rows(runs, PD_WAKE_FIGURES, commit),
+        "",
+    ]
+
+
 # ---------------------------------------------------------------- writing
 
 def plot_ideal(ax, f, g: float, f3: float, label: bool = True) -> None:
@@ -591,7 +740,7 @@ def fmt(v: float) -> str:
 
 
 def datasheet_md(code: int, runs: dict[str, Run], commit: str, plots: dict[str, str],
-                 trim: tuple[Run, list[float]], pins: list[str], thd) -> str:
+                 trim: tuple[Run, list[float]], ports: list[str], thd, t_fset: float) -> str:
     ac = runs["ac"]
     lines = [
         f"Generated by tools/datasheet.py from `make datasheet CODE={code}`: do not edit by hand.",
@@ -604,15 +753,9 @@ def datasheet_md(code: int, runs: dict[str, Run], commit: str, plots: dict[str, 
         "each row names the run and its netlist (the drawn core extracted from its layout in all "
         "five OTAs, the other blocks as schematics).",
         "",
-        "| Figure | Value | Unit | Bench | Corner | Netlist | Code | Commit |",
-        "|---|---|---|---|---|---|---|---|",
+        *TABLE_HEAD,
+        *figure_rows(runs, {**FIGURES, "model": MODEL_FIGURES}, commit),
     ]
-    for bench, rows in list(FIGURES.items()) + [("model", MODEL_FIGURES)]:
-        r = runs[bench]
-        for key, label, unit in rows:
-            lines.append(f"| {label} | {fmt(r.figures[key])} | {unit} | {bench} | "
-                         f"{r.corner} ({r.vdd:g} V, {r.temp:g} C) | {r.netlist} | "
-                         f"{r.code:g} | {commit} |")
     noise = runs["noise"]
     mod = runs["model"]
     table, one = thd
@@ -686,33 +829,41 @@ def datasheet_md(code: int, runs: dict[str, Run], commit: str, plots: dict[str, 
         "| Pin | Kind | Connects to |",
         "|---|---|---|",
     ]
-    for name, kind, what in PINS:
+    table = pins(t_fset)
+    for name, kind, what in table:
         lines.append(f"| {name} | {kind} | {what} |")
-    lines.append("")
-    if [p for p, _, _ in PINS] != pins:
+    if [p for p, _, _ in table] != ports:
         raise DatasheetError("the pin table is not the port list of .subckt habgmc: "
-                             + " ".join(pins))
+                             + " ".join(ports))
+    lines += timing_section(t_fset, runs["wake"], commit)
+    lines += pd_wake_section(runs, commit)
     return "\n".join(lines)
 
 
 def build(code: int, dirs: dict[str, Path], out: Path,
-          blocker: Path = BLOCKER_SWEEP) -> tuple[Path, ...]:
+          blocker: Path = BLOCKER_SWEEP, fset_deck: Path = FSET_DECK) -> tuple[Path, ...]:
     if not 0 <= code <= CODE_MAX:
         raise DatasheetError(f"code {code} is outside 0..{CODE_MAX} (four trim pins)")
     blocker_lines = blocker_section(blocker, code)
-    runs = {bench: read_run(dirs[bench], bench, code) for bench in FIGURES}
+    for bench in ("ac", "power", "noise", "trim", "model", "pd", "wake"):
+        if dirs.get(bench) is None:
+            raise DatasheetError(f"no {bench} run: give its spec folder with --{bench}")
+    t_fset = fset_length_s(fset_deck)
+    runs = {bench: read_run(dirs[bench], bench, code) for bench in [*PD_WAKE_FIGURES, *FIGURES]}
+    check_wake_fset(runs["wake"], t_fset)
     f, db = read_response(runs["ac"])
     fn, a, b = read_spectrum(runs["noise"])
     trim = read_trim(dirs["trim"])
     runs["model"], jpath = read_model(dirs["model"], code)
     thd = thd_curves(jpath, runs["model"])
-    pins = read_pins(ROOT / "netlist" / "habgmc.sp")
+    ports = read_pins(ROOT / "netlist" / "habgmc.sp")
     commit = git_commit()
     if not out.is_dir():
         raise DatasheetError(f"{out}: no such folder for the datasheet")
     plots = {"response": f"response_code{code}.png", "noise": f"noise_code{code}.png",
              "thd": f"thd_code{code}.png"}
-    text = datasheet_md(code, runs, commit, plots, trim, pins, thd) + "\n".join(blocker_lines)
+    text = datasheet_md(code, runs, commit, plots, trim, ports, thd, t_fset) + \
+        "\n".join(blocker_lines)
     md = out / "datasheet.md"
     plot_response(f, db, runs["ac"], code, out / plots["response"])
     plot_noise(fn, a, b, runs["noise"], code, out / plots["noise"])
@@ -734,13 +885,17 @@ def main(argv=None) -> int:
     ap.add_argument("--noise", type=Path, required=True, help="spec folder of the noise run")
     ap.add_argument("--trim", type=Path, required=True, help="spec folder of the trim run")
     ap.add_argument("--model", type=Path, required=True, help="spec folder of the model run")
+    # pd and wake are checked in build(), after the blocker sweep, with the same message style
+    ap.add_argument("--pd", type=Path, help="spec folder of the pd run (power-down)")
+    ap.add_argument("--wake", type=Path, help="spec folder of the wake run")
     ap.add_argument("--out", type=Path, required=True, help="folder for datasheet.md and plots")
     ap.add_argument("--blocker", type=Path, default=BLOCKER_SWEEP,
                     help="the blocker sweep's document (make blocker-sweep)")
     a = ap.parse_args(argv)
     try:
         written = build(a.code, {"ac": a.ac, "power": a.power, "noise": a.noise,
-                                 "trim": a.trim, "model": a.model}, a.out, a.blocker)
+                                 "trim": a.trim, "model": a.model, "pd": a.pd, "wake": a.wake},
+                        a.out, a.blocker)
     except DatasheetError as e:
         print(f"datasheet: error: {e}", file=sys.stderr)
         return 1

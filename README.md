@@ -23,7 +23,7 @@ ladder (`tools/size_ladder.py`).
 ```
   INP/INN --> in_switch --> OTA1 -V1-> OTA2 -V2-> OTA3 -V3-> OTA4 -V4-> OTA5 -V5-> sf_buffer --> OUTP/OUTN
   (preamp)   (SP, SN joined  ^  C1      ^  C2      ^  C3      ^  C4      ^  C5     (2 NMOS        (ADC, 2 pF
-              while FSET)    |          |          |          |          |         followers)     per side)
+              while FSI)     |          |          |          |          |         followers)     per side)
                            V1,V2      V1,V3      V2,V4      V3,V5      V4,V5    (feedback unit inputs)
                       each OTA: mibd_ota (4 unit inputs, one pfet pair) + cmfb; C1..C5 floating MIM
                       each summing-node bridge (V1-V3, V2-V4, V3-V5, V4-V5; SP-V1, SP-V2, V1-V2 via
@@ -32,13 +32,22 @@ ladder (`tools/size_ladder.py`).
   IREF (2 nA PTAT) --> bias_trim --> VBP VQ VCM VBN VPR --> every OTA, cmfb, switch and follower
                                       VCM --> pin VCM (the preamplifier's common mode)
   T0..T3 ----------->  (K = 0.68 + 0.04 CODE scales the OTA and cmfb currents: sets f-3dB)
-  FSET ------------->  (fast settle: every pseudo-resistor conducts, gates switched to VQ)
+  FSET ------------->  FSI = FSET or PD --> in_switch (inputs parted, joined) and every OTA (every
+                       pseudo-resistor conducts, gates switched to VQ); VPR = not FSI
+  PD --------------->  bias_trim (IREF's switch open, every bias branch off; PDB = not PD)
+        |-------------> each cmfb (its ladder node pulled to VSS, the OTA's output sources off)
+        |-------------> sf_buffer (followers off, OUTP/OUTN pulled to VSS)
+        '-------------> in_switch, through FSI (OTA1's inputs parted from INP/INN)
 ```
 
-Pins (netlist/habgmc.sp): VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET. T0-T3 and FSET are
-static CMOS levels from the SoC. The SoC raises FSET for a few ms after power-up, after IREF is
-valid and after an input overload; while it is high the filter's inputs are parted from the pins
-and joined to each other, and every pseudo-resistor conducts.
+Pins (netlist/habgmc.sp): VDD VSS INP INN OUTP OUTN VCM IREF T0 T1 T2 T3 FSET PD. T0-T3, FSET
+and PD are static CMOS levels from the SoC. The SoC raises FSET after power-up, after IREF is
+valid, at wake-up from power-down and after an input overload, for the length that the
+datasheet's pin table states (benches/inc/fset.sp); while it is high the filter's inputs are
+parted from the pins and joined to each other, and every pseudo-resistor conducts. PD high
+powers the filter down: every branch of the bias, the OTAs, the cmfbs and the followers off,
+OUTP, OUTN and VCM at VSS, OTA1's inputs parted from INP and INN (doc/datasheet.md: pins, timing,
+power-down and wake-up).
 
 ## Results
 

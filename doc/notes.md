@@ -913,3 +913,22 @@ committed, and again after: the same figures):
 - Cause: the row stopband_shape's description holds |H|, which the sign-off's table.md writes
   with escaped pipes (\|H\|); the reader split on every pipe.
 - Fix: it splits on unescaped pipes only and unescapes the cell (tests/test_results.py).
+
+## make datasheet: its benches side by side, with power-down and wake-up
+- `make datasheet` runs its seven benches (ac, power, noise, trim, model, pd, wake) as targets
+  of one `$(MAKE) -j 7 --output-sync=target`, each `signoff sim ... --out build/datasheet/BENCH`
+  (one ngspice thread a run, a run folder of its own), then tools/datasheet.py on their spec
+  folders; no copies of the sign-off's default run folders any more.
+- The pd bench at code 8 in the datasheet: `--at code=8` overrides the deck's own `.param
+  code=15` (signoff writes its parameters after the deck as well, and ngspice takes the last
+  definition: a two-line scratch deck gives 8), so the datasheet's pd figures are code 8's.
+- Entering power-down (scratch run, not a bench): the pd bench's deck as run by `signoff sim
+  signoff/habgmc.toml pd --corner tt --at code=8` at 2b576b4 (extracted core), with PD stepped
+  low to high at 1 ms (10 ns edge) and FSET low, run in ngspice directly. Supply 46.04 nA
+  before; below 1 nA 20 us after the edge, below 0.1 nA after 0.19 ms, 0.050 nA after 0.5 ms,
+  0.032 nA after 2 ms (the pd bench, from an operating point with PD high: 0.0227 nA); OUTP from
+  0.78 V to within 0.3 mV of VSS in 0.5 us. The datasheet's timing table quotes these.
+- Failed: that scratch run's first try showed the supply current swinging +-3.7 uA from one
+  time step to the next after PD's edge. Cause: the trapezoidal rule ringing on the supply's
+  capacitive current after a 10 ns edge. Fix: Gear integration, as the wake bench uses; the
+  current then falls smoothly.
