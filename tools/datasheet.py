@@ -603,7 +603,7 @@ def timing_section(t_fset: float, wake: Run, commit: str) -> list[str]:
         "",
         "| Event | What the SoC does | What the filter gives | As run by |",
         "|---|---|---|---|",
-        "| Power-up | VDD ramps (1 ms in the bench); IREF valid 5 ms after the ramp starts; FSET "
+        "| Power-up | VDD ramps (1 ms in the func bench); IREF valid 5 ms after the ramp starts; FSET "
         f"high from 1 ms after IREF is valid, for {L}; PD low | the gain and offset rows from the "
         "ADC's held samples after FSET falls (rows func, offset, fast_settle) | func bench "
         "(benches/func.sp), not a run of this datasheet |",
@@ -619,7 +619,6 @@ def timing_section(t_fset: float, wake: Run, commit: str) -> list[str]:
         "charge of its quasi-floating gates, wells and pseudo-resistor nodes) is lost: leave "
         "power-down by the wake sequence | pd bench for the level (below); the step in a scratch "
         "run |",
-        "",
     ]
 
 
@@ -630,7 +629,7 @@ def pd_wake_section(runs: dict[str, Run], commit: str) -> list[str]:
         "",
         "## Power-down and wake-up",
         "",
-        f"pd: the filter from its operating point with PD high, IREF on and every trim pin at "
+        f"pd: the filter from its operating point with PD high, IREF on and the trim pins at "
         f"code {pd.code:g}, FSET low for 2 ms then high for 2 ms; the ADC's 2 pF in track, the "
         "preamplifier's 100 mVpp 50 Hz tone through its 1 MOhm a side (benches/pd.sp). wake: from "
         "the operating point with PD high, PD falls and IREF turns on at 0.4 ms, FSET high for "
