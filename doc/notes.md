@@ -932,3 +932,9 @@ committed, and again after: the same figures):
   time step to the next after PD's edge. Cause: the trapezoidal rule ringing on the supply's
   capacitive current after a 10 ns edge. Fix: Gear integration, as the wake bench uses; the
   current then falls smoothly.
+- Time: `/usr/bin/time make datasheet CODE=8` in the worktree after `make layout`, at b164fc9
+  (the datasheet committed from it): 2:34 wall, 257.9 s user and 13.6 s system CPU (4.5 min),
+  while other work held the 8 cores' load at 8 to 9; a first run at 8d0eac8 under a load of 6 to
+  8: 2:29 wall, 270.3 s user, 16.0 s system. The model bench is the longest (about 2 minutes
+  from start to end of its run folder; ac, power and pd about 10 s, noise, trim and wake 30 to
+  40 s), so the wall time is the model's plus the datasheet's own plots.
