@@ -13,9 +13,9 @@
 * DC values for the operating point and the AC sweeps; the waveforms for the power-up transient
 Vdd vdd 0 DC {vdd} PWL(0 0 1m {vdd})
 Virefen irefen 0 DC 1 PWL(0 0 5m 0 5.01m 1)
-* FSET for its one length (benches/inc/fset.sp), falling at 20 ms, a crest of the 50 Hz tone
-* (from 10 ms for 10 ms; after IREF for any length up to 14 ms)
-Vfset fsetd 0 DC 0 PWL(0 0 {20m - t_fset} 0 {20.00001m - t_fset} {vdd} 20m {vdd} 20.00001m 0)
+* FSET from 6 ms, 1 ms after IREF, for its one length (benches/inc/fset.sp); no tone here, so no
+* crest to meet (falling at 20 ms instead, the power-up ran past 19 minutes at ss 70 C; doc/notes.md)
+Vfset fsetd 0 DC 0 PWL(0 0 6m 0 6.00001m {vdd} {6m + t_fset} {vdd} {6.00001m + t_fset} 0)
 Rfset fsetd fset 1k
 * PD low: the filter on
 Vpd pdd 0 0

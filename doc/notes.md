@@ -999,3 +999,16 @@ schematic, code 8, the circuit of 2b576b4 unless a line says otherwise.
   8: 2:29 wall, 270.3 s user, 16.0 s system. The model bench is the longest (about 2 minutes
   from start to end of its run folder; ac, power and pd about 10 s, noise, trim and wake 30 to
   40 s), so the wall time is the model's plus the datasheet's own plots.
+
+## qfg: the power-up at ss 70 C crawled with FSET falling at 20 ms
+- Seen: `.ci/run` on a clean clone of dbf700c: the qfg bench's power-up transient (Gear, gmin
+  1e-17 S) at ss_cold 70 C (1.62 V and the corner's own supply) had run 19 and 14 minutes of CPU
+  and not ended when the session's time ran out; every other bench of that run had ended (pd and
+  wake at tt, ss_cold, ff_hot: pd_na 0.0227, 0.0047, 0.322 nA; wake_gain_db -0.093, -0.131,
+  -0.091; wake_offset_mv -0.200, -0.057, -0.350; gate_vq_mv 2.30, 3.18, 1.04).
+- With FSET from 6 to 16 ms (commit 5d79be9's deck, the clamp at W 1) the same points had ended in
+  a few minutes: well margin 302.4 mV (ss_cold, 70 C), 289.7 mV (ss_cold), 296.4 to 297.0 mV (tt,
+  70 C) (`signoff sim signoff/habgmc.toml qfg`, extracted core).
+- Cause: not found; the crest timing (FSET from 10 to 20 ms) serves func's tone, and qfg has none.
+- Change: qfg raises FSET from 6 ms again, for its one length. Not yet run through the whole
+  sign-off: the next `.ci/run` is the check.
