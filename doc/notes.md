@@ -1010,5 +1010,8 @@ schematic, code 8, the circuit of 2b576b4 unless a line says otherwise.
   a few minutes: well margin 302.4 mV (ss_cold, 70 C), 289.7 mV (ss_cold), 296.4 to 297.0 mV (tt,
   70 C) (`signoff sim signoff/habgmc.toml qfg`, extracted core).
 - Cause: not found; the crest timing (FSET from 10 to 20 ms) serves func's tone, and qfg has none.
-- Change: qfg raises FSET from 6 ms again, for its one length. Not yet run through the whole
-  sign-off: the next `.ci/run` is the check.
+- Change: qfg raises FSET from 6 ms again, for its one length. `signoff sim signoff/habgmc.toml qfg
+  --corner ss_cold` at 8a21865 (extracted core) ended its three points in 4 minutes: well margin
+  289.7 mV (ss_cold), 302.4 and 303.0 mV (ss, 70 C, 1.62 and 1.98 V); gate corner 0.069 Hz; bulk
+  corner 1.17 Hz (pending, as before). Not yet run through the whole sign-off: the next `.ci/run`
+  is the check.
