@@ -1015,3 +1015,10 @@ schematic, code 8, the circuit of 2b576b4 unless a line says otherwise.
   289.7 mV (ss_cold), 302.4 and 303.0 mV (ss, 70 C, 1.62 and 1.98 V); gate corner 0.069 Hz; bulk
   corner 1.17 Hz (pending, as before). Not yet run through the whole sign-off: the next `.ci/run`
   is the check.
+- Then, `.ci/run` on a clean clone of da18ba2 (empty HOME): pytest passed and mibd_ota ended
+  SIGNOFF PASS. In the habgmc run, qfg at ff_hot (and at ff 70 C, 1.98 V) and at tt had used 7 to
+  12 minutes of CPU each and not ended when the session's time ran out. So with FSET from 6 ms it
+  is now the ff and tt points of the power-up that crawl. The cause is still open: the power-up
+  transient at gmin 1e-17 S with VQ's FSET drive (Nf, its sinks and the clamp) is fragile.
+  Scratch runs showed that neither the drive alone nor the clamp alone stalled (doc/notes.md
+  above). Next step: find the node in a scratch run of one of those decks before CI runs again.
