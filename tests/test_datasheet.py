@@ -172,20 +172,23 @@ def test_wake_missing_figure_fails(tmp_path):
         ds.read_run(spec, "wake", 8)
 
 
-def test_pd_missing_figure_fails(tmp_path):
-    spec = bench_copy(tmp_path, "pd")
-    log = spec / "pd" / RUN / "post.log"
+def without_figure(tmp_path, bench, name):
+    """A copy of the bench's spec folder whose post.log lacks the line of figure `name`."""
+    spec = bench_copy(tmp_path, bench)
+    log = spec / bench / RUN / "post.log"
     log.write_text("".join(ln + "\n" for ln in log.read_text().splitlines()
-                           if not ln.startswith("pin_leak_pa")))
+                           if not ln.startswith(name)))
+    return spec
+
+
+def test_pd_missing_figure_fails(tmp_path):
+    spec = without_figure(tmp_path, "pd", "pin_leak_pa")
     with pytest.raises(ds.DatasheetError, match=r"missing figure\(s\) pin_leak_pa"):
         ds.read_run(spec, "pd", 8)
 
 
 def test_wake_without_its_fset_length_fails(tmp_path):
-    spec = bench_copy(tmp_path, "wake")
-    log = spec / "wake" / RUN / "post.log"
-    log.write_text("".join(ln + "\n" for ln in log.read_text().splitlines()
-                           if not ln.startswith("t_fset_ms")))
+    spec = without_figure(tmp_path, "wake", "t_fset_ms")
     with pytest.raises(ds.DatasheetError, match=r"missing figure\(s\) t_fset_ms"):
         ds.read_run(spec, "wake", 8)
 
