@@ -52,7 +52,13 @@ Ign5 0 x1.xcore.xota5.gn dc 0 ac 0
 .control
 * the power-up transient first, wells, gates and pair sources only, at gmin 1e-17 S, integrated
 * by Gear: with the trapezoidal rule (and the sign-off's start-up settings) the same transient ran
-* past 30 minutes at some 70 C points where Gear takes under two (doc/notes.md)
+* past 30 minutes at some 70 C points where Gear takes under two (doc/notes.md). Newton's
+* tolerances: current 10 fA (default 1 pA), voltage 10 uV (default 1 uV). At the defaults the
+* pseudo-resistor chain nodes (rg1, rg2, rb2) moved by tens of mV from one step to the next at
+* pA, every step over about 1 us was cut eightfold, and the run crawled at 0.1 to 0.3 us steps
+* while FSET was high or stopped on a time step too small after its fall; at 1 fA alone, or 1 fA
+* with 10 uV, other points crawled. At 10 fA and 10 uV each of the twelve sign-off points ends in
+* under a minute, its wells and gates at 40 ms within 3 uV of the 1 fA, 10 uV run (doc/notes.md)
 set rampsave = ( v(vdd) )
 foreach k 1 2 3 4 5
   foreach n wp wn s gp gn
@@ -60,12 +66,12 @@ foreach k 1 2 3 4 5
   end
 end
 save $rampsave
-option gmin=1e-17 method=gear
+option gmin=1e-17 method=gear abstol=1e-14 vntol=1e-5
 tran 5u 40m 0 5u
 write qfg_ramp.raw
 * back to the sign-off's gmin for the operating point and the ac sweeps (the DC values)
 delete all
-option gmin=1e-14
+option gmin=1e-14 abstol=1e-12 vntol=1e-6
 op
 write wells.raw $wells
 write qfg_op.raw

@@ -1022,3 +1022,43 @@ schematic, code 8, the circuit of 2b576b4 unless a line says otherwise.
   transient at gmin 1e-17 S with VQ's FSET drive (Nf, its sinks and the clamp) is fragile.
   Scratch runs showed that neither the drive alone nor the clamp alone stalled (doc/notes.md
   above). Next step: find the node in a scratch run of one of those decks before CI runs again.
+
+## qfg: the power-up crawled, or stopped on a time step too small, at 1 pA current tolerance
+- Seen: `.ci/run` on a clean clone of e7ed5b1: qfg at ff_hot, 70 C stopped on "TRAN: Timestep too
+  small; time = 0.01605, timestep = 6.25e-18: trouble with node vpd#branch", 50 us after FSET
+  fell, so bulk_corner_hot had no value and pseudo_res_corner_hot was not measured. At 75db74d
+  (`signoff sim signoff/habgmc.toml qfg --corner ff_hot`, extracted core) the same point and ff
+  70 C 1.98 V, and ff_hot itself, ran past 10 minutes without ending; 1.62 V ended in about 5.
+- First change tried: FSET edges of 1 us instead of 10 ns. Scratch runs of the ff 70 C decks
+  ended in about 2 minutes, but the sign-off run at tt, ss_cold and ff_hot then left ss 70 C
+  (1.62 and 1.8 V) and ff 70 C 1.62 V running past 10 minutes. Dropped.
+- Found: the ff 70 C 1.62 V deck run with its rawfile written as it ran (`ngspice -b -r`, every
+  node saved): from about 8.5 ms, with FSET high, every accepted step of 1.25 us or more was
+  followed by a step cut eightfold (0.16, 0.31, 0.63, then 0.16 us again), the signature of
+  Newton failing; the nodes that moved from step to step were the gate pseudo-resistor chain of
+  OTA1 (rg1p, rg2p: 39 and 105 mV peak to peak over 0.36 ms, 420 turns in 1000 points) at pA.
+  At ss 70 C 1.62 V the same with OTA4's and OTA5's chains (rg2p, rg2n, 70 mV).
+- Tried on that deck (scratch, the transient alone): itl4 40 and 100: no change; Newton's voltage
+  tolerance 10 uV: ff ended in 70 s, ss 70 C still crawled; Gear order 1: ended, but the gates at
+  40 ms moved by 0.29 mV (a first-order integrator); the default sparse solver instead of KLU:
+  ended at ff. Current tolerance 1e-14 A: ss ended in 53 s with vntol 10 uV, not alone.
+- Cause: the default current tolerance, 1 pA, is as large as the currents of the pseudo-resistor
+  chains; Newton's iterations on those nodes did not settle within it.
+- Second try: current tolerance 1 fA alone (abstol 1e-15). Scratch runs of five hot decks ended
+  in about a minute, but `signoff sim signoff/habgmc.toml qfg --corner tt,ss_cold,ff_hot -j 7`
+  then left ss_cold (0 C, 1.62 V) running at its 30-minute limit, chain nodes of OTA2 (rb2n,
+  29 mV) and OTA1 (rg1p, 31 mV) rattling at 0.04 to 0.16 us steps near 9 ms. On that deck: 1 fA
+  with 10 uV, 10 fA with 10 uV and the sparse solver at 1 fA ended in under a minute; 0.1 fA
+  stopped on a time step too small at 2.6 ms; 1 fA with reltol 1e-4, and a 1 us largest step,
+  crawled. Then all twelve sign-off decks, streamed, at 1 fA with 10 uV: tt (27 C) crawled and
+  tt 70 C stopped at 16.1 ms; at 10 fA with 10 uV all twelve ended in 38 to 56 s.
+- Fix: qfg's power-up transient runs at Newton tolerances of 10 fA and 10 uV (abstol 1e-14,
+  vntol 1e-5); the operating point and the ac sweeps after it go back to 1 pA and 1 uV. The
+  wells, gates and pair sources at 40 ms agree with the 1 fA, 10 uV runs to 3 uV (ff_hot, ss_cold,
+  ss 70 C 1.62 V, tt 70 C 1.98 V). The sign-off run above, all twelve points, took 1 min 54 s on 7
+  cores; well_margin 289.7 mV at ss_cold (288.8 before FSET was driven both ways), well_margin_hot
+  289.6 mV at ff 70 C 1.62 V, gate_corner_hot 0.090 Hz, bulk_corner_hot 1.47 Hz at ff_hot
+  (pending, as before), schematic periphery with the extracted core, the circuit of 75db74d.
+- Not known: why the defaults stall on these nodes while tighter or looser pairs do not. The
+  tolerances are a numerical choice, not a circuit one; a future change of the power-up (FSET
+  drive, chain sizes) may move the stall, and the first sign of it is qfg at its 30-minute limit.
