@@ -13,7 +13,7 @@ cd "$(dirname "$0")/.."
 OUT=${CROSSINGS_OUT:-build/crossings}
 JOBS=${CROSSINGS_JOBS:-2}
 CORNERS=${CROSSINGS_CORNERS:-"ss_hot ff_cold ff_hot_low ss_cold_high ff_rc_high ss_rc_low"}
-BENCHES=${CROSSINGS_BENCHES:-"ac stb power qfg offset_nominal"}
+BENCHES=${CROSSINGS_BENCHES:-"ac stb power qfg offset_nominal pd wake"}
 DEFS=()
 DEFTEXT=""
 while [ $# -gt 0 ]; do
