@@ -223,8 +223,9 @@ runs that answered them, until the next whole run.
        length, 10 ms (benches/inc/fset.sp, the pin table), in func, qfg, overload and the wake
        bench, each post checking its pulses against it
      - project row fset_release (gates within 10 mV of VQ's level as FSET falls, func, every
-       corner): 2.35 (tt), 3.19 (ss_cold), 0.048 mV (ff_hot); qfg at 10 ms: well margin
-       (func and qfg, extracted, commit of the run named in README); the ladder-wide dip
+       corner): 2.30 (tt), 3.18 (ss_cold), 1.04 mV (ff_hot); qfg with FSET 10 ms: well margin
+       319.7 (tt), 289.7 (ss_cold), 290.2 mV (ff_hot), 289.6 to 303.0 mV at 70 C (func and
+       qfg, extracted core, .ci/run on a clean clone at cb08549); the ladder-wide dip
        (scratch deck, ss_cold): gates 0.79 V high after the dip, 3.19 mV from VQ's level as
        FSET falls (doc/notes.md)
    * - R28

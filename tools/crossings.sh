@@ -6,7 +6,7 @@
 #
 # Environment: CROSSINGS_OUT (run folder, default build/crossings), CROSSINGS_JOBS (cores for
 # signoff sim, default 2), CROSSINGS_CORNERS and CROSSINGS_BENCHES (to narrow a rerun; the doc
-# then holds only those). About 30 minutes on 2 cores.
+# then holds only those). About 12 minutes of wall time with CROSSINGS_JOBS=7 (5057bbf).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 

@@ -7,10 +7,11 @@ allow, beside the sign-off's corners tt, ss_cold and ff_hot (signoff/habgmc.limi
 The corners and the unsampled offset bench are in tools/crossings.toml, which includes
 signoff/habgmc.toml: the rows and limits are the sign-off's. Benches: ac (the whole filter:
 ladder and buffer), stb (the cmfbs), power (bias and currents), qfg (the pseudo-resistor
-networks), offset_nominal (the input switches and fast settle). A row whose specification
-holds at fewer corners is judged here all the same, and marked.
+networks), offset_nominal (the input switches and fast settle), pd (power-down: every
+block's PD path) and wake (the wake-up sequence). A row whose specification holds at
+fewer corners is judged here all the same, and marked.
 
-Run at commit 751a682.
+Run at commit 5057bbf.
 
 | Corner | Process, supply, temperature, passives |
 |---|---|
@@ -23,15 +24,15 @@ Run at commit 751a682.
 
 ## What misses
 
-- ss_hot: budget (row holds at tt only) (stretch), missed on the schematic: 52.6451 nA (at most 50) at ss_hot
+- ss_hot: budget (row holds at tt only) (stretch), missed on the schematic: 52.6789 nA (at most 50) at ss_hot
 - ss_hot: bulk_corner_hot, missed on the schematic: 1.17456 Hz (at most 0.4) at ss_hot temp=70
 - ff_cold: bulk_corner_hot, missed on the schematic: 1.467 Hz (at most 0.4) at ff_cold temp=70
-- ff_hot_low: budget (row holds at tt only) (stretch), missed on the schematic: 52.7172 nA (at most 50) at ff_hot_low
-- ff_hot_low: bulk_corner_hot, missed on the schematic: 1.46785 Hz (at most 0.4) at ff_hot_low temp=70
-- ss_cold_high: bulk_corner_hot, missed on the schematic: 1.17416 Hz (at most 0.4) at ss_cold_high temp=70
-- ff_rc_high: budget (row holds at tt only) (stretch), missed on the schematic: 52.8683 nA (at most 50) at ff_rc_high
+- ff_hot_low: budget (row holds at tt only) (stretch), missed on the schematic: 52.7496 nA (at most 50) at ff_hot_low
+- ff_hot_low: bulk_corner_hot, missed on the schematic: 1.46787 Hz (at most 0.4) at ff_hot_low temp=70
+- ss_cold_high: bulk_corner_hot, missed on the schematic: 1.17421 Hz (at most 0.4) at ss_cold_high temp=70
+- ff_rc_high: budget (row holds at tt only) (stretch), missed on the schematic: 52.9027 nA (at most 50) at ff_rc_high
 - ff_rc_high: bulk_corner_hot, missed on the schematic: 1.17206 Hz (at most 0.4) at ff_rc_high temp=70
-- ss_rc_low: bulk_corner_hot, missed on the schematic: 1.47028 Hz (at most 0.4) at ss_rc_low temp=70
+- ss_rc_low: bulk_corner_hot, missed on the schematic: 1.47027 Hz (at most 0.4) at ss_rc_low temp=70
 
 ## ss_hot: ss, 1.62 V, 70 C, res/cap high
 
@@ -39,32 +40,37 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_hot | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, gain_db = -0.0805262, atten_db = 120.15, peak_db = 0, f3db_hz = 236.448, alias_db = 57.9861, shortfall_db = -5.32874, atten_deep_db = 120.15 |
-| offset_nominal | ss_hot | wells_min_v = 0.160523, wells_min_ratio = 0.90199, offset_mv = -0.225908, drift_mv = -0.00486438, inj_mv = -0.299538 |
-| power | ss_hot | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, supply_na = 52.6451, power_nw = 85.285, bias_na = 7.60686, buffer_na = 13.3488, ota_cmfb_na = 31.6894, ota_cmfb_each_na = 6.33788 |
-| qfg | ss_hot | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.17456, f_gate_hz = 0.0692635, f_bulk_hz = 1.17456, vws_ramp_mv = 345.097, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
-| qfg | ss_hot_temp_70 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.17456, f_gate_hz = 0.0692635, f_bulk_hz = 1.17456, vws_ramp_mv = 345.097, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
-| qfg | ss_hot_temp_70_vdd_1.62 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.17456, f_gate_hz = 0.0692635, f_bulk_hz = 1.17456, vws_ramp_mv = 345.097, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
-| qfg | ss_hot_temp_70_vdd_1.98 | wells_min_v = 0.093932, wells_min_ratio = 0.522286, f_low_hz = 1.17416, f_gate_hz = 0.069101, f_bulk_hz = 1.17416, vws_ramp_mv = 349.696, vws_op_mv = 301.736, gmin_ratio = 0.135539, vws_min_mv = 301.736, eta = 0.989705 |
-| stb | ss_hot | wells_min_v = 0.0923911, wells_min_ratio = 0.518665, pm_deg = 93.6074, pm1_deg = 93.6074, pm2_deg = 93.6885, pm3_deg = 103.328, pm4_deg = 103.438, pm5_deg = 102.695, ugf_hz = 565.593 |
+| ac | ss_hot | wells_min_v = 0.0906135, wells_min_ratio = 0.51442, gain_db = -0.080901, atten_db = 120.184, peak_db = 0, f3db_hz = 236.354, alias_db = 58.0034, shortfall_db = -5.32706, atten_deep_db = 120.184 |
+| offset_nominal | ss_hot | wells_min_v = 0.161959, wells_min_ratio = 0.919286, offset_mv = -0.227613, drift_mv = -0.00534269, inj_mv = -0.323069 |
+| pd | ss_hot | wells_min_v = 1.44578e-06, wells_min_ratio = 0.662996, pd_na = 0.174027, pd_bias_na = 0.127879, pd_buffer_na = 0.0269701, pd_ota_cmfb_na = 0.0191778, pin_leak_pa = 1.43458, out_mv = 0.000102053, vcm_mv = 1.49701e-05, pd_na_fset_low = 0.174027, pd_na_fset_high = 0.15424 |
+| power | ss_hot | wells_min_v = 0.0906142, wells_min_ratio = 0.514425, supply_na = 52.6789, power_nw = 85.3399, bias_na = 7.64664, buffer_na = 13.3462, ota_cmfb_na = 31.6861, ota_cmfb_each_na = 6.33722 |
+| qfg | ss_hot | wells_min_v = 0.0906135, wells_min_ratio = 0.51442, f_low_hz = 1.17456, f_gate_hz = 0.0694649, f_bulk_hz = 1.17456, vws_ramp_mv = 340.871, vws_op_mv = 302.406, gmin_ratio = 0.135344, vws_min_mv = 302.406, eta = 0.989678 |
+| qfg | ss_hot_temp_70 | wells_min_v = 0.0906135, wells_min_ratio = 0.51442, f_low_hz = 1.17456, f_gate_hz = 0.0694649, f_bulk_hz = 1.17456, vws_ramp_mv = 340.871, vws_op_mv = 302.406, gmin_ratio = 0.135344, vws_min_mv = 302.406, eta = 0.989678 |
+| qfg | ss_hot_temp_70_vdd_1.62 | wells_min_v = 0.0906135, wells_min_ratio = 0.51442, f_low_hz = 1.17456, f_gate_hz = 0.0694649, f_bulk_hz = 1.17456, vws_ramp_mv = 340.871, vws_op_mv = 302.406, gmin_ratio = 0.135344, vws_min_mv = 302.406, eta = 0.989678 |
+| qfg | ss_hot_temp_70_vdd_1.98 | wells_min_v = 0.0921727, wells_min_ratio = 0.518148, f_low_hz = 1.17421, f_gate_hz = 0.0692867, f_bulk_hz = 1.17421, vws_ramp_mv = 345.102, vws_op_mv = 303.037, gmin_ratio = 0.135667, vws_min_mv = 303.037, eta = 0.989686 |
+| stb | ss_hot | wells_min_v = 0.0906134, wells_min_ratio = 0.51442, pm_deg = 93.6111, pm1_deg = 93.6111, pm2_deg = 93.6924, pm3_deg = 103.34, pm4_deg = 103.45, pm5_deg = 102.725, ugf_hz = 565.327 |
+| wake | ss_hot | wells_min_v = 1.44578e-06, wells_min_ratio = 0.662996, wake_gain_db = -0.109831, wake_offset_mv = -0.252101, gate_vq_mv = 0.302124, t_fset_ms = 10 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 85.285 nW (at most 180) at ss_hot |
-| gain | ac.gain_db | met on the schematic | -0.0805262 dB (at least -0.5, at most 0.5) at ss_hot |
-| atten | ac.atten_db | met on the schematic | 120.15 dB (at least 50) at ss_hot |
-| cm_stability | stb.pm_deg | met on the schematic | 93.6074 deg (at least 45) at ss_hot |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 85.3399 nW (at most 180) at ss_hot |
+| gain | ac.gain_db | met on the schematic | -0.080901 dB (at least -0.5, at most 0.5) at ss_hot |
+| atten | ac.atten_db | met on the schematic | 120.184 dB (at least 50) at ss_hot |
+| cm_stability | stb.pm_deg | met on the schematic | 93.6111 deg (at least 45) at ss_hot |
 | dm_stability | ac.peak_db | met on the schematic | 0 dB (at most 1) at ss_hot |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 236.448 Hz (no limit) at ss_hot |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 236.354 Hz (no limit) at ss_hot |
 | pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.17456 Hz (no limit) at ss_hot temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 52.6451 nA (at most 50) at ss_hot |
-| well_margin | qfg.vws_min_mv | met on the schematic | 301.081 mV (at least 100) at ss_hot |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.081 mV (at least 100) at ss_hot temp=70 vdd=1.62; 2 values from 301.08 to 301.74 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.9897 (at least 0.9) at ss_hot temp=70 vdd=1.62; 2 values from 0.9897 to 0.9897 |
-| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0692635 Hz (at most 0.1) at ss_hot temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 52.6789 nA (at most 50) at ss_hot |
+| well_margin | qfg.vws_min_mv | met on the schematic | 302.406 mV (at least 100) at ss_hot |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 302.406 mV (at least 100) at ss_hot temp=70 vdd=1.62; 2 values from 302.41 to 303.04 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989678 (at least 0.9) at ss_hot temp=70 vdd=1.62; 2 values from 0.98968 to 0.98969 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0694649 Hz (at most 0.1) at ss_hot temp=70 |
 | bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.17456 Hz (at most 0.4) at ss_hot temp=70 |
-| stopband_shape | ac.shortfall_db | met on the schematic | -5.32874 dB (at most 2) at ss_hot |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.225908 mV (at least -5, at most 5) at ss_hot |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.32706 dB (at most 2) at ss_hot |
+| pd_current | pd.pd_na | met on the schematic | 0.174027 nA (at most 1) at ss_hot |
+| wake_gain | wake.wake_gain_db | met on the schematic | -0.109831 dB (at least -0.5, at most 0.5) at ss_hot |
+| wake_offset | wake.wake_offset_mv | met on the schematic | -0.252101 mV (at least -5, at most 5) at ss_hot |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.227613 mV (at least -5, at most 5) at ss_hot |
 
 ## ff_cold: ff, 1.98 V, 0 C, res/cap low
 
@@ -72,32 +78,37 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, gain_db = -0.0556607, atten_db = 112.206, peak_db = 0.0412482, f3db_hz = 267.59, alias_db = 51.9507, shortfall_db = -5.4908, atten_deep_db = 112.206 |
-| offset_nominal | ff_cold | wells_min_v = 0.140931, wells_min_ratio = 1.01424, offset_mv = -0.152417, drift_mv = -0.0136896, inj_mv = -0.456434 |
-| power | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, supply_na = 42.0848, power_nw = 83.3279, bias_na = 5.95442, buffer_na = 10.6617, ota_cmfb_na = 25.4687, ota_cmfb_each_na = 5.09373 |
-| qfg | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, f_low_hz = 0.0784317, f_gate_hz = 0.0022158, f_bulk_hz = 0.0784317, vws_ramp_mv = 291.958, vws_op_mv = 42.6321, gmin_ratio = 433.414, vws_min_mv = 291.958, eta = 0.815361 |
-| qfg | ff_cold_temp_70 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.467, f_gate_hz = 0.0895226, f_bulk_hz = 1.467, vws_ramp_mv = 343.136, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
-| qfg | ff_cold_temp_70_vdd_1.62 | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.46785, f_gate_hz = 0.0899102, f_bulk_hz = 1.46785, vws_ramp_mv = 337.524, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
-| qfg | ff_cold_temp_70_vdd_1.98 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.467, f_gate_hz = 0.0895226, f_bulk_hz = 1.467, vws_ramp_mv = 343.136, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
-| stb | ff_cold | wells_min_v = 0.010361, wells_min_ratio = 0.0760843, pm_deg = 90.6497, pm1_deg = 90.6497, pm2_deg = 90.7065, pm3_deg = 100.552, pm4_deg = 100.664, pm5_deg = 99.8163, ugf_hz = 715.7 |
+| ac | ff_cold | wells_min_v = 0.0103647, wells_min_ratio = 0.0760844, gain_db = -0.0556915, atten_db = 112.23, peak_db = 0.0412598, f3db_hz = 267.583, alias_db = 51.9524, shortfall_db = -5.49123, atten_deep_db = 112.23 |
+| offset_nominal | ff_cold | wells_min_v = 0.139899, wells_min_ratio = 1.01451, offset_mv = -0.157375, drift_mv = -0.0133995, inj_mv = -0.485368 |
+| pd | ff_cold | wells_min_v = 1.1735e-08, wells_min_ratio = 0.510922, pd_na = 0.031926, pd_bias_na = 0.0102588, pd_buffer_na = 0.00019607, pd_ota_cmfb_na = 0.0214712, pin_leak_pa = 2.7343, out_mv = 6.33233e-05, vcm_mv = 2.9488e-05, pd_na_fset_low = 0.031926, pd_na_fset_high = 0.020513 |
+| power | ff_cold | wells_min_v = 0.0103647, wells_min_ratio = 0.0760844, supply_na = 42.0865, power_nw = 83.3313, bias_na = 5.95639, buffer_na = 10.6616, ota_cmfb_na = 25.4685, ota_cmfb_each_na = 5.0937 |
+| qfg | ff_cold | wells_min_v = 0.0103647, wells_min_ratio = 0.0760844, f_low_hz = 0.0784682, f_gate_hz = 0.00221577, f_bulk_hz = 0.0784682, vws_ramp_mv = 307.844, vws_op_mv = 42.6231, gmin_ratio = 433.42, vws_min_mv = 307.844, eta = 0.815654 |
+| qfg | ff_cold_temp_70 | wells_min_v = 0.0885728, wells_min_ratio = 0.512195, f_low_hz = 1.467, f_gate_hz = 0.0900759, f_bulk_hz = 1.467, vws_ramp_mv = 332.813, vws_op_mv = 290.236, gmin_ratio = 0.132974, vws_min_mv = 290.236, eta = 0.989603 |
+| qfg | ff_cold_temp_70_vdd_1.62 | wells_min_v = 0.0870489, wells_min_ratio = 0.508639, f_low_hz = 1.46787, f_gate_hz = 0.0905026, f_bulk_hz = 1.46787, vws_ramp_mv = 327.84, vws_op_mv = 289.609, gmin_ratio = 0.132639, vws_min_mv = 289.609, eta = 0.989599 |
+| qfg | ff_cold_temp_70_vdd_1.98 | wells_min_v = 0.0885728, wells_min_ratio = 0.512195, f_low_hz = 1.467, f_gate_hz = 0.0900759, f_bulk_hz = 1.467, vws_ramp_mv = 332.813, vws_op_mv = 290.236, gmin_ratio = 0.132974, vws_min_mv = 290.236, eta = 0.989603 |
+| stb | ff_cold | wells_min_v = 0.0103403, wells_min_ratio = 0.0759055, pm_deg = 90.652, pm1_deg = 90.652, pm2_deg = 90.7089, pm3_deg = 100.567, pm4_deg = 100.678, pm5_deg = 99.8442, ugf_hz = 715.583 |
+| wake | ff_cold | wells_min_v = 1.1735e-08, wells_min_ratio = 0.510922, wake_gain_db = -0.0820006, wake_offset_mv = -0.205795, gate_vq_mv = 2.25143, t_fset_ms = 10 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 83.3279 nW (at most 180) at ff_cold |
-| gain | ac.gain_db | met on the schematic | -0.0556607 dB (at least -0.5, at most 0.5) at ff_cold |
-| atten | ac.atten_db | met on the schematic | 112.206 dB (at least 50) at ff_cold |
-| cm_stability | stb.pm_deg | met on the schematic | 90.6497 deg (at least 45) at ff_cold |
-| dm_stability | ac.peak_db | met on the schematic | 0.0412482 dB (at most 1) at ff_cold |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 267.59 Hz (no limit) at ff_cold |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 83.3313 nW (at most 180) at ff_cold |
+| gain | ac.gain_db | met on the schematic | -0.0556915 dB (at least -0.5, at most 0.5) at ff_cold |
+| atten | ac.atten_db | met on the schematic | 112.23 dB (at least 50) at ff_cold |
+| cm_stability | stb.pm_deg | met on the schematic | 90.652 deg (at least 45) at ff_cold |
+| dm_stability | ac.peak_db | met on the schematic | 0.0412598 dB (at most 1) at ff_cold |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 267.583 Hz (no limit) at ff_cold |
 | pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.467 Hz (no limit) at ff_cold temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 42.0848 nA (at most 50) at ff_cold |
-| well_margin | qfg.vws_min_mv | met on the schematic | 291.958 mV (at least 100) at ff_cold |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.143 mV (at least 100) at ff_cold temp=70 vdd=1.62; 2 values from 288.14 to 288.78 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.989567 (at least 0.9) at ff_cold temp=70 vdd=1.98; 2 values from 0.98957 to 0.98958 |
-| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0895226 Hz (at most 0.1) at ff_cold temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 42.0865 nA (at most 50) at ff_cold |
+| well_margin | qfg.vws_min_mv | met on the schematic | 307.844 mV (at least 100) at ff_cold |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 289.609 mV (at least 100) at ff_cold temp=70 vdd=1.62; 2 values from 289.61 to 290.24 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989599 (at least 0.9) at ff_cold temp=70 vdd=1.62; 2 values from 0.9896 to 0.9896 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0900759 Hz (at most 0.1) at ff_cold temp=70 |
 | bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.467 Hz (at most 0.4) at ff_cold temp=70 |
-| stopband_shape | ac.shortfall_db | met on the schematic | -5.4908 dB (at most 2) at ff_cold |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.152417 mV (at least -5, at most 5) at ff_cold |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.49123 dB (at most 2) at ff_cold |
+| pd_current | pd.pd_na | met on the schematic | 0.031926 nA (at most 1) at ff_cold |
+| wake_gain | wake.wake_gain_db | met on the schematic | -0.0820006 dB (at least -0.5, at most 0.5) at ff_cold |
+| wake_offset | wake.wake_offset_mv | met on the schematic | -0.205795 mV (at least -5, at most 5) at ff_cold |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.157375 mV (at least -5, at most 5) at ff_cold |
 
 ## ff_hot_low: ff, 1.62 V, 70 C, res/cap low
 
@@ -105,32 +116,37 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_hot_low | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, gain_db = -0.081594, atten_db = 106.295, peak_db = 0.0327642, f3db_hz = 303.582, alias_db = 46.1334, shortfall_db = -5.67343, atten_deep_db = 106.295 |
-| offset_nominal | ff_hot_low | wells_min_v = 0.153452, wells_min_ratio = 0.882742, offset_mv = -0.284941, drift_mv = -0.00521909, inj_mv = -0.428676 |
-| power | ff_hot_low | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, supply_na = 52.7172, power_nw = 85.4018, bias_na = 7.515, buffer_na = 13.3729, ota_cmfb_na = 31.8293, ota_cmfb_each_na = 6.36585 |
-| qfg | ff_hot_low | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.46785, f_gate_hz = 0.0899102, f_bulk_hz = 1.46785, vws_ramp_mv = 337.524, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
-| qfg | ff_hot_low_temp_70 | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.46785, f_gate_hz = 0.0899102, f_bulk_hz = 1.46785, vws_ramp_mv = 337.524, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
-| qfg | ff_hot_low_temp_70_vdd_1.62 | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.46785, f_gate_hz = 0.0899102, f_bulk_hz = 1.46785, vws_ramp_mv = 337.524, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
-| qfg | ff_hot_low_temp_70_vdd_1.98 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.467, f_gate_hz = 0.0895226, f_bulk_hz = 1.467, vws_ramp_mv = 343.136, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
-| stb | ff_hot_low | wells_min_v = 0.089208, wells_min_ratio = 0.513667, pm_deg = 91.5373, pm1_deg = 91.5373, pm2_deg = 91.602, pm3_deg = 101.286, pm4_deg = 101.397, pm5_deg = 100.566, ugf_hz = 715.635 |
+| ac | ff_hot_low | wells_min_v = 0.0870489, wells_min_ratio = 0.508639, gain_db = -0.0823499, atten_db = 106.336, peak_db = 0.0326916, f3db_hz = 303.39, alias_db = 46.166, shortfall_db = -5.67567, atten_deep_db = 106.336 |
+| offset_nominal | ff_hot_low | wells_min_v = 0.157967, wells_min_ratio = 0.922812, offset_mv = -0.286393, drift_mv = -0.00574927, inj_mv = -0.452931 |
+| pd | ff_hot_low | wells_min_v = 2.32419e-06, wells_min_ratio = 0.665982, pd_na = 0.275964, pd_bias_na = 0.224128, pd_buffer_na = 0.0300869, pd_ota_cmfb_na = 0.021749, pin_leak_pa = 2.63766, out_mv = 0.000267833, vcm_mv = 1.18733e-05, pd_na_fset_low = 0.275964, pd_na_fset_high = 0.25868 |
+| power | ff_hot_low | wells_min_v = 0.087048, wells_min_ratio = 0.508634, supply_na = 52.7496, power_nw = 85.4544, bias_na = 7.55689, buffer_na = 13.3676, ota_cmfb_na = 31.8251, ota_cmfb_each_na = 6.36503 |
+| qfg | ff_hot_low | wells_min_v = 0.0870489, wells_min_ratio = 0.508639, f_low_hz = 1.46787, f_gate_hz = 0.0905026, f_bulk_hz = 1.46787, vws_ramp_mv = 327.84, vws_op_mv = 289.609, gmin_ratio = 0.132639, vws_min_mv = 289.609, eta = 0.989599 |
+| qfg | ff_hot_low_temp_70 | wells_min_v = 0.0870489, wells_min_ratio = 0.508639, f_low_hz = 1.46787, f_gate_hz = 0.0905026, f_bulk_hz = 1.46787, vws_ramp_mv = 327.84, vws_op_mv = 289.609, gmin_ratio = 0.132639, vws_min_mv = 289.609, eta = 0.989599 |
+| qfg | ff_hot_low_temp_70_vdd_1.62 | wells_min_v = 0.0870489, wells_min_ratio = 0.508639, f_low_hz = 1.46787, f_gate_hz = 0.0905026, f_bulk_hz = 1.46787, vws_ramp_mv = 327.84, vws_op_mv = 289.609, gmin_ratio = 0.132639, vws_min_mv = 289.609, eta = 0.989599 |
+| qfg | ff_hot_low_temp_70_vdd_1.98 | wells_min_v = 0.0885728, wells_min_ratio = 0.512195, f_low_hz = 1.467, f_gate_hz = 0.0900759, f_bulk_hz = 1.467, vws_ramp_mv = 332.813, vws_op_mv = 290.236, gmin_ratio = 0.132974, vws_min_mv = 290.236, eta = 0.989603 |
+| stb | ff_hot_low | wells_min_v = 0.0870484, wells_min_ratio = 0.508636, pm_deg = 91.5517, pm1_deg = 91.5517, pm2_deg = 91.6165, pm3_deg = 101.311, pm4_deg = 101.422, pm5_deg = 100.608, ugf_hz = 715.086 |
+| wake | ff_hot_low | wells_min_v = 2.32419e-06, wells_min_ratio = 0.665982, wake_gain_db = -0.0931026, wake_offset_mv = -0.294156, gate_vq_mv = 1.10472, t_fset_ms = 10 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 85.4018 nW (at most 180) at ff_hot_low |
-| gain | ac.gain_db | met on the schematic | -0.081594 dB (at least -0.5, at most 0.5) at ff_hot_low |
-| atten | ac.atten_db | met on the schematic | 106.295 dB (at least 50) at ff_hot_low |
-| cm_stability | stb.pm_deg | met on the schematic | 91.5373 deg (at least 45) at ff_hot_low |
-| dm_stability | ac.peak_db | met on the schematic | 0.0327642 dB (at most 1) at ff_hot_low |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 303.582 Hz (no limit) at ff_hot_low |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.46785 Hz (no limit) at ff_hot_low temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 52.7172 nA (at most 50) at ff_hot_low |
-| well_margin | qfg.vws_min_mv | met on the schematic | 288.143 mV (at least 100) at ff_hot_low |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.143 mV (at least 100) at ff_hot_low temp=70 vdd=1.62; 2 values from 288.14 to 288.78 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.989567 (at least 0.9) at ff_hot_low temp=70 vdd=1.98; 2 values from 0.98957 to 0.98958 |
-| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0899102 Hz (at most 0.1) at ff_hot_low temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.46785 Hz (at most 0.4) at ff_hot_low temp=70 |
-| stopband_shape | ac.shortfall_db | met on the schematic | -5.67343 dB (at most 2) at ff_hot_low |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.284941 mV (at least -5, at most 5) at ff_hot_low |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 85.4544 nW (at most 180) at ff_hot_low |
+| gain | ac.gain_db | met on the schematic | -0.0823499 dB (at least -0.5, at most 0.5) at ff_hot_low |
+| atten | ac.atten_db | met on the schematic | 106.336 dB (at least 50) at ff_hot_low |
+| cm_stability | stb.pm_deg | met on the schematic | 91.5517 deg (at least 45) at ff_hot_low |
+| dm_stability | ac.peak_db | met on the schematic | 0.0326916 dB (at most 1) at ff_hot_low |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 303.39 Hz (no limit) at ff_hot_low |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.46787 Hz (no limit) at ff_hot_low temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 52.7496 nA (at most 50) at ff_hot_low |
+| well_margin | qfg.vws_min_mv | met on the schematic | 289.609 mV (at least 100) at ff_hot_low |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 289.609 mV (at least 100) at ff_hot_low temp=70 vdd=1.62; 2 values from 289.61 to 290.24 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989599 (at least 0.9) at ff_hot_low temp=70 vdd=1.62; 2 values from 0.9896 to 0.9896 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0905026 Hz (at most 0.1) at ff_hot_low temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.46787 Hz (at most 0.4) at ff_hot_low temp=70 |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.67567 dB (at most 2) at ff_hot_low |
+| pd_current | pd.pd_na | met on the schematic | 0.275964 nA (at most 1) at ff_hot_low |
+| wake_gain | wake.wake_gain_db | met on the schematic | -0.0931026 dB (at least -0.5, at most 0.5) at ff_hot_low |
+| wake_offset | wake.wake_offset_mv | met on the schematic | -0.294156 mV (at least -5, at most 5) at ff_hot_low |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.286393 mV (at least -5, at most 5) at ff_hot_low |
 
 ## ss_cold_high: ss, 1.98 V, 0 C, res/cap high
 
@@ -138,32 +154,37 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_cold_high | wells_min_v = 0.00810485, wells_min_ratio = 0.0581294, gain_db = -0.0564067, atten_db = 125.785, peak_db = 0.000714498, f3db_hz = 208.198, alias_db = 63.8673, shortfall_db = -5.24495, atten_deep_db = 125.785 |
-| offset_nominal | ss_cold_high | wells_min_v = 0.143656, wells_min_ratio = 1.01091, offset_mv = -0.125796, drift_mv = -0.00750383, inj_mv = -0.321584 |
-| power | ss_cold_high | wells_min_v = 0.00810485, wells_min_ratio = 0.0581294, supply_na = 41.9798, power_nw = 83.12, bias_na = 6.0181, buffer_na = 10.6302, ota_cmfb_na = 25.3315, ota_cmfb_each_na = 5.06629 |
-| qfg | ss_cold_high | wells_min_v = 0.00810485, wells_min_ratio = 0.0581294, f_low_hz = 0.0605782, f_gate_hz = 0.00156004, f_bulk_hz = 0.0605782, vws_ramp_mv = 250.041, vws_op_mv = 37.4615, gmin_ratio = 433.727, vws_min_mv = 250.041, eta = 0.808886 |
-| qfg | ss_cold_high_temp_70 | wells_min_v = 0.093932, wells_min_ratio = 0.522286, f_low_hz = 1.17416, f_gate_hz = 0.069101, f_bulk_hz = 1.17416, vws_ramp_mv = 349.696, vws_op_mv = 301.736, gmin_ratio = 0.135539, vws_min_mv = 301.736, eta = 0.989705 |
-| qfg | ss_cold_high_temp_70_vdd_1.62 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.17456, f_gate_hz = 0.0692635, f_bulk_hz = 1.17456, vws_ramp_mv = 345.097, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
-| qfg | ss_cold_high_temp_70_vdd_1.98 | wells_min_v = 0.093932, wells_min_ratio = 0.522286, f_low_hz = 1.17416, f_gate_hz = 0.069101, f_bulk_hz = 1.17416, vws_ramp_mv = 349.696, vws_op_mv = 301.736, gmin_ratio = 0.135539, vws_min_mv = 301.736, eta = 0.989705 |
-| stb | ss_cold_high | wells_min_v = 0.00810485, wells_min_ratio = 0.0581294, pm_deg = 92.6783, pm1_deg = 92.6783, pm2_deg = 92.7535, pm3_deg = 102.565, pm4_deg = 102.673, pm5_deg = 101.905, ugf_hz = 564.422 |
+| ac | ss_cold_high | wells_min_v = 0.0081084, wells_min_ratio = 0.0581382, gain_db = -0.0564317, atten_db = 125.808, peak_db = 0.000732975, f3db_hz = 208.194, alias_db = 63.8686, shortfall_db = -5.24533, atten_deep_db = 125.808 |
+| offset_nominal | ss_cold_high | wells_min_v = 0.141143, wells_min_ratio = 1.01107, offset_mv = -0.127546, drift_mv = -0.00762945, inj_mv = -0.347839 |
+| pd | ss_cold_high | wells_min_v = 6.09273e-09, wells_min_ratio = 0.510778, pd_na = 0.0297622, pd_bias_na = 0.00922688, pd_buffer_na = 0.000150102, pd_ota_cmfb_na = 0.0203852, pin_leak_pa = 2.42527, out_mv = 5.96753e-05, vcm_mv = 3.66978e-05, pd_na_fset_low = 0.0297622, pd_na_fset_high = 0.0175971 |
+| power | ss_cold_high | wells_min_v = 0.0081084, wells_min_ratio = 0.0581382, supply_na = 41.9827, power_nw = 83.1258, bias_na = 6.02127, buffer_na = 10.6302, ota_cmfb_na = 25.3313, ota_cmfb_each_na = 5.06626 |
+| qfg | ss_cold_high | wells_min_v = 0.0081084, wells_min_ratio = 0.0581382, f_low_hz = 0.0605526, f_gate_hz = 0.00156002, f_bulk_hz = 0.0605526, vws_ramp_mv = 294.526, vws_op_mv = 37.4278, gmin_ratio = 433.812, vws_min_mv = 294.526, eta = 0.80875 |
+| qfg | ss_cold_high_temp_70 | wells_min_v = 0.0921727, wells_min_ratio = 0.518148, f_low_hz = 1.17421, f_gate_hz = 0.0692867, f_bulk_hz = 1.17421, vws_ramp_mv = 345.102, vws_op_mv = 303.037, gmin_ratio = 0.135667, vws_min_mv = 303.037, eta = 0.989686 |
+| qfg | ss_cold_high_temp_70_vdd_1.62 | wells_min_v = 0.0906135, wells_min_ratio = 0.51442, f_low_hz = 1.17456, f_gate_hz = 0.0694649, f_bulk_hz = 1.17456, vws_ramp_mv = 340.871, vws_op_mv = 302.406, gmin_ratio = 0.135344, vws_min_mv = 302.406, eta = 0.989678 |
+| qfg | ss_cold_high_temp_70_vdd_1.98 | wells_min_v = 0.0921727, wells_min_ratio = 0.518148, f_low_hz = 1.17421, f_gate_hz = 0.0692867, f_bulk_hz = 1.17421, vws_ramp_mv = 345.102, vws_op_mv = 303.037, gmin_ratio = 0.135667, vws_min_mv = 303.037, eta = 0.989686 |
+| stb | ss_cold_high | wells_min_v = 0.00807406, wells_min_ratio = 0.057892, pm_deg = 92.6782, pm1_deg = 92.6782, pm2_deg = 92.7534, pm3_deg = 102.574, pm4_deg = 102.682, pm5_deg = 101.931, ugf_hz = 564.345 |
+| wake | ss_cold_high | wells_min_v = 6.09273e-09, wells_min_ratio = 0.510778, wake_gain_db = -0.122032, wake_offset_mv = -0.117406, gate_vq_mv = 3.24197, t_fset_ms = 10 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 83.12 nW (at most 180) at ss_cold_high |
-| gain | ac.gain_db | met on the schematic | -0.0564067 dB (at least -0.5, at most 0.5) at ss_cold_high |
-| atten | ac.atten_db | met on the schematic | 125.785 dB (at least 50) at ss_cold_high |
-| cm_stability | stb.pm_deg | met on the schematic | 92.6783 deg (at least 45) at ss_cold_high |
-| dm_stability | ac.peak_db | met on the schematic | 0.000714498 dB (at most 1) at ss_cold_high |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 208.198 Hz (no limit) at ss_cold_high |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.17416 Hz (no limit) at ss_cold_high temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.9798 nA (at most 50) at ss_cold_high |
-| well_margin | qfg.vws_min_mv | met on the schematic | 250.041 mV (at least 100) at ss_cold_high |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.081 mV (at least 100) at ss_cold_high temp=70 vdd=1.62; 2 values from 301.08 to 301.74 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.9897 (at least 0.9) at ss_cold_high temp=70 vdd=1.62; 2 values from 0.9897 to 0.9897 |
-| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.069101 Hz (at most 0.1) at ss_cold_high temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.17416 Hz (at most 0.4) at ss_cold_high temp=70 |
-| stopband_shape | ac.shortfall_db | met on the schematic | -5.24495 dB (at most 2) at ss_cold_high |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.125796 mV (at least -5, at most 5) at ss_cold_high |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 83.1258 nW (at most 180) at ss_cold_high |
+| gain | ac.gain_db | met on the schematic | -0.0564317 dB (at least -0.5, at most 0.5) at ss_cold_high |
+| atten | ac.atten_db | met on the schematic | 125.808 dB (at least 50) at ss_cold_high |
+| cm_stability | stb.pm_deg | met on the schematic | 92.6782 deg (at least 45) at ss_cold_high |
+| dm_stability | ac.peak_db | met on the schematic | 0.000732975 dB (at most 1) at ss_cold_high |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 208.194 Hz (no limit) at ss_cold_high |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.17421 Hz (no limit) at ss_cold_high temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.9827 nA (at most 50) at ss_cold_high |
+| well_margin | qfg.vws_min_mv | met on the schematic | 294.526 mV (at least 100) at ss_cold_high |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 302.406 mV (at least 100) at ss_cold_high temp=70 vdd=1.62; 2 values from 302.41 to 303.04 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989678 (at least 0.9) at ss_cold_high temp=70 vdd=1.62; 2 values from 0.98968 to 0.98969 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0692867 Hz (at most 0.1) at ss_cold_high temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.17421 Hz (at most 0.4) at ss_cold_high temp=70 |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.24533 dB (at most 2) at ss_cold_high |
+| pd_current | pd.pd_na | met on the schematic | 0.0297622 nA (at most 1) at ss_cold_high |
+| wake_gain | wake.wake_gain_db | met on the schematic | -0.122032 dB (at least -0.5, at most 0.5) at ss_cold_high |
+| wake_offset | wake.wake_offset_mv | met on the schematic | -0.117406 mV (at least -5, at most 5) at ss_cold_high |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.127546 mV (at least -5, at most 5) at ss_cold_high |
 
 ## ff_rc_high: ff, 1.98 V, 70 C, res/cap high
 
@@ -171,32 +192,37 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ff_rc_high | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, gain_db = -0.080103, atten_db = 119.348, peak_db = 0, f3db_hz = 240.547, alias_db = 57.2176, shortfall_db = -5.38483, atten_deep_db = 119.348 |
-| offset_nominal | ff_rc_high | wells_min_v = 0.155023, wells_min_ratio = 0.883672, offset_mv = -0.26344, drift_mv = -0.00539196, inj_mv = -0.373962 |
-| power | ff_rc_high | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, supply_na = 52.8683, power_nw = 104.679, bias_na = 7.53256, buffer_na = 13.3755, ota_cmfb_na = 31.9602, ota_cmfb_each_na = 6.39205 |
-| qfg | ff_rc_high | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.17206, f_gate_hz = 0.0713407, f_bulk_hz = 1.17206, vws_ramp_mv = 342.181, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
-| qfg | ff_rc_high_temp_70 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.17206, f_gate_hz = 0.0713407, f_bulk_hz = 1.17206, vws_ramp_mv = 342.181, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
-| qfg | ff_rc_high_temp_70_vdd_1.62 | wells_min_v = 0.0892068, wells_min_ratio = 0.51366, f_low_hz = 1.17252, f_gate_hz = 0.0716492, f_bulk_hz = 1.17252, vws_ramp_mv = 337.525, vws_op_mv = 288.143, gmin_ratio = 0.132514, vws_min_mv = 288.143, eta = 0.989581 |
-| qfg | ff_rc_high_temp_70_vdd_1.98 | wells_min_v = 0.0907181, wells_min_ratio = 0.517137, f_low_hz = 1.17206, f_gate_hz = 0.0713407, f_bulk_hz = 1.17206, vws_ramp_mv = 342.181, vws_op_mv = 288.781, gmin_ratio = 0.132845, vws_min_mv = 288.781, eta = 0.989567 |
-| stb | ff_rc_high | wells_min_v = 0.090718, wells_min_ratio = 0.517136, pm_deg = 93.5287, pm1_deg = 93.5287, pm2_deg = 93.6093, pm3_deg = 103.26, pm4_deg = 103.37, pm5_deg = 102.625, ugf_hz = 574.317 |
+| ac | ff_rc_high | wells_min_v = 0.0885728, wells_min_ratio = 0.512195, gain_db = -0.0808692, atten_db = 119.399, peak_db = 0, f3db_hz = 240.399, alias_db = 57.2496, shortfall_db = -5.38756, atten_deep_db = 119.399 |
+| offset_nominal | ff_rc_high | wells_min_v = 0.159916, wells_min_ratio = 0.924535, offset_mv = -0.265704, drift_mv = -0.00581885, inj_mv = -0.400585 |
+| pd | ff_rc_high | wells_min_v = 1.95073e-06, wells_min_ratio = 0.665979, pd_na = 0.321662, pd_bias_na = 0.240461, pd_buffer_na = 0.030314, pd_ota_cmfb_na = 0.0508866, pin_leak_pa = 5.99201, out_mv = 0.000293367, vcm_mv = 4.55931e-05, pd_na_fset_low = 0.321662, pd_na_fset_high = 0.303178 |
+| power | ff_rc_high | wells_min_v = 0.0885722, wells_min_ratio = 0.512192, supply_na = 52.9027, power_nw = 104.747, bias_na = 7.57639, buffer_na = 13.3702, ota_cmfb_na = 31.9561, ota_cmfb_each_na = 6.39122 |
+| qfg | ff_rc_high | wells_min_v = 0.0885728, wells_min_ratio = 0.512195, f_low_hz = 1.17206, f_gate_hz = 0.0717815, f_bulk_hz = 1.17206, vws_ramp_mv = 332.263, vws_op_mv = 290.236, gmin_ratio = 0.132974, vws_min_mv = 290.236, eta = 0.989603 |
+| qfg | ff_rc_high_temp_70 | wells_min_v = 0.0885728, wells_min_ratio = 0.512195, f_low_hz = 1.17206, f_gate_hz = 0.0717815, f_bulk_hz = 1.17206, vws_ramp_mv = 332.263, vws_op_mv = 290.236, gmin_ratio = 0.132974, vws_min_mv = 290.236, eta = 0.989603 |
+| qfg | ff_rc_high_temp_70_vdd_1.62 | wells_min_v = 0.0870489, wells_min_ratio = 0.508639, f_low_hz = 1.17254, f_gate_hz = 0.0721212, f_bulk_hz = 1.17254, vws_ramp_mv = 328.08, vws_op_mv = 289.609, gmin_ratio = 0.132639, vws_min_mv = 289.609, eta = 0.989599 |
+| qfg | ff_rc_high_temp_70_vdd_1.98 | wells_min_v = 0.0885728, wells_min_ratio = 0.512195, f_low_hz = 1.17206, f_gate_hz = 0.0717815, f_bulk_hz = 1.17206, vws_ramp_mv = 332.263, vws_op_mv = 290.236, gmin_ratio = 0.132974, vws_min_mv = 290.236, eta = 0.989603 |
+| stb | ff_rc_high | wells_min_v = 0.0885728, wells_min_ratio = 0.512195, pm_deg = 93.5392, pm1_deg = 93.5392, pm2_deg = 93.6201, pm3_deg = 103.279, pm4_deg = 103.388, pm5_deg = 102.661, ugf_hz = 573.868 |
+| wake | ff_rc_high | wells_min_v = 1.95073e-06, wells_min_ratio = 0.665979, wake_gain_db = -0.1076, wake_offset_mv = -0.292494, gate_vq_mv = 1.04185, t_fset_ms = 10 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 104.679 nW (at most 180) at ff_rc_high |
-| gain | ac.gain_db | met on the schematic | -0.080103 dB (at least -0.5, at most 0.5) at ff_rc_high |
-| atten | ac.atten_db | met on the schematic | 119.348 dB (at least 50) at ff_rc_high |
-| cm_stability | stb.pm_deg | met on the schematic | 93.5287 deg (at least 45) at ff_rc_high |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 104.747 nW (at most 180) at ff_rc_high |
+| gain | ac.gain_db | met on the schematic | -0.0808692 dB (at least -0.5, at most 0.5) at ff_rc_high |
+| atten | ac.atten_db | met on the schematic | 119.399 dB (at least 50) at ff_rc_high |
+| cm_stability | stb.pm_deg | met on the schematic | 93.5392 deg (at least 45) at ff_rc_high |
 | dm_stability | ac.peak_db | met on the schematic | 0 dB (at most 1) at ff_rc_high |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 240.547 Hz (no limit) at ff_rc_high |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 240.399 Hz (no limit) at ff_rc_high |
 | pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.17206 Hz (no limit) at ff_rc_high temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 52.8683 nA (at most 50) at ff_rc_high |
-| well_margin | qfg.vws_min_mv | met on the schematic | 288.781 mV (at least 100) at ff_rc_high |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 288.143 mV (at least 100) at ff_rc_high temp=70 vdd=1.62; 2 values from 288.14 to 288.78 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.989567 (at least 0.9) at ff_rc_high temp=70 vdd=1.98; 2 values from 0.98957 to 0.98958 |
-| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0713407 Hz (at most 0.1) at ff_rc_high temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | missed on the schematic | 52.9027 nA (at most 50) at ff_rc_high |
+| well_margin | qfg.vws_min_mv | met on the schematic | 290.236 mV (at least 100) at ff_rc_high |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 289.609 mV (at least 100) at ff_rc_high temp=70 vdd=1.62; 2 values from 289.61 to 290.24 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989599 (at least 0.9) at ff_rc_high temp=70 vdd=1.62; 2 values from 0.9896 to 0.9896 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0717815 Hz (at most 0.1) at ff_rc_high temp=70 |
 | bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.17206 Hz (at most 0.4) at ff_rc_high temp=70 |
-| stopband_shape | ac.shortfall_db | met on the schematic | -5.38483 dB (at most 2) at ff_rc_high |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.26344 mV (at least -5, at most 5) at ff_rc_high |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.38756 dB (at most 2) at ff_rc_high |
+| pd_current | pd.pd_na | met on the schematic | 0.321662 nA (at most 1) at ff_rc_high |
+| wake_gain | wake.wake_gain_db | met on the schematic | -0.1076 dB (at least -0.5, at most 0.5) at ff_rc_high |
+| wake_offset | wake.wake_offset_mv | met on the schematic | -0.292494 mV (at least -5, at most 5) at ff_rc_high |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.265704 mV (at least -5, at most 5) at ff_rc_high |
 
 ## ss_rc_low: ss, 1.62 V, 0 C, res/cap low
 
@@ -204,29 +230,34 @@ signoff sim exit status 1. Not a sign-off. Schematic of bias_trim, in_switch, cm
 
 | Bench | Run | Figures |
 |---|---|---|
-| ac | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, gain_db = -0.0597064, atten_db = 113.266, peak_db = 0.0421795, f3db_hz = 262.4, alias_db = 52.927, shortfall_db = -5.53796, atten_deep_db = 113.266 |
-| offset_nominal | ss_rc_low | wells_min_v = 0.142042, wells_min_ratio = 1.00735, offset_mv = -0.111834, drift_mv = -0.0129857, inj_mv = -0.371078 |
-| power | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, supply_na = 41.8096, power_nw = 67.7316, bias_na = 5.99847, buffer_na = 10.6275, ota_cmfb_na = 25.1836, ota_cmfb_each_na = 5.03672 |
-| qfg | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, f_low_hz = 0.0752628, f_gate_hz = 0.00195636, f_bulk_hz = 0.0752628, vws_ramp_mv = 273.309, vws_op_mv = 35.6678, gmin_ratio = 438.282, vws_min_mv = 273.309, eta = 0.806839 |
-| qfg | ss_rc_low_temp_70 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.47028, f_gate_hz = 0.0869199, f_bulk_hz = 1.47028, vws_ramp_mv = 345.049, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
-| qfg | ss_rc_low_temp_70_vdd_1.62 | wells_min_v = 0.0923917, wells_min_ratio = 0.518669, f_low_hz = 1.47028, f_gate_hz = 0.0869199, f_bulk_hz = 1.47028, vws_ramp_mv = 345.049, vws_op_mv = 301.081, gmin_ratio = 0.135215, vws_min_mv = 301.081, eta = 0.9897 |
-| qfg | ss_rc_low_temp_70_vdd_1.98 | wells_min_v = 0.093932, wells_min_ratio = 0.522286, f_low_hz = 1.46955, f_gate_hz = 0.0867155, f_bulk_hz = 1.46955, vws_ramp_mv = 350.599, vws_op_mv = 301.736, gmin_ratio = 0.135539, vws_min_mv = 301.736, eta = 0.989705 |
-| stb | ss_rc_low | wells_min_v = 0.00799849, wells_min_ratio = 0.0580693, pm_deg = 90.7191, pm1_deg = 90.7191, pm2_deg = 90.7787, pm3_deg = 100.615, pm4_deg = 100.724, pm5_deg = 99.8679, ugf_hz = 694.848 |
+| ac | ss_rc_low | wells_min_v = 0.00799859, wells_min_ratio = 0.0580695, gain_db = -0.0597319, atten_db = 113.274, peak_db = 0.0421989, f3db_hz = 262.392, alias_db = 52.9289, shortfall_db = -5.53832, atten_deep_db = 113.274 |
+| offset_nominal | ss_rc_low | wells_min_v = 0.13928, wells_min_ratio = 1.00747, offset_mv = -0.11395, drift_mv = -0.0129981, inj_mv = -0.395498 |
+| pd | ss_rc_low | wells_min_v = 7.30591e-09, wells_min_ratio = 0.510778, pd_na = 0.0046906, pd_bias_na = 0.00186789, pd_buffer_na = 0.00012723, pd_ota_cmfb_na = 0.00269548, pin_leak_pa = 0.357886, out_mv = 8.68191e-06, vcm_mv = 4.74206e-06, pd_na_fset_low = 0.0046906, pd_na_fset_high = -0.00362626 |
+| power | ss_rc_low | wells_min_v = 0.00799859, wells_min_ratio = 0.0580695, supply_na = 41.8097, power_nw = 67.7317, bias_na = 5.99883, buffer_na = 10.6274, ota_cmfb_na = 25.1834, ota_cmfb_each_na = 5.03669 |
+| qfg | ss_rc_low | wells_min_v = 0.00799859, wells_min_ratio = 0.0580695, f_low_hz = 0.0752842, f_gate_hz = 0.00195635, f_bulk_hz = 0.0752842, vws_ramp_mv = 291.251, vws_op_mv = 35.6482, gmin_ratio = 438.35, vws_min_mv = 291.251, eta = 0.806465 |
+| qfg | ss_rc_low_temp_70 | wells_min_v = 0.0906135, wells_min_ratio = 0.51442, f_low_hz = 1.47027, f_gate_hz = 0.0871728, f_bulk_hz = 1.47027, vws_ramp_mv = 340.474, vws_op_mv = 302.406, gmin_ratio = 0.135344, vws_min_mv = 302.406, eta = 0.989678 |
+| qfg | ss_rc_low_temp_70_vdd_1.62 | wells_min_v = 0.0906135, wells_min_ratio = 0.51442, f_low_hz = 1.47027, f_gate_hz = 0.0871728, f_bulk_hz = 1.47027, vws_ramp_mv = 340.474, vws_op_mv = 302.406, gmin_ratio = 0.135344, vws_min_mv = 302.406, eta = 0.989678 |
+| qfg | ss_rc_low_temp_70_vdd_1.98 | wells_min_v = 0.0921727, wells_min_ratio = 0.518148, f_low_hz = 1.46961, f_gate_hz = 0.0869487, f_bulk_hz = 1.46961, vws_ramp_mv = 345.592, vws_op_mv = 303.037, gmin_ratio = 0.135667, vws_min_mv = 303.037, eta = 0.989686 |
+| stb | ss_rc_low | wells_min_v = 0.00799859, wells_min_ratio = 0.0580695, pm_deg = 90.7208, pm1_deg = 90.7208, pm2_deg = 90.7806, pm3_deg = 100.629, pm4_deg = 100.738, pm5_deg = 99.8962, ugf_hz = 694.718 |
+| wake | ss_rc_low | wells_min_v = 7.30591e-09, wells_min_ratio = 0.510778, wake_gain_db = -0.0915417, wake_offset_mv = -0.143475, gate_vq_mv = 3.18064, t_fset_ms = 10 |
 
 | Row | Figure | Status | Value, limit, where |
 |---|---|---|---|
-| power (row holds at tt only) | power.power_nw | met on the schematic | 67.7316 nW (at most 180) at ss_rc_low |
-| gain | ac.gain_db | met on the schematic | -0.0597064 dB (at least -0.5, at most 0.5) at ss_rc_low |
-| atten | ac.atten_db | met on the schematic | 113.266 dB (at least 50) at ss_rc_low |
-| cm_stability | stb.pm_deg | met on the schematic | 90.7191 deg (at least 45) at ss_rc_low |
-| dm_stability | ac.peak_db | met on the schematic | 0.0421795 dB (at most 1) at ss_rc_low |
-| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 262.4 Hz (no limit) at ss_rc_low |
-| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.47028 Hz (no limit) at ss_rc_low temp=70 |
-| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.8096 nA (at most 50) at ss_rc_low |
-| well_margin | qfg.vws_min_mv | met on the schematic | 273.309 mV (at least 100) at ss_rc_low |
-| well_margin_hot | qfg.vws_min_mv | met on the schematic | 301.081 mV (at least 100) at ss_rc_low temp=70 vdd=1.62; 2 values from 301.08 to 301.74 |
-| well_weight_hot | qfg.eta | met on the schematic | 0.9897 (at least 0.9) at ss_rc_low temp=70 vdd=1.62; 2 values from 0.9897 to 0.9897 |
-| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0869199 Hz (at most 0.1) at ss_rc_low temp=70 |
-| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.47028 Hz (at most 0.4) at ss_rc_low temp=70 |
-| stopband_shape | ac.shortfall_db | met on the schematic | -5.53796 dB (at most 2) at ss_rc_low |
-| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.111834 mV (at least -5, at most 5) at ss_rc_low |
+| power (row holds at tt only) | power.power_nw | met on the schematic | 67.7317 nW (at most 180) at ss_rc_low |
+| gain | ac.gain_db | met on the schematic | -0.0597319 dB (at least -0.5, at most 0.5) at ss_rc_low |
+| atten | ac.atten_db | met on the schematic | 113.274 dB (at least 50) at ss_rc_low |
+| cm_stability | stb.pm_deg | met on the schematic | 90.7208 deg (at least 45) at ss_rc_low |
+| dm_stability | ac.peak_db | met on the schematic | 0.0421989 dB (at most 1) at ss_rc_low |
+| f3db_untrimmed (stretch) | ac.f3db_hz | measured on the schematic | 262.392 Hz (no limit) at ss_rc_low |
+| pseudo_res_corner_hot (stretch) | qfg.f_low_hz | measured on the schematic | 1.47027 Hz (no limit) at ss_rc_low temp=70 |
+| budget (row holds at tt only) (stretch) | power.supply_na | met on the schematic | 41.8097 nA (at most 50) at ss_rc_low |
+| well_margin | qfg.vws_min_mv | met on the schematic | 291.251 mV (at least 100) at ss_rc_low |
+| well_margin_hot | qfg.vws_min_mv | met on the schematic | 302.406 mV (at least 100) at ss_rc_low temp=70 vdd=1.62; 2 values from 302.41 to 303.04 |
+| well_weight_hot | qfg.eta | met on the schematic | 0.989678 (at least 0.9) at ss_rc_low temp=70 vdd=1.62; 2 values from 0.98968 to 0.98969 |
+| gate_corner_hot | qfg.f_gate_hz | met on the schematic | 0.0871728 Hz (at most 0.1) at ss_rc_low temp=70 |
+| bulk_corner_hot | qfg.f_bulk_hz | missed on the schematic | 1.47027 Hz (at most 0.4) at ss_rc_low temp=70 |
+| stopband_shape | ac.shortfall_db | met on the schematic | -5.53832 dB (at most 2) at ss_rc_low |
+| pd_current | pd.pd_na | met on the schematic | 0.0046906 nA (at most 1) at ss_rc_low |
+| wake_gain | wake.wake_gain_db | met on the schematic | -0.0915417 dB (at least -0.5, at most 0.5) at ss_rc_low |
+| wake_offset | wake.wake_offset_mv | met on the schematic | -0.143475 mV (at least -5, at most 5) at ss_rc_low |
+| offset_nominal | offset_nominal.offset_mv | met on the schematic | -0.11395 mV (at least -5, at most 5) at ss_rc_low |

@@ -6,22 +6,22 @@ Fully differential fifth-order Butterworth anti-alias low-pass filter, 250 Hz, o
 
 | Figure | Value | Unit | Bench | Corner | Netlist | Code | Commit |
 |---|---|---|---|---|---|---|---|
-| Passband gain at 10 Hz | -0.05522 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| -3 dB frequency (3.01 dB below the 10 Hz gain) | 249 | Hz | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Attenuation at 2.5 kHz, relative to the 10 Hz gain | 116.7 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Peaking above the 10 Hz gain | 0.0169 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Supply current (mean over 10-20 ms of a transient) | 46.04 | nA | power | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Power | 82.88 | nW | power | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Differential output noise, 1-250 Hz | 102.2 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| of which BSIM4 devices (.noise) | 101.8 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| of which pseudo-resistor junctions | 9.129 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| -3 dB frequency (model) | 249 | Hz | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| against the transistors' ac in the same run (model_agree) | 0.01984 | % | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Passband gain at 10 Hz (model) | -0.07066 | dB | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| THD at 100 mVpp, 10 Hz (model) | 0.0007268 | % | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Input amplitude of 1 % THD at 10 Hz (model) | 2274 | mVpp | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Output noise, 1-250 Hz, BSIM4 devices only (model) | 101.4 | uVrms | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Dynamic range: 1 %-THD output over that noise (model) | 77.91 | dB | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
+| Passband gain at 10 Hz | -0.05522 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| -3 dB frequency (3.01 dB below the 10 Hz gain) | 249 | Hz | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Attenuation at 2.5 kHz, relative to the 10 Hz gain | 116.7 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Peaking above the 10 Hz gain | 0.0169 | dB | ac | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Supply current (mean over 10-20 ms of a transient) | 46.04 | nA | power | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Power | 82.88 | nW | power | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Differential output noise, 1-250 Hz | 102.2 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| of which BSIM4 devices (.noise) | 101.8 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| of which pseudo-resistor junctions | 9.129 | uVrms | noise | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| -3 dB frequency (model) | 249 | Hz | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| against the transistors' ac in the same run (model_agree) | 0.01984 | % | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Passband gain at 10 Hz (model) | -0.07066 | dB | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| THD at 100 mVpp, 10 Hz (model) | 0.0007268 | % | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Input amplitude of 1 % THD at 10 Hz (model) | 2274 | mVpp | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Output noise, 1-250 Hz, BSIM4 devices only (model) | 101.4 | uVrms | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Dynamic range: 1 %-THD output over that noise (model) | 77.91 | dB | model | tt (1.8 V, 27 C) | model fitted on extracted mibd_ota, other blocks schematic | 8 | cb08549 |
 
 The output noise is sqrt(BSIM4^2 + pseudo-resistor^2): .noise leaves out the junction noise of the pseudo-resistors, which the noise bench adds (habgmc design review, R7).
 
@@ -29,19 +29,19 @@ The output noise is sqrt(BSIM4^2 + pseudo-resistor^2): .noise leaves out the jun
 
 ![Differential response at code 8](response_code8.png)
 
-`H = (v(outp) - v(outn)) / (v(psp) - v(psn))`, 1 Hz to 10 kHz: the 250 Hz band edge, the 2.5 kHz attenuation mark and the -3 dB point; the inset is the pass band. Run: ac, tt, code 8, extracted mibd_ota, other blocks schematic, commit b164fc9.
+`H = (v(outp) - v(outn)) / (v(psp) - v(psn))`, 1 Hz to 10 kHz: the 250 Hz band edge, the 2.5 kHz attenuation mark and the -3 dB point; the inset is the pass band. Run: ac, tt, code 8, extracted mibd_ota, other blocks schematic, commit cb08549.
 
 ## Noise spectrum
 
 ![Output noise density at code 8](noise_code8.png)
 
-Differential output noise density from .noise (BSIM4 devices and the kit's diodes) and the pseudo-resistors' junction shot noise that the noise bench adds, 1 to 250 Hz. Run: noise, tt, code 8, extracted mibd_ota, other blocks schematic, commit b164fc9.
+Differential output noise density from .noise (BSIM4 devices and the kit's diodes) and the pseudo-resistors' junction shot noise that the noise bench adds, 1 to 250 Hz. Run: noise, tt, code 8, extracted mibd_ota, other blocks schematic, commit cb08549.
 
 ## THD against amplitude (model)
 
 ![THD against input amplitude at code 8](thd_code8.png)
 
-The ladder model (doc/model.md) fitted by the model bench at tt, code 8, on the extracted mibd_ota, other blocks schematic (commit b164fc9); not the transistors. Input: the preamplifier's differential source voltage, a sine; THD of the differential output, harmonics 2 to 9. Each curve ends where a node's swing or an OTA's loop error would leave the range that the block bench swept.
+The ladder model (doc/model.md) fitted by the model bench at tt, code 8, on the extracted mibd_ota, other blocks schematic (commit cb08549); not the transistors. Input: the preamplifier's differential source voltage, a sine; THD of the differential output, harmonics 2 to 9. Each curve ends where a node's swing or an OTA's loop error would leave the range that the block bench swept.
 
 | Tone | THD at 100 mVpp (%) | Amplitude of 1 % THD (mVpp) |
 |---|---|---|
@@ -53,7 +53,7 @@ In the pass band each OTA's loop error grows with frequency (it drives the integ
 
 ## Trim
 
-f-3dB at each code, tt, 27 C, 1.8 V (run: trim, extracted mibd_ota, other blocks schematic, commit b164fc9). The trim search picks the code nearest 250 Hz: code 8 at this corner.
+f-3dB at each code, tt, 27 C, 1.8 V (run: trim, extracted mibd_ota, other blocks schematic, commit cb08549). The trim search picks the code nearest 250 Hz: code 8 at this corner.
 
 | Code | T3 T2 T1 T0 | f-3dB (Hz) | Step (%) |
 |---|---|---|---|
@@ -102,7 +102,7 @@ FSET's length, 10 ms, is the pin table's (benches/inc/fset.sp); every bench that
 | Event | What the SoC does | What the filter gives | As run by |
 |---|---|---|---|
 | Power-up | VDD ramps (1 ms in the func bench); IREF valid 5 ms after the ramp starts; FSET high from 1 ms after IREF is valid, for 10 ms; PD low | the gain and offset rows from the ADC's held samples after FSET falls (rows func, offset, fast_settle) | func bench (benches/func.sp), not a run of this datasheet |
-| Wake | PD falls with IREF valid; FSET high for 10 ms from PD's fall | recording from 10 ms after FSET falls: 50 Hz gain -0.08983 dB, offset -0.178 mV (Power-down and wake-up below) | wake bench, tt, code 8, extracted mibd_ota, other blocks schematic, commit b164fc9 |
+| Wake | PD falls with IREF valid; FSET high for 10 ms from PD's fall | recording from 10 ms after FSET falls: 50 Hz gain -0.09308 dB, offset -0.1997 mV (Power-down and wake-up below) | wake bench, tt, code 8, extracted mibd_ota, other blocks schematic, commit cb08549 |
 | After an input overload | FSET high for 10 ms once the overload is over (doc/overload.md) | back within the offset row's +-5 mV and the gain row's 0 +- 0.5 dB from 10 ms after FSET falls (rows overload_offset, overload_gain) | overload bench (benches/overload.sp), not a run of this datasheet |
 | Entering power-down | PD high, at any time | OUTP, OUTN and VCM at VSS within 1 us; the supply current below 1 nA within 20 us and below 0.1 nA within 0.2 ms (a scratch run of the pd bench's deck with PD rising at 1 ms, tt, code 8, extracted mibd_ota, commit 2b576b4: doc/notes.md); the filter's state (the charge of its quasi-floating gates, wells and pseudo-resistor nodes) is lost: leave power-down by the wake sequence | pd bench for the level (below); the step in a scratch run |
 
@@ -112,13 +112,13 @@ pd: the filter from its operating point with PD high, IREF on and the trim pins 
 
 | Figure | Value | Unit | Bench | Corner | Netlist | Code | Commit |
 |---|---|---|---|---|---|---|---|
-| Supply current, PD high: the larger of 1 ms with FSET low and 1 ms with FSET high, IREF on | 0.0227 | nA | pd | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Current that INP or INN draws from the preamplifier's 1 MOhm, PD high (the larger) | 1.116 | pA | pd | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| OUTP, OUTN from VSS, PD high (the larger) | 3.18e-05 | mV | pd | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| VCM from VSS, PD high | 1.424e-05 | mV | pd | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| 50 Hz gain at wake, from the ADC's held samples 10 to 30 ms after FSET falls | -0.08983 | dB | wake | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Output offset at wake, the same samples | -0.178 | mV | wake | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
-| Summing gates at FSET's end: the largest distance from VQ's settled level | 2.349 | mV | wake | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | b164fc9 |
+| Supply current, PD high: the larger of 1 ms with FSET low and 1 ms with FSET high, IREF on | 0.0227 | nA | pd | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Current that INP or INN draws from the preamplifier's 1 MOhm, PD high (the larger) | 1.116 | pA | pd | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| OUTP, OUTN from VSS, PD high (the larger) | 3.18e-05 | mV | pd | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| VCM from VSS, PD high | 1.424e-05 | mV | pd | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| 50 Hz gain at wake, from the ADC's held samples 10 to 30 ms after FSET falls | -0.09308 | dB | wake | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Output offset at wake, the same samples | -0.1997 | mV | wake | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
+| Summing gates at FSET's end: the largest distance from VQ's settled level | 2.297 | mV | wake | tt (1.8 V, 27 C) | extracted mibd_ota, other blocks schematic | 8 | cb08549 |
 
 ## A large tone out of band
 

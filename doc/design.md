@@ -200,14 +200,18 @@ IREF absent every line idles, and no start-up circuit is needed.
   its sources, so every weight is an exact count of identical units and the code is monotonic.
 - VQ, the summing gates' level, is PTAT: VQ = VGS(Na, dense diode) - VGS(Nb, sparse follower),
   about 0.15 V. Nb sinks no more than its sink (about 0.5 nA). While FSET is high VQ must take
-  back the ten summing gates (about 23 pF with their C_G; 12 pF with the units of the cut it was
-  sized on) that the ladder's common mode lifted at power-up: with the sink alone the gates were
-  still 0.2 to 0.4 V above VQ when FSET fell (func, tt and ff_hot; doc/notes.md, "func: the
-  summing gates were still 0.2 to 0.4 V above VQ"). So while FSET is high a diode-connected nfet
-  on VQ takes the charge while VQ is far above its level (by hand: 10 nA at 0.4 V at 27 C, 2 nA
-  at 0 C ss; 13 pA at VQ at 27 C and 0.3 nA at 70 C ff, where it puts VQ about 10 mV low while
-  FSET is high). It draws nothing while FSET is low. With the present gates the func bench's
-  power-up settles in 33.6 ms at tt (t_settle_ms; func, tt, extracted core, commit 51a85ea).
+  back the ten summing gates (about 23 pF with their C_G) that the ladder's common mode lifted at
+  power-up or wake-up (about 27 pC at wake-up), and hold them at its own level as FSET falls
+  (design review R27; with a clamp that stopped sinking within about 0.2 V of VQ's level the gates
+  sat about 155 mV high and the well margin fell with them). So while FSET is high VQ is driven
+  both ways at its own level: Nf, a copy of Nb ten times over (W/L 50 against 5, the same L),
+  sources charge, and a copy of VQ's sink ten times over (5 nA) takes it, both at Nb's current
+  density, so at Nb's VGS; a diode clamp (W/L 0.5, switched) takes the bulk of the charge while
+  VQ is above about 0.45 V. Nf's drain switch (VPR), the sink's source switch and the clamp's
+  switch (vqd, which falls after VPR) open only after the pseudo-resistors are off. Nothing of
+  it draws current while FSET is low. The func bench's row fset_release reads the gates against
+  VQ's level as FSET falls: 2.30, 3.18 and 1.04 mV at tt, ss_cold and ff_hot (func, extracted
+  core, .ci/run at cb08549); the power-up settles in 32.9 ms at tt (t_settle_ms, same run).
 - VCM = Z + VSG(P1), Z = VGS(Na) - VGS(Nc) with Nc the sparsest follower. The OTAs' pair
   devices (gates at VQ, wells at their inputs' common mode VCM, 1 nA x K each) then put their
   sources m = (Z - VQ)/n + UT ln(d_P1/d_pair) below VCM, P1 (W/L 0.5/60) running at 600 times the
@@ -320,6 +324,29 @@ p-well-to-deep-n-well diode in its form with no series resistance (netlist/paras
 the combined library's subcircuit with its resistor stopped the operating point); each deep
 n-well (12 x 16 um) to the substrate is the kit's ps2dn diode. Reverse biased by about 1 V, a
 p-well diode adds about 30 fF and 2 fA at each output.
+
+## Power-down and wake-up (PD)
+
+PD high turns every branch off, whatever the trim pins, FSET and IREF do (netlist/bias_trim.sp):
+IREF's switch opens and every nfet mirror gate goes to VSS; VBP goes to VDD, so every PU unit
+(the DAC's diode, the OTAs' tails and outputs, the cmfbs, the level generators) is off; x goes to
+VSS, so the followers Nb, Nf and Nc are off at VGS = 0, not at a leakage-set VGS; VQ and VCM go
+to VSS. FSI = FSET or PD: in power-down OTA1's inputs are parted from INP and INN as during FSET
+(in_switch), and the gate switches hold the summing gates at VQ, so no gate floats. Each cmfb
+pulls its OTA's outputs, a ladder node, to VSS and its CMC line to VDD (the OTA's CU sources off
+at VSG = 0); the buffer's outputs go to VSS (sf_buffer). Every pull-down is W 0.42 to 0.5, L 2,
+under 1 pA off at 70 C. The pd bench (PD high, code 15, IREF on, FSET low then high) reads the
+supply current from a transient, as the power bench does: pd_na 0.0227, 0.0047 and 0.322 nA at
+tt, ss_cold and ff_hot against 1 nA (row pd_current; pd, extracted core, .ci/run at cb08549).
+
+Wake-up is PD falling with IREF valid and FSET high for its one length, 10 ms
+(benches/inc/fset.sp): the bias needs about 2.6 ms after IREF at ss_cold, the ladder's common mode
+rises from VSS to VCM and pushes about 27 pC onto the summing gates through C_G, which VQ's FSET
+drive takes back. The wake bench starts from the operating point with PD high (where a long
+power-down leaves the floating nodes) and reads the 50 Hz gain and the output offset from held
+samples 10 to 30 ms after FSET falls: wake_gain -0.093, -0.131 and -0.091 dB, wake_offset
+-0.200, -0.057 and -0.350 mV at tt, ss_cold and ff_hot (wake, extracted core, .ci/run at
+cb08549).
 
 ## The kit's diodes (netlist/parasitic_diodes.spice)
 

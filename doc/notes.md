@@ -1062,3 +1062,14 @@ schematic, code 8, the circuit of 2b576b4 unless a line says otherwise.
 - Not known: why the defaults stall on these nodes while tighter or looser pairs do not. The
   tolerances are a numerical choice, not a circuit one; a future change of the power-up (FSET
   drive, chain sizes) may move the stall, and the first sign of it is qfg at its 30-minute limit.
+
+## offset_mismatch: the worst sample rose from 9.91 to 11.84 mV with the power-down devices
+- Seen: the whole sign-off run at cb08549 (.ci/run on a clean clone) gives offset_mismatch from
+  -11.19 to 11.84 mV over its 60 samples (offset, extracted core), against -9.54 to 9.91 mV at
+  a8e5db4, before power-down. The row was already unmet and out of reach (three records).
+- Read: the 20 samples' standard deviation is 5.62 (tt), 5.87 (ss_cold) and 5.51 mV (ff_hot);
+  the threshold split (tools/offset_split.py, tt, schematic, at 8324cfb) puts the sum of the
+  threshold terms at 6.03 mV. So the new spread lies within what the devices' mismatch predicts,
+  and the a8e5db4 samples lay below it. Which draws moved with the netlist (the PD devices in
+  bias_trim, the cmfbs and sf_buffer) was not looked into; the split was not rerun at cb08549.
+- Fix: none (the row stays pending with its new best figure); it needs an offset stored at FSET.
