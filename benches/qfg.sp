@@ -58,7 +58,8 @@ Ign5 0 x1.xcore.xota5.gn dc 0 ac 0
 * pA, every step over about 1 us was cut eightfold, and the run crawled at 0.1 to 0.3 us steps
 * while FSET was high or stopped on a time step too small after its fall; at 1 fA alone, or 1 fA
 * with 10 uV, other points crawled. At 10 fA and 10 uV each of the twelve sign-off points ends in
-* under a minute, its wells and gates at 40 ms within 3 uV of the 1 fA, 10 uV run (doc/notes.md)
+* under a minute; its wells and gates at 40 ms are within 3 uV of the 1 fA, 10 uV run at the four
+* points where that run ended (doc/notes.md)
 set rampsave = ( v(vdd) )
 foreach k 1 2 3 4 5
   foreach n wp wn s gp gn
