@@ -10,8 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from habgmc import measure as m  # noqa: E402
-from habgmc.bench import BenchError, emit, main, plots, run_dir  # noqa: E402
-from habgmc.fset import check_pulse  # noqa: E402
+from habgmc.bench import emit, main, plots, run_dir  # noqa: E402
+from habgmc.fset import gate_release_mv, one_pulse  # noqa: E402
 from habgmc.qfnodes import GMIN_RATIO_MAX, OTAS, Run  # noqa: E402
 
 F_SIG, F_INT = 50.0, 2500.0
@@ -40,30 +40,14 @@ def run():
     traces = {n: p.vec(n).real for n in nodes}
     t_settle = m.settle_time(t, traces, t_end_window=20e-3, tol=SETTLE_TOL, avg_window=20e-3)
     dc = settle_dc(t, traces)
-    gate_vq_mv = release(t, p, traces)
+    one_pulse(t, p.vec("v(fset)").real, "func.raw")
+    gate_vq_mv = gate_release_mv(t, {n: x for n, x in traces.items() if ".g" in n},
+                                 p.vec("v(x1.xcore.vq)").real, p.vec("v(x1.xcore.fsi)").real, "func.raw")
     cm = 0.5 * (p.vec("v(outp)").real + p.vec("v(outn)").real)
     out_cm_v = float(np.mean(m.resample_uniform(t, cm, T0, T1, 8000)[1]))
     emit(gain_db=gain_db, reject_db=reject_db, t_settle_ms=t_settle * 1e3,
          settle_err_pct=settle_err_pct, offset_mv=float(np.mean(ys)) * 1e3, out_cm_v=out_cm_v,
          gate_vq_mv=gate_vq_mv, **dc)
-
-
-def release(t, p, traces):
-    """FSET's one pulse must last the stated length; the largest distance of a summing gate from
-    VQ's level (its mean over the last 5 ms, FSET low) as FSI falls (1 us before its crossing of
-    VDD/2), in mV (design review R27)."""
-    fset = p.vec("v(fset)").real
-    level = 0.5 * float(np.max(fset))
-    rises = m.falling_edges(t, -fset, -level)
-    falls = m.falling_edges(t, fset, level)
-    fsi = m.falling_edges(t, p.vec("v(x1.xcore.fsi)").real, level)
-    if rises.size != 1 or falls.size != 1 or fsi.size != 1:
-        raise BenchError(f"func: FSET rises {rises.size} and falls {falls.size} times, FSI falls "
-                         f"{fsi.size} times, not once each")
-    check_pulse(float(rises[0]), float(falls[0]), "func.raw")
-    gates = {n: x for n, x in traces.items() if ".g" in n}
-    return 1e3 * m.release_distance_v(t, gates, p.vec("v(x1.xcore.vq)").real, float(fsi[0]) - 1e-6,
-                                      (t[-1] - 5e-3, t[-1]))
 
 
 def settle_dc(t, traces):

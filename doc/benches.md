@@ -66,7 +66,9 @@ only where the kit's junctions, not gmin, hold that operating point: at 70 C; R1
 settle_err_pct (rms residual of the held samples against the 50 Hz fit, over its amplitude: an
 upper bound on the track-phase settling error), offset_mv (mean of the held differential
 samples), out_cm_v (mean common mode at the output pins) and gate_vq_mv (the largest distance
-of a summing gate from VQ's level, FSET low, as FSI falls: row fset_release, R27).
+of a summing gate, 1 us before FSI falls through VDD/2, from VQ's level, its mean over the run's
+last 5 ms with FSET low: row fset_release, R27; habgmc/fset.py, which also checks FSET's one
+pulse against its stated length).
 
 ## qfg (benches/qfg.sp, post qfg.py)
 
@@ -297,5 +299,6 @@ power-down leaves every node: the ladder, VQ, VCM and the outputs at VSS, the ga
 
 Gear integrates the transient (the trapezoidal rule stopped on a bulk chain of OTA1). Prints
 wake_gain_db (held samples over the source's, correlated at 50 Hz), wake_offset_mv (their mean),
-gate_vq_mv (the largest distance of a summing gate from VQ's level as FSET falls) and t_fset_ms.
+gate_vq_mv (the largest distance of a summing gate from VQ's level as FSI falls, read as the func
+bench reads it) and t_fset_ms.
 Rows wake_gain and wake_offset.
