@@ -105,7 +105,7 @@ XMQL nq ir VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8
 XMQC VQ ir nq VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ upper: sink saturates from ~0.1 V, so VQ >= 0.12 V
 XMNC VDD x z VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ sparsest follower (W/L 80, ~70 pA): Z = VGS(Na) - VGS(Nc) ~0.26 V
 XMZL nz ir VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Z sink ~70 pA: low current keeps Nc sparse
-XMZC z ir nz VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMZC z ir nz VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ upper, 10x the lower's W/L as in VQ's sink: saturates from ~0.1 V, Z sits at ~0.26 V
 
 * --- VQ while FSET is high (design review R27): the follower Nb and its sink, ten times over, so
 *     that VQ is driven both ways at its own level: the same current density in Nb || Nf, so the
