@@ -3,7 +3,7 @@ habgmc: design review table
 
 One table for every finding of the reviews of habgmc: the design review of the plan (R1 to R11),
 the second review of the plan (cases 1 to 3, written out below the table) and the review of the
-first circuit (R12 to R22) and the review of the finished filter (R23 to R28). Each row gives the failing case, its severity (high: a binding row
+first circuit (R12 to R22) and the review of the finished filter (R23 to R29). Each row gives the failing case, its severity (high: a binding row
 of the specification fails or a run is void; medium: a figure is wrong or a margin is gone; low:
 reading), the fix or the reason for none, and the run or test that covers it, with what it
 showed. Unless a row says otherwise, figures come from the whole ``signoff run`` named in the
@@ -241,6 +241,11 @@ runs that answered them, until the next whole run.
        own f-3dB, 2 to 4 times f-3dB, at most 2 dB) at every corner and atten_deep (least
        attenuation 2.5 to 100 kHz, at least 80 dB, 20 mismatch samples a corner); the fault in
        the sign-off's faults check; README
+   * - R29
+     - the datasheet states no ADC track time; a 50 us track fails the gain row
+     - medium
+     - datasheet, pin table and load: track 0.5 ms of each 1 ms sample
+     - ``func.gain_db`` with the func bench's 0.5 ms track; README
 
 Second review of the plan: the three cases
 -------------------------------------------

@@ -237,6 +237,8 @@ def test_pin_table_is_the_port_list_with_pd_and_fset_length():
     assert rows["PD"][1].startswith("power-down, high = off: every branch of the bias, the OTAs, "
                                     "the cmfbs and the followers off; OUTP, OUTN and VCM at VSS")
     assert "high for 7 ms (benches/inc/fset.sp)" in rows["FSET"][1]
+    assert rows["OUTP"][1].endswith("(2 pF sampling capacitor, which must track for 0.5 ms of "
+                                    "each 1 ms sample)")
 
 
 def test_timing_table_known_answer(tmp_path):

@@ -26,7 +26,8 @@ costs 0.1 dB of 50 Hz gain.
 The pin table is checked against the port list of `.subckt habgmc` in netlist/habgmc.sp; FSET's
 length in the pin and timing tables is the one that benches/inc/fset.sp states (.param t_fset,
 read by habgmc/fset.py), and the wake run must have held FSET for that length.
-Every figure in the datasheet is read from these files. A missing folder, file, figure or
+Every figure in the datasheet is read from these files, but for the fixed words of PD_ENTRY
+and LOAD, which name their sources. A missing folder, file, figure or
 vector, a line that is not `name = number`, a run at another code or corner: a message on
 stderr, exit status 1, and nothing is written.
 """
@@ -131,7 +132,8 @@ PINS = [
     ("VSS", "supply", "ground"),
     ("INP", "analog in", "preamplifier output, positive side; common mode at VCM"),
     ("INN", "analog in", "preamplifier output, negative side"),
-    ("OUTP", "analog out", "to the SAR ADC, positive side (2 pF sampling capacitor)"),
+    ("OUTP", "analog out", "to the SAR ADC, positive side (2 pF sampling capacitor, which must "
+     "track for 0.5 ms of each 1 ms sample)"),
     ("OUTN", "analog out", "to the SAR ADC, negative side"),
     ("VCM", "analog out", "the filter's input common mode, for the preamplifier's output stage"),
     ("IREF", "bias in", "2 nA PTAT reference current (at 27 C), sunk by the filter"),
@@ -144,6 +146,14 @@ PINS = [
      "and the followers off; OUTP, OUTN and VCM at VSS; OTA1's inputs parted from INP, INN, which "
      "then draw only leakage; static CMOS level"),
 ]
+# The load under the pin table: the ADC's track and reset as the func bench clocks them
+# (benches/func.sp: CLK high 0.5 ms of each 1 ms, reset to 0.75 V from 0.9 to 0.99 ms) and the
+# followers' time constant from the design description (doc/design.md, sf_buffer: tau = 22 pF / gm).
+# Not read from a run of this datasheet, so fixed here with their sources.
+LOAD = ("The 10 pF across OUTP and OUTN sets the followers' settling (tau about 0.13 ms), so the "
+        "gain row holds with the ADC tracking 0.5 ms of each sample, as the func bench runs it, "
+        "with its capacitors reset to its common mode late in hold; a 50 us track fails the gain "
+        "row.")
 
 
 def fset_length_s(deck: Path = FSET_DECK) -> float:
@@ -834,6 +844,7 @@ def datasheet_md(code: int, runs: dict[str, Run], commit: str, plots: dict[str, 
     if [p for p, _, _ in table] != ports:
         raise DatasheetError("the pin table is not the port list of .subckt habgmc: "
                              + " ".join(ports))
+    lines += ["", LOAD]
     lines += timing_section(t_fset, runs["wake"], commit)
     lines += pd_wake_section(runs, commit)
     return "\n".join(lines)

@@ -84,7 +84,7 @@ Ports of `.subckt habgmc` (netlist/habgmc.sp), in order.
 | VSS | supply | ground |
 | INP | analog in | preamplifier output, positive side; common mode at VCM |
 | INN | analog in | preamplifier output, negative side |
-| OUTP | analog out | to the SAR ADC, positive side (2 pF sampling capacitor) |
+| OUTP | analog out | to the SAR ADC, positive side (2 pF sampling capacitor, which must track for 0.5 ms of each 1 ms sample) |
 | OUTN | analog out | to the SAR ADC, negative side |
 | VCM | analog out | the filter's input common mode, for the preamplifier's output stage |
 | IREF | bias in | 2 nA PTAT reference current (at 27 C), sunk by the filter |
@@ -94,6 +94,8 @@ Ports of `.subckt habgmc` (netlist/habgmc.sp), in order.
 | T3 | digital in | trim code bit 3 |
 | FSET | digital in | fast settle, static CMOS level: high for 10 ms (benches/inc/fset.sp) after power-up once IREF is valid, at wake-up and after an input overload (Timing below); while high, OTA1's inputs are parted from the pins and joined, every pseudo-resistor conducts and the summing gates are held at VQ |
 | PD | digital in | power-down, high = off: every branch of the bias, the OTAs, the cmfbs and the followers off; OUTP, OUTN and VCM at VSS; OTA1's inputs parted from INP, INN, which then draw only leakage; static CMOS level |
+
+The 10 pF across OUTP and OUTN sets the followers' settling (tau about 0.13 ms), so the gain row holds with the ADC tracking 0.5 ms of each sample, as the func bench runs it, with its capacitors reset to its common mode late in hold; a 50 us track fails the gain row.
 
 ## Timing
 
