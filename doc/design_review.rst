@@ -9,7 +9,7 @@ reading), the fix or the reason for none, and the run or test that covers it, wi
 showed. Unless a row says otherwise, figures come from the whole ``signoff run`` named in the
 heading of README's table of results (.ci/run on a clean clone), where every bench of the whole
 filter runs the extracted core in all five OTAs and the other blocks as schematics; R18 is
-answered in the issue on the model and the datasheet, and says so; R14 and R15 give the scratch
+answered by reading the netlists and benches; R14 and R15 give the scratch
 runs that answered them, until the next whole run.
 
 .. list-table::
@@ -127,8 +127,8 @@ runs that answered them, until the next whole run.
      - the two transients started from two operating points (the square began 10 mV above VDD)
        and the slow wells and gates kept the difference; the square now starts at VDD, so both
        runs start from one operating point (doc/notes.md)
-     - ``ripple.shift_uv`` at every corner (stretch row ripple), extracted core, scratch runs of
-       this issue: 0.41 (ss_cold), 0.61 (tt), 0.86 uV (ff_hot), from 506, 204 and 46
+     - ``ripple.shift_uv`` at every corner (stretch row ripple), extracted core, scratch runs for
+       commit 35f7717: 0.41 (ss_cold), 0.61 (tt), 0.86 uV (ff_hot), from 506, 204 and 46
    * - R15
      - well_margin at ss_cold put down to gmin without a run
      - medium
@@ -137,7 +137,7 @@ runs that answered them, until the next whole run.
        the margin at the end of a power-up transient at gmin 1e-17 S, and at the operating point
        only where gmin carries at most a quarter of the leakage (70 C) (doc/notes.md)
      - ``qfg.vws_min_mv`` (rows well_margin, well_margin_hot) with ``qfg.gmin_ratio``, extracted
-       core, scratch runs of this issue: 288.8 mV (ss_cold), 323.2 (tt), 288.8 to 301.1 at 70 C;
+       core, scratch runs for commit 35f7717: 288.8 mV (ss_cold), 323.2 (tt), 288.8 to 301.1 at 70 C;
        the wells' DC level at 0 C is not known from a run (doc/notes.md)
    * - R16
      - the stopband follows the Butterworth only to about -25 dB; the alias band starts at 750 Hz

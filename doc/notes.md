@@ -277,7 +277,7 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   the pseudo-resistor noise over their rows (attempt 2). None of the attempts is adopted (none
   meets the row; 1 and 3 cost a redraw and load the pair drains). What would meet it is an offset
   stored at FSET: gates set against each OTA's own imbalance rather than to VQ, which the plan
-  does not have. The row stays pending with these records (doc/attempts/; out_of_reach is the lead's to add).
+  does not have. The row stays pending with these records (doc/attempts/).
 
 ## mibd_ota: pfet_01v8 pseudo-resistors put the noise over its row at ff_hot (R12, R19, R21)
 - Failed: with the pseudo-resistors back on pfet_01v8, the pair as drawn (four half wells) and
@@ -355,8 +355,8 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   operating point at 27 C is held by gmin (wells 285 mV below the run's end), as well_margin is
   at 0 C (design review R15).
 - Fix: open (signoff/pending: fast_settle). The bench's reference and the circuit (FSET targets
-  nearer the leakage's levels, or chains that carry the leakage with a drop of a few mV) are the
-  next issue's, with the gmin run of R15.
+  nearer the leakage's levels, or chains that carry the leakage with a drop of a few mV) are
+  still open, with the gmin run of R15.
 
 ## Sign-off configuration: out_of_reach written as text
 - Failed: the whole sign-off run at 402715e (.ci/run, clean clone) gave the row offset_mismatch
@@ -384,12 +384,13 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
 - The tests of the estimators now run the benches' own post scripts on raw files with known
   answers (tests/test_posts.py); the noise post has no such case yet.
 
-## Sign-off configuration: out_of_reach is the lead's
+## Sign-off configuration: out_of_reach on offset_mismatch
 - Failed: the row offset_mismatch carried `out_of_reach` naming its three attempt records, written
-  by the project; the signoff notes for this project say that out_of_reach is added by the lead
-  alone, after three recorded attempts.
-- Fix: the key is gone from signoff/habgmc.toml; the records stay in doc/attempts/ and the row
-  stays pending with its best figure, its reason and their names. Records for the other rows
+  by the project, when the sign-off notes then in force did not give the project that key.
+- Fix: the key was taken out of signoff/habgmc.toml; the records stay in doc/attempts/ and the row
+  stays pending with its best figure, its reason and their names. Since commit 60120a6 the row
+  carries the key again, naming the same three records, as the sign-off and kit notes now let the
+  project do on its own rows after three recorded attempts and the analysis. Records for the other rows
   with three attempts (gate_corner_hot, bulk_corner_hot, pr_noise) are in doc/attempts/ too.
 
 ## overload: the preamplifier as one behavioural source per side stalled at FSET's fall
@@ -503,7 +504,7 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   extracted core, not a bench): THD 0.756 %, the model 0.746 % (model_params.json of this run).
   In the passband the loop errors grow with frequency (e_k = j w C_k V_k / G at the integrators),
   so THD at 100 mVpp rises from 0.001 % at 10 Hz to 0.14 % at 50 Hz and 0.75 % at 100 Hz: the
-  thd row (10 Hz) does not see it. Not a row of the specification; open for the next issue.
+  thd row (10 Hz) does not see it. Not a row of the specification; open (signoff/pending: thd_in_band).
 
 ## ripple: a shift of 506 uV with no mismatch came from two operating points (R14)
 - Failed: ripple at ss_cold, extracted core, commit 92d3cbd: shift_uv 506.3 (the whole sign-off
@@ -560,7 +561,7 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   (an estimate, not a run).
 
 ## func: fast settle against the DC levels at 70 C (R8, R15)
-- Seen: func at ff_hot, extracted core, this issue's bench: t_settle_ms 76.3 against the run's
+- Seen: func at ff_hot, extracted core, the bench of commit 35f7717: t_settle_ms 76.3 against the run's
   last 20 ms (a lower bound: the nodes still walk then); settle_dc_mv 121.1, gmin_ratio 0.13:
   at 82 ms every well is still 121 mV above its level at the DC operating point with FSET low
   (1.000 V against inputs at 1.129 V in the schematic run below), every gate 79 mV above its
@@ -597,7 +598,7 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   the chains is FSET targets at the leakage-set levels: a replica of a well and of a gate (its
   leakage and its chain, a few fF, so it settles in ms), buffered and switched onto the wells and
   gates during FSET; that needs new switches on each well, a new port of mibd_ota and a redraw
-  of the core, and was not tried. The rows stay pending with these records (out_of_reach is the lead's to add).
+  of the core, and was not tried. The rows stay pending with these records.
 
 ## func: FSET targets at the leakage-set levels, the fourth attempt (R8, R15)
 - Tried: drive each gate and well while FSET is high to its level with FSET low, from a replica
@@ -616,8 +617,8 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   kick it by 0.2 to 0.5 V; the 4 nA buffer loses to VQ's FSET clamp. Also a scratch wiring error (the clamp's hold device on VPR, its switch on the
   late FSET) shorted VQ to VSS in two runs; mended.
 - At 70 C the drops are 133.5 to 133.7 mV (wells) and 84.4 to 85.8 mV (gates) at every corner
-  and supply, the ten wells within 0.1 mV; gates released within 10 mV of VQ (the issue's
-  requirement) are 75 mV from their level at 70 C, so that requirement and settle_dc cannot both
+  and supply, the ten wells within 0.1 mV; gates released within 10 mV of VQ (the row
+  fset_release) are 75 mV from their level at 70 C, so that row and settle_dc cannot both
   hold there.
 - Fix: none. The wells need ten averaging level shifters (about 200 um2 a device for 3 sigma
   within 2 mV from the kit's mismatch), a switch and port per well (a redraw of the core) and a
@@ -637,8 +638,7 @@ Each entry: what failed, why, what changed. Figures name their run (bench, corne
   (bulk) larger, which the attenuation row does not leave room for (R3).
 
 ## sign-off: CI's CPU time, most of it in failed first Newton attempts
-- Failed: `.ci/run` took 241 minutes of CPU (37 wall on 8 cores) against 180 wanted (the issue on
-  the alias band); a psrr mismatch sample took 107 s of CPU for an operating point and two ac
+- Failed: `.ci/run` took 241 minutes of CPU (37 wall on 8 cores) against 180 wanted; a psrr mismatch sample took 107 s of CPU for an operating point and two ac
   points (ss_cold and tt samples of a whole sign-off at c0626c5, rerun alone).
 - Cause: each operating point began with a plain Newton iteration from the all-zero guess, which
   never converges on the pA nodes of the pseudo-resistor networks and so spent its whole itl1 of

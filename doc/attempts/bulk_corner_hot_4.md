@@ -2,7 +2,7 @@
 
 A record of the row bulk_corner_hot (highest high-pass corner of the ten bulk networks at 70 C,
 at most 0.4 Hz, design review R6), the fourth attempt after the three recorded in
-bulk_corner_hot_1.md to _3.md, made on the issue on the alias band. This one is the design as it
+bulk_corner_hot_1.md to _3.md, made with the stopband's rework (design review R28). This one is the design as it
 stands.
 
 The corner is G_w / (2 pi C_w): G_w, the conductance of a well's four bulk chains, follows the

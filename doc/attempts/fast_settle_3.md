@@ -31,14 +31,14 @@ for the same gate overlap.
 - noise: vn_uvrms 241.6 (limit 150, a binding row), vn_pr_uvrms 216.6 (gates 207.5): the
   chains' junction shot noise grows with their saturation current (the circuit as it stands:
   136.2 and 82.9 uVrms, extracted core, the whole sign-off run at 402715e; no schematic run of it
-  in this issue).
+  was made).
 - Not adopted: fast_settle is still missed (56.9 ms), and the binding noise row, the two corner
   rows and the in-band weights are lost. What it shows: the wells and gates reach their DC levels
   within a few mV only when the chains' junctions carry many times the nodes' leakage, which is
   what sets the corners and the noise. FSET targets at the leakage-set levels (a replica of a well
   and of a gate, each with its leakage and its chain but a few fF, buffered as the FSET targets:
   new switches on each well, a new port of mibd_ota and a redraw) would not touch the chains; not
-  tried in this issue.
+  tried here.
 - Tried before this one and dropped: MIM capacitors from FS to each well (0.10 pF) and gate
   (0.077 pF), so that FS's fall moves them by their DC drop at ff_hot: func at ff_hot did not
   finish in its 30 minutes (not looked into); and a fixed kick cannot follow a drop that changes

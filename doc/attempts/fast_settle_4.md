@@ -5,8 +5,8 @@ fourth after fast_settle_1.md to _3.md; doc/notes.md, "func: fast settle against
 70 C", has the cause. The design that the notes name: while FSET is high, drive each summing gate
 and each well to the level that leakage sets on it with FSET low (from a replica of a gate and of a
 well, each with its leakage and chain but no C_G or C_B, so it reaches that level fast), rather than
-to VQ and to the well's inputs. Not built into the product: the product's netlists and benches are
-changing in the same issue (bias_trim: VQ driven both ways while FSET is high; a PD pin; one FSET
+to VQ and to the well's inputs. Not built into the product: the product's netlists and benches
+changed in the same commits (bias_trim: VQ driven both ways while FSET is high; a PD pin; one FSET
 length), so every change below lives in scratch copies only.
 
 ## Runs
@@ -95,7 +95,7 @@ In the whole filter (func, sequenced as in bound d, wells on the ideal targets o
 the figures show the gates):
 - ff_hot: t_settle_ms 60.52, settle_dc_mv 210.07; the gates are released at 0.29 V and end 172
   to 210 mV above their level. During FSET gr drifts up to 0.29 to 0.31 V (some pA into it, by its
-  rate and an estimated capacitance; the source was not found in this issue) and the buffer,
+  rate and an estimated capacitance; its source was not found) and the buffer,
   4 nA, holds the VQ line only at 0.25 to 0.26 V against VQ's FSET clamp (XMKD). tt: t_settle_ms 39.95 (nothing moves at 27 C), but the gates are
   released at 0.39 to 0.40 V, 250 mV above VQ (gr at 0.53 V when FSET falls).
 - Two earlier runs of this variant released the gates at 0 V: a wiring error of the scratch copy
@@ -113,18 +113,18 @@ the figures show the gates):
   stage in subthreshold has sigma^2 = 2 (5.856^2 + 3.356^2) / A = 91.1 / A mV^2 with devices of
   A um2; with this buffer's 16 um2, 2.4 mV (3 sigma 7.2 mV, over the whole row alone).
 
-The issue's requirement (the gates within 10 mV of VQ's own level when FSET falls at every corner)
+The project row fset_release (the gates within 10 mV of VQ's own level when FSET falls, every corner)
 and this design cannot both hold at 70 C: the gates' level with FSET low is 84.4 to 85.8 mV below
 VQ at every corner at 70 C (table below), so gates released within 10 mV of VQ are 75 mV or more
 from it, and settle_dc (5 mV at ff_hot) is missed by the 1.8 s walk that follows, whatever the
-targets are. Either the requirement reads "within 10 mV of the gate's level with FSET low", which
+targets are. Either the row reads "within 10 mV of the gate's level with FSET low", which
 at 27 C and 0 C is, from the kit's junctions, still some 70 to 80 mV below VQ but reached only in
 minutes (an estimate, not a run: the drop scales with U_T and the ratio of leakage to chain current
 stays), or settle_dc stays missed at 70 C. At 27 C and 0 C a replica cannot give that level during
 FSET (its time constant is seconds, and in simulation its level is gmin's), so below 70 C it would
 have to release the gates at VQ, as now.
 
-### 3. Wells: why not built in this issue
+### 3. Wells: why not built
 
 Each well's level with FSET low, against the mean of its four inputs, and each gate's against VQ
 (operating points with FSET low; plain ngspice runs of scratch decks made from the func deck of
@@ -159,7 +159,7 @@ What a well target needs, and why it is out of reach now:
   edge, and its precision is that of the junctions' matching, which the kit does not model.
 - Each well needs its own switch to its target and a new port on mibd_ota (ten switches, five
   OTAs with two ports more each): a redraw of the drawn core, and a release sequence that the
-  product does not have (bound d), in bias_trim and in_switch, which the same issue changes.
+  product does not have (bound d), in bias_trim and in_switch, which the same commits change.
 
 ## What was learned
 
@@ -173,8 +173,8 @@ What a well target needs, and why it is out of reach now:
   hundreds of mV. On transistors the gates ended 172 to 210 mV from their levels at ff_hot, and at tt
   were released 250 mV above VQ: far worse than the circuit as it stands.
 - At 70 C the drops are set by the ratio of junction currents: 133.5 to 133.7 mV (wells) and 84.4
-  to 85.8 mV (gates) at every corner and supply. The gates' drop conflicts with the issue's
-  requirement of gates within 10 mV of VQ when FSET falls.
+  to 85.8 mV (gates) at every corner and supply. The gates' drop conflicts with the row
+  fset_release, gates within 10 mV of VQ when FSET falls.
 - Not adopted. The rows fast_settle and settle_dc stay as they are, with four records; the three
   before changed the chains and lost the noise row and the corners, and this one shows that the
   targets need a new release sequence and a redraw of the core before their own accuracy can be

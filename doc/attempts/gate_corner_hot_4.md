@@ -2,7 +2,7 @@
 
 A record of the row gate_corner_hot (highest high-pass corner of the ten summing-gate networks
 at 70 C, at most 0.1 Hz, design review R6), the fourth attempt after the three recorded in
-gate_corner_hot_1.md to _3.md, made on the issue on the alias band. This one is the design as it
+gate_corner_hot_1.md to _3.md, made with the stopband's rework (design review R28). This one is the design as it
 stands.
 
 The corner is G_g / (2 pi C_g): G_g is whatever carries the gate's leakage (the fast-settle

@@ -2,7 +2,7 @@
 
 A record of the row pr_noise (junction shot noise of the pseudo-resistors, the pair's junctions
 on its wells and the fast-settle switches' drains, 1 to 250 Hz, at most 60 uVrms), the fourth
-attempt after the three recorded in pr_noise_1.md to _3.md, made on the issue on the alias band.
+attempt after the three recorded in pr_noise_1.md to _3.md, made with the stopband's rework (design review R28).
 This one is the design as it stands.
 
 A junction noise current i_n at a well reaches a unit's input as i_n / (w C_B), at a gate as
