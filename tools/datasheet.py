@@ -150,10 +150,10 @@ PINS = [
 # (benches/func.sp: CLK high 0.5 ms of each 1 ms, reset to 0.75 V from 0.9 to 0.99 ms) and the
 # followers' time constant from the design description (doc/design.md, sf_buffer: tau = 22 pF / gm).
 # Not read from a run of this datasheet, so fixed here with their sources.
-LOAD = ("The 10 pF across OUTP and OUTN sets the followers' settling (tau about 0.13 ms), so the "
-        "gain row holds with the ADC tracking 0.5 ms of each sample, as the func bench runs it, "
-        "with its capacitors reset to its common mode late in hold; a 50 us track fails the gain "
-        "row.")
+LOAD = ("The 10 pF across OUTP and OUTN sets the followers' settling (tau about 0.13 ms, 22 pF "
+        "over the followers' gm by hand: doc/design.md, sf_buffer), so the gain row holds with "
+        "the ADC tracking 0.5 ms of each sample, as the func bench runs it, with its capacitors "
+        "reset to its common mode late in hold; a 50 us track fails the gain row.")
 
 
 def fset_length_s(deck: Path = FSET_DECK) -> float:

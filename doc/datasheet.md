@@ -95,7 +95,7 @@ Ports of `.subckt habgmc` (netlist/habgmc.sp), in order.
 | FSET | digital in | fast settle, static CMOS level: high for 10 ms (benches/inc/fset.sp) after power-up once IREF is valid, at wake-up and after an input overload (Timing below); while high, OTA1's inputs are parted from the pins and joined, every pseudo-resistor conducts and the summing gates are held at VQ |
 | PD | digital in | power-down, high = off: every branch of the bias, the OTAs, the cmfbs and the followers off; OUTP, OUTN and VCM at VSS; OTA1's inputs parted from INP, INN, which then draw only leakage; static CMOS level |
 
-The 10 pF across OUTP and OUTN sets the followers' settling (tau about 0.13 ms), so the gain row holds with the ADC tracking 0.5 ms of each sample, as the func bench runs it, with its capacitors reset to its common mode late in hold; a 50 us track fails the gain row.
+The 10 pF across OUTP and OUTN sets the followers' settling (tau about 0.13 ms, 22 pF over the followers' gm by hand: doc/design.md, sf_buffer), so the gain row holds with the ADC tracking 0.5 ms of each sample, as the func bench runs it, with its capacitors reset to its common mode late in hold; a 50 us track fails the gain row.
 
 ## Timing
 
